@@ -1,0 +1,119 @@
+import enum
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class KitData:
+    supply_v: float
+    supply_tolerance: float
+    signoff_kit: str
+    model_library: str
+    model_sections: dict
+    devices: dict
+    minimum_length_um: dict
+    device_prefix: str
+
+
+_SKY130_DEVICES = {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+}
+
+_SG13G2_DEVICES = {
+    "sg13_lv_nmos": "sg13_lv_nmos",
+    "sg13_lv_pmos": "sg13_lv_pmos",
+    "rppd": "rppd",
+}
+
+_DATA = {
+    "sky130A": KitData(
+        supply_v=1.8,
+        supply_tolerance=0.10,
+        signoff_kit="sky130",
+        model_library="sky130A/libs.tech/combined/sky130.lib.spice",
+        model_sections={"typical": "tt", "mismatch": "tt_mm"},
+        devices=_SKY130_DEVICES,
+        minimum_length_um={
+            "nfet_01v8": 0.15,
+            "pfet_01v8": 0.15,
+            "nfet_01v8_lvt": 0.15,
+            "pfet_01v8_lvt": 0.35,
+        },
+        device_prefix="X",
+    ),
+    "ihp-sg13g2": KitData(
+        supply_v=1.2,
+        supply_tolerance=0.10,
+        signoff_kit="ihp-sg13g2",
+        model_library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        model_sections={"typical": "mos_tt", "mismatch": "mos_tt_mismatch"},
+        devices=_SG13G2_DEVICES,
+        minimum_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
+        device_prefix="X",
+    ),
+}
+
+
+class Kit(enum.Enum):
+    SKY130 = "sky130A"
+    SG13G2 = "ihp-sg13g2"
+
+    @classmethod
+    def from_name(cls, name):
+        for kit in cls:
+            if name == kit.value:
+                return kit
+        known = ", ".join(kit.value for kit in cls)
+        raise KitError(f"unknown kit '{name}', known kits are {known}")
+
+    @property
+    def data(self):
+        return _DATA[self.value]
+
+    @property
+    def supply_v(self):
+        return self.data.supply_v
+
+    @property
+    def supply_range_v(self):
+        tolerance = self.data.supply_tolerance
+        return (self.supply_v * (1 - tolerance), self.supply_v * (1 + tolerance))
+
+    @property
+    def signoff_kit(self):
+        return self.data.signoff_kit
+
+    @property
+    def device_names(self):
+        return tuple(self.data.devices)
+
+    def model_name(self, device):
+        try:
+            return self.data.devices[device]
+        except KeyError:
+            known = ", ".join(self.data.devices)
+            raise KitError(
+                f"kit {self.value} has no device '{device}', known devices are {known}"
+            ) from None
+
+    def minimum_length_um(self, device):
+        self.model_name(device)
+        try:
+            return self.data.minimum_length_um[device]
+        except KeyError:
+            raise KitError(f"device '{device}' of kit {self.value} is not a MOSFET") from None
+
+    def model_library(self, pdk_root=None):
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the model library cannot be found")
+        return Path(root) / self.data.model_library

@@ -1,0 +1,258 @@
+from dataclasses import dataclass, field
+
+from ..provisional import sizes_for
+from .matching import DUMMY, common_centroid_rows, diffusion_nets
+from .primitives import Box, Drawing, LayoutError, pad_side, head_gap, head_reach, row_length, sd_width, tap_ring, transistor_row
+from .rules import rules_for
+
+# clearances between blocks of a cell, chosen above the kit rules so that a size change moves
+# blocks apart instead of breaking a spacing
+ROUTING_CLEARANCE = 0.30
+RING_CLEARANCE = 0.40
+RING_WIDTH = 0.41
+WELL_TO_PTAP = 0.40
+
+
+@dataclass
+class Plan:
+    """Placement of a cell computed from the rules and sizes alone, before anything is drawn."""
+
+    name: str
+    outline: Box
+    offset: tuple
+    values: dict = field(default_factory=dict)
+
+    @property
+    def area_um2(self):
+        return self.outline.width * self.outline.height
+
+
+def _pad(rules):
+    return pad_side(rules, 1, 0, 2)
+
+
+def _track(rules):
+    via = rules.cut(1)
+    return rules.snap_up(via.size + 2 * 0.055)
+
+
+def _check_sizes(sizes, keys):
+    missing = [key for key in keys if key not in sizes]
+    if missing:
+        raise LayoutError(f"sizes lack {', '.join(missing)}")
+    for key in keys:
+        if key == "device":
+            continue
+        value = sizes[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise LayoutError(f"size {key} must be a positive number, got {value!r}")
+
+
+def plan_input_pair(rules, sizes):
+    _check_sizes(sizes, ("w_um", "l_um", "fingers"))
+    width, length, fingers = sizes["w_um"], sizes["l_um"], sizes["fingers"]
+    order = common_centroid_rows(fingers, fingers)
+    sd = sd_width(rules)
+    gates = len(order[0])
+    length_x = row_length(gates, length, sd)
+    reach = head_reach(rules)
+    npc_reach = head_gap(rules) + rules.contact_size + rules.npc_enclosure
+    pad = _pad(rules)
+    track = _track(rules)
+
+    # rows and the zone between them
+    gap = rules.snap_up(max(2 * npc_reach + 0.27, 2 * reach + rules.metal(0).space, 2 * (head_gap(rules) + rules.contact_size / 2 + pad / 2) + rules.metal(2).space))
+    row_y = (0.0, rules.snap(width + gap))
+    if width < 3 * track + 4 * rules.metal(2).space:
+        raise LayoutError(f"finger width {width} um leaves no room for three tracks")
+
+    # spines beside the rows
+    pitch = rules.snap_up(pad + 0.28)
+    left_spines = ["inp", "drain_p", "tail"]
+    right_spines = ["inn", "drain_n"]
+    spine_x = {}
+    for index, net in enumerate(reversed(left_spines)):
+        spine_x[net] = rules.snap(-ROUTING_CLEARANCE - pad / 2 - index * pitch)
+    for index, net in enumerate(right_spines):
+        spine_x[net] = rules.snap(length_x + ROUTING_CLEARANCE + pad / 2 + index * pitch)
+    left_edge = min(spine_x.values()) - pad / 2
+    right_edge = max(spine_x.values()) + pad / 2
+    bottom_edge = -reach
+    top_edge = row_y[1] + width + reach
+
+    # n-tap ring, held so that every gate is at least the matching distance from the well edge
+    keep = rules.matching_gate_to_well_edge
+    into_ring = rules.well_ntap_enclosure + RING_WIDTH
+    inner = Box(
+        rules.snap(min(left_edge - RING_CLEARANCE, sd - keep + into_ring)),
+        rules.snap(min(bottom_edge - RING_CLEARANCE, -keep + into_ring)),
+        rules.snap(max(right_edge + RING_CLEARANCE, length_x - sd + keep - into_ring)),
+        rules.snap(max(top_edge + RING_CLEARANCE, row_y[1] + width + keep - into_ring)),
+    )
+    well = inner.grow(into_ring)
+    ptap_inner = well.grow(WELL_TO_PTAP)
+    outline = ptap_inner.grow(RING_WIDTH + rules.implant_enclosure)
+    return Plan(
+        name="input_pair",
+        outline=outline,
+        offset=(-outline.x0, -outline.y0),
+        values=dict(order=order, sd=sd, row_y=row_y, spine_x=spine_x, pad=pad, track=track,
+                    inner=inner, well=well, ptap_inner=ptap_inner, width=width, length=length),
+    )
+
+
+def draw_input_pair(rules, sizes, plan=None):
+    plan = plan or plan_input_pair(rules, sizes)
+    v = plan.values
+    width, length, sd, pad, track = v["width"], v["length"], v["sd"], v["pad"], v["track"]
+    drawing = Drawing("input_pair", rules)
+    drains = {"A": "drain_p", "B": "drain_n"}
+    gate_nets = {"A": "inp", "B": "inn", DUMMY: "vdd"}
+    tracks = {}
+
+    def add_track(net, y, x_from, x_to):
+        tracks.setdefault(net, []).append(y)
+        x_spine = v["spine_x"][net]
+        x0, x1 = min(x_from, x_spine) - pad / 2, max(x_to, x_spine) + pad / 2
+        drawing.metal(2, Box(x0, y - track / 2, x1, y + track / 2))
+        drawing.via_stack(x_spine, y, 1, 2)
+
+    for index, order in enumerate(v["order"]):
+        y = v["row_y"][index]
+        outer_device = order[1]
+        inner_device = "B" if outer_device == "A" else "A"
+        # the outer device faces the cell edge, the inner device and the dummies face the other row
+        outer_side, inner_side = ("bottom", "top") if index == 0 else ("top", "bottom")
+        heads = [outer_side if f == outer_device else inner_side for f in order]
+        nets = diffusion_nets(order, drains, "tail")
+        row = transistor_row(drawing, 0.0, y, "p", width, length, nets, [gate_nets[f] for f in order], heads, sd=sd)
+
+        # diffusion tracks, three per row
+        for slot, net in enumerate(("drain_p", "tail", "drain_n")):
+            ty = rules.snap(y + width * (slot + 1) / 4)
+            xs = [x for x, n in zip(row.strip_x, nets) if n == net]
+            for x in xs:
+                drawing.via_stack(x, ty, 1, 2)
+            add_track(net, ty, min(xs), max(xs))
+
+        # gate buses on the first metal, lifted to a track at their first head
+        for side in ("top", "bottom"):
+            found = row.heads[side]
+            for device in (outer_device, inner_device):
+                net = gate_nets[device]
+                boxes = [h[3] for h in found if h[1] == net]
+                if not boxes:
+                    continue
+                bus = boxes[0]
+                for box in boxes[1:]:
+                    bus = bus.union(box)
+                drawing.metal(0, bus)
+                x_head = rules.snap(boxes[0].center[0])
+                y_head = rules.snap(row.head_y[side])
+                drawing.via_stack(x_head, y_head, 0, 2)
+                add_track(net, y_head, x_head, x_head)
+
+            # dummy gates run on the first metal to the n-tap ring at vdd
+            for h in found:
+                if h[1] != "vdd":
+                    continue
+                box = h[3]
+                if box.center[0] < row.diffusion.center[0]:
+                    drawing.metal(0, Box(v["inner"].x0, box.y0, box.x1, box.y1))
+                else:
+                    drawing.metal(0, Box(box.x0, box.y0, v["inner"].x1, box.y1))
+
+    # spines with the pins
+    for net, ys in tracks.items():
+        x = v["spine_x"][net]
+        drawing.pin(1, net, Box(x - pad / 2, min(ys) - pad / 2, x + pad / 2, max(ys) + pad / 2))
+
+    # n-tap ring in the well, p-tap ring outside
+    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "n", metal_sides=("top",))
+    drawing.pin(1, "vdd", straps["top"])
+    drawing.rect("well", v["well"])
+    _, straps = tap_ring(drawing, v["ptap_inner"], RING_WIDTH, "p", metal_sides=("top",))
+    drawing.pin(1, "vss", straps["top"])
+    drawing.translate(*plan.offset)
+    return drawing
+
+
+def plan_chopper_in(rules, sizes):
+    _check_sizes(sizes, ("w_um", "l_um"))
+    width, length = sizes["w_um"], sizes["l_um"]
+    sd = sd_width(rules)
+    length_x = row_length(4, length, sd)
+    reach = head_reach(rules)
+    extent = Box(-rules.implant_enclosure, -reach, length_x + rules.implant_enclosure, width + reach)
+    inner = extent.grow(RING_CLEARANCE)
+    inner = Box(*(rules.snap(c) for c in (inner.x0, inner.y0, inner.x1, inner.y1)))
+    outline = inner.grow(RING_WIDTH + rules.implant_enclosure)
+    return Plan(
+        name="chopper_in",
+        outline=outline,
+        offset=(-outline.x0, -outline.y0),
+        values=dict(sd=sd, inner=inner, width=width, length=length, pad=_pad(rules), track=_track(rules)),
+    )
+
+
+def draw_chopper_in(rules, sizes, plan=None):
+    plan = plan or plan_chopper_in(rules, sizes)
+    v = plan.values
+    drawing = Drawing("chopper_in", rules)
+
+    # straight pair on ph1, crossing pair on ph2, sharing the input diffusions
+    nets = ["outp", "inp", "outn", "inn", "outp"]
+    gates = ["ph1", "ph2", "ph1", "ph2"]
+    heads = ["bottom", "top", "bottom", "top"]
+    row = transistor_row(drawing, 0.0, 0.0, "n", v["width"], v["length"], nets, gates, heads, sd=v["sd"])
+
+    # outp joins both ends on the second metal
+    track, pad = v["track"], v["pad"]
+    y = rules.snap(v["width"] / 2)
+    for x in (row.strip_x[0], row.strip_x[-1]):
+        drawing.via_stack(x, y, 1, 2)
+    drawing.metal(2, Box(row.strip_x[0] - pad / 2, y - track / 2, row.strip_x[-1] + pad / 2, y + track / 2))
+    for index, net in ((0, "outp"), (1, "inp"), (2, "outn"), (3, "inn")):
+        drawing.pin(1, net, row.strips[index])
+
+    # clock buses
+    for side, net in (("bottom", "ph1"), ("top", "ph2")):
+        boxes = [h[3] for h in row.heads[side]]
+        bus = boxes[0].union(boxes[-1])
+        drawing.metal(0, bus)
+        x = rules.snap(bus.center[0])
+        y_head = rules.snap(row.head_y[side])
+        pads = drawing.via_stack(x, y_head, 0, 1)
+        drawing.pin(1, net, pads[-1])
+
+    # substrate tie
+    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "p", metal_sides=("top",))
+    drawing.pin(1, "vss", straps["top"])
+    drawing.translate(*plan.offset)
+    return drawing
+
+
+PLANS = {"input_pair": plan_input_pair, "chopper_in": plan_chopper_in}
+DRAWERS = {"input_pair": draw_input_pair, "chopper_in": draw_chopper_in}
+
+
+def _lookup(table, cell):
+    try:
+        return table[cell]
+    except KeyError:
+        raise LayoutError(f"no layout generator for cell '{cell}', known are {', '.join(sorted(table))}") from None
+
+
+def footprint(kit, cell, sizes=None):
+    """Outline of a cell in um, from the rules and sizes only."""
+    rules = rules_for(kit)
+    sizes = sizes_for(kit, cell) if sizes is None else sizes
+    plan = _lookup(PLANS, cell)(rules, sizes)
+    o = plan.outline
+    return Box(0.0, 0.0, rules.snap(o.width), rules.snap(o.height))
+
+
+def draw(kit, cell, sizes=None):
+    rules = rules_for(kit)
+    sizes = sizes_for(kit, cell) if sizes is None else sizes
+    return _lookup(DRAWERS, cell)(rules, sizes)

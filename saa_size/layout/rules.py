@@ -1,0 +1,94 @@
+from dataclasses import dataclass
+
+
+class RuleError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Metal:
+    name: str
+    layer: tuple
+    pin: tuple
+    label: tuple
+    width: float
+    space: float
+    area: float
+
+
+@dataclass(frozen=True)
+class Cut:
+    name: str
+    layer: tuple
+    size: float
+    space: float
+    below_enclosure: float
+    above_enclosure: float
+
+
+@dataclass(frozen=True)
+class Rules:
+    kit: str
+    grid: float
+    layers: dict
+    metals: tuple
+    cuts: tuple
+    diff_width: float
+    diff_space: float
+    poly_width: float
+    poly_space: float
+    poly_endcap: float
+    diff_past_poly: float
+    poly_to_diff: float
+    contact_size: float
+    contact_space: float
+    contact_diff_enclosure: float
+    contact_tap_enclosure: float
+    contact_to_gate: float
+    poly_contact_to_diff: float
+    poly_contact_enclosure: float
+    npc_enclosure: float
+    first_metal_contact_enclosure: float
+    well_width: float
+    well_space: float
+    well_pdiff_enclosure: float
+    well_ntap_enclosure: float
+    ndiff_to_well: float
+    ptap_to_well: float
+    implant_enclosure: float
+    implant_width: float
+    matching_gate_to_well_edge: float
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise RuleError(f"kit {self.kit} has no layer '{name}'") from None
+
+    def metal(self, index):
+        if not 0 <= index < len(self.metals):
+            raise RuleError(f"kit {self.kit} has no metal level {index}")
+        return self.metals[index]
+
+    def cut(self, index):
+        if not 0 <= index < len(self.cuts):
+            raise RuleError(f"kit {self.kit} has no cut above metal level {index}")
+        return self.cuts[index]
+
+    def snap(self, value):
+        steps = round(value / self.grid)
+        return round(steps * self.grid, 6)
+
+    def snap_up(self, value):
+        steps = -(-round(value / self.grid, 6) // 1)
+        return round(steps * self.grid, 6)
+
+
+def rules_for(kit):
+    from ..kits import Kit
+
+    if kit is Kit.SKY130:
+        from .sky130a import RULES
+
+        return RULES
+    raise RuleError(f"no layout rules for kit {getattr(kit, 'value', kit)} yet")
