@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
 KIT ?= sky130A
 CELLS := input_pair chopper_in
 SOURCES := $(wildcard saa_size/*.py saa_size/layout/*.py)
@@ -7,10 +8,14 @@ NETLISTS := $(CELLS:%=cells/$(KIT)/%.spice)
 GDS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 LEF := $(CELLS:%=build/$(KIT)/lef/%.lef)
 
-.PHONY: all netlists gds lef views test signoff clean
+.PHONY: all install netlists gds lef views test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists gds lef
+
+install:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
 
 netlists: $(NETLISTS)
 gds: $(GDS)

@@ -20,7 +20,10 @@ Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A.
 The sizer, the gm/ID tables, the mismatch fit, the benches, ``saa-size
 verify``, the planted faults and the crossing runs are not built, so no row is
 covered by a test yet. Each row names the part that will carry it and the rows
-of the pending list, ``signoff/pending``, under which it stays open.
+of the pending list, ``signoff/pending``, under which it stays open. Where the
+fix of a second-review case belongs to a part that is not built, its rule is
+written into the reason of that part's pending row, so that it is printed on
+every run until the part lands.
 
 Findings of the design review
 -----------------------------

@@ -52,5 +52,5 @@ def cell(kit, name, sizes=None):
     try:
         builder = BUILDERS[name]
     except KeyError:
-        raise KeyError(f"no cell '{name}', known are {', '.join(sorted(BUILDERS))}") from None
+        raise ValueError(f"no cell '{name}', known are {', '.join(sorted(BUILDERS))}") from None
     return builder(kit, sizes)

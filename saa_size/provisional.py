@@ -8,9 +8,13 @@ SIZES = {
 }
 
 
+class SizeError(ValueError):
+    pass
+
+
 def sizes_for(kit, cell):
     try:
         return dict(SIZES[kit.value][cell])
     except KeyError:
         known = ", ".join(f"{k}:{c}" for k, cells in SIZES.items() for c in cells)
-        raise KeyError(f"no provisional sizes for {cell} on {kit.value}, known are {known}") from None
+        raise SizeError(f"no provisional sizes for {cell} on {kit.value}, known are {known}") from None

@@ -245,14 +245,16 @@ def _lookup(table, cell):
 
 def footprint(kit, cell, sizes=None):
     """Outline of a cell in um, from the rules and sizes only."""
+    planner = _lookup(PLANS, cell)
     rules = rules_for(kit)
     sizes = sizes_for(kit, cell) if sizes is None else sizes
-    plan = _lookup(PLANS, cell)(rules, sizes)
+    plan = planner(rules, sizes)
     o = plan.outline
     return Box(0.0, 0.0, rules.snap(o.width), rules.snap(o.height))
 
 
 def draw(kit, cell, sizes=None):
+    drawer = _lookup(DRAWERS, cell)
     rules = rules_for(kit)
     sizes = sizes_for(kit, cell) if sizes is None else sizes
-    return _lookup(DRAWERS, cell)(rules, sizes)
+    return drawer(rules, sizes)
