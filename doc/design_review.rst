@@ -13,8 +13,9 @@ it.
 
 The fixes of R1 to R11 are rules of the plan. The cases S1 to S4 were found by
 reading the plan and the specification, and their numbers are worked by hand
-from the plan's figures. Nothing has been simulated for them in this project
-yet.
+from the plan's figures. Of them, only the premise of S1 was simulated here,
+by the resistor probe of R3. S2, S3 and S4 need the amplifier and its benches,
+which are not built.
 
 Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A.
 The sizer, the gm/ID tables, the mismatch fit, the benches, ``saa-size
@@ -74,10 +75,14 @@ Findings of the design review
      - The sizer applies the kit's coefficient in its own current prediction
        and prints it beside the ngspice figure, and the datasheet says so. S1
        makes the corrected figure binding.
-     - Not built yet. Carried by a test of the resistor at three temperatures
-       against the sizer's current prediction (``saa_size/sizing.py``), with
-       the gap printed. It stays open under ``unbuilt:sizer:chopamp:sky130A``
-       and ``unbuilt:view:sky130A:datasheet``.
+     - Partly built. The test ``test_ngspice_drops_the_resistor_temperature_coefficient``
+       runs ``benches/sky130A/res_temperature.spice`` and fails if ngspice
+       ever applies the coefficient, which the sizer's correction would then
+       count twice. Its run on the tt models gave 73 540, 73 546 and
+       73 508 Ω at -40, 27 and 125 °C for w = 0.35 µm and l = 10 µm. The comparison against the sizer's current prediction
+       (``saa_size/sizing.py``) is not built yet and stays open under
+       ``unbuilt:sizer:chopamp:sky130A`` and
+       ``unbuilt:view:sky130A:datasheet``.
    * - R4
      - The output window closes at the slow, cold crossing, and the mirror
        node was not checked.
@@ -212,7 +217,10 @@ Cases of the second review
        current 1.74 times. Together with the mobility loss and the low R that
        the budget counts, the sky130A current is about
        136·1.66·1.74 + 8 ≈ 400 µA against the 250 µA limit. ngspice reads
-       about 234 µA, so ``supply_current`` passes.
+       about 234 µA, so ``supply_current`` passes. The probe of R3 confirms
+       the premise. With the model card's second-order term of 2.7e-6/K² the
+       factor is 0.784 rather than 0.758, the rise 1.63 and the current about
+       376 µA, which still fails.
      - serious
      - The sizer holds the coefficient-corrected current at the hot,
        low-resistance crossings to 250 µA, since a printed figure alone binds

@@ -1,0 +1,15 @@
+* res_xhigh_po body and heads at three temperatures, 0.1 V across, tt models
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+xr a 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=10
+va a 0 dc 0.1
+
+.control
+foreach t -40 27 125
+  option temp = $t
+  op
+  let r = 0.1 / (-i(va))
+  echo "resistance_ohm temp=$t value=$&r"
+end
+quit
+.endc
+.end

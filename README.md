@@ -43,6 +43,10 @@ The sizes are provisional and kept in `saa_size/provisional.py` until the sizer 
 | GDS | `build/sky130A/gds/CELL.gds` | no |
 | LEF | `cells/sky130A/CELL.lef`, built as `build/sky130A/lef/CELL.lef` | yes, `make views` copies the built one, and `signoff run` holds them equal |
 
+## Kit probes
+
+`benches/sky130A/res_temperature.spice` runs res_xhigh_po at -40, 27 and 125 °C. ngspice leaves out the resistor's temperature coefficient, and `tests/test_kit_probes.py` fails if that ever changes, because the sizer's own current prediction applies the coefficient.
+
 ## Continuous integration
 
 `bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step.
