@@ -68,15 +68,17 @@ def plan_input_pair(rules, sizes):
 
     # spines beside the rows
     pitch = rules.snap_up(pad + 0.28)
-    left_spines = ["inp", "drain_p", "tail"]
-    right_spines = ["inn", "drain_n"]
+    # the tail has a spine on each side, so that both halves see the same wiring
+    left_spines = ["tail", "drain_p", "inp"]
+    right_spines = ["tail", "drain_n", "inn"]
     spine_x = {}
-    for index, net in enumerate(reversed(left_spines)):
-        spine_x[net] = rules.snap(-ROUTING_CLEARANCE - pad / 2 - index * pitch)
+    for index, net in enumerate(left_spines):
+        spine_x.setdefault(net, []).append(rules.snap(-ROUTING_CLEARANCE - pad / 2 - index * pitch))
     for index, net in enumerate(right_spines):
-        spine_x[net] = rules.snap(length_x + ROUTING_CLEARANCE + pad / 2 + index * pitch)
-    left_edge = min(spine_x.values()) - pad / 2
-    right_edge = max(spine_x.values()) + pad / 2
+        spine_x.setdefault(net, []).append(rules.snap(length_x + ROUTING_CLEARANCE + pad / 2 + index * pitch))
+    every_x = [x for xs in spine_x.values() for x in xs]
+    left_edge = min(every_x) - pad / 2
+    right_edge = max(every_x) + pad / 2
     bottom_edge = -reach
     top_edge = row_y[1] + width + reach
 
@@ -112,10 +114,11 @@ def draw_input_pair(rules, sizes, plan=None):
 
     def add_track(net, y, x_from, x_to):
         tracks.setdefault(net, []).append(y)
-        x_spine = v["spine_x"][net]
-        x0, x1 = min(x_from, x_spine) - pad / 2, max(x_to, x_spine) + pad / 2
+        xs = v["spine_x"][net]
+        x0, x1 = min(x_from, *xs) - pad / 2, max(x_to, *xs) + pad / 2
         drawing.metal(2, Box(x0, y - track / 2, x1, y + track / 2))
-        drawing.via_stack(x_spine, y, 1, 2)
+        for x_spine in xs:
+            drawing.via_stack(x_spine, y, 1, 2)
 
     for index, order in enumerate(v["order"]):
         y = v["row_y"][index]
@@ -135,7 +138,7 @@ def draw_input_pair(rules, sizes, plan=None):
                 drawing.via_stack(x, ty, 1, 2)
             add_track(net, ty, min(xs), max(xs))
 
-        # gate buses on the first metal, lifted to a track at their first head
+        # gate buses on the first metal, lifted to a track
         for side in ("top", "bottom"):
             found = row.heads[side]
             for device in (outer_device, inner_device):
@@ -147,7 +150,9 @@ def draw_input_pair(rules, sizes, plan=None):
                 for box in boxes[1:]:
                     bus = bus.union(box)
                 drawing.metal(0, bus)
-                x_head = rules.snap(boxes[0].center[0])
+                # lift the bus at the head nearest its spine, so that both gates get equal tracks
+                nearest = boxes[-1] if v["spine_x"][net][0] > row.diffusion.center[0] else boxes[0]
+                x_head = rules.snap(nearest.center[0])
                 y_head = rules.snap(row.head_y[side])
                 drawing.via_stack(x_head, y_head, 0, 2)
                 add_track(net, y_head, x_head, x_head)
@@ -164,14 +169,18 @@ def draw_input_pair(rules, sizes, plan=None):
 
     # spines with the pins
     for net, ys in tracks.items():
-        x = v["spine_x"][net]
-        drawing.pin(1, net, Box(x - pad / 2, min(ys) - pad / 2, x + pad / 2, max(ys) + pad / 2))
+        for index, x in enumerate(v["spine_x"][net]):
+            spine = Box(x - pad / 2, min(ys) - pad / 2, x + pad / 2, max(ys) + pad / 2)
+            if index == 0:
+                drawing.pin(1, net, spine)
+            else:
+                drawing.metal(1, spine)
 
     # n-tap ring in the well, p-tap ring outside
-    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "n", metal_sides=("top",))
+    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "n", metal_sides=("top", "bottom"))
     drawing.pin(1, "vdd", straps["top"])
     drawing.rect("well", v["well"])
-    _, straps = tap_ring(drawing, v["ptap_inner"], RING_WIDTH, "p", metal_sides=("top",))
+    _, straps = tap_ring(drawing, v["ptap_inner"], RING_WIDTH, "p", metal_sides=("top", "bottom"))
     drawing.pin(1, "vss", straps["top"])
     drawing.translate(*plan.offset)
     return drawing
