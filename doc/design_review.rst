@@ -12,8 +12,8 @@ severity, the fix or the reason there is none, and the test or run that covers
 it.
 
 The fixes of R1 to R11 are rules of the plan. The cases S1 to S4 were found by
-reading the plan and the specification, and their numbers are worked by hand
-from the plan's figures. Of them, only the premise of S1 was simulated here,
+reading the plan and the specification, and their numbers follow from the
+plan's figures. Of them, only the premise of S1 was simulated here,
 by the resistor probe of R3. S2, S3 and S4 need the amplifier and its benches,
 which are not built.
 

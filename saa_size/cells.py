@@ -1,6 +1,6 @@
 from .devices import Cell, Mosfet
 from .kits import Kit
-from .layout.matching import DUMMY, common_centroid_rows
+from .layout.matching import common_centroid_rows
 from .provisional import sizes_for
 
 PORTS = {

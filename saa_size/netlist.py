@@ -1,4 +1,4 @@
-from .devices import Cell, DeviceError, Mosfet
+from .devices import Cell, Mosfet
 from .kits import Kit
 
 
@@ -77,5 +77,3 @@ def netlist_file(cell, generator, library=None):
         header.append("* provisional sizes, to be replaced by the sizer's")
     return "\n".join(header) + "\n" + subcircuit(cell, library)
 
-
-__all__ = ["NetlistError", "DeviceError", "mosfet_line", "subcircuit", "netlist_file"]

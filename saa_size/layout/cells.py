@@ -33,7 +33,7 @@ def _pad(rules):
 
 def _track(rules):
     via = rules.cut(1)
-    return rules.snap_up(via.size + 2 * 0.055)
+    return rules.snap_up(via.size + 2 * via.above_side)
 
 
 def _check_sizes(sizes, keys):

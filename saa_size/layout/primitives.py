@@ -2,7 +2,6 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from .rules import RuleError
 
 
 class LayoutError(ValueError):
@@ -161,7 +160,6 @@ class Row:
     gate_x: list
     heads: dict = field(default_factory=dict)
     head_y: dict = field(default_factory=dict)
-    extent: Box = None
 
 
 def row_length(fingers, gate_length, sd_width):
@@ -174,8 +172,10 @@ def head_reach(rules):
 
 
 def head_gap(rules):
-    # room for the contact-to-diffusion rule and for first-metal spacing to the strips
-    return rules.snap_up(max(rules.poly_contact_to_diff, rules.metal(0).space + 0.13))
+    # room for the contact-to-diffusion rule and for first-metal spacing between a head and the strips
+    enclosure = rules.first_metal_contact_enclosure
+    strips = 2 * enclosure - rules.contact_diff_enclosure + rules.metal(0).space
+    return rules.snap_up(max(rules.poly_contact_to_diff, strips))
 
 
 def sd_width(rules):
@@ -224,7 +224,7 @@ def transistor_row(drawing, x, y, polarity, width, length, diffusion_nets, gate_
         m_low = min(c[1] for c in mcon_centers) - mcon.size / 2 - mcon.above_enclosure
         m_high = max(c[1] for c in mcon_centers) + mcon.size / 2 + mcon.above_enclosure
         via = rules.cut(1)
-        strip_width = max(rules.metal(1).width, via.size + 2 * 0.055, mcon.size + 2 * 0.03)
+        strip_width = max(rules.metal(1).width, via.size + 2 * via.below_side, mcon.size + 2 * mcon.above_side)
         strips.append(drawing.metal(1, Box(cx - strip_width / 2, m_low, cx + strip_width / 2, m_high)))
         strip_x.append(rules.snap(cx))
 

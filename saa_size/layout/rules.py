@@ -24,6 +24,8 @@ class Cut:
     space: float
     below_enclosure: float
     above_enclosure: float
+    below_side: float
+    above_side: float
 
 
 @dataclass(frozen=True)

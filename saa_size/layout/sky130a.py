@@ -8,10 +8,14 @@ _METALS = (
     Metal("met3", (70, 20), (70, 16), (70, 5), width=0.30, space=0.30, area=0.24),
 )
 
+# enclosures are the larger one, taken all round, and the side one, allowed on two opposite sides
 _CUTS = (
-    Cut("mcon", (67, 44), size=0.17, space=0.19, below_enclosure=0.0, above_enclosure=0.06),
-    Cut("via", (68, 44), size=0.15, space=0.17, below_enclosure=0.085, above_enclosure=0.085),
-    Cut("via2", (69, 44), size=0.20, space=0.20, below_enclosure=0.085, above_enclosure=0.065),
+    Cut("mcon", (67, 44), size=0.17, space=0.19, below_enclosure=0.0, above_enclosure=0.06,
+        below_side=0.0, above_side=0.03),
+    Cut("via", (68, 44), size=0.15, space=0.17, below_enclosure=0.085, above_enclosure=0.085,
+        below_side=0.055, above_side=0.055),
+    Cut("via2", (69, 44), size=0.20, space=0.20, below_enclosure=0.085, above_enclosure=0.065,
+        below_side=0.04, above_side=0.065),
 )
 
 RULES = Rules(
