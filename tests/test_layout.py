@@ -30,11 +30,14 @@ def test_footprint_is_the_drawn_box(cell, sizes):
 
 
 def test_chopper_footprint_against_hand_calculation():
-    # one row of 4 gates of 0.15 um and 5 diffusions of 0.34 um, implant 0.125 um, then 0.4 um of
-    # clearance, a 0.41 um tap ring and its implant; a gate head reaches 0.27 um to its contact,
-    # 0.17 um of contact and 0.08 um of li1 above and below
-    width = 4 * 0.15 + 5 * 0.34 + 2 * (0.125 + 0.40 + 0.41 + 0.125)
-    height = 1.0 + 2 * (0.27 + 0.17 + 0.08 + 0.40 + 0.41 + 0.125)
+    # two rows of 2 gates of 0.15 um and 3 diffusions of 0.34 um, a 0.32 um clock spine 0.3 um out
+    # on each side, then 0.4 um of clearance, a 0.41 um tap ring and its 0.125 um implant
+    ring = 2 * (0.40 + 0.41 + 0.125)
+    width = 2 * 0.15 + 3 * 0.34 + 2 * (0.30 + 0.32) + ring
+    # a gate head reaches 0.27 um to its contact, 0.17 um of contact and 0.08 um of li1, and facing
+    # heads keep their nitride cuts, 0.1 um beyond the contacts, 0.27 um apart
+    gap = 2 * (0.27 + 0.17 + 0.10) + 0.27
+    height = 2 * 1.0 + gap + 2 * (0.27 + 0.17 + 0.08) + ring
     box = footprint(Kit.SKY130, "chopper_in")
     assert box.x1 == pytest.approx(width, abs=0.006)
     assert box.y1 == pytest.approx(height, abs=0.006)

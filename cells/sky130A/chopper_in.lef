@@ -5,13 +5,13 @@ MACRO chopper_in
   CLASS BLOCK ;
   FOREIGN chopper_in ;
   ORIGIN 0 0 ;
-  SIZE 4.420 BY 3.910 ;
+  SIZE 4.430 BY 6.260 ;
   PIN inn
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.570 1.630 2.830 2.280 ;
+        RECT 2.085 3.980 2.345 4.630 ;
     END
   END inn
   PIN inp
@@ -19,7 +19,7 @@ MACRO chopper_in
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.590 1.630 1.850 2.280 ;
+        RECT 2.085 1.630 2.345 2.280 ;
     END
   END inp
   PIN outn
@@ -27,7 +27,7 @@ MACRO chopper_in
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.080 1.630 2.340 2.280 ;
+        RECT 2.575 1.630 2.835 4.630 ;
     END
   END outn
   PIN outp
@@ -35,7 +35,7 @@ MACRO chopper_in
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.100 1.630 1.360 2.280 ;
+        RECT 1.595 1.630 1.855 4.630 ;
     END
   END outp
   PIN ph1
@@ -43,7 +43,7 @@ MACRO chopper_in
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.820 0.955 2.110 1.245 ;
+        RECT 0.935 0.940 1.255 3.290 ;
     END
   END ph1
   PIN ph2
@@ -51,7 +51,7 @@ MACRO chopper_in
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.310 2.665 2.600 2.955 ;
+        RECT 2.070 2.985 2.360 3.275 ;
     END
   END ph2
   PIN vss
@@ -59,36 +59,40 @@ MACRO chopper_in
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.535 3.375 3.885 3.785 ;
+        RECT 0.535 5.725 3.895 6.135 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 4.295 0.535 ;
-      RECT 0.125 0.535 0.535 3.375 ;
-      RECT 0.125 3.375 4.295 3.785 ;
-      RECT 1.145 1.450 1.315 2.460 ;
-      RECT 1.310 0.935 1.640 1.265 ;
-      RECT 1.310 0.935 2.620 1.265 ;
-      RECT 1.635 1.450 1.805 2.460 ;
-      RECT 1.800 2.645 2.130 2.975 ;
-      RECT 1.800 2.645 3.110 2.975 ;
-      RECT 1.845 0.980 2.085 1.220 ;
-      RECT 2.125 1.450 2.295 2.460 ;
-      RECT 2.290 0.935 2.620 1.265 ;
-      RECT 2.335 2.690 2.575 2.930 ;
-      RECT 2.615 1.450 2.785 2.460 ;
-      RECT 2.780 2.645 3.110 2.975 ;
-      RECT 3.105 1.450 3.275 2.460 ;
-      RECT 3.885 0.535 4.295 3.375 ;
+      RECT 0.125 0.125 4.305 0.535 ;
+      RECT 0.125 0.535 0.535 5.725 ;
+      RECT 0.125 5.725 4.305 6.135 ;
+      RECT 0.935 0.935 2.135 1.265 ;
+      RECT 0.975 0.980 1.215 1.220 ;
+      RECT 1.640 1.450 1.810 2.460 ;
+      RECT 1.640 3.800 1.810 4.810 ;
+      RECT 1.805 0.935 2.135 1.265 ;
+      RECT 1.805 2.645 2.625 3.615 ;
+      RECT 1.805 3.285 2.135 3.615 ;
+      RECT 2.095 3.010 2.335 3.250 ;
+      RECT 2.130 1.450 2.300 2.460 ;
+      RECT 2.130 3.800 2.300 4.810 ;
+      RECT 2.295 2.645 2.625 2.975 ;
+      RECT 2.295 4.995 2.625 5.325 ;
+      RECT 2.295 4.995 3.495 5.325 ;
+      RECT 2.620 1.450 2.790 2.460 ;
+      RECT 2.620 3.800 2.790 4.810 ;
+      RECT 3.215 5.040 3.455 5.280 ;
+      RECT 3.895 0.535 4.305 5.725 ;
     LAYER met1 ;
-      RECT 1.070 1.795 1.390 2.115 ;
-      RECT 3.030 1.795 3.350 2.115 ;
-      RECT 3.060 1.630 3.320 2.280 ;
+      RECT 0.535 0.125 3.895 0.535 ;
+      RECT 3.175 2.970 3.495 3.290 ;
+      RECT 3.175 2.970 3.495 5.320 ;
+      RECT 3.190 5.015 3.480 5.305 ;
     LAYER met2 ;
-      RECT 1.070 1.795 1.390 2.115 ;
-      RECT 1.070 1.825 3.350 2.085 ;
-      RECT 3.030 1.795 3.350 2.115 ;
+      RECT 0.935 2.970 1.255 3.290 ;
+      RECT 0.935 3.000 3.495 3.260 ;
+      RECT 3.175 2.970 3.495 3.290 ;
   END
 END chopper_in
 

@@ -36,6 +36,17 @@ def _track(rules):
     return rules.snap_up(via.size + 2 * via.above_side)
 
 
+def _row_gap(rules):
+    """Space between two rows whose gate heads face each other."""
+    npc_reach = head_gap(rules) + rules.contact_size + rules.npc_enclosure
+    track_reach = head_gap(rules) + rules.contact_size / 2 + _pad(rules) / 2
+    return rules.snap_up(max(
+        2 * npc_reach + rules.npc_space,
+        2 * head_reach(rules) + rules.metal(0).space,
+        2 * track_reach + rules.metal(2).space,
+    ))
+
+
 def _check_sizes(sizes, keys):
     missing = [key for key in keys if key not in sizes]
     if missing:
@@ -56,13 +67,11 @@ def plan_input_pair(rules, sizes):
     gates = len(order[0])
     length_x = row_length(gates, length, sd)
     reach = head_reach(rules)
-    npc_reach = head_gap(rules) + rules.contact_size + rules.npc_enclosure
     pad = _pad(rules)
     track = _track(rules)
 
     # rows and the zone between them
-    gap = rules.snap_up(max(2 * npc_reach + 0.27, 2 * reach + rules.metal(0).space, 2 * (head_gap(rules) + rules.contact_size / 2 + pad / 2) + rules.metal(2).space))
-    row_y = (0.0, rules.snap(width + gap))
+    row_y = (0.0, rules.snap(width + _row_gap(rules)))
     if width < 3 * track + 4 * rules.metal(2).space:
         raise LayoutError(f"finger width {width} um leaves no room for three tracks")
 
@@ -190,9 +199,12 @@ def plan_chopper_in(rules, sizes):
     _check_sizes(sizes, ("w_um", "l_um"))
     width, length = sizes["w_um"], sizes["l_um"]
     sd = sd_width(rules)
-    length_x = row_length(4, length, sd)
+    length_x = row_length(2, length, sd)
+    pad = _pad(rules)
+    row_y = (0.0, rules.snap(width + _row_gap(rules)))
+    spine_x = (rules.snap(-ROUTING_CLEARANCE - pad / 2), rules.snap(length_x + ROUTING_CLEARANCE + pad / 2))
     reach = head_reach(rules)
-    extent = Box(-rules.implant_enclosure, -reach, length_x + rules.implant_enclosure, width + reach)
+    extent = Box(spine_x[0] - pad / 2, -reach, spine_x[1] + pad / 2, row_y[1] + width + reach)
     inner = extent.grow(RING_CLEARANCE)
     inner = Box(*(rules.snap(c) for c in (inner.x0, inner.y0, inner.x1, inner.y1)))
     outline = inner.grow(RING_WIDTH + rules.implant_enclosure)
@@ -200,7 +212,8 @@ def plan_chopper_in(rules, sizes):
         name="chopper_in",
         outline=outline,
         offset=(-outline.x0, -outline.y0),
-        values=dict(sd=sd, inner=inner, width=width, length=length, pad=_pad(rules), track=_track(rules)),
+        values=dict(sd=sd, inner=inner, width=width, length=length, pad=pad, track=_track(rules),
+                    row_y=row_y, spine_x=spine_x),
     )
 
 
@@ -208,34 +221,46 @@ def draw_chopper_in(rules, sizes, plan=None):
     plan = plan or plan_chopper_in(rules, sizes)
     v = plan.values
     drawing = Drawing("chopper_in", rules)
-
-    # straight pair on ph1, crossing pair on ph2, sharing the input diffusions
-    nets = ["outp", "inp", "outn", "inn", "outp"]
-    gates = ["ph1", "ph2", "ph1", "ph2"]
-    heads = ["bottom", "top", "bottom", "top"]
-    row = transistor_row(drawing, 0.0, 0.0, "n", v["width"], v["length"], nets, gates, heads, sd=v["sd"])
-
-    # outp joins both ends on the second metal
     track, pad = v["track"], v["pad"]
-    y = rules.snap(v["width"] / 2)
-    for x in (row.strip_x[0], row.strip_x[-1]):
-        drawing.via_stack(x, y, 1, 2)
-    drawing.metal(2, Box(row.strip_x[0] - pad / 2, y - track / 2, row.strip_x[-1] + pad / 2, y + track / 2))
-    for index, net in ((0, "outp"), (1, "inp"), (2, "outn"), (3, "inn")):
-        drawing.pin(1, net, row.strips[index])
 
-    # clock buses
-    for side, net in (("bottom", "ph1"), ("top", "ph2")):
-        boxes = [h[3] for h in row.heads[side]]
-        bus = boxes[0].union(boxes[-1])
-        drawing.metal(0, bus)
-        x = rules.snap(bus.center[0])
-        y_head = rules.snap(row.head_y[side])
-        pads = drawing.via_stack(x, y_head, 0, 1)
-        drawing.pin(1, net, pads[-1])
+    # the inp row and the inn row; turned half a turn about the cell center, each maps onto the
+    # other with inp and inn, outp and outn exchanged, so both halves see the same wiring
+    rows = []
+    for y, nets, gates in ((v["row_y"][0], ["outp", "inp", "outn"], ["ph1", "ph2"]),
+                           (v["row_y"][1], ["outp", "inn", "outn"], ["ph2", "ph1"])):
+        rows.append(transistor_row(drawing, 0.0, y, "n", v["width"], v["length"], nets, gates, ["bottom", "top"], sd=v["sd"]))
+    low, high = rows
+
+    # outputs run through both rows
+    for index, net in ((0, "outp"), (2, "outn")):
+        bottom, top = low.strips[index], high.strips[index]
+        drawing.pin(1, net, Box(bottom.x0, bottom.y0, bottom.x1, top.y1))
+    drawing.pin(1, "inp", low.strips[1])
+    drawing.pin(1, "inn", high.strips[1])
+
+    # ph2 joins the two inner heads with one block of the first metal, which leaves no notch
+    xc = low.strip_x[1]
+    yc = rules.snap((low.diffusion.y1 + high.diffusion.y0) / 2)
+    lower, upper = low.heads["top"][0][3], high.heads["bottom"][0][3]
+    drawing.metal(0, lower.union(upper))
+    drawing.pin(1, "ph2", drawing.via_stack(xc, yc, 0, 1)[-1])
+
+    # ph1 climbs a spine on each side, crossing the center on the second metal
+    xl, xr = v["spine_x"]
+    bottom_head, top_head = low.heads["bottom"][0][3], high.heads["top"][0][3]
+    yb, yt = rules.snap(low.head_y["bottom"]), rules.snap(high.head_y["top"])
+    drawing.metal(0, Box(xl - pad / 2, bottom_head.y0, bottom_head.x1, bottom_head.y1))
+    drawing.metal(0, Box(top_head.x0, top_head.y0, xr + pad / 2, top_head.y1))
+    drawing.via_stack(xl, yb, 0, 1)
+    drawing.via_stack(xr, yt, 0, 1)
+    for x in (xl, xr):
+        drawing.via_stack(x, yc, 1, 2)
+    drawing.metal(2, Box(xl - pad / 2, yc - track / 2, xr + pad / 2, yc + track / 2))
+    drawing.pin(1, "ph1", Box(xl - pad / 2, yb - pad / 2, xl + pad / 2, yc + pad / 2))
+    drawing.metal(1, Box(xr - pad / 2, yc - pad / 2, xr + pad / 2, yt + pad / 2))
 
     # substrate tie
-    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "p", metal_sides=("top",))
+    _, straps = tap_ring(drawing, v["inner"], RING_WIDTH, "p", metal_sides=("top", "bottom"))
     drawing.pin(1, "vss", straps["top"])
     drawing.translate(*plan.offset)
     return drawing

@@ -50,6 +50,7 @@ class Rules:
     poly_contact_to_diff: float
     poly_contact_enclosure: float
     npc_enclosure: float
+    npc_space: float
     first_metal_contact_enclosure: float
     well_width: float
     well_space: float

@@ -49,6 +49,7 @@ RULES = Rules(
     poly_contact_to_diff=0.19,
     poly_contact_enclosure=0.08,
     npc_enclosure=0.10,
+    npc_space=0.27,
     first_metal_contact_enclosure=0.08,
     well_width=0.84,
     well_space=1.27,

@@ -29,9 +29,11 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two co
 | cell | ports | contents |
 |---|---|---|
 | `input_pair` | `inp inn drain_p drain_n tail vdd vss` | two pfet_01v8 devices in two mirrored ABBA rows with a dummy finger at each row end, in an n-well with an n-tap guard ring at `vdd` and a p-tap ring at `vss` |
-| `chopper_in` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches in one row, `inp` to `outp` and `inn` to `outn` on `ph1`, `inp` to `outn` and `inn` to `outp` on `ph2`, with a p-tap ring at `vss` |
+| `chopper_in` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, `inp` to `outp` and `inn` to `outn` on `ph1`, `inp` to `outn` and `inn` to `outp` on `ph2`, in an `inp` row and an `inn` row, with a p-tap ring at `vss` |
 
-`drain_p` is the drain of the device whose gate is `inp`, and `drain_n` that of the device on `inn`. The dummies are held off with their gates at `vdd`, and each dummy's outer diffusion is tied to the drain beside it.
+`drain_p` is the drain of the device whose gate is `inp`, and `drain_n` that of the device on `inn`. The input pair's first row is ABBA and its second row BAAB, so that both devices share one centroid. The dummies are held off with their gates at `vdd`, and each dummy's outer diffusion is tied to the drain beside it.
+
+Both cells are drawn so that a half turn about the cell center maps the layout onto itself with the two halves of the differential signal exchanged. The wiring of each half therefore matches that of the other. `tests/test_symmetry.py` extracts both cells with `signoff extract` and fails where the wiring capacitance between two nets differs by more than 2% from that of their image, so the tests need the views built first.
 
 The sizes are provisional and kept in `saa_size/provisional.py` until the sizer writes them. Each generated netlist says so in its second line.
 
