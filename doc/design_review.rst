@@ -301,3 +301,253 @@ The design review of the plan found the following points sound.
 
 These figures are the hand calculations and single-device ngspice probes of
 that review. None of them is a run of this project.
+
+Review of the adopted fixes
+---------------------------
+
+This review takes the four fixes adopted for S1 to S4, which now stand in
+the reasons of the pending rows, and works their failing cases with hand
+calculations from the plan's figures and with single-device probes in ngspice 45
+of resistance at -40, 27 and 125 °C with 0.1 V across, gate charge over a
+1 µs ramp to 1.8 V, gate capacitance at 1 MHz, on-resistance at 10 mV, off
+current with the gate at the source, and threshold spread as the gate
+voltage of a diode-connected device at 0.67 µA. Every deck runs with
+``OMP_NUM_THREADS=1``, the sky130A decks load
+``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at ``tt``
+(``ff`` with ``.option temp=125`` for off currents, and ``tt_mm`` over 40
+runs after ``setseed 7``, with ``reset`` before each run, for the threshold
+spread), and the ihp-sg13g2 decks run beside a copy of the kit's
+``.spiceinit`` with ``PDK=ihp-sg13g2`` and load ``.lib cornerRES.lib res_typ``
+or ``.lib cornerMOSlv.lib mos_ff``.
+
+The rules of A1, A2, A5 and A6 are written into the reasons of the pending
+rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix proposed
+     - test or run that would cover it
+   * - A1
+     - A series pair with res_xhigh_po is only half modelled by ngspice, so
+       neither the sign-off runs nor a single kit coefficient gives the
+       pair's drift.
+     - res_xhigh_po (w = 0.35 µm, l = 10 µm) reads 73 540, 73 546 and
+       73 508 Ω at -40, 27 and 125 °C, so its body coefficient is dropped.
+       res_high_po of the same size reads 10 622, 10 913 and 11 539 Ω, so its
+       card coefficient of +0.514e-3/K is applied. By the sky130A resistor
+       model cards (res_xhigh_po body tc1 = -1.47e-3 - 5e-7·rsh, which is
+       -2.47e-3/K at 2000 Ω/sq, and tc2 = 2.7e-6/K²) a pair of 21%
+       res_xhigh_po and 79% res_high_po does not drift from 27 to 125 °C, and
+       the budget gives 234 µA at the hot, low-resistance crossing. ngspice
+       sees the pair rise by 4.5% and reads the current 8.5% low, about
+       215 µA. That error is larger than the 16 µA margin, so a design that
+       draws 255 µA by the cards reads about 234 µA and is recorded as
+       passing. A sizer that applies the single coefficient of -2.47e-3/K to
+       the whole pair predicts 375 µA, and one that applies it to the
+       res_xhigh_po part alone predicts 256 µA. Both reject a sound pair.
+     - serious
+     - The sizer takes each resistor's drift from its own model card (tc1,
+       tc2 and tnom of body and heads) and records for each device whether
+       ngspice applies it. Only the res_xhigh_po body is corrected beside the
+       ngspice figure. Wherever the bias resistor holds res_xhigh_po, the
+       crossing report prints the card-based current beside the ngspice
+       one. A single res_high_po, which ngspice models in full, is preferred
+       where A2 allows it.
+     - Not built yet. Carried by the sizer's current prediction and the
+       ``bias_gm`` cell, with the resistor bench of R3 extended to
+       res_high_po and to the pair, and a test of the sizer's drift against
+       the card values. It stays open under
+       ``unbuilt:sizer:chopamp:sky130A``, ``unbuilt:cell:sky130A:bias_gm``
+       and ``unbuilt:crossings:sky130A``.
+   * - A2
+     - The rule gives no bound for a low net coefficient, applies the drift
+       to the supply current alone, and names one hot, low-resistance
+       crossing.
+     - With a flat resistor the budget gives 136·1.66 + 8 ≈ 234 µA, so the
+       resistance may fall by 3.4% from 27 to 125 °C before the current
+       reaches 250 µA. A rise costs unity-gain frequency at ss_hot instead.
+       The plan's 310 µS there against the 280 µS needed is a margin of
+       10.7%, which a rise of 5.2% uses up when g_m1 follows the tail
+       current at fixed gm/ID. In an ideal constant-gm bias, where g_m
+       follows 1/R, a rise of 10.7% uses it up. res_high_po alone rises by
+       5.7% and gives 277 µS in the first case and 293 µS in the second, so
+       a resistor chosen on the current check alone can fail ``ugb`` at
+       ss_hot. The plan's crossing table has two hot, low-passive crossings
+       that bind supply current, ss at low supply and ff at high supply,
+       while the pending reasons name one.
+     - minor
+     - The drift of the bias resistor from 27 to 125 °C is held between
+       -3.4% and +5.2%. The sizer applies it in every prediction that
+       follows the bias current, which are the supply current at both hot,
+       low-passive crossings, g_m1 and the unity-gain frequency at ss_hot,
+       the bias spread and the start-up current at ff_cold.
+     - Not built yet. Carried by the sizer's predictions and by the ``chop``
+       bench at both hot, low-passive crossings. It stays open under
+       ``unbuilt:sizer:chopamp:sky130A``,
+       ``unbuilt:sizer:chopamp:ihp-sg13g2``, ``unbuilt:crossings:sky130A``
+       and ``unbuilt:crossings:ihp-sg13g2``.
+   * - A3
+     - On ihp-sg13g2 ngspice applies the resistor coefficients, so the
+       sky130A correction would count them twice there. rppd alone already
+       meets the rule.
+     - rppd (w = 0.5 µm, l = 10 µm) reads 5178, 5218 and 5309 Ω at -40, 27
+       and 125 °C, a rise of 1.75% that agrees with its card in the kit's
+       resistor library (body tc1 = +170e-6/K, heads tc1rc = -950e-6/K). At
+       l = 2 µm it rises by 0.67%. rhigh of the same size reads 38 048,
+       32 701 and 25 990 Ω, the fall of 20.5% that its card's -2300e-6/K
+       gives. A correction added beside ngspice as on sky130A would double
+       the rppd drift to 3.5%, and on rhigh it would predict a fall of about
+       37%.
+     - minor
+     - The correction beside ngspice is set for each device model and is
+       zero on ihp-sg13g2. rppd alone stays the bias resistor there, with no
+       series pair. The datasheet says that ngspice drops the coefficient on
+       sky130A only.
+     - Not built yet. Carried by the sizer's current prediction, with an
+       ihp-sg13g2 counterpart of the resistor test of R3 that fails if
+       ngspice stops applying the rppd coefficient. It stays open under
+       ``unbuilt:sizer:chopamp:ihp-sg13g2``,
+       ``unbuilt:cell:ihp-sg13g2:bias_gm`` and
+       ``unbuilt:view:ihp-sg13g2:datasheet``.
+   * - A4
+     - The clock line of the budget counts switching only. At the fast, hot
+       crossing the off current of minimum-length pfet_01v8 outweighs what
+       the divider adds in switching.
+     - A pfet_01v8 at l = 0.15 µm, ff, 125 °C and 1.98 V, with its gate at
+       its source, passes 146 nA at w = 0.84 µm, 224 nA at w = 1 µm and
+       665 nA at w = 5 µm. At w = 1 µm it passes 8.2 nA with l = 0.18 µm and
+       31 pA with l = 0.25 µm. A divider of ten minimum pfets with half of
+       them off leaks about 0.73 µA, more than the 0.3 µA it draws in
+       switching. Every 10 µm of off pfet_01v8 at minimum length in the
+       phase drivers, which are large because they drive the chopper
+       switches, adds 1.3 to 2.2 µA, and the switching line itself grows to
+       8.8 µA at 1.98 V. sg13_lv_pmos (w = 1 µm, l = 0.13 µm) passes 15 nA
+       at ff, 125 °C and 1.32 V.
+     - minor
+     - The pfet_01v8 devices of ``clock_gen``, the divider included, are
+       drawn at l ≥ 0.25 µm wherever their delay allows it. The budget gives
+       the clock line for an 8 MHz input at 1.98 V and 125 °C, with its off
+       current.
+     - Not built yet. Carried by ``clock_gen`` and by the ``chop`` bench at
+       the fast, hot crossing with high supply. It stays open under
+       ``unbuilt:cell:sky130A:clock_gen``,
+       ``unbuilt:sizer:chopamp:sky130A`` and ``unbuilt:crossings:sky130A``.
+   * - A5
+     - The way ``chop_en`` forces phase 1 is not fixed, so the divider's
+       start state and a fall of ``chop_en`` during phase 2 are undefined.
+     - A toggle flip-flop has a DC solution with both outputs at the
+       switching point of its inverters, and the bench's operating point can
+       settle there. With ``ph1`` and ``ph2`` both near 0.9 V every input
+       switch conducts until the latch resolves, at 85 kΩ against the
+       0.97 kΩ it has with 1.8 V on its gate (nfet_01v8, w = 1 µm,
+       l = 0.15 µm, at the 0.2 V input common mode). If ``chop_en`` acts
+       after the non-overlap generator instead, a fall during phase 2 raises
+       ``ph1`` before ``ph2`` falls. For that overlap ``inp`` and ``inn``
+       are joined through two switches of 0.97 kΩ, and the folded nodes
+       through ``chopper_fold``.
+     - minor
+     - ``chop_en`` is the reset of the divider, ahead of the non-overlap
+       generator, and is released on a ``clk`` edge. One divider feeds the
+       one generator that drives all three choppers. The ``chop`` bench
+       holds ``chop_en`` low through the operating point and raises it at a
+       fixed time, so that every run starts in phase 1.
+     - Not built yet. Carried by ``clock_gen``, with a bench of the cell
+       alone that drops ``chop_en`` in each phase at 40% duty and asserts
+       that ``ph1`` and ``ph2`` never overlap and that phase 1 follows every
+       reset, and by the ``chop`` bench. It stays open under
+       ``unbuilt:cell:sky130A:clock_gen``,
+       ``unbuilt:cell:ihp-sg13g2:clock_gen``, ``chopamp_sky130:spec:*`` and
+       ``chopamp_sg13g2:spec:*``.
+   * - A6
+     - The ripple rule names neither the loop nor the limit. The ripple that
+       threatens the project's own ``offset_chopped`` Monte Carlo is the
+       ramp of the ``chop`` servo, not a closed-loop ripple.
+     - In a β = 1 loop at 20 MHz a half chop period is 15.7 time constants,
+       so the output steps by the raw offset and the ripple is 2·V_OS peak
+       to peak (Robust Analog VLSI Circuit Design, section 2.1.1). In the
+       slow servo of ``chop`` the output ramps by π·f_u·V_OS/f_chop, which is
+       15.7·V_OS at 20 MHz and 21.6·V_OS at the 27.5 MHz that the plan's
+       380 µS gives at tt, where the Monte Carlo runs. On ihp-sg13g2 the
+       output level of 0.552 V lies 0.172 V above the lower window edge, so
+       the ramp stays inside only for V_OS ≤ 15.9 mV (23.2 mV on sky130A,
+       with 0.25 V of room). A β = 1 ripple held inside the same room allows
+       V_OS up to 172 mV, eleven times as much. The raw 3σ of 15 mV that
+       S2's sizing accepts ramps 324 mV of the 344 mV available, while a
+       β = 1 bench reports 30 mV, which in turn exceeds the 0.02 V window
+       that the slow, cold crossing leaves on ihp-sg13g2 with the typical
+       sizing. A ripple bench of its own, with 30 samples of about 5 µs,
+       costs as much as the ``offset_chopped`` Monte Carlo, 7.5 to 15
+       minutes on two cores by the figures of R9, and takes a 20-minute
+       ``signoff run`` past the 25-minute line.
+     - serious
+     - The sizer bounds the raw 3σ offset by the smaller of the servo limit
+       2·r·f_chop/(π·f_u), with r the smaller room from the output level to
+       a window edge at tt, and the β = 1 limit r at each corner and
+       crossing of its headroom report. The ``chop`` bench prints the
+       peak-to-peak output over its averaging window as a figure. The β = 1
+       ripple is taken as twice the magnitude of ``dc.offset_uv`` in the
+       existing ``dc`` Monte Carlo, which holds it to within the unchopped
+       boost-amp term, so no new transient Monte Carlo runs.
+       Only rows of the locked list can stand in ``signoff/pending``, so the
+       ripple bound stays written into the reason of
+       ``unbuilt:sizer:offset-model`` and must move into the sizer's own
+       report when that row is dropped.
+     - Not built yet. Carried by the offset model and the ``chop`` bench,
+       with a project test that holds the peak-to-peak output of every
+       Monte Carlo sample inside the sizer's window. It stays open under
+       ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:*`` and
+       ``chopamp_sg13g2:spec:*``.
+   * - A7
+     - With the kit's mismatch the source-side reading cannot be told from
+       the pin reading, so no bench shows the change, and a return to the
+       pins passes every row.
+     - The sky130A model card gives σ(V_T) = 20.4 mV for an nfet_01v8 of
+       w = 1 µm and l = 0.15 µm (3.356 mV·µm with the card's size factors),
+       and 40 runs at ``tt_mm`` gave 19.3 mV. With 1.51 fF of gate
+       capacitance in the on state, the 3σ charge mismatch of a switch pair
+       is 0.13 fC, and 2·f_chop·ΔQ·R_s is 5.2 µV. The 5 fC of S4 is 2.4 times
+       the 2.09 fC of gate charge that one switch takes from 0 to 1.8 V.
+     - minor
+     - The reading is proved on the bench itself. A stub ``chopamp`` of
+       ideal elements with a planted DC current between its inputs must
+       make the source-side reading exceed the pin reading by 2·R_s·I, which
+       is 200 µV for 20 nA.
+     - Not built yet. Carried by a test of the ``chop`` and ``dc`` benches
+       on that stub. It stays open under ``chopamp_sky130:spec:*`` and
+       ``chopamp_sg13g2:spec:*``.
+
+.. rubric:: Sound on review of the adopted fixes
+
+* The divider gives the chop phases 50% duty for the 40% duty clock at
+  8 MHz, because it toggles on one ``clk`` edge. What remains is the
+  divider's mismatch Δt between its rising and falling delays, which leaves
+  2·f_chop·Δt·V_OS. For a raw offset of 15 mV that stays under 100 µV while
+  Δt is below 0.83 ns. Robust Analog VLSI Circuit Design, section 2.1.2,
+  asks for phases close to 50%.
+* The input chopper and the output choppers keep one phase after the divider
+  as long as one divider feeds the one generator, as A5 asks.
+* The divider's switching current is small. A minimum nfet_01v8
+  (w = 0.42 µm, l = 0.15 µm) and pfet_01v8 (w = 0.84 µm, l = 0.15 µm) take
+  0.95 fC and 1.66 fC of gate charge from 0 to 1.8 V, which is 21 nA for
+  each inverter input toggling at 8 MHz. A divider with twelve such inputs
+  on the 8 MHz clock and six on its 4 MHz nodes draws about 0.3 µA, under 4%
+  of the 8 µA line.
+* A series pair is feasible on sky130A. With the card drift of res_xhigh_po
+  (-21.6% from 27 to 125 °C) and the probed drift of res_high_po (+5.7%), a
+  res_xhigh_po share from 2% to 33% keeps the pair inside the bounds of A2.
+  At 21% the pair takes about 5.1 times the squares of res_xhigh_po alone.
+* The source-side reading leaves ``offset_chopped_nominal`` holding what it
+  held. In a symmetric netlist the only mean current through R_s is the
+  charge that the input chopper moves between the inputs through the pair's
+  gate capacitance C each half period, which scales the reading by
+  1 + 4·f_chop·C·R_s. With the 79 fF that the probe gives for one half of the
+  provisional pair (pfet_01v8, w = 4 µm, l = 1 µm, m = 4, gate 1.21 V below
+  its source), the factor is 1.006.
+* The ``dc`` bench reads the same figure at both ends of R_s, because no
+  current flows through R_s at an operating point.
