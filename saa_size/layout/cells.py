@@ -142,7 +142,7 @@ def draw_input_pair(rules, sizes, plan=None):
         # diffusion tracks, three per row
         for slot, net in enumerate(("drain_p", "tail", "drain_n")):
             ty = rules.snap(y + width * (slot + 1) / 4)
-            xs = [x for x, n in zip(row.strip_x, nets) if n == net]
+            xs = [x for x, n in zip(row.strip_x, row.strip_nets) if n == net]
             for x in xs:
                 drawing.via_stack(x, ty, 1, 2)
             add_track(net, ty, min(xs), max(xs))

@@ -3,7 +3,6 @@ from dataclasses import dataclass, field
 import gdstk
 
 
-
 class LayoutError(ValueError):
     pass
 
@@ -60,7 +59,6 @@ class Drawing:
     def __init__(self, name, rules):
         self.rules = rules
         self.cell = gdstk.Cell(name)
-        self.pins = {}
 
     def rect(self, layer, box):
         if isinstance(layer, str):
@@ -110,12 +108,9 @@ class Drawing:
             cut = self.rules.cut(level)
             self.rect(cut.layer, around(x, y, cut.size, cut.size))
         for level in range(bottom, top + 1):
-            pads.append(self.metal(level, around(x, y, *self.pad_size(level, bottom, top))))
+            side = pad_side(self.rules, level, bottom, top)
+            pads.append(self.metal(level, around(x, y, side, side)))
         return pads
-
-    def pad_size(self, level, bottom, top):
-        side = pad_side(self.rules, level, bottom, top)
-        return side, side
 
     def translate(self, dx, dy):
         for polygon in self.cell.polygons:
@@ -123,10 +118,6 @@ class Drawing:
         for label in self.cell.labels:
             x, y = label.origin
             label.origin = (self.rules.snap(x + dx), self.rules.snap(y + dy))
-        self.pins = {
-            net: [(level, Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)) for level, b in shapes]
-            for net, shapes in self.pins.items()
-        }
 
     def pin(self, level, net, box):
         metal = self.rules.metal(level)
@@ -134,7 +125,6 @@ class Drawing:
         self.rect(metal.pin, drawn)
         x, y = drawn.center
         self.cell.add(gdstk.Label(net, (self.rules.snap(x), self.rules.snap(y)), layer=metal.label[0], texttype=metal.label[1]))
-        self.pins.setdefault(net, []).append((level, drawn))
         return drawn
 
     def bounding_box(self):
@@ -157,6 +147,7 @@ class Row:
     diffusion: Box
     strips: list
     strip_x: list
+    strip_nets: list
     gate_x: list
     heads: dict = field(default_factory=dict)
     head_y: dict = field(default_factory=dict)
@@ -179,6 +170,8 @@ def head_gap(rules):
 
 
 def sd_width(rules):
+    # 0.05 um above the contact rules, so that via pads on neighbouring strips keep their spacing
+    # at the kit's shortest gate
     return rules.snap_up(rules.contact_size + 2 * max(rules.contact_to_gate, rules.contact_diff_enclosure) + 0.05)
 
 
@@ -234,7 +227,7 @@ def transistor_row(drawing, x, y, polarity, width, length, diffusion_nets, gate_
     previous = {}
     gate_x = []
     head_boxes = {"top": [], "bottom": []}
-    row = Row(diffusion=diffusion, strips=strips, strip_x=strip_x, gate_x=gate_x)
+    row = Row(diffusion=diffusion, strips=strips, strip_x=strip_x, strip_nets=list(diffusion_nets), gate_x=gate_x)
     for index, (net, side) in enumerate(zip(gate_nets, heads)):
         gx = x + sd + index * (sd + length) + length / 2
         gate_x.append(rules.snap(gx))
