@@ -76,7 +76,7 @@ def plan_input_pair(rules, sizes):
         raise LayoutError(f"finger width {width} um leaves no room for three tracks")
 
     # spines beside the rows
-    pitch = rules.snap_up(pad + 0.28)
+    pitch = rules.snap_up(pad + 2 * rules.metal(1).space)
     # the tail has a spine on each side, so that both halves see the same wiring
     left_spines = ["tail", "drain_p", "inp"]
     right_spines = ["tail", "drain_n", "inn"]
