@@ -12,14 +12,22 @@ from .layout.rules import rules_for
 from .netlist import netlist_file
 
 
-def _write(path, text):
+def _replace(path, write):
     # write under a temporary name first, so that a failed run leaves no half-written view
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)
+    os.close(handle)
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+
+
+def _write(path, text):
+    _replace(path, lambda temporary: Path(temporary).write_text(text))
 
 
 def netlist(kit, name, out):
@@ -27,11 +35,8 @@ def netlist(kit, name, out):
 
 
 def gds(kit, name, out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(f".{out.name}.partial")
-    draw(kit, name).write(temporary)
-    os.replace(temporary, out)
+    drawing = draw(kit, name)
+    _replace(out, drawing.write)
 
 
 def lef(kit, name, gds_path, out):

@@ -17,7 +17,6 @@ class KitData:
     model_sections: dict
     devices: dict
     minimum_length_um: dict
-    device_prefix: str
 
 
 _SKY130_DEVICES = {
@@ -48,7 +47,6 @@ _DATA = {
             "nfet_01v8_lvt": 0.15,
             "pfet_01v8_lvt": 0.35,
         },
-        device_prefix="X",
     ),
     "ihp-sg13g2": KitData(
         supply_v=1.2,
@@ -58,7 +56,6 @@ _DATA = {
         model_sections={"typical": "mos_tt", "mismatch": "mos_tt_mismatch"},
         devices=_SG13G2_DEVICES,
         minimum_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
-        device_prefix="X",
     ),
 }
 

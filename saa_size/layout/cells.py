@@ -22,10 +22,6 @@ class Plan:
     offset: tuple
     values: dict = field(default_factory=dict)
 
-    @property
-    def area_um2(self):
-        return self.outline.width * self.outline.height
-
 
 def _pad(rules):
     return pad_side(rules, 1, 0, 2)
