@@ -76,4 +76,3 @@ def netlist_file(cell, generator, library=None):
     if cell.provisional:
         header.append("* provisional sizes, to be replaced by the sizer's")
     return "\n".join(header) + "\n" + subcircuit(cell, library)
-
