@@ -1,10 +1,8 @@
 import argparse
-import os
 import sys
-import tempfile
-from pathlib import Path
 
 from .cells import cell as schematic_cell
+from .files import replace, write_text
 from .kits import Kit, KitError
 from .layout.cells import draw
 from .layout.lef import lef_text
@@ -12,35 +10,17 @@ from .layout.rules import rules_for
 from .netlist import netlist_file
 
 
-def _replace(path, write):
-    # write under a temporary name first, so that a failed run leaves no half-written view
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    os.close(handle)
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-
-
-def _write(path, text):
-    _replace(path, lambda temporary: Path(temporary).write_text(text))
-
-
 def netlist(kit, name, out):
-    _write(out, netlist_file(schematic_cell(kit, name), generator="python -m saa_size.build netlist"))
+    write_text(out, netlist_file(schematic_cell(kit, name), generator="python -m saa_size.build netlist"))
 
 
 def gds(kit, name, out):
     drawing = draw(kit, name)
-    _replace(out, drawing.write)
+    replace(out, drawing.write)
 
 
 def lef(kit, name, gds_path, out):
-    _write(out, lef_text(gds_path, rules_for(kit), cell_name=name))
+    write_text(out, lef_text(gds_path, rules_for(kit), cell_name=name))
 
 
 def main(argv=None):
