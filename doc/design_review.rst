@@ -17,11 +17,12 @@ plan's figures. Of them, only the premise of S1 was simulated here,
 by the resistor probe of R3. S2, S3 and S4 need the amplifier and its benches,
 which are not built.
 
-Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A.
-The sizer, the gm/ID tables, the mismatch fit, the benches, ``saa-size
-verify``, the planted faults and the crossing runs are not built, so no row is
-covered by a test yet. Each row names the part that will carry it and the rows
-of the pending list, ``signoff/pending``, under which it stays open. Where the
+Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A,
+and the gm/ID tables of both kits are built. The sizer, the mismatch fit, the
+benches, ``saa-size verify``, the planted faults and the crossing runs are not
+built, so most rows are not covered by a test yet. Each row names the part
+that will carry it and the rows of the pending list, ``signoff/pending``, under
+which it stays open. Where the
 fix of a second-review case belongs to a part that is not built, its rule is
 written into the reason of that part's pending row, so that it is printed on
 every run until the part lands.
@@ -96,11 +97,14 @@ Findings of the design review
        temperature points, and the output level is a fixed fraction of VDD. A
        negative margin at a crossing is mended by resizing or by a level shift
        at the boost input, or else the crossing is listed with its figure.
-     - Not built yet. Carried by the sizer's headroom report at every corner
-       and crossing and by the crossing runs of the ``chop`` bench. It stays
-       open under ``unbuilt:tables:sky130A``, ``unbuilt:tables:ihp-sg13g2``,
-       ``unbuilt:sizer:chopamp:sky130A``, ``unbuilt:sizer:chopamp:ihp-sg13g2``,
-       ``unbuilt:crossings:sky130A`` and ``unbuilt:crossings:ihp-sg13g2``.
+     - Partly built. ``make tables`` builds the gm/ID tables of both kits at
+       tt, 27 °C and at ss and ff at -40 and 125 °C in CI, and
+       ``test_built_tables_cover_the_full_grid`` fails where a table lacks a
+       point. The rest is carried by the sizer's headroom report at every
+       corner and crossing and by the crossing runs of the ``chop`` bench. It
+       stays open under ``unbuilt:sizer:chopamp:sky130A``,
+       ``unbuilt:sizer:chopamp:ihp-sg13g2``, ``unbuilt:crossings:sky130A``
+       and ``unbuilt:crossings:ihp-sg13g2``.
    * - R5
      - The ``load_cascode_min_length`` fault cannot fail gain.
      - A least-area search already puts the pfet_01v8_lvt load cascode at its
@@ -301,6 +305,60 @@ The design review of the plan found the following points sound.
 
 These figures are the hand calculations and single-device ngspice probes of
 that review. None of them is a run of this project.
+
+Findings of the later reviews
+-----------------------------
+
+The design review of the plan gained nine more findings, R12 to R20, from a
+review of the adopted fixes and from feasibility probes of the core. Two of
+them are restated here, R14 because the project has acted on it and R17
+because the gm/ID tables carry it. R12, R13, R15, R16 and R18 to R20 are not
+restated yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R14
+     - The project's copy of the locked limits lacked the stretch row
+       ``ripple_unity_gain``.
+     - The copy predated the row, so ``signoff run`` neither measured nor
+       printed it.
+     - none
+     - The locked limits are copied again. They now hold
+       ``ripple_unity_gain`` and ``gain_margin``.
+     - ``signoff run``, whose lock check fails on a copy that differs from
+       the lock and which prints both stretch rows as not measured until the
+       ``dc`` and ``ac`` benches exist.
+   * - R17
+     - Current per µm depends on finger width, so a table at one finger
+       width misstates another.
+     - At the same total width and bias, pfet_01v8 (L = 1 µm, |VGS| = 1.2 V)
+       passes 26.5 µA as one 20 µm finger and 48.2 µA as twenty 1 µm
+       fingers. sg13_lv_nmos at VGS = 0.3 V passes 47.1 µA as one 20 µm
+       finger and 20.5 µA as twenty. The full tables that ``make tables``
+       built for this change show the same trend: at tt, L = 1 µm and
+       VSB = 0, pfet_01v8 at |VGS| = 1.2 V and |VDS| = 0.9 V passes 2.41,
+       1.82 and 1.57 µA/µm as 1, 2 and 4 µm fingers, and sg13_lv_nmos at
+       VGS = 0.3 V and VDS = 0.6 V passes 1.03, 1.12 and 1.32 µA/µm.
+     - serious
+     - The tables hold the finger widths 1, 2 and 4 µm apart, and a lookup
+       for a finger width that is not tabled is an error. Every device is to
+       be sized as a tabled finger width times a finger count and drawn at
+       that finger width.
+     - Partly built. ``test_table_points_against_a_separate_operating_point``
+       holds a grid point of each kit at 1 and 2 µm fingers against a
+       separate ngspice operating point within 1%, and
+       ``test_requests_off_the_table_fail`` rejects a finger width that is
+       not tabled. The sizing and drawing at a tabled width stay open under
+       ``unbuilt:sizer:chopamp:sky130A`` and
+       ``unbuilt:sizer:chopamp:ihp-sg13g2``.
 
 Review of the adopted fixes
 ---------------------------

@@ -60,7 +60,7 @@ class Mosfet:
 
     @property
     def is_pmos(self):
-        return "pfet" in self.device or "pmos" in self.device
+        return self.kit.is_pmos(self.device)
 
     @property
     def gate_area_um2(self):

@@ -15,6 +15,7 @@ class KitData:
     signoff_kit: str
     model_library: str
     model_sections: dict
+    spice_init: str
     devices: dict
     minimum_length_um: dict
 
@@ -39,7 +40,8 @@ _DATA = {
         supply_tolerance=0.10,
         signoff_kit="sky130",
         model_library="sky130A/libs.tech/combined/sky130.lib.spice",
-        model_sections={"typical": "tt", "mismatch": "tt_mm"},
+        model_sections={"tt": "tt", "ss": "ss", "ff": "ff", "mismatch": "tt_mm"},
+        spice_init="",
         devices=_SKY130_DEVICES,
         minimum_length_um={
             "nfet_01v8": 0.15,
@@ -53,7 +55,8 @@ _DATA = {
         supply_tolerance=0.10,
         signoff_kit="ihp-sg13g2",
         model_library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-        model_sections={"typical": "mos_tt", "mismatch": "mos_tt_mismatch"},
+        model_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "mismatch": "mos_tt_mismatch"},
+        spice_init="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         devices=_SG13G2_DEVICES,
         minimum_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
     ),
@@ -109,8 +112,32 @@ class Kit(enum.Enum):
         except KeyError:
             raise KitError(f"device '{device}' of kit {self.value} is not a MOSFET") from None
 
-    def model_library(self, pdk_root=None):
+    def is_pmos(self, device):
+        self.minimum_length_um(device)
+        return "pfet" in device or "pmos" in device
+
+    @property
+    def mosfet_names(self):
+        return tuple(self.data.minimum_length_um)
+
+    def model_section(self, name):
+        try:
+            return self.data.model_sections[name]
+        except KeyError:
+            known = ", ".join(self.data.model_sections)
+            raise KitError(f"kit {self.value} has no model section '{name}', known are {known}") from None
+
+    def pdk_root(self, pdk_root=None):
         root = pdk_root or os.environ.get("PDK_ROOT")
         if not root:
             raise KitError("PDK_ROOT is not set, so the model library cannot be found")
-        return Path(root) / self.data.model_library
+        return Path(root)
+
+    def model_library(self, pdk_root=None):
+        return self.pdk_root(pdk_root) / self.data.model_library
+
+    def spice_init(self, pdk_root=None):
+        # the ihp-sg13g2 models need the kit's .spiceinit beside the deck, which loads the OSDI modules
+        if not self.data.spice_init:
+            return None
+        return self.pdk_root(pdk_root) / self.data.spice_init

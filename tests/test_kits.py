@@ -43,3 +43,25 @@ def test_unknown_device_fails():
         Kit.SKY130.model_name("nfet_5v0")
     with pytest.raises(KitError, match="not a MOSFET"):
         Kit.SKY130.minimum_length_um("res_xhigh_po")
+
+
+def test_process_sections_and_mosfets_of_both_kits():
+    assert Kit.SKY130.model_section("ss") == "ss"
+    assert Kit.SG13G2.model_section("ff") == "mos_ff"
+    assert Kit.SG13G2.model_section("mismatch") == "mos_tt_mismatch"
+    with pytest.raises(KitError, match="no model section 'sf'"):
+        Kit.SKY130.model_section("sf")
+    assert Kit.SKY130.mosfet_names == ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+    assert Kit.SG13G2.mosfet_names == ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def test_only_ihp_sg13g2_needs_its_spice_init():
+    assert Kit.SKY130.spice_init("/pdk") is None
+    assert str(Kit.SG13G2.spice_init("/pdk")) == "/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+
+def test_polarity_of_each_mosfet():
+    assert [Kit.SKY130.is_pmos(device) for device in Kit.SKY130.mosfet_names] == [False, True, False, True]
+    assert [Kit.SG13G2.is_pmos(device) for device in Kit.SG13G2.mosfet_names] == [False, True]
+    with pytest.raises(KitError, match="not a MOSFET"):
+        Kit.SG13G2.is_pmos("rppd")

@@ -1,0 +1,40 @@
+import argparse
+import sys
+
+from .kits import Kit, KitError
+from .tables import TableError, available_cores, build_tables
+
+
+def _tables(args):
+    kit = Kit.from_name(args.kit)
+    build_tables(
+        kit, out=args.out, grid=args.grid, devices=args.devices, points=args.points, jobs=args.jobs,
+        plots=not args.no_plots,
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="saa-size", description="sizes the chopamp op amp for least area")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", help="build the gm/ID tables of a kit's MOSFETs with ngspice")
+    tables.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    tables.add_argument("--grid", default="full", help="full (default) or reduced, the small grid of the unit tests")
+    tables.add_argument("--out", help="folder of the tables, build/tables/KIT by default")
+    tables.add_argument("--devices", nargs="+", help="devices to table, all of the kit's MOSFETs by default")
+    tables.add_argument("--points", nargs="+", help="process and temperature points, all five by default")
+    tables.add_argument("--jobs", type=int, help=f"ngspice workers, {available_cores()} here by default")
+    tables.add_argument("--no-plots", action="store_true", help="write no plots beside the tables")
+    tables.set_defaults(run=_tables)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (KitError, TableError, OSError) as error:
+        print(f"saa-size: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,555 @@
+import math
+import os
+import shutil
+import time
+import zipfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .devices import Mosfet
+from .files import replace, write_text
+from .kits import Kit, KitError
+from .netlist import mosfet_line
+from .raw import RawError, read_raw
+from . import spice
+
+BOLTZMANN_V_PER_K = 8.617333262e-5
+FORMAT = "saa-size gm/ID table 1"
+DEFAULT_ROOT = Path("build/tables")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "vt")
+AXES = ("finger_widths_um", "lengths_um", "vsb", "vds", "vgs")
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    process: str
+    temp_c: float
+
+    @property
+    def thermal_voltage(self):
+        return BOLTZMANN_V_PER_K * (self.temp_c + 273.15)
+
+
+POINTS = (
+    Point("tt", "tt", 27.0),
+    Point("ss_cold", "ss", -40.0),
+    Point("ss_hot", "ss", 125.0),
+    Point("ff_cold", "ff", -40.0),
+    Point("ff_hot", "ff", 125.0),
+)
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    finger_widths_um: tuple
+    lengths_um: tuple
+    vgs_count: int
+    vds_count: int
+    vsb: tuple
+
+    def lengths_for(self, kit, device):
+        # the device minimum always leads, whatever the grid lists below it
+        minimum = kit.minimum_length_um(device)
+        return (minimum,) + tuple(length for length in self.lengths_um if length > minimum + 1e-9)
+
+    def vgs(self, kit):
+        return np.linspace(0.0, _high_supply(kit), self.vgs_count)
+
+    def vds(self, kit):
+        return _high_supply(kit) * np.arange(1, self.vds_count + 1) / self.vds_count
+
+
+_LENGTHS_UM = (0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
+
+# VDS steps of 90 mV on sky130A and 60 mV on ihp-sg13g2 put half the supply on the grid
+GRIDS = {
+    Kit.SKY130: {
+        "full": Grid("full", (1.0, 2.0, 4.0), _LENGTHS_UM, 100, 22, (0.0, 0.2, 0.4, 0.6, 0.8)),
+        "reduced": Grid("reduced", (1.0, 2.0), (1.0,), 34, 4, (0.0, 0.4)),
+    },
+    Kit.SG13G2: {
+        "full": Grid("full", (1.0, 2.0, 4.0), _LENGTHS_UM, 89, 22, (0.0, 0.15, 0.3, 0.45, 0.6)),
+        "reduced": Grid("reduced", (1.0, 2.0), (1.0,), 23, 4, (0.0, 0.3)),
+    },
+}
+
+# where ngspice keeps each model's operating point, and the names of its overlap capacitances
+_PROBES = {
+    Kit.SKY130: {"path": "@m.{instance}.m{model}", "current": "id", "overlaps": ("cgso", "cgdo")},
+    Kit.SG13G2: {"path": "@n.{instance}.n{model}", "current": "ids", "overlaps": ("cgsol", "cgdol")},
+}
+
+
+def _high_supply(kit):
+    return round(kit.supply_range_v[1], 3)
+
+
+def grid_for(kit, name):
+    try:
+        return GRIDS[kit][name]
+    except KeyError:
+        known = ", ".join(GRIDS[kit])
+        raise TableError(f"no grid '{name}' for {kit.value}, known grids are {known}") from None
+
+
+def points_for(names=None):
+    if names is None:
+        return POINTS
+    chosen = []
+    for name in names:
+        matches = [point for point in POINTS if point.name == name]
+        if not matches:
+            known = ", ".join(point.name for point in POINTS)
+            raise TableError(f"no process and temperature point '{name}', known are {known}")
+        chosen.append(matches[0])
+    return tuple(chosen)
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    gm_id: float
+    id_w: float
+    gm_gds: float
+    cgg_w: float
+    vt: float
+    vgs: float
+
+
+def _bracket(axis, value, what, logarithmic=False):
+    # indices and weights of the grid values around value, which must lie on the grid's span
+    tolerance = 1e-9 * max(1.0, abs(float(axis[-1])))
+    if not axis[0] - tolerance <= value <= axis[-1] + tolerance:
+        raise TableError(f"{what} of {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+    exact = np.flatnonzero(np.abs(axis - value) <= tolerance)
+    if exact.size:
+        return [(int(exact[0]), 1.0)]
+    upper = int(np.searchsorted(axis, value))
+    lower = upper - 1
+    low, high, at = float(axis[lower]), float(axis[upper]), float(value)
+    if logarithmic:
+        low, high, at = math.log(low), math.log(high), math.log(at)
+    fraction = (at - low) / (high - low)
+    return [(lower, 1.0 - fraction), (upper, fraction)]
+
+
+def _crossing(gm_id, target):
+    # The highest VGS at which gm/ID still reaches the target. pfet_01v8 has a shoulder near its
+    # threshold where gm/ID rises again with VGS, so a lower crossing can exist too; the highest
+    # one is the strong-inversion side and carries the most current.
+    reached = np.flatnonzero(gm_id >= target)
+    if not reached.size:
+        return None
+    index = int(reached[-1])
+    if index == len(gm_id) - 1:
+        return (index, 0.0) if gm_id[index] == target else None
+    return index, float((gm_id[index] - target) / (gm_id[index] - gm_id[index + 1]))
+
+
+class DeviceTable:
+    def __init__(self, kit, device, points, axes, data, grid="", generator="", source="memory"):
+        self.kit = kit
+        self.device = device
+        self.points = tuple(points)
+        self.grid = grid
+        self.generator = generator
+        self.source = source
+        for name in AXES:
+            setattr(self, name, np.asarray(axes[name], dtype=float))
+        self.data = {name: np.asarray(data[name], dtype=float) for name in QUANTITIES}
+        self._validate()
+
+    def _fail(self, message):
+        raise TableError(f"{self.source}: {message}")
+
+    def _validate(self):
+        if not isinstance(self.kit, Kit):
+            self._fail(f"kit must be a Kit, got {self.kit!r}")
+        try:
+            self.kit.minimum_length_um(self.device)
+        except KitError as error:
+            self._fail(str(error))
+        if not self.points or len({point.name for point in self.points}) != len(self.points):
+            self._fail("the process and temperature points are missing or repeat")
+        for point in self.points:
+            try:
+                self.kit.model_section(point.process)
+            except KitError as error:
+                self._fail(str(error))
+        for name in AXES:
+            axis = getattr(self, name)
+            if axis.ndim != 1 or axis.size == 0 or not np.all(np.isfinite(axis)):
+                self._fail(f"axis {name} is empty or not a finite list")
+            if np.any(np.diff(axis) <= 0):
+                self._fail(f"axis {name} does not rise strictly")
+        if self.finger_widths_um[0] <= 0 or self.vds[0] <= 0 or self.vsb[0] < 0 or self.vgs[0] < 0:
+            self._fail("finger widths and VDS must be positive, VSB and VGS not negative")
+        if self.lengths_um[0] < self.kit.minimum_length_um(self.device) - 1e-9:
+            self._fail(f"L of {self.lengths_um[0]:g} um is below the minimum of {self.device}")
+
+        shape = (len(self.points),) + tuple(getattr(self, name).size for name in AXES)
+        for name, values in self.data.items():
+            if values.shape != shape:
+                self._fail(f"{name} has shape {values.shape}, the axes give {shape}")
+            if not np.all(np.isfinite(values)):
+                self._fail(f"{name} holds values that are not finite")
+        for name in ("id_w", "cgg_w"):
+            if np.any(self.data[name] <= 0):
+                self._fail(f"{name} holds values that are not positive")
+
+        # gm/ID of a MOSFET never passes 1/UT, the weak-inversion limit of an ideal slope factor
+        for index, point in enumerate(self.points):
+            values = self.data["gm_id"][index]
+            limit = 1.0 / point.thermal_voltage
+            greatest = float(values.max())
+            if greatest > limit * (1 + 1e-6):
+                w, l, s, d, g = np.unravel_index(int(np.argmax(values)), values.shape)
+                self._fail(
+                    f"gm/ID of {self.device} reaches {greatest:.3f} /V at {point.name}, above 1/UT = "
+                    f"{limit:.3f} /V at {point.temp_c:g} C (W = {self.finger_widths_um[w]:g} um, "
+                    f"L = {self.lengths_um[l]:g} um, VSB = {self.vsb[s]:g} V, VDS = {self.vds[d]:g} V, "
+                    f"VGS = {self.vgs[g]:g} V)"
+                )
+
+    def point_index(self, name):
+        for index, point in enumerate(self.points):
+            if point.name == name:
+                return index
+        known = ", ".join(point.name for point in self.points)
+        raise TableError(f"the {self.device} table has no point '{name}', it has {known}")
+
+    def width_index(self, finger_width_um):
+        found = np.flatnonzero(np.abs(self.finger_widths_um - finger_width_um) <= 1e-9)
+        if not found.size:
+            known = ", ".join(f"{w:g}" for w in self.finger_widths_um)
+            raise TableError(
+                f"finger width {finger_width_um:g} um of {self.device} is not tabled, the tabled widths are {known} um"
+            )
+        return int(found[0])
+
+    def _curves(self, point, width, length, vsb_weights, vds_weights):
+        curves = {name: np.zeros(self.vgs.size) for name in QUANTITIES}
+        for s, vsb_weight in vsb_weights:
+            for d, vds_weight in vds_weights:
+                weight = vsb_weight * vds_weight
+                for name in QUANTITIES:
+                    values = self.data[name][point, width, length, s, d]
+                    curves[name] += weight * (np.log(values) if name == "id_w" else values)
+        curves["vgs"] = self.vgs
+        return curves
+
+    def _corners(self, point, finger_width_um, l_um, vds, vsb):
+        p = self.point_index(point)
+        w = self.width_index(finger_width_um)
+        lengths = _bracket(self.lengths_um, l_um, "L", logarithmic=True)
+        vsb_weights = _bracket(self.vsb, vsb, "VSB")
+        vds_weights = _bracket(self.vds, vds, "VDS")
+        return [(weight, self._curves(p, w, l, vsb_weights, vds_weights)) for l, weight in lengths]
+
+    def gm_id_range(self, point, finger_width_um, l_um, vds, vsb):
+        # a gm/ID between two tabled lengths must lie on both of their curves
+        least, greatest = -math.inf, math.inf
+        for _, curves in self._corners(point, finger_width_um, l_um, vds, vsb):
+            least = max(least, float(curves["gm_id"][-1]))
+            greatest = min(greatest, float(curves["gm_id"].max()))
+        return least, greatest
+
+    def lookup(self, point, finger_width_um, l_um, gm_id, vds, vsb):
+        corners = self._corners(point, finger_width_um, l_um, vds, vsb)
+        least, greatest = self.gm_id_range(point, finger_width_um, l_um, vds, vsb)
+        if not least <= gm_id <= greatest:
+            raise TableError(
+                f"gm/ID of {gm_id:g} /V lies outside the {least:.3f} to {greatest:.3f} /V that {self.device} "
+                f"reaches at {point}, W = {finger_width_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+            )
+        found = dict.fromkeys(("id_w", "gm_gds", "cgg_w", "vt", "vgs"), 0.0)
+        for weight, curves in corners:
+            index, fraction = _crossing(curves["gm_id"], gm_id)
+            following = min(index + 1, len(curves["gm_id"]) - 1)
+            for name in found:
+                values = curves[name]
+                found[name] += weight * float(values[index] + fraction * (values[following] - values[index]))
+        found["id_w"] = math.exp(found["id_w"])
+        return OperatingPoint(gm_id=float(gm_id), **found)
+
+    def save(self, path):
+        arrays = {
+            "format": np.array(FORMAT),
+            "kit": np.array(self.kit.value),
+            "device": np.array(self.device),
+            "grid": np.array(self.grid),
+            "generator": np.array(self.generator),
+            "points": np.array([point.name for point in self.points]),
+            "processes": np.array([point.process for point in self.points]),
+            "temps_c": np.array([point.temp_c for point in self.points]),
+        }
+        arrays.update({name: getattr(self, name) for name in AXES})
+        arrays.update({name: values.astype(np.float32) for name, values in self.data.items()})
+
+        def write(temporary):
+            with open(temporary, "wb") as handle:
+                np.savez_compressed(handle, **arrays)
+
+        replace(path, write)
+
+    @classmethod
+    def load(cls, path, kit, device):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(
+                f"no table for {device} of {kit.value}: {path} is missing, build it with saa-size tables --kit {kit.value}"
+            )
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                fields = {name: stored[name] for name in stored.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: not a readable table ({error})") from None
+        needed = ("format", "kit", "device", "grid", "generator", "points", "processes", "temps_c") + AXES + QUANTITIES
+        missing = [name for name in needed if name not in fields]
+        if missing:
+            raise TableError(f"{path}: the table lacks {', '.join(missing)}")
+        if str(fields["format"]) != FORMAT:
+            raise TableError(f"{path}: format {str(fields['format'])!r} is not {FORMAT!r}")
+        if str(fields["kit"]) != kit.value or str(fields["device"]) != device:
+            raise TableError(
+                f"{path}: holds {fields['device']} of {fields['kit']}, where {device} of {kit.value} was asked for"
+            )
+        names, processes, temps = fields["points"], fields["processes"], fields["temps_c"]
+        if not names.shape == processes.shape == temps.shape or names.ndim != 1:
+            raise TableError(f"{path}: the point names, processes and temperatures do not match in length")
+        points = [Point(str(n), str(p), float(t)) for n, p, t in zip(names, processes, temps)]
+        return cls(
+            kit, device, points, {name: fields[name] for name in AXES}, {name: fields[name] for name in QUANTITIES},
+            grid=str(fields["grid"]), generator=str(fields["generator"]), source=str(path),
+        )
+
+
+class Tables:
+    def __init__(self, kit, devices):
+        self.kit = kit
+        self.devices = dict(devices)
+
+    @classmethod
+    def load(cls, kit, directory=None):
+        if not isinstance(kit, Kit):
+            raise TableError(f"kit must be a Kit, got {kit!r}")
+        directory = Path(directory) if directory is not None else DEFAULT_ROOT / kit.value
+        devices = {device: DeviceTable.load(directory / f"{device}.npz", kit, device) for device in kit.mosfet_names}
+        return cls(kit, devices)
+
+    def device(self, name):
+        if name not in self.devices:
+            known = ", ".join(self.devices)
+            raise TableError(f"no table for device '{name}' of {self.kit.value}, tabled devices are {known}")
+        return self.devices[name]
+
+    def lookup(self, device, point, finger_width_um, l_um, gm_id, vds, vsb):
+        return self.device(device).lookup(point, finger_width_um, l_um, gm_id, vds, vsb)
+
+
+def _sweep_deck(kit, device, point, grid, library, generator):
+    model = kit.model_name(device)
+    sign = -1.0 if kit.is_pmos(device) else 1.0
+    probe = _PROBES[kit]
+    vgs, vds = grid.vgs(kit), grid.vds(kit)
+
+    lines = [
+        f"* {device} at {point.name}, generated by {generator}; edit the generator, not this file",
+        f".lib {library} {kit.model_section(point.process)}",
+        f".temp {point.temp_c:g}",
+    ]
+    saves = ["v(g)", "v(d)"]
+    names = {}
+    for w, width in enumerate(grid.finger_widths_um):
+        for l, length in enumerate(grid.lengths_for(kit, device)):
+            instance = Mosfet(f"w{w}l{l}", kit, device, drain="d", gate="g", source="0", body="b", w_um=width, l_um=length)
+            lines.append(mosfet_line(instance))
+            path = probe["path"].format(instance=f"x{instance.name}", model=model)
+            names[w, l] = path
+            for parameter in (probe["current"], "gm", "gds", "vth", "cgg") + probe["overlaps"]:
+                saves.append(f"{path}[{parameter}]")
+    lines += ["vd d 0 0", "vg g 0 0", "vb b 0 0"]
+    lines += [f".save {name}" for name in saves]
+
+    lines += [".control", "set filetype=binary"]
+    for index, vsb in enumerate(grid.vsb):
+        # a PMOS sees its gate and drain below its source and its body above
+        lines.append(f"alter vb dc = {-sign * vsb:.6g}")
+        lines.append(
+            f"dc vg 0 {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.6g} "
+            f"vd {sign * vds[0]:.6g} {sign * vds[-1]:.6g} {sign * (vds[1] - vds[0]):.6g}"
+        )
+        lines.append(f"write vsb{index}.raw")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def _sweep(kit, device, point, grid, folder, library, ngspice, pdk_root, generator):
+    where = f"{device} at {point.name}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck, names = _sweep_deck(kit, device, point, grid, library, generator)
+    (folder / "deck.spice").write_text(deck)
+    log = folder / "ngspice.log"
+    try:
+        status = spice.run(kit, folder, "deck.spice", log, ngspice=ngspice, pdk_root=pdk_root)
+    except spice.SpiceError as error:
+        raise TableError(f"{error}, for {where}") from None
+    if status != 0:
+        raise TableError(f"ngspice failed for {where} with exit {status}, see {log}")
+
+    sign = -1.0 if kit.is_pmos(device) else 1.0
+    vgs, vds = grid.vgs(kit), grid.vds(kit)
+    lengths = grid.lengths_for(kit, device)
+    shape = (len(grid.finger_widths_um), len(lengths), len(grid.vsb), vds.size, vgs.size)
+    data = {name: np.zeros(shape) for name in QUANTITIES}
+    probe = _PROBES[kit]
+    for s in range(len(grid.vsb)):
+        raw = folder / f"vsb{s}.raw"
+        try:
+            vectors = read_raw(raw)
+            if vectors["v(g)"].size != vds.size * vgs.size:
+                raise TableError(f"{raw} holds {vectors['v(g)'].size} points, the grid has {vds.size * vgs.size}")
+            gate = vectors["v(g)"].reshape(vds.size, vgs.size)
+            drain = vectors["v(d)"].reshape(vds.size, vgs.size)
+            if not (np.allclose(gate, sign * vgs[None, :], atol=1e-6) and np.allclose(drain, sign * vds[:, None], atol=1e-6)):
+                raise TableError(f"{raw}: the swept voltages do not follow the grid")
+            for (w, l), path in names.items():
+                def vector(parameter):
+                    return vectors[f"{path}[{parameter}]"].reshape(vds.size, vgs.size)
+
+                current = np.abs(vector(probe["current"]))
+                gate_capacitance = vector("cgg") + sum(vector(name) for name in probe["overlaps"])
+                data["id_w"][w, l, s] = current / grid.finger_widths_um[w]
+                data["gm_id"][w, l, s] = vector("gm") / current
+                data["gm_gds"][w, l, s] = vector("gm") / vector("gds")
+                data["cgg_w"][w, l, s] = gate_capacitance / grid.finger_widths_um[w]
+                data["vt"][w, l, s] = np.abs(vector("vth"))
+        except (RawError, KeyError) as error:
+            raise TableError(f"ngspice left no usable sweep for {where} ({error}), see {log}") from None
+        finally:
+            raw.unlink(missing_ok=True)
+    return data
+
+
+def _plot(table, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    p = table.point_index("tt")
+    point = table.points[p]
+    d = int(np.argmin(np.abs(table.vds - table.vds[-1] / 2)))
+    colours = plt.cm.viridis(np.linspace(0.0, 0.9, table.lengths_um.size))
+    figure, axes = plt.subplots(2, table.finger_widths_um.size, figsize=(4.5 * table.finger_widths_um.size, 8), squeeze=False)
+    for w, width in enumerate(table.finger_widths_um):
+        for l, length in enumerate(table.lengths_um):
+            curves = table._curves(p, w, l, [(0, 1.0)], [(d, 1.0)])
+            # lookups reach the curve from its greatest gm/ID up to the top of the sweep
+            start = int(np.argmax(curves["gm_id"]))
+            gm_id = curves["gm_id"][start:]
+            style = dict(color=colours[l], label=f"L = {length:g} um")
+            axes[0, w].semilogy(gm_id, curves["gm_gds"][start:], **style)
+            axes[1, w].semilogy(gm_id, np.exp(curves["id_w"][start:]), **style)
+        axes[0, w].set_title(f"finger width {width:g} um")
+        axes[0, w].set_ylabel("gm/gds")
+        axes[1, w].set_ylabel("ID/W (A/um)")
+        for row in (0, 1):
+            axes[row, w].set_xlabel("gm/ID (1/V)")
+            axes[row, w].grid(True, which="both", alpha=0.3)
+        axes[1, w].legend(fontsize=7)
+    figure.suptitle(
+        f"{table.kit.value} {table.device}, {point.name} at {point.temp_c:g} C, "
+        f"VDS = {table.vds[d]:g} V, VSB = {table.vsb[0]:g} V"
+    )
+    figure.tight_layout()
+    replace(path, lambda temporary: figure.savefig(temporary, format="png", dpi=90))
+    plt.close(figure)
+
+
+def available_cores():
+    return len(os.sched_getaffinity(0))
+
+
+def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=None, plots=True,
+                 runs=None, ngspice="ngspice", pdk_root=None, progress=print):
+    if not isinstance(kit, Kit):
+        raise TableError(f"kit must be a Kit, got {kit!r}")
+    chosen = grid_for(kit, grid)
+    devices = tuple(devices) if devices else kit.mosfet_names
+    for device in devices:
+        kit.minimum_length_um(device)
+    chosen_points = points_for(points)
+    out = Path(out) if out is not None else DEFAULT_ROOT / kit.value
+    runs = Path(runs) if runs is not None else DEFAULT_ROOT / "runs" / kit.value / grid
+    library = kit.model_library(pdk_root)
+    if not library.is_file():
+        raise TableError(f"the model library {library} of {kit.value} is missing")
+    jobs = jobs or available_cores()
+    if jobs < 1:
+        raise TableError(f"at least one worker is needed, got {jobs}")
+
+    generator = f"saa-size tables --kit {kit.value} --grid {grid}"
+    work = [(device, point) for device in devices for point in chosen_points]
+    started = time.monotonic()
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {
+            pool.submit(
+                _sweep, kit, device, point, chosen, runs / f"{device}_{point.name}",
+                library, ngspice, pdk_root, generator,
+            ): (device, point)
+            for device, point in work
+        }
+        for done, future in enumerate(as_completed(futures), start=1):
+            device, point = futures[future]
+            try:
+                results[device, point.name] = future.result()
+            except TableError as error:
+                failures.append(str(error))
+            progress(f"tables {kit.value}: {done} of {len(work)} runs done ({device} at {point.name})")
+    if failures:
+        raise TableError("; ".join(failures))
+
+    # every table is checked before any is written, so a failed build leaves the old ones whole
+    tables = {}
+    for device in devices:
+        axes = {
+            "finger_widths_um": chosen.finger_widths_um,
+            "lengths_um": chosen.lengths_for(kit, device),
+            "vsb": chosen.vsb,
+            "vds": chosen.vds(kit),
+            "vgs": chosen.vgs(kit),
+        }
+        data = {
+            name: np.stack([results[device, point.name][name] for point in chosen_points]) for name in QUANTITIES
+        }
+        tables[device] = DeviceTable(
+            kit, device, chosen_points, axes, data, grid=grid, generator=generator, source=f"{device} of {kit.value}",
+        )
+    for device, table in tables.items():
+        table.save(out / f"{device}.npz")
+        if plots and any(point.name == "tt" for point in chosen_points):
+            _plot(table, out / f"{device}_tt.png")
+
+    index = [
+        f"# generated by {generator}",
+        f'kit = "{kit.value}"',
+        f'grid = "{grid}"',
+        "devices = [" + ", ".join(f'"{device}"' for device in devices) + "]",
+        "points = [" + ", ".join(f'"{point.name}"' for point in chosen_points) + "]",
+        f"runs = {len(work)}",
+    ]
+    write_text(out / "index.toml", "\n".join(index) + "\n")
+    progress(f"tables {kit.value}: {len(work)} runs in {time.monotonic() - started:.0f} s on {jobs} workers")
+    return tables

@@ -2,16 +2,16 @@
 
 `saa-size` sizes `chopamp`, a chopper-stabilized, gain-boosted, PMOS-input folded-cascode op amp with its own constant-gm bias and clock generator, for least area on sky130A and ihp-sg13g2. It writes a SPICE netlist, a GDS and a LEF per cell, and each layout is judged by the machine's sign-off command.
 
-This release draws the first two cells of the macro on sky130A, the common-centroid input pair and the input chopper, at provisional sizes. The sizer, its tables and the other cells follow.
+This release draws the first two cells of the macro on sky130A, the common-centroid input pair and the input chopper, at provisional sizes, and builds the gm/ID tables of both kits that the sizer will read. The sizer and the other cells follow.
 
 ## Setting up and building
 
-On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two commands install the project, build every netlist, GDS and LEF, and run the tests:
+On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two commands install the project, build every netlist, GDS and LEF and the gm/ID tables, and run the tests:
 
-    make install all
+    make install all tables
     make test
 
-`make install` makes a venv in `.venv` with the pinned packages of `requirements.txt`. gdstk 1.0.3 is served by PyPI and is the version used.
+`make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`.
 
 ## Tools the project needs
 
@@ -19,8 +19,9 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two co
 |---|---|
 | Python 3.11 with venv | the package and its tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and benches |
-| Magic, netgen, KLayout, ngspice | called by `signoff` |
-| sky130A under `PDK_ROOT` | rules, models and decks |
+| Magic, netgen, KLayout | called by `signoff` |
+| ngspice | called by `signoff`, the gm/ID tables and the kit probes |
+| sky130A and ihp-sg13g2 under `PDK_ROOT` | rules, models and decks |
 
 `signoff run signoff/chopamp_sky130.toml` (or `make signoff`) judges the drawn cells. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, the list of what is not met or not built yet.
 
@@ -37,6 +38,39 @@ Both cells are drawn so that a half turn about the cell center maps the layout o
 
 The sizes are provisional and kept in `saa_size/provisional.py` until the sizer writes them. Each generated netlist says so in its second line.
 
+## gm/ID tables
+
+`saa-size tables --kit KIT` (or `make tables` for both kits) sweeps every MOSFET of the kit in ngspice and writes one table per device to `build/tables/KIT/DEVICE.npz`, with a plot `DEVICE_tt.png` beside it. The tables are build output and are not committed. Both kits' models depend strongly on finger width, so each tabled finger width is held apart, and a lookup is made for one of them only.
+
+| kit | devices | finger widths | L | VGS | VDS | VSB |
+|---|---|---|---|---|---|---|
+| sky130A | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | 1, 2, 4 µm | minimum, then 0.18 to 4 µm, 11 values (8 for pfet_01v8_lvt) | 0 to 1.98 V in 20 mV steps | 0.09 to 1.98 V in 90 mV steps | 0 to 0.8 V in 0.2 V steps |
+| ihp-sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 1, 2, 4 µm | minimum, then 0.18 to 4 µm, 11 values | 0 to 1.32 V in 15 mV steps | 0.06 to 1.32 V in 60 mV steps | 0 to 0.6 V in 0.15 V steps |
+
+Voltages are magnitudes, so a PMOS is swept with its gate and drain below its source. Every device is tabled at five process and temperature points, which cover the locked corners and the crossings:
+
+| point | process | temperature |
+|---|---|---|
+| `tt` | tt | 27 °C |
+| `ss_cold`, `ss_hot` | ss | -40 °C, 125 °C |
+| `ff_cold`, `ff_hot` | ff | -40 °C, 125 °C |
+
+One ngspice run covers one device at one point, with every finger width and length as its own instance, so that the models load once. The runs share the cores, one worker and one ngspice thread each. Each run keeps its deck and log in `build/tables/runs/KIT/GRID/DEVICE_POINT/`. A failed run is an error that names the device, the point and the log, and no table is written until every run of the build has passed.
+
+| stored quantity | meaning |
+|---|---|
+| `id_w` | drain current per µm of finger width, A/µm |
+| `gm_id` | gm/ID, 1/V |
+| `gm_gds` | intrinsic gain gm/gds |
+| `cgg_w` | gate capacitance with both overlaps per µm of finger width, F/µm |
+| `vt` | threshold voltage magnitude from the model's operating point, V |
+
+The currents, gm and gds are the model's own operating-point values, without the drop across the source and drain resistances. A table whose gm/ID passes 1/UT at the temperature of its point is rejected when it is built or loaded.
+
+`Tables.load(Kit.SKY130).lookup(device, point, finger_width_um, l_um, gm_id, vds, vsb)` returns ID/W, gm/gds, cgg/W, VT and VGS at the given gm/ID. It interpolates linearly in VDS and VSB, linearly in log L between the two tabled lengths around L, and along each curve linearly in gm/ID, with ID/W taken in log. A curve is read from its greatest gm/ID up to the top of the VGS sweep, and the gm/ID is met at the highest VGS that reaches it. pfet_01v8 has a shoulder near its threshold where gm/ID rises again with VGS, and the highest crossing is the one on the strong-inversion side. A finger width that is not tabled, or an L, VDS, VSB or gm/ID outside the table, is an error.
+
+A reduced table of every device, made by the same command on a small grid, is committed in `tests/cases/tables/` for the unit tests. `make cases` rebuilds it. `tests/test_tables.py` holds a grid point of each kit, at two finger widths, against a separate ngspice operating point of the same device within 1%, and the gate capacitance against the AC gate current of a single device within 3%. It also reads the full tables, so `make tables` must run before `make test`.
+
 ## Views
 
 | view | path | committed |
@@ -44,6 +78,7 @@ The sizes are provisional and kept in `saa_size/provisional.py` until the sizer 
 | SPICE netlist | `cells/sky130A/CELL.spice` | yes, generated by `python -m saa_size.build netlist` |
 | GDS | `build/sky130A/gds/CELL.gds` | no |
 | LEF | `cells/sky130A/CELL.lef`, built as `build/sky130A/lef/CELL.lef` | yes, `make views` copies the built one, and `signoff run` holds them equal |
+| gm/ID table and its plot | `build/tables/KIT/DEVICE.npz`, `build/tables/KIT/DEVICE_tt.png` | no |
 
 ## Kit probes
 
@@ -51,7 +86,7 @@ The sizes are provisional and kept in `saa_size/provisional.py` until the sizer 
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step.
+`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time.
 
 ## Documents
 
