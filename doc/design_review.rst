@@ -355,7 +355,7 @@ restated yet.
      - Partly built. ``test_table_points_against_a_separate_operating_point``
        holds a grid point of each kit at 1 and 2 µm fingers against a
        separate ngspice operating point within 1%, and
-       ``test_requests_off_the_table_fail`` rejects a finger width that is
+       ``test_requests_just_off_the_table_fail`` rejects a finger width that is
        not tabled. The sizing and drawing at a tabled width stay open under
        ``unbuilt:sizer:chopamp:sky130A`` and
        ``unbuilt:sizer:chopamp:ihp-sg13g2``.

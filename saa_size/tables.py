@@ -366,6 +366,7 @@ def _sweep_deck(kit, device, point, grid, library, generator):
         f".lib {library} {kit.model_section(point.process)}",
         f".temp {point.temp_c:g}",
     ]
+    # one instance per finger width and length
     saves = ["v(g)", "v(d)"]
     names = {}
     for w, width in enumerate(grid.finger_widths_um):
@@ -379,6 +380,7 @@ def _sweep_deck(kit, device, point, grid, library, generator):
     lines += ["vd d 0 0", "vg g 0 0", "vb b 0 0"]
     lines += [f".save {name}" for name in saves]
 
+    # one nested sweep per VSB
     lines += [".control", "set filetype=binary"]
     for index, vsb in enumerate(grid.vsb):
         # a PMOS sees its gate and drain below its source and its body above
@@ -413,6 +415,8 @@ def _sweep(kit, device, point, grid, folder, library, ngspice, pdk_root, generat
     shape = (len(grid.finger_widths_um), len(lengths), len(grid.vsb), vds.size, vgs.size)
     data = {name: np.zeros(shape) for name in QUANTITIES}
     probe = _PROBES[kit]
+
+    # read each sweep back
     for s in range(len(grid.vsb)):
         raw = folder / f"vsb{s}.raw"
         try:
@@ -499,6 +503,7 @@ def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=Non
     if jobs < 1:
         raise TableError(f"at least one worker is needed, got {jobs}")
 
+    # one run per device and point
     generator = f"saa-size tables --kit {kit.value} --grid {grid}"
     work = [(device, point) for device in devices for point in chosen_points]
     started = time.monotonic()
@@ -537,6 +542,7 @@ def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=Non
         tables[device] = DeviceTable(
             kit, device, chosen_points, axes, data, grid=grid, generator=generator, source=f"{device} of {kit.value}",
         )
+    # tables, plots and index
     for device, table in tables.items():
         table.save(out / f"{device}.npz")
         if plots and any(point.name == "tt" for point in chosen_points):

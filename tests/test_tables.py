@@ -339,22 +339,27 @@ def test_missing_garbled_and_mismatched_tables_fail(tmp_path):
             DeviceTable.load(path, Kit.SKY130, "nfet_01v8")
 
 
-def test_requests_off_the_table_fail():
+def test_requests_just_off_the_table_fail():
     tables = committed(Kit.SKY130)
+    table = tables.device("nfet_01v8")
+    least, greatest = table.gm_id_range("tt", 1.0, 1.0, vds=0.99, vsb=0.0)
+    assert tables.lookup("nfet_01v8", "tt", 1.0, 1.0, greatest - 0.01, vds=0.99, vsb=0.0).vgs > 0
     with pytest.raises(TableError, match="no table for device 'nfet_5v0'"):
         tables.lookup("nfet_5v0", "tt", 1.0, 1.0, 15.0, vds=0.99, vsb=0.0)
     with pytest.raises(TableError, match="finger width 4 um of nfet_01v8 is not tabled, the tabled widths are 1, 2 um"):
         tables.lookup("nfet_01v8", "tt", 4.0, 1.0, 15.0, vds=0.99, vsb=0.0)
-    with pytest.raises(TableError, match="L of 1.2 lies outside"):
-        tables.lookup("nfet_01v8", "tt", 1.0, 1.2, 15.0, vds=0.99, vsb=0.0)
-    with pytest.raises(TableError, match="VDS of 0.3 lies outside"):
-        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, 15.0, vds=0.3, vsb=0.0)
-    with pytest.raises(TableError, match="VSB of -0.1 lies outside"):
-        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, 15.0, vds=0.99, vsb=-0.1)
+    with pytest.raises(TableError, match="L of 1.001 lies outside the table's 0.15 to 1"):
+        tables.lookup("nfet_01v8", "tt", 1.0, 1.001, 15.0, vds=0.99, vsb=0.0)
+    with pytest.raises(TableError, match="VDS of 0.494 lies outside the table's 0.495 to 1.98"):
+        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, 15.0, vds=0.494, vsb=0.0)
+    with pytest.raises(TableError, match="VSB of -0.001 lies outside"):
+        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, 15.0, vds=0.99, vsb=-0.001)
     with pytest.raises(TableError, match="no point 'ss'"):
         tables.lookup("nfet_01v8", "ss", 1.0, 1.0, 15.0, vds=0.99, vsb=0.0)
-    with pytest.raises(TableError, match="gm/ID of 45 /V lies outside"):
-        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, 45.0, vds=0.99, vsb=0.0)
+    with pytest.raises(TableError, match="lies outside"):
+        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, greatest + 0.01, vds=0.99, vsb=0.0)
+    with pytest.raises(TableError, match="lies outside"):
+        tables.lookup("nfet_01v8", "tt", 1.0, 1.0, least - 0.01, vds=0.99, vsb=0.0)
 
 
 def test_unknown_kits_devices_grids_and_points_fail(tmp_path, capsys):
