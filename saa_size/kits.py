@@ -96,14 +96,15 @@ class Kit(enum.Enum):
     def device_names(self):
         return tuple(self.data.devices)
 
-    def model_name(self, device):
+    def _entry(self, entries, name, what):
         try:
-            return self.data.devices[device]
+            return entries[name]
         except KeyError:
-            known = ", ".join(self.data.devices)
-            raise KitError(
-                f"kit {self.value} has no device '{device}', known devices are {known}"
-            ) from None
+            known = ", ".join(entries)
+            raise KitError(f"kit {self.value} has no {what} '{name}', known are {known}") from None
+
+    def model_name(self, device):
+        return self._entry(self.data.devices, device, "device")
 
     def minimum_length_um(self, device):
         self.model_name(device)
@@ -121,11 +122,7 @@ class Kit(enum.Enum):
         return tuple(self.data.minimum_length_um)
 
     def model_section(self, name):
-        try:
-            return self.data.model_sections[name]
-        except KeyError:
-            known = ", ".join(self.data.model_sections)
-            raise KitError(f"kit {self.value} has no model section '{name}', known are {known}") from None
+        return self._entry(self.data.model_sections, name, "model section")
 
     def pdk_root(self, pdk_root=None):
         root = pdk_root or os.environ.get("PDK_ROOT")

@@ -26,7 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "tables"
 BUILT = ROOT / "build" / "tables"
 
-# a grid point of each device, in moderate to strong inversion, with the device written out by hand
+# a grid point of each device in moderate inversion, with decks that this test writes itself
+# rather than the tables' deck writer
 SECOND_SIMULATION = {
     Kit.SKY130: {
         "point": "ss_hot",

@@ -86,7 +86,7 @@ A reduced table of every device, made by the same command on a small grid, is co
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time.
+`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built.
 
 ## Documents
 
