@@ -254,17 +254,21 @@ class DeviceTable:
         vds_weights = _bracket(self.vds, vds, "VDS")
         return [(weight, self._curves(p, w, l, vsb_weights, vds_weights)) for l, weight in lengths]
 
-    def gm_id_range(self, point, finger_width_um, l_um, vds, vsb):
+    @staticmethod
+    def _range(corners):
         # a gm/ID between two tabled lengths must lie on both of their curves
         least, greatest = -math.inf, math.inf
-        for _, curves in self._corners(point, finger_width_um, l_um, vds, vsb):
+        for _, curves in corners:
             least = max(least, float(curves["gm_id"][-1]))
             greatest = min(greatest, float(curves["gm_id"].max()))
         return least, greatest
 
+    def gm_id_range(self, point, finger_width_um, l_um, vds, vsb):
+        return self._range(self._corners(point, finger_width_um, l_um, vds, vsb))
+
     def lookup(self, point, finger_width_um, l_um, gm_id, vds, vsb):
         corners = self._corners(point, finger_width_um, l_um, vds, vsb)
-        least, greatest = self.gm_id_range(point, finger_width_um, l_um, vds, vsb)
+        least, greatest = self._range(corners)
         if not least <= gm_id <= greatest:
             raise TableError(
                 f"gm/ID of {gm_id:g} /V lies outside the {least:.3f} to {greatest:.3f} /V that {self.device} "

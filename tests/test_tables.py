@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -58,12 +57,10 @@ def committed(kit):
 
 def run_ngspice(kit, folder, deck):
     (folder / "deck.spice").write_text(deck)
-    spice.prepare(kit, folder)
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, env=spice.environment(kit),
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    log = folder / "ngspice.log"
+    status = spice.run(kit, folder, "deck.spice", log)
+    assert status == 0, log.read_text()
+    return log.read_text()
 
 
 @pytest.mark.parametrize("kit", list(Kit), ids=lambda kit: kit.value)
