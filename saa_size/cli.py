@@ -2,7 +2,8 @@ import argparse
 import sys
 
 from .kits import Kit, KitError
-from .tables import TableError, available_cores, build_tables
+from .spice import available_cores
+from .tables import TableError, build_tables
 
 
 def _tables(args):

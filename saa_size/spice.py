@@ -1,9 +1,23 @@
 import os
+import shutil
 import subprocess
+
+from .kits import Kit
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+# where ngspice keeps each model's operating point, and the names of its overlap capacitances
+PROBES = {
+    Kit.SKY130: {"path": "@m.{instance}.m{model}", "current": "id", "overlaps": ("cgso", "cgdo")},
+    Kit.SG13G2: {"path": "@n.{instance}.n{model}", "current": "ids", "overlaps": ("cgsol", "cgdol")},
+}
+
+
+def available_cores():
+    return len(os.sched_getaffinity(0))
 
 
 def prepare(kit, folder, pdk_root=None):
@@ -32,3 +46,19 @@ def run(kit, folder, deck, log, ngspice="ngspice", pdk_root=None):
             ).returncode
         except OSError as error:
             raise SpiceError(f"ngspice could not start: {error}") from None
+
+
+def run_deck(kit, folder, deck, where, ngspice="ngspice", pdk_root=None):
+    # a fresh folder each time, so that no raw file of an earlier run is read back
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.spice").write_text(deck)
+    log = folder / "ngspice.log"
+    try:
+        status = run(kit, folder, "deck.spice", log, ngspice=ngspice, pdk_root=pdk_root)
+    except SpiceError as error:
+        raise SpiceError(f"{error}, for {where}") from None
+    if status != 0:
+        raise SpiceError(f"ngspice failed for {where} with exit {status}, see {log}")
+    return log

@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -81,13 +79,6 @@ GRIDS = {
         "reduced": Grid("reduced", (1.0, 2.0), (1.0,), 23, 4, (0.0, 0.3)),
     },
 }
-
-# where ngspice keeps each model's operating point, and the names of its overlap capacitances
-_PROBES = {
-    Kit.SKY130: {"path": "@m.{instance}.m{model}", "current": "id", "overlaps": ("cgso", "cgdo")},
-    Kit.SG13G2: {"path": "@n.{instance}.n{model}", "current": "ids", "overlaps": ("cgsol", "cgdol")},
-}
-
 
 def _high_supply(kit):
     return round(kit.supply_range_v[1], 3)
@@ -362,7 +353,7 @@ class Tables:
 def _sweep_deck(kit, device, point, grid, library, generator):
     model = kit.model_name(device)
     sign = -1.0 if kit.is_pmos(device) else 1.0
-    probe = _PROBES[kit]
+    probe = spice.PROBES[kit]
     vgs, vds = grid.vgs(kit), grid.vds(kit)
 
     lines = [
@@ -400,25 +391,18 @@ def _sweep_deck(kit, device, point, grid, library, generator):
 
 def _sweep(kit, device, point, grid, folder, library, ngspice, pdk_root, generator):
     where = f"{device} at {point.name}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     deck, names = _sweep_deck(kit, device, point, grid, library, generator)
-    (folder / "deck.spice").write_text(deck)
-    log = folder / "ngspice.log"
     try:
-        status = spice.run(kit, folder, "deck.spice", log, ngspice=ngspice, pdk_root=pdk_root)
+        log = spice.run_deck(kit, folder, deck, where, ngspice=ngspice, pdk_root=pdk_root)
     except spice.SpiceError as error:
-        raise TableError(f"{error}, for {where}") from None
-    if status != 0:
-        raise TableError(f"ngspice failed for {where} with exit {status}, see {log}")
+        raise TableError(str(error)) from None
 
     sign = -1.0 if kit.is_pmos(device) else 1.0
     vgs, vds = grid.vgs(kit), grid.vds(kit)
     lengths = grid.lengths_for(kit, device)
     shape = (len(grid.finger_widths_um), len(lengths), len(grid.vsb), vds.size, vgs.size)
     data = {name: np.zeros(shape) for name in QUANTITIES}
-    probe = _PROBES[kit]
+    probe = spice.PROBES[kit]
 
     # read each sweep back
     for s in range(len(grid.vsb)):
@@ -485,10 +469,6 @@ def _plot(table, path):
     plt.close(figure)
 
 
-def available_cores():
-    return len(os.sched_getaffinity(0))
-
-
 def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=None, plots=True,
                  runs=None, ngspice="ngspice", pdk_root=None, progress=print):
     if not isinstance(kit, Kit):
@@ -503,7 +483,7 @@ def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=Non
     library = kit.model_library(pdk_root)
     if not library.is_file():
         raise TableError(f"the model library {library} of {kit.value} is missing")
-    jobs = jobs or available_cores()
+    jobs = jobs or spice.available_cores()
     if jobs < 1:
         raise TableError(f"at least one worker is needed, got {jobs}")
 

@@ -374,21 +374,14 @@ def test_unknown_kits_devices_grids_and_points_fail(tmp_path, capsys):
     assert not any(tmp_path.iterdir())
 
 
-def fake_ngspice(folder, body):
-    script = folder / "fake_ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(script)
-
-
-def test_a_failed_ngspice_run_names_device_point_and_log_and_writes_no_table(tmp_path):
+def test_a_failed_ngspice_run_names_device_point_and_log_and_writes_no_table(tmp_path, fake_ngspice):
     out = tmp_path / "tables"
     for body, message in (("exit 3", "ngspice failed for sg13_lv_nmos at tt with exit 3"),
                           ("exit 0", "ngspice left no usable sweep for sg13_lv_nmos at tt")):
         with pytest.raises(TableError, match=message) as failure:
             build_tables(
                 Kit.SG13G2, out=out, grid="reduced", devices=["sg13_lv_nmos"], points=["tt"],
-                runs=tmp_path / "runs", ngspice=fake_ngspice(tmp_path, body), progress=lambda message: None,
+                runs=tmp_path / "runs", ngspice=fake_ngspice(body), progress=lambda message: None,
             )
         assert str(tmp_path / "runs" / "sg13_lv_nmos_tt" / "ngspice.log") in str(failure.value)
         assert not out.exists()
