@@ -18,9 +18,9 @@ by the resistor probe of R3. S2, S3 and S4 need the amplifier and its benches,
 which are not built.
 
 Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A,
-and the gm/ID tables of both kits are built. The sizer, the mismatch fit, the
-benches, ``saa-size verify``, the planted faults and the crossing runs are not
-built, so most rows are not covered by a test yet. Each row names the part
+and the gm/ID tables and the mismatch fits of both kits are built. The sizer,
+the benches, ``saa-size verify``, the planted faults and the crossing runs are
+not built, so most rows are not covered by a test yet. Each row names the part
 that will carry it and the rows of the pending list, ``signoff/pending``, under
 which it stays open. Where the
 fix of a second-review case belongs to a part that is not built, its rule is

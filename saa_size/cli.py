@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from .kits import Kit, KitError
+from .mismatch import DEFAULT_PAIRS, DEFAULT_SAMPLES, DEFAULT_SEED, MismatchError, fit_mismatch
 from .spice import available_cores
 from .tables import TableError, build_tables
 
@@ -12,6 +13,11 @@ def _tables(args):
         kit, out=args.out, grid=args.grid, devices=args.devices, points=args.points, jobs=args.jobs,
         plots=not args.no_plots,
     )
+
+
+def _fit_mismatch(args):
+    kit = Kit.from_name(args.kit)
+    fit_mismatch(kit, pairs=args.pairs, samples=args.samples, seed=args.seed, out=args.out, jobs=args.jobs)
 
 
 def main(argv=None):
@@ -28,10 +34,19 @@ def main(argv=None):
     tables.add_argument("--no-plots", action="store_true", help="write no plots beside the tables")
     tables.set_defaults(run=_tables)
 
+    fit = commands.add_parser("fit-mismatch", help="fit A_VT and A_beta of a kit's MOSFETs from pair Monte Carlo runs")
+    fit.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    fit.add_argument("--pairs", type=int, default=DEFAULT_PAIRS, help=f"pair geometries per device, {DEFAULT_PAIRS} by default")
+    fit.add_argument("--samples", type=int, default=DEFAULT_SAMPLES, help=f"Monte Carlo pairs per geometry, {DEFAULT_SAMPLES} by default")
+    fit.add_argument("--seed", type=int, default=DEFAULT_SEED, help=f"seed of the first run, {DEFAULT_SEED} by default")
+    fit.add_argument("--out", help="file of the fit, tables/KIT/mismatch.toml by default")
+    fit.add_argument("--jobs", type=int, help=f"ngspice workers, {available_cores()} here by default")
+    fit.set_defaults(run=_fit_mismatch)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (KitError, TableError, OSError) as error:
+    except (KitError, TableError, MismatchError, OSError) as error:
         print(f"saa-size: error: {error}", file=sys.stderr)
         return 1
     return 0

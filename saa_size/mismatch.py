@@ -1,0 +1,507 @@
+import math
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .devices import Mosfet
+from .files import write_text
+from .kits import Kit, KitError
+from .netlist import mosfet_line
+from .raw import RawError, read_raw
+from . import spice
+
+FORMAT = "saa-size mismatch fit 1"
+DEFAULT_ROOT = Path(__file__).resolve().parent.parent / "tables"
+RUNS = Path("build/mismatch/runs")
+DEFAULT_PAIRS = 8
+DEFAULT_SAMPLES = 200
+DEFAULT_SEED = 1
+LEAST_PAIRS = 3
+LEAST_SAMPLES = 10
+CONFIDENCE = 0.95
+TEMPERATURE_C = 27.0
+OVERDRIVE_V = 0.3
+
+# pair geometries run from a narrow, minimum-length device to 5 um by 4 um, which is 20 um2
+SMALLEST_WIDTH_UM = 0.5
+LARGEST_WIDTH_UM = 5.0
+LARGEST_LENGTH_UM = 4.0
+
+# the threshold's share of each device's current is taken out with a cubic in its own threshold
+THRESHOLD_DEGREE = 3
+
+
+class MismatchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Coefficient:
+    value: float
+    low: float
+    high: float
+    residual: float
+
+    @property
+    def near_zero(self):
+        return self.low <= 0.0
+
+    @property
+    def sizing(self):
+        # a coefficient that may be zero is sized at its upper bound
+        return self.high if self.near_zero else self.value
+
+    def describe(self, unit):
+        if self.near_zero:
+            return f"near zero, below {self.high:.4g} {unit}, residual {self.residual:.3g}"
+        return f"{self.value:.4g} {unit}, {self.low:.4g} to {self.high:.4g}, residual {self.residual:.3g}"
+
+
+@dataclass(frozen=True)
+class PairResult:
+    w_um: float
+    l_um: float
+    seed: int
+    sigma_vt_mv: float
+    sigma_beta_percent: float
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um
+
+
+@dataclass(frozen=True)
+class DeviceFit:
+    device: str
+    pairs: tuple
+    a_vt_mv_um: Coefficient
+    a_beta_percent_um: Coefficient
+
+
+@dataclass(frozen=True)
+class Settings:
+    samples: int
+    seed: int
+    temperature_c: float
+    overdrive_v: float
+    vds_v: float
+
+
+def student_t_quantile(probability, freedom):
+    if not 0.5 < probability < 1.0 or freedom < 1:
+        raise MismatchError(f"no t quantile for probability {probability} and {freedom} degrees of freedom")
+    scale = math.exp(math.lgamma((freedom + 1) / 2) - math.lgamma(freedom / 2)) / math.sqrt(freedom * math.pi)
+
+    def share_above_zero(t):
+        x = np.linspace(0.0, t, 4001)
+        y = scale * (1.0 + x * x / freedom) ** (-(freedom + 1) / 2)
+        return (x[1] - x[0]) / 3 * (y[0] + y[-1] + 4 * y[1:-1:2].sum() + 2 * y[2:-1:2].sum())
+
+    low, high = 0.0, 1000.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if share_above_zero(middle) < probability - 0.5:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fit_coefficient(areas_um2, sigmas, samples, confidence=CONFIDENCE):
+    areas = np.asarray(areas_um2, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    if areas.ndim != 1 or areas.shape != sigmas.shape:
+        raise MismatchError("the areas and sigmas of a fit must be lists of one length")
+    if areas.size < LEAST_PAIRS:
+        raise MismatchError(f"a fit needs at least {LEAST_PAIRS} pair geometries, got {areas.size}")
+    if not np.all(np.isfinite(areas)) or np.any(areas <= 0):
+        raise MismatchError("every pair area of a fit must be a positive number")
+    if not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
+        raise MismatchError("every sigma of a fit must be a number of at least zero")
+    if samples < LEAST_SAMPLES:
+        raise MismatchError(f"a fit needs at least {LEAST_SAMPLES} samples per pair geometry, got {samples}")
+
+    # Weighting each sigma by its sampling variance at the fitted value, sigma^2 / (2 (n - 1)),
+    # makes the least-squares estimate the mean of each geometry's own coefficient.
+    own = sigmas * np.sqrt(areas)
+    value = float(own.mean())
+    count = own.size
+
+    # the sampling error or the scatter about the fit, whichever is larger
+    sampling = value / math.sqrt(2.0 * (samples - 1) * count)
+    scatter = float(own.std(ddof=1)) / math.sqrt(count)
+    error = max(sampling, scatter)
+    half_width = student_t_quantile((1.0 + confidence) / 2, count - 1) * error
+    residual = float(np.sqrt(np.mean((own - value) ** 2)))
+    return Coefficient(value, value - half_width, value + half_width, residual)
+
+
+def pair_sigmas(vt_first, vt_second, current_first, current_second):
+    vt_first, vt_second = np.asarray(vt_first, dtype=float), np.asarray(vt_second, dtype=float)
+    current_first, current_second = np.asarray(current_first, dtype=float), np.asarray(current_second, dtype=float)
+    if not vt_first.shape == vt_second.shape == current_first.shape == current_second.shape or vt_first.ndim != 1:
+        raise MismatchError("the thresholds and currents of a pair set must be lists of one length")
+    if vt_first.size < LEAST_SAMPLES:
+        raise MismatchError(f"at least {LEAST_SAMPLES} pairs are needed, got {vt_first.size}")
+    values = np.concatenate([vt_first, vt_second, current_first, current_second])
+    if not np.all(np.isfinite(values)):
+        raise MismatchError("a threshold or current of the pair set is not a number")
+    if np.any(current_first <= 0) or np.any(current_second <= 0):
+        raise MismatchError("every current of the pair set must be positive")
+
+    vt = np.concatenate([vt_first, vt_second])
+    spread = float(vt.std())
+    if spread == 0.0:
+        raise MismatchError("the thresholds do not vary, so the mismatch models did not act")
+
+    # the current left over once each device's own threshold is accounted for is its beta
+    z = (vt - vt.mean()) / spread
+    log_current = np.log(np.concatenate([current_first, current_second]))
+    beta = log_current - np.polyval(np.polyfit(z, log_current, THRESHOLD_DEGREE), z)
+    count = vt_first.size
+    delta_vt = vt_first - vt_second
+    delta_beta = beta[:count] - beta[count:]
+    return float(delta_vt.std(ddof=1)), float(delta_beta.std(ddof=1))
+
+
+def geometries(kit, device, pairs):
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < LEAST_PAIRS:
+        raise MismatchError(f"at least {LEAST_PAIRS} pair geometries per device are needed for a fit, got {pairs}")
+    minimum = kit.minimum_length_um(device)
+    shapes = []
+    for index in range(pairs):
+        step = index / (pairs - 1)
+        width = SMALLEST_WIDTH_UM * (LARGEST_WIDTH_UM / SMALLEST_WIDTH_UM) ** step
+        length = minimum * (LARGEST_LENGTH_UM / minimum) ** step
+        shapes.append((round(width, 2), round(length, 2)))
+    return shapes
+
+
+def _vds(kit):
+    return round(kit.supply_v / 2, 3)
+
+
+def _pair_deck(kit, device, width, length, samples, seed, library, generator):
+    model = kit.model_name(device)
+    sign = -1.0 if kit.is_pmos(device) else 1.0
+    probe = spice.PROBES[kit]
+    vds = _vds(kit)
+    names = [f"a{index}" for index in range(samples)] + [f"b{index}" for index in range(samples)]
+    paths = [probe["path"].format(instance=f"x{name}", model=model) for name in names]
+
+    lines = [
+        f"* {samples} pairs of {device}, W = {width:g} um, L = {length:g} um, generated by {generator}; "
+        "edit the generator, not this file",
+        f".lib {library} {kit.model_section('mismatch')}",
+        f".temp {TEMPERATURE_C:g}",
+        f".option seed={seed}",
+    ]
+    for name in names:
+        lines.append(mosfet_line(Mosfet(name, kit, device, drain="d", gate="g", source="0", body="0", w_um=width, l_um=length)))
+    lines += [f"vd d 0 {sign * vds:g}", f"vg g 0 {sign * vds:g}", ".save v(g)"]
+    lines += [f".save {path}[{parameter}]" for path in paths for parameter in ("vth", probe["current"])]
+
+    # The first operating point finds the mean threshold, and the gate is then set a fixed
+    # overdrive above it, so that every geometry is read in strong inversion.
+    lines += [".control", "set filetype=binary", "op", "let total = 0"]
+    lines += [f"let total = total + abs({path}[vth])" for path in paths]
+    lines += [
+        f"let drive = {sign:g} * (total / {len(paths)} + {OVERDRIVE_V:g})",
+        "alter vg dc = $&drive",
+        "op",
+        "write pairs.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", paths
+
+
+def _run_pairs(kit, device, width, length, samples, seed, folder, library, ngspice, pdk_root, generator):
+    where = f"{device} at W = {width:g} um, L = {length:g} um"
+    deck, paths = _pair_deck(kit, device, width, length, samples, seed, library, generator)
+    try:
+        log = spice.run_deck(kit, folder, deck, where, ngspice=ngspice, pdk_root=pdk_root)
+    except spice.SpiceError as error:
+        raise MismatchError(str(error)) from None
+
+    probe = spice.PROBES[kit]
+    raw = folder / "pairs.raw"
+    try:
+        vectors = read_raw(raw)
+        vt = np.array([abs(float(vectors[f"{path}[vth]"][0])) for path in paths])
+        current = np.array([abs(float(vectors[f"{path}[{probe['current']}]"][0])) for path in paths])
+        gate = abs(float(vectors["v(g)"][0]))
+    except (RawError, KeyError, IndexError) as error:
+        raise MismatchError(f"ngspice left no usable operating point for {where} ({error}), see {log}") from None
+    finally:
+        raw.unlink(missing_ok=True)
+    if abs(gate - vt.mean() - OVERDRIVE_V) > 0.05:
+        raise MismatchError(f"the gate of {where} sits at {gate:.3f} V, not {OVERDRIVE_V} V above the mean threshold, see {log}")
+    try:
+        sigma_vt, sigma_beta = pair_sigmas(vt[:samples], vt[samples:], current[:samples], current[samples:])
+    except MismatchError as error:
+        raise MismatchError(f"{error}, for {where}, see {log}") from None
+    return PairResult(width, length, seed, _rounded(sigma_vt * 1e3), _rounded(sigma_beta * 100.0))
+
+
+def _rounded(value):
+    # Sigmas are kept to 1e-4 mV or 1e-4 %, below which ngspice's own numerical noise
+    # would decide the last digits, and the fit is made from the kept figures.
+    return float(f"{round(value, 4):.4g}")
+
+
+class Mismatch:
+    def __init__(self, kit, devices, settings, source=""):
+        self.kit = kit
+        self.devices = dict(devices)
+        self.settings = settings
+        self.source = source
+
+    def device(self, name):
+        if name not in self.devices:
+            known = ", ".join(self.devices)
+            raise MismatchError(f"no mismatch fit for device '{name}' of {self.kit.value}, fitted devices are {known}")
+        return self.devices[name]
+
+    def _area(self, w_um, l_um):
+        for name, value in (("W", w_um), ("L", l_um)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise MismatchError(f"{name} must be a positive number of um, got {value!r}")
+        return w_um * l_um
+
+    def sigma_vt_v(self, device, w_um, l_um):
+        fit = self.device(device)
+        return fit.a_vt_mv_um.sizing * 1e-3 / math.sqrt(self._area(w_um, l_um))
+
+    def sigma_beta(self, device, w_um, l_um):
+        fit = self.device(device)
+        return fit.a_beta_percent_um.sizing * 1e-2 / math.sqrt(self._area(w_um, l_um))
+
+    @classmethod
+    def load(cls, kit, path=None):
+        if not isinstance(kit, Kit):
+            raise MismatchError(f"kit must be a Kit, got {kit!r}")
+        path = Path(path) if path is not None else DEFAULT_ROOT / kit.value / "mismatch.toml"
+        if not path.is_file():
+            raise MismatchError(f"{path} is missing, fit it with saa-size fit-mismatch --kit {kit.value}")
+        try:
+            document = tomllib.loads(path.read_text())
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise MismatchError(f"{path} is not a readable mismatch fit: {error}") from None
+        return _parse(document, kit, path)
+
+    def text(self, generator):
+        s = self.settings
+        lines = [
+            f"# generated by {generator}; edit the generator, not this file",
+            f'format = "{FORMAT}"',
+            f'kit = "{self.kit.value}"',
+            f'section = "{self.kit.model_section("mismatch")}"',
+            f"samples = {s.samples}",
+            f"seed = {s.seed}",
+            f"temperature_c = {_number(s.temperature_c)}",
+            f"overdrive_v = {_number(s.overdrive_v)}",
+            f"vds_v = {_number(s.vds_v)}",
+            f"confidence = {_number(CONFIDENCE)}",
+        ]
+        for name, fit in self.devices.items():
+            for key, coefficient in (("a_vt_mv_um", fit.a_vt_mv_um), ("a_beta_percent_um", fit.a_beta_percent_um)):
+                lines += ["", f"[{name}.{key}]"]
+                if coefficient.near_zero:
+                    lines += ["near_zero = true", f"bound = {_number(coefficient.high)}"]
+                else:
+                    lines += [
+                        f"value = {_number(coefficient.value)}",
+                        f"interval = [{_number(coefficient.low)}, {_number(coefficient.high)}]",
+                    ]
+                lines.append(f"residual = {_number(coefficient.residual)}")
+            for pair in fit.pairs:
+                lines += [
+                    "",
+                    f"[[{name}.pairs]]",
+                    f"w_um = {_number(pair.w_um)}",
+                    f"l_um = {_number(pair.l_um)}",
+                    f"seed = {pair.seed}",
+                    f"sigma_vt_mv = {_number(pair.sigma_vt_mv)}",
+                    f"sigma_beta_percent = {_number(pair.sigma_beta_percent)}",
+                ]
+        return "\n".join(lines) + "\n"
+
+
+def _number(value):
+    text = f"{float(value):.4g}"
+    if not any(mark in text for mark in ".en"):
+        text += ".0"
+    return text
+
+
+def _field(table, key, kinds, where):
+    if key not in table:
+        raise MismatchError(f"{where}: the field '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) and bool not in kinds:
+        raise MismatchError(f"{where}: the field '{key}' must not be true or false")
+    if not isinstance(value, kinds):
+        raise MismatchError(f"{where}: the field '{key}' has the wrong type, {value!r}")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise MismatchError(f"{where}: the field '{key}' is not a finite number")
+    return value
+
+
+def _known(table, keys, where):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise MismatchError(f"{where}: unknown field '{unknown[0]}'")
+
+
+def _parse_coefficient(table, where):
+    if not isinstance(table, dict):
+        raise MismatchError(f"{where} must be a table")
+    number = (int, float)
+    residual = float(_field(table, "residual", number, where))
+    if residual < 0:
+        raise MismatchError(f"{where}: the residual must not be negative")
+    if "near_zero" in table:
+        _known(table, ("near_zero", "bound", "residual"), where)
+        if _field(table, "near_zero", (bool,), where) is not True:
+            raise MismatchError(f"{where}: near_zero is written only as true")
+        bound = float(_field(table, "bound", number, where))
+        if bound < 0:
+            raise MismatchError(f"{where}: the bound must not be negative")
+        return Coefficient(0.0, 0.0, bound, residual)
+    _known(table, ("value", "interval", "residual"), where)
+    value = float(_field(table, "value", number, where))
+    interval = _field(table, "interval", (list,), where)
+    if len(interval) != 2 or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in interval):
+        raise MismatchError(f"{where}: the interval must be two numbers")
+    low, high = (float(x) for x in interval)
+    if not 0 < low <= value <= high:
+        raise MismatchError(f"{where}: the interval {low:g} to {high:g} must be above zero and hold the value {value:g}")
+    return Coefficient(value, low, high, residual)
+
+
+def _parse(document, kit, path):
+    where = str(path)
+    settings_keys = ("format", "kit", "section", "samples", "seed", "temperature_c", "overdrive_v", "vds_v", "confidence")
+    if _field(document, "format", (str,), where) != FORMAT:
+        raise MismatchError(f"{where}: the format is not '{FORMAT}'")
+    if _field(document, "kit", (str,), where) != kit.value:
+        raise MismatchError(f"{where}: the fit is of kit {document['kit']}, not {kit.value}")
+    if _field(document, "section", (str,), where) != kit.model_section("mismatch"):
+        raise MismatchError(f"{where}: the fit ran on section {document['section']}, not {kit.model_section('mismatch')}")
+    samples = _field(document, "samples", (int,), where)
+    if samples < LEAST_SAMPLES:
+        raise MismatchError(f"{where}: a fit needs at least {LEAST_SAMPLES} samples, the file has {samples}")
+    settings = Settings(
+        samples=samples,
+        seed=_field(document, "seed", (int,), where),
+        temperature_c=float(_field(document, "temperature_c", (int, float), where)),
+        overdrive_v=float(_field(document, "overdrive_v", (int, float), where)),
+        vds_v=float(_field(document, "vds_v", (int, float), where)),
+    )
+    _field(document, "confidence", (int, float), where)
+    _known(document, settings_keys + kit.mosfet_names, where)
+
+    devices = {}
+    for name in kit.mosfet_names:
+        if name not in document:
+            raise MismatchError(f"{where}: device {name} is missing")
+        table = document[name]
+        if not isinstance(table, dict):
+            raise MismatchError(f"{where}: {name} must be a table")
+        _known(table, ("a_vt_mv_um", "a_beta_percent_um", "pairs"), f"{where} [{name}]")
+        a_vt = _parse_coefficient(_field(table, "a_vt_mv_um", (dict,), f"{where} [{name}]"), f"{where} [{name}.a_vt_mv_um]")
+        a_beta = _parse_coefficient(
+            _field(table, "a_beta_percent_um", (dict,), f"{where} [{name}]"), f"{where} [{name}.a_beta_percent_um]"
+        )
+        entries = _field(table, "pairs", (list,), f"{where} [{name}]")
+        if len(entries) < LEAST_PAIRS:
+            raise MismatchError(f"{where} [{name}]: a fit needs at least {LEAST_PAIRS} pair geometries, the file has {len(entries)}")
+        pairs = []
+        for index, entry in enumerate(entries):
+            at = f"{where} [{name}.pairs] {index + 1}"
+            if not isinstance(entry, dict):
+                raise MismatchError(f"{at} must be a table")
+            _known(entry, ("w_um", "l_um", "seed", "sigma_vt_mv", "sigma_beta_percent"), at)
+            values = {key: float(_field(entry, key, (int, float), at)) for key in ("w_um", "l_um", "sigma_vt_mv", "sigma_beta_percent")}
+            if values["w_um"] <= 0 or values["l_um"] <= 0:
+                raise MismatchError(f"{at}: W and L must be positive")
+            if values["sigma_vt_mv"] < 0 or values["sigma_beta_percent"] < 0:
+                raise MismatchError(f"{at}: a sigma must not be negative")
+            pairs.append(PairResult(values["w_um"], values["l_um"], _field(entry, "seed", (int,), at),
+                                    values["sigma_vt_mv"], values["sigma_beta_percent"]))
+        devices[name] = DeviceFit(name, tuple(pairs), a_vt, a_beta)
+    return Mismatch(kit, devices, settings, source=where)
+
+
+def generator_line(kit, pairs, samples, seed):
+    return f"saa-size fit-mismatch --kit {kit.value} --pairs {pairs} --samples {samples} --seed {seed}"
+
+
+def fit_mismatch(kit, pairs=DEFAULT_PAIRS, samples=DEFAULT_SAMPLES, seed=DEFAULT_SEED, out=None, jobs=None,
+                 runs=None, ngspice="ngspice", pdk_root=None, progress=print):
+    if not isinstance(kit, Kit):
+        raise MismatchError(f"kit must be a Kit, got {kit!r}")
+    for name, value, least in (("samples", samples, LEAST_SAMPLES), ("seed", seed, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise MismatchError(f"{name} must be a whole number of at least {least}, got {value!r}")
+    devices = kit.mosfet_names
+    work = [(device, width, length) for device in devices for width, length in geometries(kit, device, pairs)]
+    out = Path(out) if out is not None else DEFAULT_ROOT / kit.value / "mismatch.toml"
+    runs = Path(runs) if runs is not None else RUNS / kit.value
+    library = kit.model_library(pdk_root)
+    if not library.is_file():
+        raise MismatchError(f"the model library {library} of {kit.value} is missing")
+    jobs = jobs or spice.available_cores()
+    if jobs < 1:
+        raise MismatchError(f"at least one worker is needed, got {jobs}")
+
+    # one run per device and pair geometry, each with a seed of its own
+    generator = generator_line(kit, pairs, samples, seed)
+    started = time.monotonic()
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {
+            pool.submit(
+                _run_pairs, kit, device, width, length, samples, seed + index,
+                runs / f"{device}_{index % pairs}", library, ngspice, pdk_root, generator,
+            ): index
+            for index, (device, width, length) in enumerate(work)
+        }
+        for done, future in enumerate(as_completed(futures), start=1):
+            index = futures[future]
+            device, width, length = work[index]
+            try:
+                results[index] = future.result()
+            except MismatchError as error:
+                failures.append(str(error))
+            progress(f"fit-mismatch {kit.value}: {done} of {len(work)} pairs done ({device}, W = {width:g} um, L = {length:g} um)")
+    if failures:
+        raise MismatchError("; ".join(failures))
+
+    # fit each device
+    fits = {}
+    for number, device in enumerate(devices):
+        pairs_of_device = tuple(results[number * pairs + index] for index in range(pairs))
+        areas = [pair.area_um2 for pair in pairs_of_device]
+        fits[device] = DeviceFit(
+            device, pairs_of_device,
+            fit_coefficient(areas, [pair.sigma_vt_mv for pair in pairs_of_device], samples),
+            fit_coefficient(areas, [pair.sigma_beta_percent for pair in pairs_of_device], samples),
+        )
+    settings = Settings(samples, seed, TEMPERATURE_C, OVERDRIVE_V, _vds(kit))
+    mismatch = Mismatch(kit, fits, settings, source=str(out))
+    write_text(out, mismatch.text(generator))
+    for device, fit in fits.items():
+        progress(f"fit-mismatch {kit.value}: {device} A_VT {fit.a_vt_mv_um.describe('mV um')}")
+        progress(f"fit-mismatch {kit.value}: {device} A_beta {fit.a_beta_percent_um.describe('% um')}")
+    progress(
+        f"fit-mismatch {kit.value}: {len(work)} pairs of {samples} samples in {time.monotonic() - started:.0f} s "
+        f"on {jobs} workers, written to {out}"
+    )
+    return mismatch

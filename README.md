@@ -2,13 +2,13 @@
 
 `saa-size` sizes `chopamp`, a chopper-stabilized, gain-boosted, PMOS-input folded-cascode op amp with its own constant-gm bias and clock generator, for least area on sky130A and ihp-sg13g2. It writes a SPICE netlist, a GDS and a LEF per cell, and each layout is judged by the machine's sign-off command.
 
-This release draws the first two cells of the macro on sky130A, the common-centroid input pair and the input chopper, at provisional sizes, and builds the gm/ID tables of both kits that the sizer will read. The sizer and the other cells follow.
+This release draws the first two cells of the macro on sky130A, the common-centroid input pair and the input chopper, at provisional sizes. It builds the gm/ID tables of both kits and fits their mismatch coefficients, which the sizer will read. The sizer and the other cells follow.
 
 ## Setting up and building
 
-On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two commands install the project, build every netlist, GDS and LEF and the gm/ID tables, and run the tests:
+On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two commands install the project, build every netlist, GDS and LEF, the gm/ID tables and the mismatch fits, and run the tests:
 
-    make install all tables
+    make install all tables fits
     make test
 
 `make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`.
@@ -20,7 +20,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two co
 | Python 3.11 with venv | the package and its tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and benches |
 | Magic, netgen, KLayout | called by `signoff` |
-| ngspice | called by `signoff`, the gm/ID tables and the kit probes |
+| ngspice | called by `signoff`, the gm/ID tables, the mismatch fits and the kit probes |
 | sky130A and ihp-sg13g2 under `PDK_ROOT` | rules, models and decks |
 
 `signoff run signoff/chopamp_sky130.toml` (or `make signoff`) judges the drawn cells. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, the list of what is not met or not built yet.
@@ -71,6 +71,35 @@ The currents, gm and gds are the model's own operating-point values, without the
 
 A reduced table of every device, made by the same command on a small grid, is committed in `tests/cases/tables/` for the unit tests. `make cases` rebuilds it. `tests/test_tables.py` holds a grid point of each kit, at two finger widths, against a separate ngspice operating point of the same device within 1%, and the gate capacitance against the AC gate current of a single device within 3%. It also reads the full tables, so `make tables` must run before `make test`.
 
+## Mismatch fit
+
+`saa-size fit-mismatch --kit KIT --pairs N` runs a Monte Carlo of device pairs on the kit's mismatch models (`tt_mm` on sky130A, `mos_tt_mismatch` on ihp-sg13g2) and fits the Pelgrom coefficients of every MOSFET of the kit:
+
+σ(ΔVT) = A_VT/√(WL) and σ(Δβ/β) = A_β/√(WL)
+
+Each device is run at N pair geometries, with W from 0.5 to 5 µm and L from the device minimum to 4 µm, both in equal ratios, so that W·L runs from near the minimum to 20 µm². One ngspice run holds all the pairs of one geometry, 200 by default (`--samples`), as separate instances, because each instance draws its own mismatch. Every run has a seed of its own, the first run `--seed` (1 by default) and each later run one more, so that the geometries are independent samples and a rebuild gives the same figures. The runs share the cores, one worker and one ngspice thread each, and the command prints how many pairs are done of all.
+
+Each run is at 27 °C with the drain at half the supply. A first operating point finds the mean threshold, and the gate is then set 0.3 V above it, so that every device is in strong inversion. ΔVT is the difference of the models' own thresholds. The log current of each device is fitted by a cubic in its own threshold over all devices of the run, and what is left of each device's log current is its β, so that Δβ/β holds no part that follows the threshold.
+
+The fit weights each geometry's σ by its sampling variance at the fitted value, which makes A the mean of the geometries' own σ·√(WL). The 95% interval uses Student's t with N - 1 degrees of freedom and the larger of the sampling error and the scatter of the geometries about the fit. The residual is the RMS of that scatter. A coefficient whose interval reaches zero is written as near zero with the interval's upper end as its bound, and the sizer uses that bound. N below 3 is an error.
+
+`Mismatch.load(kit)` reads `tables/KIT/mismatch.toml`, and its `sigma_vt_v(device, w_um, l_um)` and `sigma_beta(device, w_um, l_um)` give the pair's σ(ΔVT) in volts and σ(Δβ/β) as a fraction. A missing file, a field that is missing, unknown or of the wrong type, and a fit of another kit are errors that name the file and the field.
+
+The committed fits were written by `make update-fits`, which runs `make fits` (N = 8, 200 samples, seed 1) and copies its output over `tables/KIT/mismatch.toml`:
+
+| kit | device | A_VT (mV·µm) | residual | A_β (%·µm) | residual |
+|---|---|---|---|---|---|
+| sky130A | nfet_01v8 | 7.72 (4.44 to 11.0) | 3.67 | near zero, below 0.0038 | 0.0029 |
+| sky130A | pfet_01v8 | 8.49 (8.13 to 8.85) | 0.31 | near zero, below 0.0002 | 0.0001 |
+| sky130A | nfet_01v8_lvt | 7.79 (7.46 to 8.11) | 0.28 | near zero, below 0.0006 | 0.0005 |
+| sky130A | pfet_01v8_lvt | 15.5 (14.9 to 16.2) | 0.65 | near zero, below 0.0005 | 0.0003 |
+| ihp-sg13g2 | sg13_lv_nmos | 5.54 (5.28 to 5.81) | 0.30 | 0.867 (0.824 to 0.910) | 0.048 |
+| ihp-sg13g2 | sg13_lv_pmos | 3.03 (2.91 to 3.16) | 0.11 | 0.743 (0.645 to 0.841) | 0.109 |
+
+The sky130A cards vary the threshold alone, so every A_β there is near zero. The nfet_01v8 card also scales its threshold spread by factors in 1/L, 1/W and 1/(WL), so its own coefficient falls from 16 mV·µm at the smallest geometry to 5 mV·µm at the largest. The single coefficient therefore overstates large nfet_01v8 devices and understates small ones, as its residual shows. On ihp-sg13g2, A_β also holds the cards' absolute spread of W and L, which does not scale with √(WL).
+
+`make fits` writes `build/mismatch/KIT/mismatch.toml`, and a test holds each equal to the committed file. `tests/test_mismatch.py` also runs one geometry of pfet_01v8 and of sg13_lv_nmos again with a seed of its own, in a deck of its own, and holds its σ(ΔVT) within 15% of the stored geometry, of A_VT/√(WL) and of the card's own figure (√2 times 5.856 mV·µm and 3.9 mV·µm), Its σ(Δβ/β), taken there from each device's gm/ID across the threshold difference, is held within 15% of the stored geometry and of the fit on ihp-sg13g2. On sky130A, what remains of it once its part that follows ΔVT is fitted out must stay below 0.01%.
+
 ## Views
 
 | view | path | committed |
@@ -79,6 +108,7 @@ A reduced table of every device, made by the same command on a small grid, is co
 | GDS | `build/sky130A/gds/CELL.gds` | no |
 | LEF | `cells/sky130A/CELL.lef`, built as `build/sky130A/lef/CELL.lef` | yes, `make views` copies the built one, and `signoff run` holds them equal |
 | gm/ID table and its plot | `build/tables/KIT/DEVICE.npz`, `build/tables/KIT/DEVICE_tt.png` | no |
+| mismatch fit | `tables/KIT/mismatch.toml`, built as `build/mismatch/KIT/mismatch.toml` | yes, `make update-fits` copies the built one |
 
 ## Kit probes
 
@@ -86,7 +116,7 @@ A reduced table of every device, made by the same command on a small grid, is co
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built.
+`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, fits both kits' mismatch with `make fits`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's pair count and time. Held to two cores, `make -B fits` took 99 s for sky130A (32 pair geometries) and 8 s for ihp-sg13g2 (16), and wrote files equal to the committed ones.
 
 ## Documents
 
