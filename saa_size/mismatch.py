@@ -9,7 +9,7 @@ import numpy as np
 
 from .devices import Mosfet
 from .files import write_text
-from .kits import Kit, KitError
+from .kits import Kit
 from .netlist import mosfet_line
 from .raw import RawError, read_raw
 from . import spice
@@ -25,6 +25,7 @@ LEAST_SAMPLES = 10
 CONFIDENCE = 0.95
 TEMPERATURE_C = 27.0
 OVERDRIVE_V = 0.3
+DRIVE_TOLERANCE_V = 0.05
 
 # pair geometries run from a narrow, minimum-length device to 5 um by 4 um, which is 20 um2
 SMALLEST_WIDTH_UM = 0.5
@@ -240,13 +241,20 @@ def _run_pairs(kit, device, width, length, samples, seed, folder, library, ngspi
         raise MismatchError(f"ngspice left no usable operating point for {where} ({error}), see {log}") from None
     finally:
         raw.unlink(missing_ok=True)
-    if abs(gate - vt.mean() - OVERDRIVE_V) > 0.05:
-        raise MismatchError(f"the gate of {where} sits at {gate:.3f} V, not {OVERDRIVE_V} V above the mean threshold, see {log}")
+    check_drive(gate, float(vt.mean()), f"{where}, see {log}")
     try:
         sigma_vt, sigma_beta = pair_sigmas(vt[:samples], vt[samples:], current[:samples], current[samples:])
     except MismatchError as error:
         raise MismatchError(f"{error}, for {where}, see {log}") from None
     return PairResult(width, length, seed, _rounded(sigma_vt * 1e3), _rounded(sigma_beta * 100.0))
+
+
+def check_drive(gate_v, mean_vt_v, where):
+    # the gate must have followed the alter of the control script
+    if abs(gate_v - mean_vt_v - OVERDRIVE_V) > DRIVE_TOLERANCE_V:
+        raise MismatchError(
+            f"the gate sits {gate_v - mean_vt_v:.3f} V above the mean threshold, not {OVERDRIVE_V:g} V, for {where}"
+        )
 
 
 def _rounded(value):

@@ -8,9 +8,9 @@ import pytest
 from saa_size import cli, spice
 from saa_size.kits import Kit
 from saa_size.mismatch import (
-    Coefficient,
     Mismatch,
     MismatchError,
+    check_drive,
     fit_coefficient,
     fit_mismatch,
     geometries,
@@ -137,6 +137,14 @@ def test_pair_sigmas_of_unusable_runs_fail():
         pair_sigmas(spread[:9], spread[:9], np.ones(9), np.ones(9))
 
 
+def test_a_gate_off_its_drive_by_more_than_the_tolerance_fails():
+    check_drive(0.45 + 0.3 + 0.049, 0.45, "a run")
+    check_drive(0.45 + 0.3 - 0.049, 0.45, "a run")
+    for gate in (0.45 + 0.3 + 0.051, 0.45 + 0.3 - 0.051):
+        with pytest.raises(MismatchError, match="not 0.3 V, for a run"):
+            check_drive(gate, 0.45, "a run")
+
+
 def test_geometries_run_from_near_the_minimum_to_twenty_square_microns():
     shapes = geometries(Kit.SKY130, "pfet_01v8_lvt", 8)
     assert shapes[0] == (0.5, 0.35) and shapes[-1] == (5.0, 4.0)
@@ -153,6 +161,7 @@ def test_geometries_run_from_near_the_minimum_to_twenty_square_microns():
         (["--kit", "sky130A", "--pairs", "2"], "at least 3 pair geometries per device are needed for a fit, got 2"),
         (["--kit", "nokit", "--pairs", "8"], "unknown kit 'nokit'"),
         (["--kit", "ihp-sg13g2", "--samples", "9"], "samples must be a whole number of at least 10"),
+        (["--kit", "ihp-sg13g2", "--seed", "0"], "seed must be a whole number of at least 1"),
     ],
 )
 def test_the_command_refuses_bad_arguments(arguments, message, capsys, tmp_path):
