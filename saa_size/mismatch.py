@@ -1,8 +1,8 @@
 import math
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -472,25 +472,19 @@ def fit_mismatch(kit, pairs=DEFAULT_PAIRS, samples=DEFAULT_SAMPLES, seed=DEFAULT
     # one run per device and pair geometry, each with a seed of its own
     generator = generator_line(kit, pairs, samples, seed)
     started = time.monotonic()
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {
-            pool.submit(
-                _run_pairs, kit, device, width, length, samples, seed + index,
-                runs / f"{device}_{index % pairs}", library, ngspice, pdk_root, generator,
-            ): index
-            for index, (device, width, length) in enumerate(work)
-        }
-        for done, future in enumerate(as_completed(futures), start=1):
-            index = futures[future]
-            device, width, length = work[index]
-            try:
-                results[index] = future.result()
-            except MismatchError as error:
-                failures.append(str(error))
-            progress(f"fit-mismatch {kit.value}: {done} of {len(work)} pairs done ({device}, W = {width:g} um, L = {length:g} um)")
-    if failures:
-        raise MismatchError("; ".join(failures))
+    tasks = {
+        index: partial(
+            _run_pairs, kit, device, width, length, samples, seed + index,
+            runs / f"{device}_{index % pairs}", library, ngspice, pdk_root, generator,
+        )
+        for index, (device, width, length) in enumerate(work)
+    }
+
+    def report(done, index):
+        device, width, length = work[index]
+        progress(f"fit-mismatch {kit.value}: {done} of {len(work)} pairs done ({device}, W = {width:g} um, L = {length:g} um)")
+
+    results = spice.run_parallel(tasks, jobs, MismatchError, report)
 
     # fit each device
     fits = {}

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from .kits import Kit
 
@@ -62,3 +63,20 @@ def run_deck(kit, folder, deck, where, ngspice="ngspice", pdk_root=None):
     if status != 0:
         raise SpiceError(f"ngspice failed for {where} with exit {status}, see {log}")
     return log
+
+
+def run_parallel(tasks, jobs, error_type, report):
+    # every task runs to its end, and the failures of all are raised together
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(task): key for key, task in tasks.items()}
+        for done, future in enumerate(as_completed(futures), start=1):
+            key = futures[future]
+            try:
+                results[key] = future.result()
+            except error_type as error:
+                failures.append(str(error))
+            report(done, key)
+    if failures:
+        raise error_type("; ".join(failures))
+    return results

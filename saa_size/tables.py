@@ -1,8 +1,8 @@
 import math
 import time
 import zipfile
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -491,24 +491,17 @@ def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=Non
     generator = f"saa-size tables --kit {kit.value} --grid {grid}"
     work = [(device, point) for device in devices for point in chosen_points]
     started = time.monotonic()
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {
-            pool.submit(
-                _sweep, kit, device, point, chosen, runs / f"{device}_{point.name}",
-                library, ngspice, pdk_root, generator,
-            ): (device, point)
-            for device, point in work
-        }
-        for done, future in enumerate(as_completed(futures), start=1):
-            device, point = futures[future]
-            try:
-                results[device, point.name] = future.result()
-            except TableError as error:
-                failures.append(str(error))
-            progress(f"tables {kit.value}: {done} of {len(work)} runs done ({device} at {point.name})")
-    if failures:
-        raise TableError("; ".join(failures))
+    tasks = {
+        (device, point.name): partial(
+            _sweep, kit, device, point, chosen, runs / f"{device}_{point.name}", library, ngspice, pdk_root, generator,
+        )
+        for device, point in work
+    }
+
+    def report(done, key):
+        progress(f"tables {kit.value}: {done} of {len(work)} runs done ({key[0]} at {key[1]})")
+
+    results = spice.run_parallel(tasks, jobs, TableError, report)
 
     # every table is checked before any is written, so a failed build leaves the old ones whole
     tables = {}
