@@ -1,36 +1,52 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 KIT ?= sky130A
-CELLS := input_pair chopper_in
-SOURCES := $(wildcard saa_size/*.py saa_size/layout/*.py)
+SPEC ?= spec/chopamp.toml
+SIZING ?= build/$(KIT)/chopamp/sizing.json
+CELLS := input_pair chopper_in chopper_fold chopper_load clock_gen bias_gm folded_cascode chopamp
+DRAWN := input_pair chopper_in
+SOURCES := $(wildcard saa_size/*.py saa_size/layout/*.py saa_size/schematic/*.py)
 TABLE_KITS := sky130A ihp-sg13g2
 TABLE_SOURCES := saa_size/tables.py saa_size/raw.py saa_size/kits.py saa_size/netlist.py saa_size/devices.py saa_size/files.py saa_size/spice.py
 FIT_SOURCES := saa_size/mismatch.py saa_size/raw.py saa_size/kits.py saa_size/netlist.py saa_size/devices.py saa_size/files.py saa_size/spice.py
 FIT_PAIRS := 8
 
 NETLISTS := $(CELLS:%=cells/$(KIT)/%.spice)
-GDS := $(CELLS:%=build/$(KIT)/gds/%.gds)
-LEF := $(CELLS:%=build/$(KIT)/lef/%.lef)
+GDS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
+LEF := $(DRAWN:%=build/$(KIT)/lef/%.lef)
+BENCHES := benches/$(KIT)/bias.spice
 
-.PHONY: all install netlists gds lef views tables cases fits update-fits test signoff clean
+.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists gds lef
+all: netlists gds lef benches
 
 install:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	$(VENV)/bin/pip install --quiet --no-deps -e .
 
+# sizes every device and prints the figures, then builds the views through views-from-sizing
+chopamp: build/tables/$(KIT)/index.toml
+	$(VENV)/bin/saa-size chopamp $(SPEC) --kit $(KIT) --objective area --out $(SIZING)
+
+$(SIZING): $(SPEC) $(SOURCES) build/tables/$(KIT)/index.toml
+	$(VENV)/bin/saa-size chopamp $(SPEC) --kit $(KIT) --objective area --out $@ --no-make
+
+views-from-sizing: netlists gds lef benches
 netlists: $(NETLISTS)
 gds: $(GDS)
 lef: $(LEF)
+benches: $(BENCHES)
 
-cells/$(KIT)/%.spice: $(SOURCES)
-	$(PYTHON) -m saa_size.build netlist --kit $(KIT) --cell $* --out $@
+cells/$(KIT)/%.spice: $(SIZING) $(SOURCES)
+	$(PYTHON) -m saa_size.build netlist --kit $(KIT) --cell $* --sizing $(SIZING) --out $@
 
-build/$(KIT)/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m saa_size.build gds --kit $(KIT) --cell $* --out $@
+build/$(KIT)/gds/%.gds: $(SIZING) $(SOURCES)
+	$(PYTHON) -m saa_size.build gds --kit $(KIT) --cell $* --sizing $(SIZING) --out $@
+
+benches/$(KIT)/bias.spice: $(SIZING) $(SOURCES)
+	$(PYTHON) -m saa_size.bias $(SIZING) $@ --kit $(KIT)
 
 build/$(KIT)/lef/%.lef: build/$(KIT)/gds/%.gds $(SOURCES)
 	$(PYTHON) -m saa_size.build lef --kit $(KIT) --cell $* --gds $< --out $@

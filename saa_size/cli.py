@@ -20,6 +20,43 @@ def _fit_mismatch(args):
     fit_mismatch(kit, pairs=args.pairs, samples=args.samples, seed=args.seed, out=args.out, jobs=args.jobs)
 
 
+def _chopamp(args):
+    import subprocess
+
+    from .bias import BiasError
+    from .design import default_path, write_sizing
+    from .layout.primitives import LayoutError
+    from .resistor import ResistorError
+    from .sizing import SizingError, size_chopamp
+    from .spec import Spec, SpecError
+
+    kit = Kit.from_name(args.kit)
+    try:
+        spec = Spec.load(args.spec)
+        result = size_chopamp(spec, kit=kit, objective=args.objective,
+                              progress=(lambda line: print(line, file=sys.stderr)) if args.verbose else None)
+    except (SpecError, SizingError, BiasError, ResistorError, LayoutError) as error:
+        raise ChopampError(str(error)) from None
+    print("\n".join(result.lines))
+    out = args.out or default_path(kit)
+    write_sizing(
+        out, kit, f"saa-size chopamp {args.spec} --kit {kit.value} --objective {args.objective}", result.cells,
+        spec=str(args.spec), area_um2=round(result.area_um2, 1),
+        currents_ua={"tail": round(result.design.tail_a * 1e6, 3), "branch": round(result.design.branch_a * 1e6, 3)},
+        figures=result.figures,
+    )
+    print(f"wrote {out}")
+    if not args.no_make:
+        # the views follow the sizing through make, which knows what each view is made from
+        done = subprocess.run(["make", f"KIT={kit.value}", f"SIZING={out}", "views-from-sizing"])
+        if done.returncode:
+            raise ChopampError(f"make could not build the views from {out}")
+
+
+class ChopampError(RuntimeError):
+    pass
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="saa-size", description="sizes the chopamp op amp for least area")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,10 +80,19 @@ def main(argv=None):
     fit.add_argument("--jobs", type=int, help=f"ngspice workers, {available_cores()} here by default")
     fit.set_defaults(run=_fit_mismatch)
 
+    chopamp = commands.add_parser("chopamp", help="size every device of chopamp and write its sizing and views")
+    chopamp.add_argument("spec", help="the specification, spec/chopamp.toml")
+    chopamp.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    chopamp.add_argument("--objective", default="area", help="area, the least drawn area that meets every row")
+    chopamp.add_argument("--out", help="the sizing to write, build/KIT/chopamp/sizing.json by default")
+    chopamp.add_argument("--no-make", action="store_true", help="write the sizing only, without the views")
+    chopamp.add_argument("--verbose", action="store_true", help="print each step of the search")
+    chopamp.set_defaults(run=_chopamp)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (KitError, TableError, MismatchError, OSError) as error:
+    except (KitError, TableError, MismatchError, ChopampError, OSError) as error:
         print(f"saa-size: error: {error}", file=sys.stderr)
         return 1
     return 0

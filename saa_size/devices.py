@@ -66,6 +66,69 @@ class Mosfet:
     def gate_area_um2(self):
         return self.total_width_um * self.l_um
 
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    kit: Kit
+    device: str
+    plus: str
+    minus: str
+    body: str
+    w_um: float
+    l_um: float
+    role: str = ""
+
+    def __post_init__(self):
+        owner = f"resistor {self.name!r}"
+        if not isinstance(self.kit, Kit):
+            raise DeviceError(f"{owner}: kit must be a Kit, got {self.kit!r}")
+        if not self.kit.is_resistor(self.device):
+            raise DeviceError(f"{owner}: {self.device} is not a resistor of {self.kit.value}")
+        _positive(owner, "W", self.w_um)
+        _positive(owner, "L", self.l_um)
+        for terminal in ("plus", "minus", "body"):
+            _net(owner, terminal, getattr(self, terminal))
+
+    @property
+    def terminals(self):
+        return (self.plus, self.minus, self.body)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    kit: Kit
+    device: str
+    top: str
+    bottom: str
+    w_um: float
+    l_um: float
+    role: str = ""
+
+    def __post_init__(self):
+        owner = f"capacitor {self.name!r}"
+        if not isinstance(self.kit, Kit):
+            raise DeviceError(f"{owner}: kit must be a Kit, got {self.kit!r}")
+        if not self.kit.is_capacitor(self.device):
+            raise DeviceError(f"{owner}: {self.device} is not a capacitor of {self.kit.value}")
+        _positive(owner, "W", self.w_um)
+        _positive(owner, "L", self.l_um)
+        for terminal in ("top", "bottom"):
+            _net(owner, terminal, getattr(self, terminal))
+
+    @property
+    def terminals(self):
+        return (self.top, self.bottom)
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um
+
 
 @dataclass(frozen=True)
 class Instance:
@@ -107,7 +170,7 @@ class Cell:
     def nets(self):
         found = set(self.ports)
         for device in self.devices:
-            found.update((device.drain, device.gate, device.source, device.body))
+            found.update(device.terminals)
         for instance in self.instances:
             found.update(instance.connections)
         return found

@@ -18,6 +18,8 @@ class KitData:
     spice_init: str
     devices: dict
     minimum_length_um: dict
+    resistors: tuple
+    capacitors: tuple
 
 
 _SKY130_DEVICES = {
@@ -26,12 +28,15 @@ _SKY130_DEVICES = {
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+    "res_high_po": "sky130_fd_pr__res_high_po",
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 _SG13G2_DEVICES = {
     "sg13_lv_nmos": "sg13_lv_nmos",
     "sg13_lv_pmos": "sg13_lv_pmos",
     "rppd": "rppd",
+    "cap_cmim": "cap_cmim",
 }
 
 _DATA = {
@@ -49,6 +54,8 @@ _DATA = {
             "nfet_01v8_lvt": 0.15,
             "pfet_01v8_lvt": 0.35,
         },
+        resistors=("res_xhigh_po", "res_high_po"),
+        capacitors=("cap_mim_m3_1",),
     ),
     "ihp-sg13g2": KitData(
         supply_v=1.2,
@@ -59,6 +66,8 @@ _DATA = {
         spice_init="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         devices=_SG13G2_DEVICES,
         minimum_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
+        resistors=("rppd",),
+        capacitors=("cap_cmim",),
     ),
 }
 
@@ -116,6 +125,14 @@ class Kit(enum.Enum):
     def is_pmos(self, device):
         self.minimum_length_um(device)
         return "pfet" in device or "pmos" in device
+
+    def is_resistor(self, device):
+        self.model_name(device)
+        return device in self.data.resistors
+
+    def is_capacitor(self, device):
+        self.model_name(device)
+        return device in self.data.capacitors
 
     @property
     def mosfet_names(self):

@@ -1,4 +1,4 @@
-from .devices import Cell, Mosfet
+from .devices import Capacitor, Cell, Mosfet, Resistor
 from .kits import Kit
 
 
@@ -40,13 +40,28 @@ def mosfet_line(device):
     return " ".join(words)
 
 
+def passive_line(device):
+    if not isinstance(device, (Resistor, Capacitor)):
+        raise NetlistError(f"not a resistor or capacitor: {device!r}")
+    kit = device.kit
+    words = [f"X{device.name}", *device.terminals, kit.model_name(device.device)]
+    words += [f"w={_length(kit, device.w_um)}", f"l={_length(kit, device.l_um)}"]
+    return " ".join(words)
+
+
+def device_line(device):
+    if isinstance(device, Mosfet):
+        return mosfet_line(device)
+    return passive_line(device)
+
+
 def subcircuit(cell, library=None):
     if not isinstance(cell, Cell):
         raise NetlistError(f"not a cell: {cell!r}")
     library = library or {}
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
-        lines.append(mosfet_line(device))
+        lines.append(device_line(device))
 
     # own subcircuits are repeated, never multiplied, because ngspice can drop m= on them
     for instance in cell.instances:

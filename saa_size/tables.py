@@ -120,10 +120,10 @@ def _bracket(axis, value, what, logarithmic=False):
     tolerance = 1e-9 * max(1.0, abs(float(axis[-1])))
     if not axis[0] - tolerance <= value <= axis[-1] + tolerance:
         raise TableError(f"{what} of {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
-    exact = np.flatnonzero(np.abs(axis - value) <= tolerance)
-    if exact.size:
-        return [(int(exact[0]), 1.0)]
     upper = int(np.searchsorted(axis, value))
+    for index in (upper - 1, upper):
+        if 0 <= index < len(axis) and abs(axis[index] - value) <= tolerance:
+            return [(index, 1.0)]
     lower = upper - 1
     low, high, at = float(axis[lower]), float(axis[upper]), float(value)
     if logarithmic:
@@ -226,21 +226,34 @@ class DeviceTable:
             )
         return int(found[0])
 
+    @property
+    def _stacked(self):
+        # every quantity along VGS in one array, ID/W in log, so that a curve is one weighted sum
+        if not hasattr(self, "_stack"):
+            parts = [np.log(self.data[name]) if name == "id_w" else self.data[name] for name in QUANTITIES]
+            self._stack = np.stack(parts, axis=-2)
+        return self._stack
+
     def _curves(self, point, width, length, vsb_weights, vds_weights):
-        curves = {name: np.zeros(self.vgs.size) for name in QUANTITIES}
+        stack = self._stacked
+        total = None
         for s, vsb_weight in vsb_weights:
             for d, vds_weight in vds_weights:
-                weight = vsb_weight * vds_weight
-                for name in QUANTITIES:
-                    values = self.data[name][point, width, length, s, d]
-                    curves[name] += weight * (np.log(values) if name == "id_w" else values)
+                part = (vsb_weight * vds_weight) * stack[point, width, length, s, d]
+                total = part if total is None else total + part
+        curves = dict(zip(QUANTITIES, total))
         curves["vgs"] = self.vgs
         return curves
 
     def _corners(self, point, finger_width_um, l_um, vds, vsb):
-        p = self.point_index(point)
-        w = self.width_index(finger_width_um)
-        lengths = _bracket(self.lengths_um, l_um, "L", logarithmic=True)
+        # the point, width and length of a search repeat, so their indices are kept
+        key = (point, finger_width_um, l_um)
+        if not hasattr(self, "_places"):
+            self._places = {}
+        if key not in self._places:
+            self._places[key] = (self.point_index(point), self.width_index(finger_width_um),
+                                 _bracket(self.lengths_um, l_um, "L", logarithmic=True))
+        p, w, lengths = self._places[key]
         vsb_weights = _bracket(self.vsb, vsb, "VSB")
         vds_weights = _bracket(self.vds, vds, "VDS")
         return [(weight, self._curves(p, w, l, vsb_weights, vds_weights)) for l, weight in lengths]
@@ -274,6 +287,43 @@ class DeviceTable:
                 found[name] += weight * float(values[index] + fraction * (values[following] - values[index]))
         found["id_w"] = math.exp(found["id_w"])
         return OperatingPoint(gm_id=float(gm_id), **found)
+
+    def _along_vgs(self, corners, vgs_of):
+        found = dict.fromkeys(("gm_id", "id_w", "gm_gds", "cgg_w", "vt", "vgs"), 0.0)
+        for weight, curves in corners:
+            vgs = vgs_of(curves)
+            for name in found:
+                values = curves[name] if name != "vgs" else self.vgs
+                found[name] += weight * float(np.interp(vgs, self.vgs, values))
+        found["id_w"] = math.exp(found["id_w"])
+        return OperatingPoint(**found)
+
+    def at_density(self, point, finger_width_um, l_um, id_w, vds, vsb):
+        """The operating point that carries id_w (A/um) at the given VDS and VSB."""
+        if not id_w > 0:
+            raise TableError(f"current density of {self.device} must be positive, got {id_w!r}")
+        corners = self._corners(point, finger_width_um, l_um, vds, vsb)
+        target = math.log(id_w)
+
+        def vgs_of(curves):
+            # the current rises with VGS, and its running maximum keeps the inverse single-valued
+            rising = np.maximum.accumulate(curves["id_w"])
+            if not rising[0] <= target <= rising[-1]:
+                raise TableError(
+                    f"{id_w * 1e6:.4g} uA/um lies outside the {math.exp(rising[0]) * 1e6:.3g} to "
+                    f"{math.exp(rising[-1]) * 1e6:.3g} uA/um that {self.device} carries at {point}, "
+                    f"W = {finger_width_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+                )
+            return float(np.interp(target, rising, self.vgs))
+
+        return self._along_vgs(corners, vgs_of)
+
+    def at_vgs(self, point, finger_width_um, l_um, vgs, vds, vsb):
+        """The operating point at a given gate voltage magnitude, for switches in their on state."""
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise TableError(f"VGS of {vgs:g} V lies outside the table's {self.vgs[0]:g} to {self.vgs[-1]:g} V")
+        corners = self._corners(point, finger_width_um, l_um, vds, vsb)
+        return self._along_vgs(corners, lambda curves: vgs)
 
     def save(self, path):
         arrays = {
@@ -348,6 +398,12 @@ class Tables:
 
     def lookup(self, device, point, finger_width_um, l_um, gm_id, vds, vsb):
         return self.device(device).lookup(point, finger_width_um, l_um, gm_id, vds, vsb)
+
+    def at_density(self, device, point, finger_width_um, l_um, id_w, vds, vsb):
+        return self.device(device).at_density(point, finger_width_um, l_um, id_w, vds, vsb)
+
+    def at_vgs(self, device, point, finger_width_um, l_um, vgs, vds, vsb):
+        return self.device(device).at_vgs(point, finger_width_um, l_um, vgs, vds, vsb)
 
 
 def _sweep_deck(kit, device, point, grid, library, generator):

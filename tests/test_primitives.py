@@ -1,7 +1,7 @@
 import pytest
 
 from saa_size.kits import Kit
-from saa_size.layout.primitives import Box, Drawing, LayoutError, tap_ring, transistor_row
+from saa_size.layout.primitives import Box, Drawing, LayoutError, row_sd, sd_width, tap_ring, transistor_row
 from saa_size.layout.rules import RuleError, rules_for
 
 RULES = rules_for(Kit.SKY130)
@@ -32,6 +32,23 @@ def test_heads_on_one_side_keep_poly_spacing():
     with pytest.raises(LayoutError, match="fingers 0 and 1 on the top are too close"):
         transistor_row(drawing(), 0, 0, "n", 1.0, 0.195, nets, gates, ["top", "top"])
     transistor_row(drawing(), 0, 0, "n", 1.0, 0.15, nets, gates, ["top", "bottom"])
+
+
+@pytest.mark.parametrize("length", [0.15, 0.18, 0.195, 0.20, 0.5])
+def test_widened_diffusion_lets_heads_share_a_side(length):
+    nets, gates = ["a", "b", "c"], ["g", "g"]
+    sd = row_sd(RULES, length)
+    transistor_row(drawing(), 0, 0, "n", 1.0, length, nets, gates, ["top", "top"], sd=sd)
+    # a diffusion 5 nm narrower breaks the poly spacing of the heads where the widening binds
+    if sd > sd_width(RULES):
+        with pytest.raises(LayoutError, match="too close"):
+            transistor_row(drawing(), 0, 0, "n", 1.0, length, nets, gates, ["top", "top"], sd=sd - 0.005)
+
+
+def test_diffusion_widens_only_below_a_fifth_of_a_micron():
+    assert row_sd(RULES, 0.15) == pytest.approx(0.39)
+    assert row_sd(RULES, 0.20) == pytest.approx(sd_width(RULES)) == pytest.approx(0.34)
+    assert row_sd(RULES, 0.15, heads_repeat=False) == pytest.approx(0.34)
 
 
 @pytest.mark.parametrize(

@@ -79,10 +79,13 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_drawn_cells_have_symmetric_wiring():
-    # the extraction reads the built GDS, so the views must be built before the tests
+    # the extraction reads the built GDS, so the layouts must be built before the tests
     for cell in EXCHANGES:
         gds = ROOT / "build" / "sky130A" / "gds" / f"{cell}.gds"
-        assert gds.is_file(), f"{gds} is not built: run make all before the tests"
+        assert gds.is_file(), (
+            f"{gds} is not built: build it with python -m saa_size.build gds --kit sky130A --cell {cell} "
+            f"--sizing SIZING --out {gds.relative_to(ROOT)}"
+        )
     result = subprocess.run(
         ["signoff", "extract", "signoff/chopamp_sky130.toml", *EXCHANGES],
         cwd=ROOT, capture_output=True, text=True, timeout=300,

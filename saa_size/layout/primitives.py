@@ -175,6 +175,22 @@ def sd_width(rules):
     return rules.snap_up(rules.contact_size + 2 * max(rules.contact_to_gate, rules.contact_diff_enclosure) + 0.05)
 
 
+def head_pad_width(rules, length):
+    return max(length, rules.contact_size + 2 * rules.poly_contact_enclosure)
+
+
+def row_sd(rules, length, heads_repeat=True):
+    """Source/drain width of a row at gate length `length`.
+
+    Where neighbouring fingers put their heads on the same side, the diffusion widens until the two
+    head pads keep the poly spacing, which binds below about 0.2 um of gate length.
+    """
+    sd = sd_width(rules)
+    if heads_repeat:
+        sd = max(sd, rules.snap_up(head_pad_width(rules, length) + rules.poly_space - length))
+    return sd
+
+
 def transistor_row(drawing, x, y, polarity, width, length, diffusion_nets, gate_nets, heads, sd=None):
     """Draw one diffusion with len(gate_nets) fingers and return its geometry.
 
@@ -223,7 +239,7 @@ def transistor_row(drawing, x, y, polarity, width, length, diffusion_nets, gate_
 
     # gates and their heads
     gap = head_gap(rules)
-    pad_width = max(length, rules.contact_size + 2 * rules.poly_contact_enclosure)
+    pad_width = head_pad_width(rules, length)
     previous = {}
     gate_x = []
     head_boxes = {"top": [], "bottom": []}

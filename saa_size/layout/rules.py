@@ -1,4 +1,7 @@
+import importlib
 from dataclasses import dataclass
+
+from ..kits import Kit
 
 
 class RuleError(ValueError):
@@ -60,6 +63,14 @@ class Rules:
     ptap_to_well: float
     implant_enclosure: float
     implant_width: float
+    lvt_gate_enclosure: float
+    lvt_space: float
+    lvt_to_gate: float
+    capm_width: float
+    capm_space: float
+    capm_plate_enclosure: float
+    capm_plate_space: float
+    capm_via_enclosure: float
     matching_gate_to_well_edge: float
 
     def layer(self, name):
@@ -87,11 +98,31 @@ class Rules:
         return round(steps * self.grid, 6)
 
 
+# rule table module of each kit that has layout rules
+TABLES = {Kit.SKY130: "sky130a"}
+
+
+def _build(kit, table):
+    try:
+        return Rules(
+            kit=kit.value,
+            grid=table.GRID,
+            layers=dict(table.LAYERS),
+            metals=tuple(Metal(**metal) for metal in table.METALS),
+            cuts=tuple(Cut(**cut) for cut in table.CUTS),
+            **table.RULES,
+        )
+    except (AttributeError, TypeError) as error:
+        raise RuleError(f"rule table {table.__name__} of kit {kit.value} is malformed: {error}") from None
+
+
+_LOADED = {}
+
+
 def rules_for(kit):
-    from ..kits import Kit
-
-    if kit is Kit.SKY130:
-        from .sky130a import RULES
-
-        return RULES
-    raise RuleError(f"no layout rules for kit {getattr(kit, 'value', kit)} yet")
+    """Layout rules of a kit, built from its rule table."""
+    if kit not in TABLES:
+        raise RuleError(f"no layout rules for kit {getattr(kit, 'value', kit)} yet")
+    if kit not in _LOADED:
+        _LOADED[kit] = _build(kit, importlib.import_module(f"{__package__}.{TABLES[kit]}"))
+    return _LOADED[kit]

@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+
+from .kits import Kit
+from .schematic import clock_gen
+from .tables import TableError, _bracket
+
+OUTPUTS = ("ph1", "ph1_b", "ph2", "ph2_b")
+
+# full swings of a net per clk period while chopping runs; clk and chop_en are charged by their
+# own drivers, and the synchronizer holds still while chop_en stays high
+_CLOCK_NETS = ("ck", "ck_b")
+_STILL_PREFIXES = ("clk", "chop_en", "en_b", "sync_", "vdd", "vss")
+_DIVIDED_PREFIXES = ("div_", "ph1", "ph2")
+
+
+class ClockError(ValueError):
+    pass
+
+
+def toggle_rate(net):
+    """Full swings of an internal net of clock_gen per clk period, with chopping running."""
+    if net in _CLOCK_NETS:
+        return 1.0
+    if net.startswith(_STILL_PREFIXES):
+        return 0.0
+    if net.startswith(_DIVIDED_PREFIXES):
+        return 0.5
+    raise ClockError(f"clock_gen net {net} has no toggle rate")
+
+
+def off_current_a_per_um(table, point, finger_width_um, l_um, vds):
+    """Drain current per um of width at VGS = 0 and the given |VDS|, without body bias."""
+    p = table.point_index(point)
+    w = table.width_index(finger_width_um)
+    if abs(table.vgs[0]) > 1e-9 or abs(table.vsb[0]) > 1e-9:
+        raise TableError(f"the {table.device} table does not start at VGS = 0 and VSB = 0")
+    logarithm = 0.0
+    for l, l_weight in _bracket(table.lengths_um, l_um, "L", logarithmic=True):
+        for d, d_weight in _bracket(table.vds, vds, "VDS"):
+            logarithm += l_weight * d_weight * math.log(float(table.data["id_w"][p, w, l, 0, d, 0]))
+    return math.exp(logarithm)
+
+
+def gate_charge_c_per_um(table, point, finger_width_um, l_um, swing):
+    """Gate charge per um of width drawn by a swing of the gate from 0 to `swing`, at |VDS| of
+    half the swing, the integral of cgg over the gate voltage."""
+    p = table.point_index(point)
+    w = table.width_index(finger_width_um)
+    if not table.vgs[0] <= swing <= table.vgs[-1] + 1e-9:
+        raise TableError(f"a swing of {swing:g} V lies outside the {table.device} table's VGS")
+    vgs = table.vgs[table.vgs < swing - 1e-12]
+    charge = 0.0
+    for l, l_weight in _bracket(table.lengths_um, l_um, "L", logarithmic=True):
+        for d, d_weight in _bracket(table.vds, min(max(swing / 2, table.vds[0]), table.vds[-1]), "VDS"):
+            curve = table.data["cgg_w"][p, w, l, 0, d]
+            at_swing = float(np.interp(swing, table.vgs, curve))
+            voltages = np.append(vgs, swing)
+            values = np.append(curve[: vgs.size], at_swing)
+            charge += l_weight * d_weight * float(np.trapezoid(values, voltages))
+    return charge
+
+
+def supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz):
+    """The average supply current of clock_gen in amperes, term by term: switching of each net
+    (gate charge plus, on the phase outputs, load_f) and the off current of all devices."""
+    if not isinstance(kit, Kit):
+        raise TypeError(f"kit must be a Kit, got {kit!r}")
+    for name, value in (("load", load_f), ("supply", vdd), ("clock frequency", clk_hz)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ClockError(f"the {name} must be a positive number, got {value!r}")
+    cell = clock_gen.schematic(kit, sizes)
+
+    # charge per full swing of each net
+    charges = {}
+    leakage = 0.0
+    for device in cell.devices:
+        table = tables.device(device.device)
+        width = device.w_um * device.fingers * device.multiplier
+        charge = width * gate_charge_c_per_um(table, point, device.w_um, device.l_um, vdd)
+        charges[device.gate] = charges.get(device.gate, 0.0) + charge
+
+        # every device is taken off with the full supply across it for half the time
+        leakage += 0.5 * width * off_current_a_per_um(table, point, device.w_um, device.l_um, vdd)
+
+    terms = {}
+    for net in sorted(set(charges) | set(OUTPUTS)):
+        rate = toggle_rate(net) * clk_hz
+        if rate == 0.0:
+            continue
+        terms[f"gates on {net}"] = charges.get(net, 0.0) * rate
+        if net in OUTPUTS:
+            terms[f"load on {net}"] = load_f * vdd * rate
+    terms["off current"] = leakage
+    return terms
+
+
+def supply_current_a(kit, tables, sizes, load_f, vdd, point, clk_hz):
+    """Average supply current of clock_gen in amperes, from the gm/ID tables."""
+    return sum(supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz).values())

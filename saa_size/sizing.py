@@ -1,0 +1,722 @@
+import math
+from dataclasses import dataclass, field, replace
+
+from . import boost
+from .core import ROLES, CoreError, Design, Group, loop, operating_point
+from .corners import CI_CORNERS, CORNERS, corner as corner_named
+from .kits import Kit
+from .smallsignal import NetworkError
+from .tables import TableError, Tables
+
+OBJECTIVES = ("area",)
+FINGER_WIDTHS_UM = (1.0, 2.0, 4.0)
+
+# gm/ID choices of each group, from strong inversion for the mirrors to weak inversion for the
+# boost inputs, whose gate voltage sets the folded and load nodes
+GM_ID_CHOICES = {
+    "pair": (12.0, 14.0, 16.0, 18.0, 20.0),
+    "tail": (6.0, 8.0, 10.0, 12.0),
+    "sink": (6.0, 8.0, 10.0, 12.0, 14.0),
+    "source": (8.0, 10.0, 12.0, 14.0),
+    "ncasc": (10.0, 12.0, 14.0, 16.0, 18.0),
+    "pcasc": (8.0, 10.0, 12.0, 14.0, 16.0),
+    "nboost": (14.0, 16.0, 18.0, 20.0, 22.0),
+    "pboost": (12.0, 14.0, 16.0, 18.0, 20.0),
+}
+LONGEST_UM = 2.0
+SWITCH_FINGERS = (1, 2, 3, 4, 6, 8)
+
+# a group wider than this many fingers is not a candidate, which keeps weak-inversion choices of
+# a slow device from asking for absurd widths
+MOST_FINGERS = 64
+
+# the common-centroid pair needs room for three tracks across each finger, and the pair and the
+# matched sinks and sources fill whole ABBA groups over two rows
+LEAST_FINGER_UM = {"pair": 2.0}
+FINGER_MULTIPLE = {"pair": 4, "sink": 4, "source": 4}
+
+# design currents: the branches carry this share over half the tail, and each boost amp about this
+BRANCH_RATIO = 28.0 / 24.0
+BOOST_CHOICES_A = (2.0e-6, 3.0e-6, 4.0e-6, 6.0e-6)
+FIRST_TAIL_A = 48.0e-6
+
+# current of each branch of the constant-gm cell at the typical corner, near the budget's 20 uA for
+# the cell with its start-up
+REFERENCE_A = 9.0e-6
+
+# load on each clock phase from the gates of the three choppers and their wiring, as the clock
+# generator's own bench takes it
+CHOPPER_GATE_F = 100e-15
+
+# the smallest MIM cap side drawn, and the fixed input chopper until the offset model sizes it
+LEAST_CAP_UM = 2.0
+INPUT_SWITCH = {"w_um": 1.0, "fingers": 1}
+
+# nominal drain and bulk voltages at which a group's gm/ID is turned into its finger count
+NOMINAL_BIAS = {
+    "pair": (0.7, 0.5), "tail": (0.45, 0.0), "sink": (0.5, 0.0), "source": (0.35, 0.0), "ncasc": (0.4, 0.6),
+    "pcasc": (0.4, 0.4), "nboost": (0.9, 0.0), "pboost": (0.9, 0.0),
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Choice:
+    w_um: float = 0.0
+    l_um: float = 0.0
+    gm_id: float = 0.0
+    fingers: int = 0
+    current_a: float = 0.0
+
+
+@dataclass
+class Verdict:
+    feasible: bool
+    reason: str
+    shortfall: float = 0.0
+    area_um2: float = math.inf
+    states: dict = field(default_factory=dict)
+    loops: dict = field(default_factory=dict)
+    placements: list = field(default_factory=list)
+    supply: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    kit: Kit
+    design: Design
+    cells: dict
+    area_um2: float
+    figures: dict
+    verdict: Verdict
+    lines: list
+
+    @property
+    def devices(self):
+        return self.design.groups
+
+
+def least_area(candidates):
+    """The feasible candidate of least area; candidates are (area, verdict, item), ties keep the first."""
+    best = None
+    for area, feasible, item in candidates:
+        if not feasible:
+            continue
+        if best is None or area < best[0]:
+            best = (area, item)
+    if best is None:
+        raise SizingError("no candidate meets every predicted row")
+    return best
+
+
+def _rank(verdict):
+    return -verdict.shortfall
+
+
+def _closer(verdict, best):
+    return verdict.feasible or _rank(verdict) > _rank(best)
+
+
+class Sizer:
+    def __init__(self, spec, kit, tables, bias=None, clock=None, area=None, progress=None):
+        if not isinstance(kit, Kit):
+            raise SizingError(f"kit must be a Kit, got {kit!r}")
+        self.spec = spec
+        self.kit = kit
+        self.kit_spec = spec.for_kit(kit)
+        self.tables = tables
+        self.roles = ROLES[kit]
+        self.bias = bias
+        self.clock = clock
+        self.area = area
+        self.progress = progress or (lambda text: None)
+        self.load_f = spec.load_pf * 1e-12
+        self.evaluations = 0
+
+    def lengths(self, role):
+        device = self.roles[role]
+        table = self.tables.device(device)
+        minimum = self.kit.minimum_length_um(device)
+        # the load cascodes start at twice the minimum, so that cutting them to the minimum is a real fault
+        least = 2 * minimum if role == "pcasc" else minimum
+        return tuple(float(l) for l in table.lengths_um if least - 1e-9 <= l <= LONGEST_UM + 1e-9)
+
+    def options(self, role):
+        if role.endswith("_current"):
+            return [Choice(current_a=current) for current in BOOST_CHOICES_A]
+        if role in ("switch_fold", "switch_load"):
+            minimum = self.kit.minimum_length_um(self.roles[role])
+            return [Choice(w, minimum, fingers=n) for w in FINGER_WIDTHS_UM for n in SWITCH_FINGERS]
+        widths = [w for w in FINGER_WIDTHS_UM if w >= LEAST_FINGER_UM.get(role, 0.0)]
+        return [Choice(w, l, gm) for w in widths for l in self.lengths(role) for gm in GM_ID_CHOICES[role]]
+
+    def fingers(self, role, choice, current_a, multiple=1):
+        device = self.roles[role]
+        vds, vsb = NOMINAL_BIAS[role]
+        try:
+            op = self.tables.lookup(device, "tt", choice.w_um, choice.l_um, choice.gm_id, vds, vsb)
+        except TableError:
+            return None
+        count = max(multiple, multiple * round(current_a / (op.id_w * choice.w_um) / multiple))
+        return count if count <= MOST_FINGERS else None
+
+    def build(self, choices, tail_a):
+        """A design from a choice per group and the tail current; None where a choice cannot be met."""
+        branch_a = BRANCH_RATIO * tail_a / 2
+        currents = {"pair": tail_a / 2, "tail": tail_a, "sink": tail_a / 2 + branch_a, "source": branch_a,
+                    "ncasc": branch_a, "pcasc": branch_a}
+        groups = {}
+        for role, current in currents.items():
+            choice = choices[role]
+            count = self.fingers(role, choice, current, multiple=FINGER_MULTIPLE.get(role, 1))
+            if count is None:
+                return None
+            groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, count)
+
+        # each boost load is one or more of the narrowest fingers of the bias line's own device at its
+        # L, which mirrors it by width, and the boost input takes the load's current
+        narrowest = FINGER_WIDTHS_UM[0]
+        for amp, line in (("nboost", "tail"), ("pboost", "sink")):
+            mirror = groups[line]
+            per_finger = currents[line] / mirror.width_um * narrowest
+            load_fingers = max(1, round(choices[f"{amp}_current"].current_a / per_finger))
+            groups[f"{amp}_load"] = Group(mirror.device, narrowest, mirror.l_um, load_fingers)
+            count = self.fingers(amp, choices[amp], per_finger * load_fingers)
+            if count is None:
+                return None
+            groups[amp] = Group(self.roles[amp], choices[amp].w_um, choices[amp].l_um, count)
+        for role in ("switch_fold", "switch_load"):
+            choice = choices[role]
+            groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, choice.fingers)
+        minimum = self.kit.minimum_length_um(self.roles["switch_in"])
+        groups["switch_in"] = Group(self.roles["switch_in"], INPUT_SWITCH["w_um"], minimum, INPUT_SWITCH["fingers"])
+        caps = dict(choices.get("caps", {"ncap": LEAST_CAP_UM, "pcap": LEAST_CAP_UM}))
+        return Design(groups, caps, tail_a, branch_a)
+
+    def factors(self, corner, design):
+        """Bias current over its typical value at a corner, with the card drift and with ngspice's.
+
+        Where both drifts give the same current, only the card's is kept, so that no corner is judged twice.
+        """
+        found = {"card": 1.0, "ngspice": 1.0} if self.bias is None else self.bias.factors(corner)
+        if abs(found["card"] - found["ngspice"]) <= 1e-6 * found["card"]:
+            return {"card": found["card"]}
+        return found
+
+    def cells(self, design):
+        g = design.groups
+        core = {role: g[role].sizes() for role in
+                ("tail", "sink", "ncasc", "pcasc", "source", "nboost", "nboost_load", "pboost", "pboost_load")}
+        for name in ("ncap", "pcap"):
+            side = design.caps_um[name]
+            core[name] = {"device": self.capacitor, "w_um": side, "l_um": side}
+        cells = {
+            "input_pair": g["pair"].sizes(),
+            "chopper_in": g["switch_in"].sizes(),
+            "chopper_fold": g["switch_fold"].sizes(),
+            "chopper_load": g["switch_load"].sizes(),
+            "folded_cascode": core,
+            "chopamp": {},
+        }
+        if self.bias is not None:
+            cells["bias_gm"] = self.bias.sizes(design)
+        if self.clock is not None:
+            cells["clock_gen"] = self.clock.sizes()
+        return cells
+
+    @property
+    def capacitor(self):
+        return "cap_mim_m3_1" if self.kit is Kit.SKY130 else "cap_cmim"
+
+    def area_of(self, design):
+        if self.area is None:
+            return sum(g.width_um * g.l_um for g in design.groups.values())
+        return self.area(self.kit, self.cells(design))
+
+    def place_caps(self, design):
+        """Caps that put each boost amp's f4 between beta*f5 and f6 at the typical corner."""
+        state = operating_point(self.kit, self.tables, design, CI_CORNERS[0], self.kit_spec)
+        figures = loop(self.kit, self.tables, design, state, self.load_f)
+        sides = {}
+        for amp, cap, cascode in (("nboost", "ncap", "ncasc_r"), ("pboost", "pcap", "pcasc_r")):
+            found = [p for p in boost.placements(self.kit, design, state, figures, self.spec.feedback_factor, self.load_f)
+                     if p.amp == f"{amp}_r"][0]
+            d = state.devices
+            sides[cap] = boost.cap_side_um(self.kit, d[cascode], d[amp], d[f"{amp}_load"], figures.ugb_hz,
+                                           found.f6_hz, self.spec.feedback_factor, LEAST_CAP_UM)
+        return replace(design, caps_um=sides)
+
+    def judge(self, design, crossings=True):
+        """Every predicted row at the CI corners, the headroom at the crossings and the supply current.
+
+        Every check runs, and each miss adds its shortfall, scaled so that 50 mV of headroom, a tenth of
+        a row and a fifth of a decade of boost placement weigh alike; an infeasible search follows that sum.
+        """
+        self.evaluations += 1
+        rows, margins = self.spec.rows, self.spec.margins
+        verdict = Verdict(True, "")
+        misses = []
+
+        def miss(reason, amount):
+            misses.append((amount, reason))
+
+        try:
+            for corner in CI_CORNERS:
+                for drift, factor in self.factors(corner, design).items():
+                    key = (corner.name, drift)
+                    state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
+                    verdict.states[key] = state
+                    for name, node, margin in state.margins:
+                        if margin < margins["saturation_v"]:
+                            miss(f"headroom at {corner.name}: {node} keeps {margin * 1e3:.0f} mV",
+                                 (margins["saturation_v"] - margin) / 0.05)
+                    figures = loop(self.kit, self.tables, design, state, self.load_f)
+                    verdict.loops[key] = figures
+                    checks = (
+                        ("gain", figures.gain_db, rows["gain_db"] + margins["gain_db"]),
+                        ("ugb", figures.ugb_hz / 1e6, rows["ugb_mhz"] * margins["ugb_ratio"]),
+                        ("phase_margin", figures.phase_margin_deg, rows["phase_margin_deg"] + margins["phase_margin_deg"]),
+                        ("gain_margin", figures.gain_margin_db, rows["gain_margin_db"] + margins["gain_margin_db"]),
+                    )
+                    for row, value, least in checks:
+                        if not value >= least:
+                            miss(f"{row} at {corner.name} ({drift} drift): {value:.3g} below {least:.3g}",
+                                 10 * (least - value) / least if math.isfinite(value) else 10.0)
+                    for placement in boost.placements(self.kit, design, state, figures, self.spec.feedback_factor,
+                                                      self.load_f):
+                        verdict.placements.append((corner.name, drift, placement))
+                        if not placement.inside:
+                            miss(f"boost placement at {corner.name}: {placement.describe()}",
+                                 -5 * math.log10(min(placement.low_ratio, placement.high_ratio)))
+            for corner in CORNERS:
+                if corner.ci or not crossings:
+                    continue
+                for drift, factor in self.factors(corner, design).items():
+                    state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
+                    verdict.states[(corner.name, drift)] = state
+                    for name, node, margin in state.margins:
+                        if margin < 0:
+                            miss(f"headroom at the {corner.name} crossing: {node} keeps {margin * 1e3:.0f} mV",
+                                 -margin / 0.05)
+            verdict.supply = self.supply(design)
+            least = rows["supply_current_ua"] / margins["supply_current_ratio"]
+            for (name, drift), value in verdict.supply.items():
+                if value * 1e6 > least:
+                    miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
+                         10 * (value * 1e6 / least - 1))
+        except (TableError, NetworkError, CoreError) as error:
+            return Verdict(False, f"outside the tables: {error}", shortfall=math.inf)
+        if misses:
+            worst = max(misses)
+            return Verdict(False, f"{worst[1]}, and {len(misses) - 1} more" if len(misses) > 1 else worst[1],
+                           shortfall=sum(amount for amount, _ in misses), states=verdict.states, loops=verdict.loops,
+                           placements=verdict.placements, supply=verdict.supply)
+        verdict.area_um2 = self.area_of(design)
+        return verdict
+
+    def supply(self, design):
+        """Supply current at the hot, low-passive crossings, with either drift."""
+        found = {}
+        for name in ("slow_hot_low_passives", "fast_hot_low_passives", "tt"):
+            corner = corner_named(name)
+            for drift, factor in self.factors(corner, design).items():
+                total = design.supply_current_a() * factor
+                if self.bias is not None:
+                    total += self.bias.supply_current_a(corner, drift)
+                if self.clock is not None:
+                    total += self.clock.supply_current_a()
+                found[(name, drift)] = total
+        return found
+
+    def tail_for_ugb(self, choices, tail_a):
+        """The tail current that puts the slowest predicted unity-gain frequency on its row with margin."""
+        least = self.spec.rows["ugb_mhz"] * self.spec.margins["ugb_ratio"] * 1e6 * 1.002
+        aim = least * 1.02
+        for _ in range(8):
+            design = self.build(choices, tail_a)
+            if design is None:
+                return None
+            slowest = math.inf
+            try:
+                for corner in CI_CORNERS:
+                    for factor in self.factors(corner, design).values():
+                        state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
+                        slowest = min(slowest, loop(self.kit, self.tables, design, state, self.load_f).ugb_hz)
+            except (TableError, NetworkError, CoreError):
+                return None
+            if least <= slowest <= aim * 1.02:
+                break
+            tail_a = tail_a * aim / slowest
+        return tail_a
+
+    def first_choices(self):
+        """A start in the middle of each group's range, near the plan's operating points."""
+        seed = {
+            "pair": (2.0, 0.5, 16.0), "tail": (2.0, 1.0, 10.0), "sink": (2.0, 1.0, 10.0),
+            "source": (2.0, 1.0, 10.0), "ncasc": (2.0, 0.5, 14.0), "pcasc": (2.0, None, 14.0),
+            "nboost": (1.0, 1.0, 20.0), "pboost": (2.0, 1.0, 16.0),
+        }
+        choices = {}
+        for role, (w, l, gm_id) in seed.items():
+            lengths = self.lengths(role)
+            l = lengths[0] if l is None else min(lengths, key=lambda found: abs(found - l))
+            choices[role] = Choice(w, l, gm_id)
+        choices["nboost_current"] = choices["pboost_current"] = Choice(current_a=BOOST_CHOICES_A[1])
+        choices["switch_fold"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_fold"]), fingers=2)
+        choices["switch_load"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_load"]), fingers=4)
+        return choices
+
+    def candidate(self, choices, tail_a, crossings=True):
+        """The design of one set of choices, with its tail current set by the unity-gain row."""
+        tail_a = self.tail_for_ugb(choices, tail_a)
+        if tail_a is None:
+            return None
+        design = self.build(choices, tail_a)
+        if design is None:
+            return None
+        try:
+            design = self.place_caps(design)
+        except (TableError, NetworkError, CoreError):
+            return None
+        return design, self.judge(design, crossings)
+
+    def search(self, start=None, passes=8, crossings=True):
+        """Coordinate search: each group in turn takes its least-area choice that keeps every row."""
+        choices = dict(start or self.first_choices())
+        found = self.candidate(choices, FIRST_TAIL_A, crossings)
+        if found is None:
+            raise SizingError("the first choices lie outside the tables")
+        design, best = found
+        order = ("pair", "sink", "source", "ncasc", "pcasc", "tail", "nboost", "pboost", "nboost_current",
+                 "pboost_current", "switch_fold", "switch_load")
+        for number in range(passes):
+            changed = False
+            for role in order:
+                candidates = []
+                for option in self.options(role):
+                    if option == choices[role]:
+                        continue
+                    trial = dict(choices, **{role: option})
+                    if best.feasible:
+                        # a choice that is no smaller at the present tail current is not tried
+                        rough = self.build(trial, design.tail_a)
+                        if rough is None or self.area_of(replace(rough, caps_um=design.caps_um)) >= best.area_um2:
+                            continue
+                    found = self.candidate(trial, design.tail_a, crossings)
+                    if found is None:
+                        continue
+                    built, verdict = found
+                    candidates.append((verdict.area_um2, verdict.feasible, (trial, built, verdict)))
+                if best.feasible:
+                    candidates.append((best.area_um2, True, (choices, design, best)))
+                    trial, built, verdict = least_area(candidates)[1]
+                else:
+                    # until something is feasible, take the candidate that gets furthest down the checks
+                    closer = [c for c in candidates if _closer(c[2][2], best)]
+                    if not closer:
+                        continue
+                    trial, built, verdict = max(closer, key=lambda c: _rank(c[2][2]))[2]
+                if built is design:
+                    continue
+                choices, design, best = trial, built, verdict
+                changed = True
+                state = f"area {best.area_um2:.0f} um2" if best.feasible else f"still {best.reason}"
+                self.progress(f"pass {number + 1}: {role} -> {self.describe_choice(choices[role])}, {state}")
+            if not changed:
+                break
+        if not best.feasible:
+            raise SizingError(f"infeasible specification: {best.reason}")
+        return choices, design, best
+
+    @staticmethod
+    def describe_choice(choice):
+        if choice.current_a:
+            return f"{choice.current_a * 1e6:g} uA"
+        if choice.fingers:
+            return f"W {choice.w_um:g} um x {choice.fingers}, L {choice.l_um:g} um"
+        return f"W {choice.w_um:g} um, L {choice.l_um:g} um, gm/ID {choice.gm_id:g}"
+
+
+class BiasModel:
+    """The constant-gm cell as the sizer sees it: its sizes, and its current at each corner by either drift."""
+
+    def __init__(self, kit, tables, sizes, notes=()):
+        from . import bias
+
+        self.module = bias
+        self.kit = kit
+        self.tables = tables
+        self.cell = sizes
+        self.notes = list(notes)
+        self.cache = {}
+        self.typical_a = self.current_a(corner_named("tt"), "card")
+
+    @classmethod
+    def design(cls, kit, tables, sink, tail, current_a, gm_id_n, gm_id_p):
+        from . import bias
+
+        notes = []
+        sizes = bias.design_bias(kit, tables, sink.sizes(), tail.sizes(), current_a, gm_id_n=gm_id_n, gm_id_p=gm_id_p,
+                                 progress=notes.append)
+        return cls(kit, tables, sizes, notes)
+
+    def _solve(self, corner, drift):
+        key = (corner.name, drift)
+        if key not in self.cache:
+            args = (self.kit, self.tables, self.cell, corner.point, corner.temp_c, corner.passives, drift)
+            solved = self.module.operating_point(*args, vdd=corner.supply_v(self.kit))
+            self.cache[key] = (solved.current_a, solved.supply_a)
+        return self.cache[key]
+
+    def current_a(self, corner, drift):
+        return self._solve(corner, drift)[0]
+
+    def supply_current_a(self, corner, drift):
+        return self._solve(corner, drift)[1]
+
+    def factors(self, corner):
+        return {drift: self.current_a(corner, drift) / self.typical_a for drift in ("card", "ngspice")}
+
+    def sizes(self, design):
+        return self.cell
+
+    def finger_a(self, name):
+        return self.module.finger_current_a(self.cell, name)
+
+
+class ClockModel:
+    """The clock generator's fixed sizes and its supply current at 1.98 V and 125 C with its off current."""
+
+    def __init__(self, kit, tables, spec, load_f):
+        from . import clock
+        from .schematic import clock_gen
+
+        self.cell = clock_gen.sizes(kit)
+        self.current = clock.supply_current_a(kit, tables, self.cell, load_f, kit.supply_range_v[1], "ff_hot",
+                                              spec.clk_mhz * 1e6)
+
+    def sizes(self):
+        return self.cell
+
+    def supply_current_a(self):
+        return self.current
+
+
+def layout_area(kit, cells):
+    """The drawn area of the whole macro from the layout generator's footprint functions."""
+    from .layout.cells import footprint
+
+    box = footprint(kit, "chopamp", cells)
+    return box.width * box.height
+
+
+def _worst(values, greater_is_better=True):
+    """The worst of (key, value) pairs, the least where greater is better and the greatest otherwise."""
+    pick = min if greater_is_better else max
+    return pick(values, key=lambda item: item[1])
+
+
+def figures(sizer, design, verdict):
+    """Predicted figures of a judged design: each row at its worst corner and drift, with the detail."""
+    found = {"corners": {}}
+    for (name, drift), loop_figures in verdict.loops.items():
+        found["corners"].setdefault(name, {})[drift] = {
+            "gain_db": loop_figures.gain_db,
+            "ugb_mhz": loop_figures.ugb_hz / 1e6,
+            "phase_margin_deg": loop_figures.phase_margin_deg,
+            "gain_margin_db": loop_figures.gain_margin_db if math.isfinite(loop_figures.gain_margin_db) else None,
+        }
+    for row in ("gain_db", "ugb_mhz", "phase_margin_deg"):
+        where, value = _worst([((name, drift), figures[row]) for name, drifts in found["corners"].items()
+                               for drift, figures in drifts.items()])
+        found[row] = {"value": value, "corner": where[0], "drift": where[1]}
+    margins = [((name, drift), f[ "gain_margin_db"]) for name, drifts in found["corners"].items()
+               for drift, f in drifts.items() if f["gain_margin_db"] is not None]
+    if margins:
+        where, value = _worst(margins)
+        found["gain_margin_db"] = {"value": value, "corner": where[0], "drift": where[1]}
+    else:
+        found["gain_margin_db"] = {"value": None, "corner": "", "drift": ""}
+    where, value = _worst(list(verdict.supply.items()), greater_is_better=False)
+    found["supply_current_ua"] = {"value": value * 1e6, "corner": where[0], "drift": where[1]}
+    found["supply_current_tt_ua"] = verdict.supply[("tt", "card")] * 1e6
+    found["core_current_tt_ua"] = design.supply_current_a() * 1e6
+    headroom = {}
+    for (name, drift), state in verdict.states.items():
+        device, node, margin = state.least_margin()
+        if name not in headroom or margin < headroom[name]["margin_v"]:
+            headroom[name] = {"margin_v": margin, "node": node, "device": device, "drift": drift,
+                              "nodes": {k: round(v, 4) for k, v in state.nodes.items()},
+                              "switch_drop_mv": {k: round(v * 1e3, 2) for k, v in state.switch_drop_v.items()}}
+    found["headroom"] = headroom
+    found["placements"] = [
+        {"corner": name, "drift": drift, "amp": p.amp, "f3_hz": p.f3_hz, "f5_hz": p.f5_hz, "f4_hz": p.f4_hz,
+         "f6_hz": p.f6_hz, "low_ratio": p.low_ratio, "high_ratio": p.high_ratio}
+        for name, drift, p in verdict.placements
+    ]
+
+    # the planted fault cuts the load cascodes to the device minimum where gain binds
+    corner = corner_named(found["gain_db"]["corner"])
+    drift = found["gain_db"]["drift"]
+    groups = dict(design.groups)
+    pcasc = groups["pcasc"]
+    groups["pcasc"] = replace(pcasc, l_um=sizer.kit.minimum_length_um(pcasc.device))
+    faulted = replace(design, groups=groups)
+    state = operating_point(sizer.kit, sizer.tables, faulted, corner, sizer.kit_spec, sizer.factors(corner, design)[drift])
+    found["faulted_gain_db"] = {"value": loop(sizer.kit, sizer.tables, faulted, state, sizer.load_f).gain_db,
+                                "corner": corner.name, "drift": drift, "l_um": groups["pcasc"].l_um}
+    return found
+
+
+def report(sizer, design, verdict, found, area, crossings_met):
+    lines = [f"chopamp on {sizer.kit.value}, sized for least area ({sizer.evaluations} candidates judged)", ""]
+    lines.append(f"{'group':<12} {'device':<14} {'finger W':>8} {'L':>6} {'fingers':>7} {'current':>9} {'gm/ID':>6}")
+    state = verdict.states[("tt", "card")]
+    gm_id = {name.rsplit("_", 1)[0] if name.endswith(("_l", "_r")) else name: d.gm_id for name, d in state.devices.items()}
+    for role, group in design.groups.items():
+        current = design.current_a(role) if role != "switch_in" else 0.0
+        lines.append(
+            f"{role:<12} {group.device:<14} {group.w_um:>6g} um {group.l_um:>4g} um {group.fingers:>7d} "
+            f"{current * 1e6:>6.1f} uA {gm_id.get(role, float('nan')):>6.1f}"
+        )
+    for name, side in design.caps_um.items():
+        lines.append(f"{name:<12} {sizer.capacitor:<14} {side:>6g} um x {side:g} um")
+    lines.append("")
+    lines.append("predicted at the CI corners (card drift / ngspice drift where they differ)")
+    for name, drifts in found["corners"].items():
+        for drift, f in drifts.items():
+            margin = "none" if f["gain_margin_db"] is None else f"{f['gain_margin_db']:.1f} dB"
+            lines.append(f"  {name:<8} {drift:<8} gain {f['gain_db']:.1f} dB, ugb {f['ugb_mhz']:.1f} MHz, "
+                         f"phase margin {f['phase_margin_deg']:.1f} deg, gain margin {margin}")
+    lines.append(f"supply current {found['supply_current_tt_ua']:.1f} uA at tt, worst {found['supply_current_ua']['value']:.1f} uA "
+                 f"at {found['supply_current_ua']['corner']} ({found['supply_current_ua']['drift']} drift)")
+    lines.append("")
+    lines.append("boost placement at tt (beta*f5 < f4 < f6)")
+    for p in found["placements"]:
+        if p["corner"] == "tt" and p["drift"] == "card":
+            lines.append(f"  {p['amp']:<9} f3 {p['f3_hz'] / 1e3:.3g} kHz, f5 {p['f5_hz'] / 1e6:.3g} MHz, f4 {p['f4_hz'] / 1e6:.3g} MHz, "
+                         f"f6 {p['f6_hz'] / 1e6:.3g} MHz, f4/(beta f5) {p['low_ratio']:.2f}, f6/f4 {p['high_ratio']:.2f}")
+    lines.append("")
+    lines.append("least saturation margin (the chopper switches' drops counted)")
+    for name, h in found["headroom"].items():
+        lines.append(f"  {name:<24} {h['margin_v'] * 1e3:6.0f} mV at {h['node']}")
+    if not crossings_met:
+        lines.append("  a crossing keeps a negative margin that no sizing mended, so it is listed")
+    f = found["faulted_gain_db"]
+    lines.append("")
+    lines.append(f"gain with the load cascodes cut to L = {f['l_um']:g} um: {f['value']:.1f} dB at {f['corner']}, "
+                 f"against {found['gain_db']['value']:.1f} dB as sized")
+    lines.append(f"area {area:.0f} um2")
+    return lines
+
+
+def reference_current(sink_finger_a, tail_finger_a, low=0.6 * REFERENCE_A, high=1.5 * REFERENCE_A):
+    """A reference that whole diode fingers of the sink and of the tail both carry at the core's densities.
+
+    The diode finger counts are whole numbers, so the reference is picked where the sink's count times
+    its finger current comes nearest to a whole number of tail fingers, nearest the budget's value.
+    """
+    best = None
+    for count in range(1, 64):
+        reference = count * sink_finger_a
+        if not low <= reference <= high:
+            continue
+        tail_fingers = max(1, round(reference / tail_finger_a))
+        error = abs(tail_fingers * tail_finger_a / reference - 1)
+        key = (round(error, 3), abs(reference - REFERENCE_A))
+        if best is None or key < best[0]:
+            best = (key, reference)
+    if best is None:
+        raise SizingError(f"no whole number of sink fingers of {sink_finger_a * 1e6:.3g} uA makes a bias reference "
+                          f"between {low * 1e6:.3g} and {high * 1e6:.3g} uA")
+    return best[1]
+
+
+def realize(sizer, design, verdict):
+    """The bias cell for the sized core, and the core's currents as its mirrors then set them.
+
+    All currents follow the cell's reference, so a slow unity-gain frequency is mended by raising it.
+    """
+    least = sizer.spec.rows["ugb_mhz"] * sizer.spec.margins["ugb_ratio"] * 1e6
+    g = design.groups
+    reference = reference_current(design.sink_a / g["sink"].fingers, design.tail_a / g["tail"].fingers)
+    # the diodes take the gm/ID that the sized sinks and tail reach, so that their current per finger is the core's
+    typical = verdict.states[("tt", "card")].devices
+    for _ in range(5):
+        model = BiasModel.design(sizer.kit, sizer.tables, g["sink"], g["tail"], reference,
+                                 gm_id_n=typical["sink"].gm_id, gm_id_p=typical["tail"].gm_id)
+        tail_a = model.finger_a("diode_p") * g["tail"].fingers
+        sink_a = model.finger_a("diode_n") * g["sink"].fingers
+        if not sink_a > tail_a / 2:
+            raise SizingError("the bias leaves the branches no current: the sinks carry less than half the tail")
+        sizer.bias = model
+        realized = sizer.place_caps(replace(design, tail_a=tail_a, branch_a=sink_a - tail_a / 2))
+        verdict = sizer.judge(realized, crossings=False)
+        slowest = min((f.ugb_hz for f in verdict.loops.values()), default=0.0)
+        if slowest >= least:
+            return realized, verdict
+        reference *= least / slowest * 1.02
+    return realized, verdict
+
+
+def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=None, bias=None, clock=None,
+                 area=None):
+    """Size every device of chopamp for least area; returns the devices, the predicted figures and the area."""
+    if objective not in OBJECTIVES:
+        raise SizingError(f"unknown objective '{objective}', known are {', '.join(OBJECTIVES)}")
+    if not isinstance(kit, Kit):
+        raise SizingError(f"kit must be a Kit, got {kit!r}")
+    tables = tables if tables is not None else Tables.load(kit)
+    sizer = Sizer(spec, kit, tables, bias=bias, clock=clock, area=area or layout_area, progress=progress)
+    if sizer.clock is None:
+        sizer.clock = ClockModel(kit, tables, spec, CHOPPER_GATE_F)
+    if sizer.bias is None:
+        # the search runs on the corner factors of a first bias cell, and the sized core gets its own at the end
+        first = sizer.first_choices()
+        seed = sizer.build(first, FIRST_TAIL_A)
+        sizer.bias = BiasModel.design(kit, tables, seed.groups["sink"], seed.groups["tail"], REFERENCE_A,
+                                      first["sink"].gm_id, first["tail"].gm_id)
+    # the bias cell of the sized core moves the corner currents a little, so the search is repeated
+    # on the new cell's factors until the realized design holds
+    choices = None
+    for _ in range(3):
+        choices, design, verdict = sizer.search(start=choices, crossings=False)
+        searched = design
+        design, verdict = realize(sizer, design, verdict)
+        sizer.progress(f"bias cell sized: tail {searched.tail_a * 1e6:.1f} -> {design.tail_a * 1e6:.1f} uA, branch "
+                       f"{searched.branch_a * 1e6:.1f} -> {design.branch_a * 1e6:.1f} uA, {verdict.reason or 'every row kept'}")
+        if verdict.feasible:
+            break
+    if not verdict.feasible:
+        raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
+
+    # then one pass that tries to mend the crossings as well
+    crossings_met = True
+    kept = sizer.bias
+    try:
+        mended = sizer.search(start=choices, crossings=True, passes=1)
+        realized, checked = realize(sizer, mended[1], mended[2])
+        if checked.feasible and sizer.judge(realized, crossings=True).feasible:
+            choices, design, verdict = mended[0], realized, checked
+        else:
+            crossings_met = False
+    except SizingError as error:
+        crossings_met = False
+        sizer.progress(f"crossings not met by any sizing found: {error}")
+    if not crossings_met:
+        sizer.bias = kept
+    if True:
+        # the crossings' states are reported whether or not the search met them
+        for corner in CORNERS:
+            if not corner.ci:
+                for drift, factor in sizer.factors(corner, design).items():
+                    verdict.states[(corner.name, drift)] = operating_point(kit, tables, design, corner, sizer.kit_spec, factor)
+    cells = sizer.cells(design)
+    found = figures(sizer, design, verdict)
+    found["crossings_met"] = crossings_met
+    total = sizer.area_of(design)
+    lines = report(sizer, design, verdict, found, total, crossings_met) + sizer.bias.notes
+    return Result(kit, design, cells, total, found, verdict, lines)

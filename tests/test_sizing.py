@@ -1,0 +1,161 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from saa_size import boost
+from saa_size.core import network, operating_point, switch_conductance
+from saa_size.corners import CI_CORNERS, CORNERS
+from saa_size.kits import Kit
+from saa_size.sizing import Choice, Sizer, SizingError, least_area, reference_current, size_chopamp
+from saa_size.smallsignal import Network, loop_figures
+from saa_size.spec import Spec
+from saa_size.tables import Tables
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "chopamp.toml"
+
+
+@pytest.fixture(scope="module")
+def sizer():
+    # the full tables, which make tables builds before the tests
+    return Sizer(Spec.load(SPEC), Kit.SKY130, Tables.load(Kit.SKY130))
+
+
+@pytest.fixture(scope="module")
+def first(sizer):
+    choices = sizer.first_choices()
+    return choices, sizer.place_caps(sizer.build(choices, 48e-6))
+
+
+def test_least_area_in_both_orders():
+    small, large = (100.0, True, "small"), (200.0, True, "large")
+    assert least_area([small, large]) == (100.0, "small")
+    assert least_area([large, small]) == (100.0, "small")
+
+
+def test_least_area_skips_infeasible_and_keeps_the_first_of_a_tie():
+    smaller_but_failing = (50.0, False, "failing")
+    assert least_area([smaller_but_failing, (80.0, True, "kept")]) == (80.0, "kept")
+    assert least_area([(80.0, True, "first"), (80.0, True, "second")]) == (80.0, "first")
+    with pytest.raises(SizingError, match="no candidate meets every predicted row"):
+        least_area([smaller_but_failing])
+    with pytest.raises(SizingError):
+        least_area([])
+
+
+def placement(f4, f5=20e6, f6=200e6, beta=1.0):
+    return boost.Placement("nboost_r", 10e3, f5, f4, f6, beta)
+
+
+@pytest.mark.parametrize(
+    "f4, inside",
+    [(20e6 * 1.001, True), (20e6 * 0.999, False), (200e6 * 0.999, True), (200e6 * 1.001, False)],
+)
+def test_boost_placement_bounds(f4, inside):
+    found = placement(f4)
+    assert found.inside is inside
+    if inside:
+        assert boost.check([found]) == [found]
+    else:
+        with pytest.raises(boost.PlacementError, match="outside beta\\*f5 < f4 < f6, nboost_r"):
+            boost.check([placement(60e6), found])
+
+
+def test_boost_placement_follows_the_feedback_factor():
+    # with beta of one half the lower bound halves
+    assert not placement(15e6).inside
+    assert placement(15e6, beta=0.5).inside
+    assert placement(15e6, beta=0.5).low_ratio == pytest.approx(1.5)
+
+
+def test_headroom_rejection_names_its_node(sizer, first):
+    choices, _ = first
+    # a strongly inverted long PMOS boost input drops the load node until the sources leave saturation
+    starved = dict(choices, pboost=Choice(4.0, 2.0, 12.0))
+    design = sizer.build(starved, 48e-6)
+    verdict = sizer.judge(sizer.place_caps(design), crossings=False)
+    assert not verdict.feasible
+    assert "headroom at" in verdict.reason and "mirror gate" in verdict.reason
+
+
+def test_gain_against_hand_calculation(sizer, first):
+    _, design = first
+    state = operating_point(Kit.SKY130, sizer.tables, design, CI_CORNERS[0], sizer.kit_spec)
+    d = state.devices
+    g_fold = switch_conductance(Kit.SKY130, sizer.tables, design.groups["switch_fold"], "tt",
+                                1.8 - state.nodes["fold"], state.nodes["fold"])
+    g_load = switch_conductance(Kit.SKY130, sizer.tables, design.groups["switch_load"], "tt",
+                                state.nodes["load"], 1.8 - state.nodes["load"])
+
+    # a boosted cascode multiplies its source resistance by its own gain and the boost amp's
+    def boosted(cascode, amp, load, below):
+        gain = amp.gm / (amp.gds + load.gds)
+        return 1 / cascode.gds + (1 + (cascode.gm * (1 + gain) + cascode.gmb) / cascode.gds) * below
+
+    r_n = boosted(d["ncasc_r"], d["nboost"], d["nboost_load"], 1 / g_fold + 1 / (d["sink"].gds + d["pair"].gds))
+    r_p = boosted(d["pcasc_r"], d["pboost"], d["pboost_load"], 1 / g_load + 1 / d["source"].gds)
+    hand_db = 20 * math.log10(d["pair"].gm * r_n * r_p / (r_n + r_p))
+    predicted = network(Kit.SKY130, sizer.tables, design, state, 2e-12).solve([1.0])["out"][0]
+    assert 20 * math.log10(abs(predicted)) == pytest.approx(hand_db, abs=1.0)
+
+
+def test_dominant_pole_against_hand_calculation():
+    # one transconductor into 1 Mohm and 2 pF: the pole lies at 1/(2 pi R C), 79.6 kHz
+    net = Network()
+    net.conductance("in", "0", 1.0)
+    net.inject("in", 1.0)
+    net.transconductance("0", "out", "in", "0", 1e-3)
+    net.conductance("out", "0", 1e-6)
+    net.capacitance("out", "0", 2e-12)
+    frequencies = np.logspace(3, 9, 601)
+    response = np.abs(net.solve(frequencies)["out"])
+    corner = frequencies[np.flatnonzero(response < response[0] / math.sqrt(2))[0]]
+    assert corner == pytest.approx(1 / (2 * math.pi * 1e6 * 2e-12), rel=0.03)
+    figures = loop_figures(frequencies, net.solve(frequencies)["out"])
+    assert figures.gain_db == pytest.approx(60.0, abs=0.01)
+    assert figures.ugb_hz == pytest.approx(1e-3 / (2 * math.pi * 2e-12), rel=0.02)
+
+
+def test_reference_current_fills_whole_fingers():
+    # 3 uA sink fingers and 2 uA tail fingers meet at 6 uA and 12 uA; the one nearer 9 uA is kept
+    assert reference_current(3e-6, 2e-6) in (pytest.approx(6e-6), pytest.approx(12e-6))
+    assert reference_current(2e-6, 3e-6) == pytest.approx(6e-6) or reference_current(2e-6, 3e-6) == pytest.approx(12e-6)
+    with pytest.raises(SizingError, match="makes a bias reference"):
+        reference_current(40e-6, 3e-6)
+
+
+def test_every_crossing_maps_to_a_tabled_point():
+    points = {corner.point for corner in CORNERS}
+    assert points == {"tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"}
+    assert [corner.name for corner in CI_CORNERS] == ["tt", "ss_hot", "ff_cold"]
+    assert CI_CORNERS[1].supply_v(Kit.SKY130) == 1.62 and CI_CORNERS[2].supply_v(Kit.SKY130) == 1.98
+
+
+def test_unknown_objective_and_kit_fail():
+    spec = Spec.load(SPEC)
+    with pytest.raises(SizingError, match="unknown objective 'speed'"):
+        size_chopamp(spec, Kit.SKY130, objective="speed")
+    with pytest.raises(SizingError, match="kit must be a Kit"):
+        size_chopamp(spec, "nokit")
+
+
+def test_cli_refuses_a_made_up_kit(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "saa_size.cli", "chopamp", str(SPEC), "--kit", "nokit",
+                           "--out", str(tmp_path / "sizing.json"), "--no-make"], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "unknown kit 'nokit'" in done.stderr
+    assert not (tmp_path / "sizing.json").exists()
+
+
+def test_cli_refuses_a_garbled_spec(tmp_path):
+    spec = tmp_path / "chopamp.toml"
+    spec.write_text(SPEC.read_text().replace("load_pf = 2.0", "load_pf = -2.0"))
+    done = subprocess.run([sys.executable, "-m", "saa_size.cli", "chopamp", str(spec), "--kit", "sky130A",
+                           "--out", str(tmp_path / "sizing.json"), "--no-make"], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "amplifier.load_pf of -2.0 lies outside" in done.stderr
+    assert not (tmp_path / "sizing.json").exists()
