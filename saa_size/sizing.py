@@ -327,7 +327,7 @@ class Sizer:
                 if self.bias is not None:
                     total += self.bias.supply_current_a(corner, drift)
                 if self.clock is not None:
-                    total += self.clock.supply_current_a()
+                    total += self.clock.supply_current_a(corner)
                 found[(name, drift)] = total
         return found
 
@@ -488,21 +488,28 @@ class BiasModel:
 
 
 class ClockModel:
-    """The clock generator's fixed sizes and its supply current at 1.98 V and 125 C with its off current."""
+    """The clock generator's fixed sizes and its supply current at a corner, off current included."""
 
     def __init__(self, kit, tables, spec, load_f):
         from . import clock
         from .schematic import clock_gen
 
+        self.module = clock
+        self.kit = kit
+        self.tables = tables
+        self.clk_hz = spec.clk_mhz * 1e6
+        self.load_f = load_f
         self.cell = clock_gen.sizes(kit)
-        self.current = clock.supply_current_a(kit, tables, self.cell, load_f, kit.supply_range_v[1], "ff_hot",
-                                              spec.clk_mhz * 1e6)
+        self.cache = {}
 
     def sizes(self):
         return self.cell
 
-    def supply_current_a(self):
-        return self.current
+    def supply_current_a(self, corner):
+        if corner.name not in self.cache:
+            self.cache[corner.name] = self.module.supply_current_a(
+                self.kit, self.tables, self.cell, self.load_f, corner.supply_v(self.kit), corner.point, self.clk_hz)
+        return self.cache[corner.name]
 
 
 def layout_area(kit, cells):

@@ -19,8 +19,25 @@ vshift copy shifted {output_level - common_mode}
 rfeedback shifted inn 1e9
 cfeedback inn 0 1
 
+* With clk held, the slave latches of the clock generator keep whatever the operating point
+* gives them, and ngspice may settle them at their metastable point with every chopper open.
+* These ties select the state that clk edges with chop_en low reach (divider output high,
+* synchronizer output low). They carry no current in that state.
+rdivider_tie xdut.xclock.div_s vdd 1k
+rsync_tie xdut.xclock.sync_s vss 1k
+
 .control
 op
+
+* phase 1 check
+let supply_v = v(vdd)
+let ph1_v = v(xdut.ph1)
+let ph2_v = v(xdut.ph2)
+if ph1_v < 0.9 * supply_v or ph2_v > 0.1 * supply_v
+  echo "the choppers are not held in phase 1: ph1 $&ph1_v V, ph2 $&ph2_v V"
+  quit 1
+end
+
 let vout_v = v(out)
 echo "vout_v = $&vout_v"
 
@@ -29,7 +46,14 @@ let gain_curve = db(v(out))
 let phase_curve = 180 / pi * cph(v(out))
 let gain_db = gain_curve[0]
 let phase_start = phase_curve[0]
+echo "gain_db = $&gain_db"
 echo "phase at 1 Hz: $&phase_start degrees"
+
+* An output out of phase with inp at 1 Hz has no margins to read.
+if abs(phase_start) > 45
+  echo "the output is not in phase with inp at 1 Hz, so no margins are read"
+  quit 1
+end
 
 * Crossings are interpolated on log frequency between neighbouring points. Measure statements
 * are avoided because they print their own results as figures.
@@ -49,16 +73,16 @@ let at = (decade_low + share * (decade_high - decade_low)) * falls + 1e3 * (not 
 let first = vecmin(at)
 let crossings = mean(falls) * (points - 1)
 echo "falls through 0 dB: $&crossings"
-if first < 100
-  let pick = at eq first
-  let phase_ugb = mean((phase_low + share * (phase_high - phase_low)) * pick) * (points - 1)
-  let ugb_mhz = 10^first / 1e6
-  let pm_deg = 180 + phase_ugb
-  echo "ugb_mhz = $&ugb_mhz"
-  echo "pm_deg = $&pm_deg"
-else
-  echo "the gain never falls through 0 dB, so there is no unity-gain frequency or phase margin"
+if first > 100
+  echo "the gain never falls through 0 dB, so there is no unity-gain frequency"
+  quit 1
 end
+let pick = at eq first
+let phase_ugb = mean((phase_low + share * (phase_high - phase_low)) * pick) * (points - 1)
+let ugb_mhz = 10^first / 1e6
+let pm_deg = 180 + phase_ugb
+echo "ugb_mhz = $&ugb_mhz"
+echo "pm_deg = $&pm_deg"
 
 * gain margin at the first reach of -180 degrees
 let reaches = phase_low gt -180 and phase_high le -180
@@ -67,16 +91,13 @@ let at = (decade_low + share * (decade_high - decade_low)) * reaches + 1e3 * (no
 let first = vecmin(at)
 if first < 100
   let pick = at eq first
-  let gain_180 = mean((gain_low + share * (gain_high - gain_low)) * pick) * (points - 1)
-  let gm_db = -gain_180
+  let gm_db = -mean((gain_low + share * (gain_high - gain_low)) * pick) * (points - 1)
   let f180_mhz = 10^first / 1e6
   echo "phase reaches -180 degrees at $&f180_mhz MHz"
 else
   echo "the phase stays above -180 degrees up to 10 GHz, so the gain margin is printed as 999 dB"
   let gm_db = 999
 end
-
-echo "gain_db = $&gain_db"
 echo "gm_db = $&gm_db"
 quit
 .endc

@@ -1,0 +1,130 @@
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
+CONFIG = "signoff/chopamp_sky130.toml"
+LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def simulate(bench, corner="tt"):
+    """Figures that signoff sim prints for one bench on the schematic at one corner."""
+    done = subprocess.run(
+        ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner],
+        cwd=ROOT, capture_output=True, text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    assert done.returncode == 0, done.stdout + done.stderr
+    for line in done.stdout.splitlines():
+        match = LINE.match(line.strip())
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures = {}
+            for part in match.group(3).split(", "):
+                name, value = part.split("=")
+                figures[name] = float(value)
+            return figures
+    raise AssertionError(f"signoff sim printed no figures of {bench} at {corner}:\n{done.stdout}")
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    assert SIZING.is_file(), f"{SIZING} is missing, run make chopamp first"
+    figures = json.loads(SIZING.read_text())["figures"]
+    return figures["corners"]["tt"]["card"], figures
+
+
+@pytest.fixture(scope="module")
+def ac():
+    return simulate("ac")
+
+
+def test_gain_within_3_db(predicted, ac):
+    typical, _ = predicted
+    print(f"gain at tt: predicted {typical['gain_db']:.2f} dB, simulated {ac['gain_db']:.2f} dB")
+    assert abs(ac["gain_db"] - typical["gain_db"]) <= 3.0
+
+
+def test_unity_gain_frequency_within_a_ratio_of_1_4(predicted, ac):
+    typical, _ = predicted
+    ratio = ac["ugb_mhz"] / typical["ugb_mhz"]
+    print(f"ugb at tt: predicted {typical['ugb_mhz']:.2f} MHz, simulated {ac['ugb_mhz']:.2f} MHz")
+    assert 1 / 1.4 <= ratio <= 1.4
+
+
+def test_phase_margin_within_10_degrees(predicted, ac):
+    typical, _ = predicted
+    print(f"phase margin at tt: predicted {typical['phase_margin_deg']:.1f} deg, simulated {ac['pm_deg']:.1f} deg")
+    assert abs(ac["pm_deg"] - typical["phase_margin_deg"]) <= 10.0
+
+
+def test_supply_current_within_a_ratio_of_1_4(predicted):
+    _, figures = predicted
+    simulated = simulate("supply")["idd_ua"]
+    expected = figures["supply_current_tt_ua"]
+    print(f"supply current at tt: predicted {expected:.1f} uA, simulated {simulated:.1f} uA")
+    assert 1 / 1.4 <= simulated / expected <= 1.4
+
+
+@pytest.mark.parametrize(
+    "node, figure",
+    [("fold", "fold_v"), ("sink", "sink_v"), ("load", "load_v"), ("source", "source_v"), ("mirror", "mirror_v"),
+     ("tail", "tail_v"), ("ngate", "ngate_v"), ("pgate", "pgate_v")],
+)
+def test_headroom_nodes_against_the_operating_point(predicted, nodes, node, figure):
+    _, figures = predicted
+    expected = figures["headroom"]["tt"]["nodes"][node]
+    print(f"{node} at tt: predicted {expected:.3f} V, simulated {nodes[figure]:.3f} V")
+    assert nodes[figure] == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("switch, high, low", [("switch_fold", "fold_v", "sink_v"), ("switch_load", "source_v", "load_v")])
+def test_switch_drops_against_the_operating_point(predicted, nodes, switch, high, low):
+    # a drop of 15 to 30 mV is below the nodes' tolerance, so it is held on its own, within a ratio of 1.4
+    _, figures = predicted
+    expected = figures["headroom"]["tt"]["switch_drop_mv"][switch]
+    simulated = 1e3 * (nodes[high] - nodes[low])
+    print(f"{switch} drop at tt: predicted {expected:.1f} mV, simulated {simulated:.1f} mV")
+    assert 1 / 1.4 <= simulated / expected <= 1.4
+
+
+@pytest.fixture(scope="module")
+def nodes():
+    return simulate("nodes")
+
+
+def dc_samples():
+    """offset_uv of each mismatch sample of the dc bench, read from the run logs of signoff sim."""
+    done = subprocess.run(
+        ["signoff", "sim", CONFIG, "dc", "--schematic", "--samples", "30"],
+        cwd=ROOT, capture_output=True, text=True, timeout=900, env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    assert done.returncode == 0, done.stdout + done.stderr
+    folder = ROOT / "build" / "signoff" / "chopamp_sky130.sim.dc" / "spec" / "dc"
+    values = []
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        found = [line for line in log.read_text().splitlines() if line.startswith("offset_uv = ")]
+        assert len(found) == 1, f"{log} holds {len(found)} offset_uv lines"
+        values.append(float(found[0].split(" = ")[1]))
+    assert len(values) == 30, f"{folder} holds {len(values)} samples, not 30"
+    return values
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:ripple-unity-gain in signoff/pending")
+def test_raw_offset_three_sigma_within_the_ripple_bound():
+    # signoff leaves this row unmeasured, since it reads mean - 3 sigma of a signed offset against a lone max
+    values = dc_samples()
+    mean = sum(values) / len(values)
+    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+    print(f"dc offset over {len(values)} samples: mean {mean:.0f} uV, 3 sigma {3 * sigma:.0f} uV")
+    assert 3 * sigma <= 10000
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:gain-margin-prediction in signoff/pending")
+def test_gain_margin_within_6_db(predicted, ac):
+    typical, _ = predicted
+    print(f"gain margin at tt: predicted {typical['gain_margin_db']:.1f} dB, simulated {ac['gm_db']:.1f} dB")
+    assert abs(ac["gm_db"] - typical["gain_margin_db"]) <= 6.0

@@ -2,13 +2,17 @@
 
 `saa-size` sizes `chopamp`, a chopper-stabilized, gain-boosted, PMOS-input folded-cascode op amp with its own constant-gm bias and clock generator, for least area on sky130A and ihp-sg13g2. It writes a SPICE netlist, a GDS and a LEF per cell, and each layout is judged by the machine's sign-off command.
 
-This release draws the first two cells of the macro on sky130A, the common-centroid input pair and the input chopper, at provisional sizes. It builds the gm/ID tables of both kits and fits their mismatch coefficients, which the sizer will read. The sizer and the other cells follow.
+This release sizes every device of the macro on sky130A from the gm/ID tables and writes the netlists of all eight cells. Two cells are drawn, the common-centroid input pair and the input chopper, at the sized values. The other six have footprint functions, which price the area that the sizer minimizes, and are drawn in a later release.
 
 ## Setting up and building
 
-On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two commands install the project, build every netlist, GDS and LEF, the gm/ID tables and the mismatch fits, and run the tests:
+On a fresh machine with the tools below on PATH and `PDK_ROOT` set, this command installs the project, builds the gm/ID tables of sky130A, sizes the amplifier with `saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` and builds every netlist, GDS, LEF and generated bench from the sizing:
 
-    make install all tables fits
+    make install chopamp
+
+The tests need the tables of both kits and the mismatch fits as well:
+
+    make tables fits
     make test
 
 `make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`.
@@ -23,20 +27,49 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, these two co
 | ngspice | called by `signoff`, the gm/ID tables, the mismatch fits and the kit probes |
 | sky130A and ihp-sg13g2 under `PDK_ROOT` | rules, models and decks |
 
-`signoff run signoff/chopamp_sky130.toml` (or `make signoff`) judges the drawn cells. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, the list of what is not met or not built yet.
+`signoff run signoff/chopamp_sky130.toml` (or `make signoff`) judges the cells and runs the benches. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, the list of what is not met or not built yet.
 
-## Cells
+## The amplifier
+
+The PMOS input pair drives the folded nodes, where its drain currents join the NMOS sinks. Each side then passes through an NMOS cascode and a PMOS cascode to the output, and the PMOS sources form a mirror whose gate is the left cascodes' drain. The right cascodes' drain is the output. Each of the four cascodes has its own common-source boost amp, which senses the cascode's source node and drives its gate, with a MIM capacitor on the boost amp's output. Three choppers carry the signal across the input pair, the sinks and the PMOS sources: `chopper_in` at the inputs, `chopper_fold` between the sinks and the NMOS cascodes, and `chopper_load` between the PMOS sources and the PMOS cascodes. All three take the same phases from `clock_gen`.
 
 | cell | ports | contents |
 |---|---|---|
+| `chopamp` | `vdd vss inp inn out clk chop_en` | the top cell, with `clock_gen`, `bias_gm`, `chopper_in` and `folded_cascode` |
+| `folded_cascode` | `gate_p gate_n out ph1 ph2 ph1_b ph2_b vbn vbp vdd vss` | tail, input pair, sinks, NMOS and PMOS cascodes, PMOS sources, four boost amps with their loads and capacitors, `chopper_fold` and `chopper_load` |
 | `input_pair` | `inp inn drain_p drain_n tail vdd vss` | two pfet_01v8 devices in two mirrored ABBA rows with a dummy finger at each row end, in an n-well with an n-tap guard ring at `vdd` and a p-tap ring at `vss` |
-| `chopper_in` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, `inp` to `outp` and `inn` to `outn` on `ph1`, `inp` to `outn` and `inn` to `outp` on `ph2`, in an `inp` row and an `inn` row, with a p-tap ring at `vss` |
+| `chopper_in` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, `inp` to `outp` and `inn` to `outn` on `ph1`, `inp` to `outn` and `inn` to `outp` on `ph2` |
+| `chopper_fold` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, wired as `chopper_in` |
+| `chopper_load` | `inp inn outp outn ph1_b ph2_b vdd` | four pfet_01v8_lvt switches, closed while their inverted phase is low |
+| `clock_gen` | `clk chop_en ph1 ph1_b ph2 ph2_b vdd vss` | a synchronizer of `chop_en`, a divider by two with `chop_en` as its synchronous reset, and a non-overlap generator |
+| `bias_gm` | `vbn vbp vdd vss` | constant-gm bias with start-up, its resistor res_xhigh_po in series with res_high_po |
 
-`drain_p` is the drain of the device whose gate is `inp`, and `drain_n` that of the device on `inn`. The input pair's first row is ABBA and its second row BAAB, so that both devices share one centroid. The dummies are held off with their gates at `vdd`, and each dummy's outer diffusion is tied to the drain beside it.
+`vbn` is the gate of the NMOS sinks and `vbp` that of the PMOS tail. The boost loads are fingers of the same devices at the same L, so every current of the core is a mirror of the bias cell. `ph1` high closes the straight switches and `ph2` high the crossed ones. With `chop_en` low, the divider is reset on the next `clk` edges and every chopper holds phase 1.
 
-Both cells are drawn so that a half turn about the cell center maps the layout onto itself with the two halves of the differential signal exchanged. The wiring of each half therefore matches that of the other. `tests/test_symmetry.py` extracts both cells with `signoff extract` and fails where the wiring capacitance between two nets differs by more than 2% from that of their image, so the tests need the views built first.
+`drain_p` is the drain of the input device whose gate is `inp`, and `drain_n` that of the device on `inn`. The input pair's first row is ABBA and its second row BAAB, so that both devices share one centroid. Both drawn cells are drawn so that a half turn about the cell center maps the layout onto itself with the two halves of the differential signal exchanged. `tests/test_symmetry.py` extracts both cells with `signoff extract` and fails where the wiring capacitance between two nets differs by more than 2% from that of their image, so the tests need the views built first.
 
-The sizes are provisional and kept in `saa_size/provisional.py` until the sizer writes them. Each generated netlist says so in its second line.
+## Sizing
+
+`saa-size chopamp SPEC --kit KIT --objective area` (or `make chopamp`) reads the specification, sizes every device, prints the devices with their predicted figures, writes `build/KIT/chopamp/sizing.json` and then builds the views through make (`--no-make` writes the sizing alone). `size_chopamp(Spec.load(path), kit=Kit.SKY130, objective="area")` does the same in Python and returns the devices, the predicted figures and the area. The sizing code is written for both kits, and this release proves it on sky130A.
+
+`spec/chopamp.toml` holds the load, the `clk` frequency, the source resistance of the benches, the feedback factor β, and for each kit the supply, the input common mode and the output level as a fraction of the supply. It also repeats the rows that the sizer predicts itself (gain, unity-gain frequency, phase margin, gain margin, supply current and area) with the margin by which each prediction must clear its row. `Spec.load` fails with a message that names any field that is missing, unknown, not a number or out of its range.
+
+Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. Choices that would need more than 64 fingers are not tried, and the load cascodes' L starts at twice the device minimum.
+
+Each candidate is judged at the three CI corners and at the five crossings of the plan, with the corner tables of the gm/ID tables:
+
+| step | what is computed |
+|---|---|
+| headroom | the voltage of every node of the plan's operating-point table from the devices' gate voltages at their current densities, with the on-state drop of the `chopper_fold` and `chopper_load` switches, and the saturation margin of every device, VDS - 2/(gm/ID) |
+| loop | a small-signal network of the whole core (both sides, the mirror, the boost amps and their capacitors, the switches' on conductance and the 2 pF load) solved from 1 Hz to 10 GHz, which gives the gain, the unity-gain frequency, the phase margin and the gain margin |
+| boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6, and β·f5 < f4 < f6 held |
+| bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core; the worse of the two is held against each row |
+| supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
+| area | the footprint of `chopamp` from the layout generator's footprint functions |
+
+A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, the core's currents are taken from its mirrors, and the design is judged again; where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+
+An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then.
 
 ## gm/ID tables
 
