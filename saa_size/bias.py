@@ -29,7 +29,7 @@ RESISTOR_PARTS = ("xhigh", "high")
 # the bias resistor's top, which the bias bench reads; the layout must label it so that extraction keeps the name
 RESISTOR_NET = "nr"
 
-# start-up devices and filter capacitors, chosen by hand: the pull-up is the weakest tabled pfet
+# fixed start-up devices and filter capacitors: the pull-up is the weakest tabled pfet
 # (one 1 um finger at L = 4 um), and the sense device sinks at least twice its current at every corner
 STARTUP = {
     "startup_pull": {"w_um": 1.0, "l_um": 4.0, "fingers": 1},

@@ -150,7 +150,6 @@ class Cell:
     ports: tuple
     devices: tuple = ()
     instances: tuple = ()
-    provisional: bool = False
     notes: tuple = field(default=())
 
     def __post_init__(self):

@@ -116,7 +116,7 @@ def test_design_current_and_supply(tables, sizes):
 
 
 def hand_gate_voltage(table, point, current_per_finger, vds, vsb):
-    # VGS of a 1 um finger at L = 1 um read off the tables by hand: the nearest tabled VDS, VSB
+    # VGS of a 1 um finger at L = 1 um read straight off the table arrays: the nearest tabled VDS, VSB
     # interpolated between its two neighbours, log ID against VGS
     p = table.point_index(point)
     w = table.width_index(1.0)

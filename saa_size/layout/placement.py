@@ -124,7 +124,7 @@ def substrate_ring(rules, extent, keep=0.0):
 def well_rings(rules, extent, gates):
     """An n-tap ring in an n-well around `extent`, then a p-tap ring outside the well.
 
-    The ring is held out so that every edge of the well is the matching distance from `gates`.
+    The ring is placed so that every edge of the well is the matching distance from `gates`.
     """
     keep = rules.matching_gate_to_well_edge
     into_ring = rules.well_ntap_enclosure + RING_WIDTH

@@ -133,23 +133,59 @@ The sky130A cards vary the threshold alone, so every A_β there is near zero. Th
 
 `make fits` writes `build/mismatch/KIT/mismatch.toml`, and a test holds each equal to the committed file. `tests/test_mismatch.py` also runs one geometry of pfet_01v8 and of sg13_lv_nmos again with a seed of its own, in a deck of its own, and holds its σ(ΔVT) within 15% of the stored geometry, of A_VT/√(WL) and of the card's own figure (√2 times 5.856 mV·µm and 3.9 mV·µm), Its σ(Δβ/β), taken there from each device's gm/ID across the threshold difference, is held within 15% of the stored geometry and of the fit on ihp-sg13g2. On sky130A, what remains of it once its part that follows ΔVT is fitted out must stay below 0.01%.
 
+## Sized design
+
+`make chopamp` on this machine judged 1 511 candidates in about two minutes and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
+
+| figure | tt, predicted | tt, schematic | ss_hot, predicted | ss_hot, schematic | ff_cold, predicted | ff_cold, schematic |
+|---|---|---|---|---|---|---|
+| gain | 84.0 dB | 84.1 dB | 78.4 dB | 79.2 dB | 85.9 dB | 85.7 dB |
+| unity-gain frequency | 29.8 MHz | 28.8 MHz | 24.2 MHz | 23.9 MHz | 36.4 MHz | 35.6 MHz |
+| phase margin | 82.6° | 82.0° | 82.1° | 81.3° | 82.1° | 81.9° |
+| gain margin | 63.3 dB | 17.2 dB | 59.2 dB | 16.0 dB | 66.6 dB | 19.3 dB |
+| output at the operating point | 0.90 V | 0.901 V | 0.81 V | 0.811 V | 0.99 V | 0.991 V |
+
+At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. The gain margin is the one figure the sizer misses, because its network lacks the boost doublet that takes the phase past -180° near 180 MHz. It is listed in `signoff/pending` with both figures. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches.
+
+The sized macro draws 142.3 µA at tt by prediction and 138.6 µA in the `supply` bench, with the bias cell and the clock generator. The worst prediction is 226.6 µA, at the slow, hot, low-passive crossing with the card drift. The footprint functions give 7 286 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 74.7 dB at ss_hot. Its headroom report keeps a positive margin at every CI corner and at the slow, cold and the fast, cold crossings, and finds the PMOS sources out of saturation at both fast, hot crossings and at the slow, hot, low-passive one. No sizing it found mends those, so `unbuilt:crossings:sky130A` stays listed.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/sky130A/` that instantiates `chopamp`, feeds it from `{vdd}` and prints its figures as `name = number`. Benches may hold ideal sources and elements, the cells may not. `signoff sim signoff/chopamp_sky130.toml BENCH --schematic --corner tt` runs one bench.
+
+| bench | set-up | figures |
+|---|---|---|
+| `ac` | `chop_en` and `clk` low, `inp` at 0.2 V with AC 1, the output fed back to `inn` through an ideal level shift of the output level minus the input common mode and an RC of 1 GΩ and 1 F, 2 pF on `out` | `gain_db`, `ugb_mhz`, `pm_deg`, `gm_db`, `vout_v` |
+| `psrr` | the `ac` set-up, with the AC source on the supply for a second run | `psrr_db` at 1 kHz |
+| `dc` | a source holds `src_p` at 0.2 V and a servo clamped to the rails drives `src_n` until the output sits at its level, each through 5 kΩ, operating point only | `offset_uv`, V(src_p) - V(src_n) |
+| `bias` | operating point, the bias resistor's current read through a bench copy of the resistor pair, generated from the sizing | `ibias_dev_pct` against the sizing's design current |
+| `clock` | `clock_gen` alone at 40% and 60% `clk` duty, `chop_en` dropped once in each phase and swept across the phase-2 edge | `overlap_ns`, `duty_pct` |
+| `supply` | `clk` at 8 MHz with 40% duty, `chop_en` raised after 300 ns, the output held at its level by a follower through an ideal level shift | `idd_ua` over the last microsecond |
+| `nodes` | the `ac` operating point | the core's node voltages |
+
+With `clk` held, the slave latches of `clock_gen` have no defined DC state, and ngspice can settle them at a metastable point that leaves every chopper open. The `ac`, `psrr`, `dc` and `nodes` benches therefore tie `xdut.xclock.div_s` to `vdd` and `xdut.xclock.sync_s` to `vss` through 1 kΩ, which selects the state that `clk` edges with `chop_en` low reach, and the first three check that `ph1` is high and `ph2` low before they read any figure.
+
+`signoff run` runs only the benches that a row of the limits uses, so `clock`, `supply` and `nodes` run through `signoff sim` in the tests. The `clock` bench, run through its own wrapper at three corners when the cell was designed, read a least gap of 2.02 ns at tt, 2.89 ns at ss, 125 °C and 1.62 V, and 1.33 ns at ff, -40 °C and 1.98 V.
+
 ## Views
 
 | view | path | committed |
 |---|---|---|
-| SPICE netlist | `cells/sky130A/CELL.spice` | yes, generated by `python -m saa_size.build netlist` |
-| GDS | `build/sky130A/gds/CELL.gds` | no |
+| sizing | `build/KIT/chopamp/sizing.json`, written by `saa-size chopamp` | no |
+| SPICE netlist of each cell | `cells/sky130A/CELL.spice`, generated from the sizing by `python -m saa_size.build netlist` | yes |
+| bias bench | `benches/sky130A/bias.spice`, generated from the sizing by `python -m saa_size.bias` | yes |
+| GDS | `build/sky130A/gds/CELL.gds`, for the drawn cells | no |
 | LEF | `cells/sky130A/CELL.lef`, built as `build/sky130A/lef/CELL.lef` | yes, `make views` copies the built one, and `signoff run` holds them equal |
 | gm/ID table and its plot | `build/tables/KIT/DEVICE.npz`, `build/tables/KIT/DEVICE_tt.png` | no |
 | mismatch fit | `tables/KIT/mismatch.toml`, built as `build/mismatch/KIT/mismatch.toml` | yes, `make update-fits` copies the built one |
 
 ## Kit probes
 
-`benches/sky130A/res_temperature.spice` runs res_xhigh_po at -40, 27 and 125 °C. ngspice leaves out the resistor's temperature coefficient, and `tests/test_kit_probes.py` fails if that ever changes, because the sizer's own current prediction applies the coefficient.
+`benches/sky130A/res_temperature.spice` runs res_xhigh_po and res_high_po at -40, 27 and 125 °C. ngspice leaves out the temperature coefficient of the res_xhigh_po body and applies that of res_high_po, and `tests/test_kit_probes.py` fails if either ever changes, because the sizer's own current prediction takes both drifts.
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, rebuilds every view with `make -B all`, fails when a committed netlist differs from the generated one, builds the gm/ID tables of both kits with `make tables`, fits both kits' mismatch with `make fits`, runs `make test` and `signoff run signoff/chopamp_sky130.toml`, and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's pair count and time. Held to two cores, `make -B fits` took 99 s for sky130A (32 pair geometries) and 8 s for ihp-sg13g2 (16), and wrote files equal to the committed ones.
+`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `make test` and `signoff run signoff/chopamp_sky130.toml`, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's pair count and time. Held to two cores, `make -B fits` took 99 s for sky130A (32 pair geometries) and 8 s for ihp-sg13g2 (16), and wrote files equal to the committed ones.
 
 ## Documents
 
