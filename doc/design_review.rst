@@ -7,25 +7,43 @@ Scope
 This document is the project's review of the ``chopamp`` design. It restates
 the eleven findings of the design review of the plan, R1 to R11, and the four
 cases of the second review of the plan, numbered S1 to S4 here, in the terms
-of this project. Each row gives the failing case with its numbers, the
-severity, the fix or the reason there is none, and the test or run that covers
-it.
+of this project. It then restates seven findings of the later reviews, R12 and
+R14 to R19, and the project's own review of the adopted fixes, A1 to A7, and
+it adds B1, a finding made while benching the sized amplifier. Each row gives
+the failing case with its numbers, the severity, the fix or the reason there
+is none, and the test or run that covers it.
 
 The fixes of R1 to R11 are rules of the plan. The cases S1 to S4 were found by
 reading the plan and the specification, and their numbers follow from the
-plan's figures. Of them, only the premise of S1 was simulated here,
-by the resistor probe of R3. S2, S3 and S4 need the amplifier and its benches,
-which are not built.
+plan's figures. The premise of S1 was simulated here by the resistor probe of
+R3, and the sized schematic now carries the fixes of S1 and S2. S3 and S4 need
+the ``chop`` bench, which is not built.
 
-Only two cells are drawn so far, ``input_pair`` and ``chopper_in`` on sky130A,
-and the gm/ID tables and the mismatch fits of both kits are built. The sizer,
-the benches, ``saa-size verify``, the planted faults and the crossing runs are
-not built, so most rows are not covered by a test yet. Each row names the part
-that will carry it and the rows of the pending list, ``signoff/pending``, under
-which it stays open. Where the
-fix of a second-review case belongs to a part that is not built, its rule is
-written into the reason of that part's pending row, so that it is printed on
-every run until the part lands.
+On sky130A the project now builds the sizer, ``saa-size chopamp``, which sizes
+the whole amplifier, and the netlists of all eight cells, which are generated
+from its sizing. The benches ``ac``, ``psrr``, ``dc``, ``bias``, ``clock``,
+``supply`` and ``nodes`` run on the sized schematic, and the tests hold the
+sizer's predictions against them. Only two cells are drawn, ``input_pair`` and
+``chopper_in``, and the other six are footprint estimates only. The gm/ID
+tables and the mismatch fits of both kits are built. ``saa-size verify``, the
+planted faults, the ``chop`` and ``startup`` benches, the offset model, the
+crossing runs and everything on ihp-sg13g2 are not built.
+
+Every figure of the project in this document is a prediction or a schematic
+simulation on sky130A. The sizer's figures come from one run of
+``make chopamp``, which calls
+``saa-size chopamp spec/chopamp.toml --kit sky130A --objective area``. On this
+machine that run judged 1511 candidates in about two minutes and wrote
+``build/sky130A/chopamp/sizing.json``. It prints the devices, the figures, the
+boost placement, the headroom and the area, which is 7 286 µm² from the
+footprint functions. The bench figures at tt, ss_hot and ff_cold are those of
+``signoff run`` unless a row names another run.
+
+Each row names the test or run that covers it, says plainly what is still not
+covered, and names the rows of the pending list, ``signoff/pending``, under
+which it stays open. Where the fix of a case belongs to a part that is not
+built, its rule is written into the reason of that part's pending row, so that
+it is printed on every run until the part lands.
 
 Findings of the design review
 -----------------------------
@@ -51,9 +69,20 @@ Findings of the design review
      - An ideal level shift of the output level minus the input common mode
        is placed in the DC feedback path, and the bench prints ``vout_v``
        (the plan, section Benches).
-     - Not built yet. Carried by a test that runs the ``ac`` bench at tt on
-       the schematic and asserts that ``vout_v`` lies inside the sizer's
-       window. It stays open under ``chopamp_sky130:spec:*`` and
+     - Built on sky130A. The ``ac`` and ``psrr`` benches place the level shift
+       in the DC feedback path. ``signoff run`` read ``vout_v`` as 0.901, 0.811
+       and 0.991 V at tt, ss_hot and ff_cold, with a gain of 84.1, 79.2 and
+       85.7 dB, a unity-gain frequency of 28.75, 23.86 and 35.61 MHz and a
+       phase margin of 82.0°, 81.3° and 81.9°. The ``psrr`` bench read 87.6,
+       87.1 and 89.5 dB.
+       ``test_slow_ac_bench_at_tt_sits_inside_the_output_window`` in
+       ``tests/test_benches.py`` runs ``ac`` at tt on the schematic and asserts
+       that ``vout_v`` lies inside the sizer's window, which is 0.502 to
+       1.390 V at tt. The rows gain, ugb and phase_margin pass on the schematic
+       at all three corners, and they stay pending under
+       ``chopamp_sky130:spec:gain``, ``chopamp_sky130:spec:ugb`` and
+       ``chopamp_sky130:spec:phase_margin`` only because ``chopamp`` is not
+       laid out. The ihp-sg13g2 benches are not built and stay open under
        ``chopamp_sg13g2:spec:*``.
    * - R2
      - The supply current was budgeted against the wrong corner.
@@ -63,10 +92,18 @@ Findings of the design review
      - serious
      - The typical total is held near 145 µA (the plan, section Budgets), and
        both hot, low-passive crossings are run.
-     - Not built yet. Carried by the ``chop`` bench at both hot, low-passive
-       crossings, with the figure recorded in the crossing report. It stays
-       open under ``unbuilt:crossings:sky130A``,
-       ``unbuilt:crossings:ihp-sg13g2`` and the spec rows.
+     - Partly built. The sizer predicts 142.3 µA at tt. The ``supply`` bench,
+       with ``clk`` at 8 MHz and 40% duty and chopping on, reads 138.6 µA
+       there, and ``test_supply_current_within_a_ratio_of_1_4`` in
+       ``tests/test_prediction.py`` holds the two within a ratio of 1.4. The
+       sizer holds the current at both hot, low-passive crossings below
+       250/1.05 µA, about 238 µA, with both drifts of the bias resistor (R12).
+       Its worst figure is 226.6 µA, at the slow, hot, low-passive crossing
+       with the card drift. No simulation covers the crossings, because the
+       ``chop`` bench is not written and the crossings are not run. It stays
+       open under ``chopamp_sky130:spec:supply_current``,
+       ``unbuilt:crossings:sky130A``, ``unbuilt:crossings:ihp-sg13g2`` and
+       ``chopamp_sg13g2:spec:*``.
    * - R3
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - The resistor reads 6301, 6306 and 6274 Ω at -40, 27 and 125 °C, while
@@ -76,14 +113,17 @@ Findings of the design review
      - The sizer applies the kit's coefficient in its own current prediction
        and prints it beside the ngspice figure, and the datasheet says so. S1
        makes the corrected figure binding.
-     - Partly built. The test ``test_ngspice_drops_the_resistor_temperature_coefficient``
-       runs ``benches/sky130A/res_temperature.spice`` and fails if ngspice
-       ever applies the coefficient, which the sizer's correction would then
-       count twice. Its run on the tt models gave 73 540, 73 546 and
-       73 508 Ω at -40, 27 and 125 °C for w = 0.35 µm and l = 10 µm. The comparison against the sizer's current prediction
-       (``saa_size/sizing.py``) is not built yet and stays open under
-       ``unbuilt:sizer:chopamp:sky130A`` and
-       ``unbuilt:view:sky130A:datasheet``.
+     - Partly built. The test
+       ``test_ngspice_drops_the_resistor_temperature_coefficient`` runs
+       ``benches/sky130A/res_temperature.spice`` and fails if ngspice ever
+       applies the coefficient, which the sizer's correction would then count
+       twice. Its run on the tt models gave 73 540, 73 546 and 73 508 Ω at -40,
+       27 and 125 °C for w = 0.35 µm and l = 10 µm. ``saa_size/resistor.py``
+       takes each segment's drift from its model card and also the drift that
+       ngspice applies, and ``tests/test_resistor.py`` holds both against the
+       card values. The sizer makes every prediction that follows the bias
+       current with both drifts and prints both (R12). The datasheet's note is
+       not written and stays open under ``unbuilt:view:sky130A:datasheet``.
    * - R4
      - The output window closes at the slow, cold crossing, and the mirror
        node was not checked.
@@ -100,11 +140,27 @@ Findings of the design review
      - Partly built. ``make tables`` builds the gm/ID tables of both kits at
        tt, 27 °C and at ss and ff at -40 and 125 °C in CI, and
        ``test_built_tables_cover_the_full_grid`` fails where a table lacks a
-       point. The rest is carried by the sizer's headroom report at every
-       corner and crossing and by the crossing runs of the ``chop`` bench. It
-       stays open under ``unbuilt:sizer:chopamp:sky130A``,
-       ``unbuilt:sizer:chopamp:ihp-sg13g2``, ``unbuilt:crossings:sky130A``
-       and ``unbuilt:crossings:ihp-sg13g2``.
+       point. The sizer's headroom report gives every node of the
+       operating-point table, the mirror gate included, at the three CI corners
+       and the five crossings, with the drops of the chopper switches counted
+       (R19). The sized mirror sources are pfet_01v8_lvt. A sizing whose
+       margin, VDS - 2/(gm/ID), falls below 20 mV at a CI corner is rejected,
+       and ``test_headroom_rejection_names_its_node`` in
+       ``tests/test_sizing.py`` checks that the rejection names its node. The
+       least margins are 36 mV at tt (mirror gate), 27 mV at ss_hot (load node,
+       PMOS source) and 43 mV at ff_cold. At the slow, cold crossing of this
+       finding the least margin is +6 mV, and at the fast, cold, high-passive
+       crossing it is +46 mV. Three crossings are negative at the load node.
+       They are the fast, hot, low-supply crossing at -341 mV, the slow, hot,
+       low-passive crossing at -18 mV and the fast, hot, low-passive crossing
+       at -324 mV. One search pass that also held the crossings found no sizing
+       that mends them, and no source-follower level shift is built, so they
+       are listed. ``test_headroom_nodes_against_the_operating_point`` in
+       ``tests/test_prediction.py`` runs the ``nodes`` bench at tt and holds
+       eight node voltages within 30 mV of the sizer's, and all of them lie
+       within 18 mV. No bench runs at a crossing. It stays open under
+       ``unbuilt:crossings:sky130A``, ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
+       ``unbuilt:crossings:ihp-sg13g2``.
    * - R5
      - The ``load_cascode_min_length`` fault cannot fail gain.
      - A least-area search already puts the pfet_01v8_lvt load cascode at its
@@ -115,10 +171,14 @@ Findings of the design review
        the sizer prints the faulted gain. The design is never weakened to
        catch the fault. A fault that stays uncaught is listed as a miss with
        both figures.
-     - Not built yet. Carried by the ``[[fault]]`` entry
-       ``load_cascode_min_length`` in ``signoff run`` and by the sizer's
-       faulted-gain line. It stays open under
-       ``unbuilt:fault:sky130A:load_cascode_min_length`` and
+     - Partly built. The L grid of the load cascodes starts at 0.7 µm, twice
+       the 0.35 µm minimum of pfet_01v8_lvt, and the sizing puts them at
+       0.7 µm. The sizer prints the gain with the cascodes cut to 0.35 µm,
+       74.7 dB at ss_hot against 78.4 dB as sized. That prediction lies only
+       0.3 dB below the 75 dB row, and at ss_hot the ``ac`` bench reads 0.8 dB
+       more gain than the sizer predicts, so only a simulation of the fault can
+       show whether it is caught. The ``[[fault]]`` entry is not written. It
+       stays open under ``unbuilt:fault:sky130A:load_cascode_min_length`` and
        ``unbuilt:fault:ihp-sg13g2:load_cascode_min_length``.
    * - R6
      - The offset prediction adds its 1σ terms linearly.
@@ -131,10 +191,11 @@ Findings of the design review
        printed as an upper bound only. The raw-offset sizing uses the
        root-sum-square too.
      - Not built yet. Carried by a test of the offset model
-       (``saa_size/offset.py``) on three unequal terms in both orders against
-       a hand calculation, and by the ``dc`` Monte Carlo against the
-       prediction in ``verify``. It stays open under
-       ``unbuilt:sizer:offset-model`` and
+       (``saa_size/offset.py``) on three unequal terms in both orders against a
+       hand calculation, and by the ``dc`` Monte Carlo against the prediction
+       in ``verify``. The ``dc`` bench now runs its 30 samples at tt, with a σ
+       of 3 875 µV (S3), but no offset model exists yet to print beside it. It
+       stays open under ``unbuilt:sizer:offset-model`` and
        ``unbuilt:verify:predicted-vs-extracted``.
    * - R7
      - The mismatch of the boost amps is not chopped.
@@ -147,9 +208,9 @@ Findings of the design review
        against the L of the sinks, pair and sources and the area of the boost
        inputs.
      - Not built yet. Carried by a test of that term of the offset model
-       against a hand calculation, and by the ``chop`` Monte Carlo against
-       the predicted 3σ. It stays open under ``unbuilt:sizer:offset-model``,
-       ``chopamp_sky130:spec:*`` and ``chopamp_sg13g2:spec:*``.
+       against a hand calculation, and by the ``chop`` Monte Carlo against the
+       predicted 3σ. It stays open under ``unbuilt:sizer:offset-model``,
+       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``.
    * - R8
      - ``verify`` cannot run its own command line and would overwrite the
        sign-off report.
@@ -174,8 +235,8 @@ Findings of the design review
        5 µs. Each bench's wall time is written into the CI log.
      - Not built yet. Carried by the CI log of every run once the ``startup``
        bench runs in ``signoff run``. It stays open under
-       ``chopamp_sky130:spec:*`` and ``chopamp_sg13g2:spec:*``, which hold the
-       ``startup`` row.
+       ``chopamp_sky130:spec:startup`` and ``chopamp_sg13g2:spec:*``, which
+       hold the ``startup`` row.
    * - R10
      - The wrong-phase fault may crash the servo instead of failing its row.
      - The inverted amplifier turns the ideal servo of ``chop`` into positive
@@ -195,8 +256,17 @@ Findings of the design review
        falls to about 57 MHz and costs about 13°.
      - minor
      - The mirror pole is part of the phase-margin prediction.
-     - Not built yet. Carried by ``verify``, which holds the predicted phase
-       margin against the extracted one. It stays open under
+     - Partly built. The sizer's small-signal network of the core holds the
+       mirror node, where the sources' gates meet the cascode drains, and the
+       boost loops. The sized sources sit at L = 1 µm, the case of this
+       finding. At tt the sizer predicts 82.6° of phase margin against 82.0°
+       from the ``ac`` bench, and ``test_phase_margin_within_10_degrees`` in
+       ``tests/test_prediction.py`` holds the two within 10°. Beside it,
+       ``test_gain_within_3_db`` holds 83.96 dB predicted against 84.11 dB
+       simulated, and ``test_unity_gain_frequency_within_a_ratio_of_1_4`` holds
+       29.84 MHz against 28.75 MHz. The same network misses the boost doublet
+       that sets the gain margin (R18). ``verify``, which holds the prediction
+       against extraction, is not built, and it stays open under
        ``unbuilt:verify:predicted-vs-extracted``.
 
 Cases of the second review
@@ -233,10 +303,22 @@ Cases of the second review
        current budget is redone. Scaling the typical current down instead
        would lose the 20 MHz unity-gain frequency. The same rule applies to
        rppd on ihp-sg13g2.
-     - Not built yet. Carried by the sizer's current prediction and the
-       ``bias_gm`` cell. It stays open under
-       ``unbuilt:sizer:chopamp:sky130A``, ``unbuilt:sizer:chopamp:ihp-sg13g2``,
-       ``unbuilt:cell:sky130A:bias_gm`` and ``unbuilt:cell:ihp-sg13g2:bias_gm``.
+     - Partly built on sky130A. ``saa_size/bias.py`` solves the constant-gm
+       loop of ``bias_gm`` on the gm/ID tables at every corner, with the
+       resistor of ``saa_size/resistor.py`` and both of its drifts (R12). The
+       resistor is a series pair of res_xhigh_po, 5.73 × 2.73 µm, and
+       res_high_po, 0.35 × 3.91 µm, of 5.84 kΩ with a res_xhigh_po share of
+       16.9%. By the cards it drifts by +0.73%, +0.50% and +0.95% from 27 to
+       125 °C at nominal, high and low passives. The cell is designed for
+       12.67 µA and draws 25.5 µA from the supply. The sizer holds the
+       amplifier's current at both hot, low-passive crossings below 250/1.05 µA
+       with both drifts (R2). ``tests/test_bias.py`` holds the card and ngspice
+       predictions at one share against a hand calculation. No bench reads the
+       current at those crossings, and ``bias_gm`` is not drawn. It stays open
+       under ``chopamp_sky130:spec:supply_current``,
+       ``unbuilt:crossings:sky130A``, ``unbuilt:cell:sky130A:bias_gm``,
+       ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
+       ``unbuilt:cell:ihp-sg13g2:bias_gm``.
    * - S2
      - The chopped offset depends on the duty cycle D of the external clock,
        which the residual model leaves out.
@@ -252,10 +334,20 @@ Cases of the second review
        4 MHz whatever the input duty. The ``chop`` bench drives a clock of 40%
        duty. This changes the ``clk`` row of the port table in the plan,
        section Macro, from a 4 MHz to an 8 MHz input.
-     - Not built yet. Carried by ``clock_gen`` and the ``chop`` bench. It
-       stays open under ``unbuilt:cell:sky130A:clock_gen``,
-       ``unbuilt:cell:ihp-sg13g2:clock_gen``, ``chopamp_sky130:spec:*`` and
-       ``chopamp_sg13g2:spec:*``.
+     - Partly built on sky130A. ``clock_gen`` passes ``chop_en`` through a
+       synchronizer flip-flop to a divider by two, whose synchronous reset it
+       is, and the divider drives the non-overlap generator. The cell has 66
+       devices. Its own ``clock`` bench drives ``clk`` at 8 MHz with 40% and
+       60% duty, and the chop phases read a duty of 50.04 to 50.08%.
+       ``signoff run`` does not run that bench, because no row of the limits
+       uses it, so its figures come from separate runs at three corners (R16).
+       The ``supply`` bench drives ``clk`` at 8 MHz with 40% duty. The ``chop``
+       bench, which would show the offset at that duty, is not written, and
+       ``clock_gen`` is not drawn. It stays open under
+       ``chopamp_sky130:spec:offset_chopped``,
+       ``chopamp_sky130:spec:offset_chopped_nominal``,
+       ``unbuilt:cell:sky130A:clock_gen``,
+       ``unbuilt:cell:ihp-sg13g2:clock_gen`` and ``chopamp_sg13g2:spec:*``.
    * - S3
      - The output does not average the chopped offset, and no limit bounds
        the ripple.
@@ -267,13 +359,21 @@ Cases of the second review
        output window of 0.1 V on sky130A and 0.02 V on ihp-sg13g2.
        ``offset_uv`` averages whole periods and hides the ripple.
      - serious
-     - Still open. The specification has no ripple row, and the project
-       cannot add one to the locked limits. The project's own plan is a
-       peak-to-peak ripple measurement in closed loop with mismatch, in a
-       bench of its own, and a ripple bound in the sizer's limit on the raw
-       offset.
-     - Not built yet. It is listed under ``unbuilt:sizer:offset-model``,
-       ``chopamp_sky130:spec:*`` and ``chopamp_sg13g2:spec:*``.
+     - Still open. The specification had no ripple row when this case was
+       found, and the project cannot add one to the locked limits. The locked
+       limits have since gained the stretch row ``ripple_unity_gain`` (R14).
+       The project's own plan is a peak-to-peak ripple measurement in closed
+       loop with mismatch, in a bench of its own, and a ripple bound in the
+       sizer's limit on the raw offset.
+     - Measured in part. The 30 samples of the ``dc`` bench at tt read a σ of
+       3 875 µV about a mean of -2 031 µV, so the raw 3σ is 11 625 µV, above
+       the 10 000 µV of ``ripple_unity_gain``.
+       ``test_raw_offset_three_sigma_within_the_ripple_bound`` in
+       ``tests/test_prediction.py`` is kept as an expected failure, and the
+       excess is listed as ``miss:ripple-unity-gain``. The offset model that is
+       to bound the raw offset and the ``chop`` bench are not built. It stays
+       open under ``miss:ripple-unity-gain``, ``unbuilt:sizer:offset-model``,
+       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``.
    * - S4
      - ``offset_uv`` is measured at the macro's pins, so it leaves out the
        charge-injection error across R_s.
@@ -287,8 +387,12 @@ Cases of the second review
      - The ``chop`` and ``dc`` benches take the offset as the average
        difference between the source-side ends of the two R_s resistors, on
        nodes named apart from ``inp`` and ``inn``.
-     - Not built yet. Carried by the ``chop`` and ``dc`` benches. It stays
-       open under ``chopamp_sky130:spec:*`` and ``chopamp_sg13g2:spec:*``.
+     - Partly built. The ``dc`` bench takes its offset between the source-side
+       ends of the two R_s resistors, the nodes ``src_p`` and ``src_n``. The
+       ``chop`` bench is not written. It stays open under
+       ``chopamp_sky130:spec:offset_chopped``,
+       ``chopamp_sky130:spec:offset_chopped_nominal`` and
+       ``chopamp_sg13g2:spec:*``.
 
 Sound on review
 ---------------
@@ -309,10 +413,12 @@ that review. None of them is a run of this project.
 Findings of the later reviews
 -----------------------------
 
-The design review of the plan gained nine more findings, R12 to R20, from a
-review of the adopted fixes and from feasibility probes of the core. Two of
-them are restated here, R14 because the project has acted on it and R17
-because the gm/ID tables carry it. R12, R13, R15, R16 and R18 to R20 are not
+The design review of the plan gained nine more findings, R12 to R20. R12 to
+R16 come from a review of the adopted fixes and R17 to R20 from feasibility
+probes of the core. Seven of them are restated here. R14 is restated because
+the project has acted on it, and R12 and R15 to R19 because the sizer, the
+bias cell, the clock generator and the benches carry them. R13 needs the
+``chop`` bench and R20 the crossing runs on ihp-sg13g2, and neither is
 restated yet.
 
 .. list-table::
@@ -325,6 +431,30 @@ restated yet.
      - severity
      - fix or reason for none
      - test or run that covers it
+   * - R12
+     - The sizer's bias prediction is optimistic for the unity-gain frequency
+       at ss_hot.
+     - With a res_xhigh_po share of 33% at ss_hot, the series pair drifts by
+       -3.8% by the cards, while ngspice, which drops the res_xhigh_po body
+       coefficient, sees +3.8%. ngspice then reads the bias current 14% lower,
+       so a sizing predicted at 21.5 MHz reads 18.5 to 19.9 MHz in
+       ``signoff run`` and fails ``ugb``, yet stays inside the band of 1.4 that
+       ``verify`` allows.
+     - serious
+     - Every prediction that follows the bias current is made twice, with the
+       card drift and with the drift that ngspice applies, and the worse of the
+       two is held against each row.
+     - Built on sky130A. ``saa_size/bias.py`` makes both predictions at every
+       corner. ``tests/test_bias.py`` holds the card and ngspice predictions at
+       one share against a hand calculation, and
+       ``test_review_figures_at_ss_hot`` in ``tests/test_resistor.py`` holds
+       the -3.8% and +3.8% of this case. At ss_hot the sizer predicts 78.4 dB
+       and 25.4 MHz with the card drift and 78.7 dB and 24.2 MHz with the
+       ngspice drift, and ``signoff run`` reads 23.86 MHz there, above the
+       20 MHz row. At ff_cold it predicts 85.9 dB and 36.4 and 37.4 MHz. The
+       ``ugb`` row stays pending under ``chopamp_sky130:spec:ugb`` only because
+       ``chopamp`` is not laid out. ihp-sg13g2 stays open under
+       ``unbuilt:sizer:chopamp:ihp-sg13g2``.
    * - R14
      - The project's copy of the locked limits lacked the stretch row
        ``ripple_unity_gain``.
@@ -333,18 +463,63 @@ restated yet.
      - none
      - The locked limits are copied again. They now hold
        ``ripple_unity_gain`` and ``gain_margin``.
-     - ``signoff run``, whose lock check fails on a copy that differs from
-       the lock and which prints both stretch rows as not measured until the
-       ``dc`` and ``ac`` benches exist.
+     - ``signoff run``, whose lock check fails on a copy that differs from the
+       lock. With the ``ac`` bench in place it measures ``gain_margin``, which
+       is met (R18). It leaves ``ripple_unity_gain`` unmeasured, because it
+       reads the mean minus 3σ of the signed offset, -13 656 µV, against a lone
+       maximum. The project's own test reads the 3σ and lists the excess as a
+       miss (S3).
+   * - R15
+     - The fixed window of 2% to 33% for the res_xhigh_po share breaks the
+       +5.2% bound when the res_high_po segment is long.
+     - A res_high_po segment 50 µm long drifts by +6.06% from 27 to 125 °C,
+       because its head dilutes its body coefficient less, so a res_xhigh_po
+       share of 2% gives +5.5%.
+     - minor
+     - The sizer works out the share window from the model cards for each
+       geometry and passives corner and prints it. Only the drift bounds of
+       -3.4% and +5.2% are fixed.
+     - Built on sky130A. ``saa_size/resistor.py`` computes the window. For the
+       pair of ``bias_gm`` (S1) the sizer prints 0.1% to 32.5% at nominal
+       passives, 0.2% to 30.8% at high and 0.1% to 34.2% at low, so the chosen
+       share of 16.9% lies inside all three, and res_high_po alone lies just
+       outside. ``tests/test_resistor.py`` holds the window for two geometries,
+       with res_high_po 10 µm and 50 µm long, against the cards. The drawn
+       resistor is not built and stays open under
+       ``unbuilt:cell:sky130A:bias_gm``.
+   * - R16
+     - A fall of ``chop_en`` just after a phase-2 edge can make the phases
+       overlap.
+     - If only the release of the reset is tied to a ``clk`` edge, a fall δ
+       after the divider enters phase 2 leaves a phase-2 pulse of width δ. With
+       a delay of 1 ns per side of the non-overlap generator, a fall 1.2 to
+       2.2 ns after the edge brings ``ph1`` back while ``ph2`` is still high,
+       which joins ``inp`` and ``inn`` through two switches of 0.97 kΩ.
+     - minor
+     - Both edges of ``chop_en`` are sampled on a ``clk`` edge, so the divider
+       output changes only on ``clk`` edges.
+     - Built on sky130A for the schematic. ``clock_gen`` samples ``chop_en`` in
+       its synchronizer flip-flop (S2). The ``clock`` bench drops ``chop_en``
+       in each phase and sweeps its fall across the phase-2 edge at 40% and 60%
+       ``clk`` duty, with 100 fF on each phase. The least gap between the
+       phases read 2.02 ns at tt, 2.89 ns at ss, 125 °C and 1.62 V, and 1.33 ns
+       at ff, -40 °C and 1.98 V. ``test_clock_bench_at_tt`` in
+       ``tests/test_clock_gen.py`` runs the bench at tt and asserts a positive
+       gap and a duty within 1% of 50%. A faulty copy whose ``chop_en`` gates
+       the divider output directly, the case of this finding, read -0.45 ns in
+       a single run that is not kept as a test. ``signoff run`` does not run
+       the ``clock`` bench, and ``clock_gen`` is not drawn. It stays open under
+       ``unbuilt:cell:sky130A:clock_gen`` and
+       ``unbuilt:cell:ihp-sg13g2:clock_gen``.
    * - R17
      - Current per µm depends on finger width, so a table at one finger
        width misstates another.
-     - At the same total width and bias, pfet_01v8 (L = 1 µm, |VGS| = 1.2 V)
+     - At the same total width and bias, pfet_01v8 (L = 1 µm, \|VGS\| = 1.2 V)
        passes 26.5 µA as one 20 µm finger and 48.2 µA as twenty 1 µm
        fingers. sg13_lv_nmos at VGS = 0.3 V passes 47.1 µA as one 20 µm
        finger and 20.5 µA as twenty. The full tables that ``make tables``
        built for this change show the same trend: at tt, L = 1 µm and
-       VSB = 0, pfet_01v8 at |VGS| = 1.2 V and |VDS| = 0.9 V passes 2.41,
+       VSB = 0, pfet_01v8 at \|VGS\| = 1.2 V and \|VDS\| = 0.9 V passes 2.41,
        1.82 and 1.57 µA/µm as 1, 2 and 4 µm fingers, and sg13_lv_nmos at
        VGS = 0.3 V and VDS = 0.6 V passes 1.03, 1.12 and 1.32 µA/µm.
      - serious
@@ -353,12 +528,59 @@ restated yet.
        be sized as a tabled finger width times a finger count and drawn at
        that finger width.
      - Partly built. ``test_table_points_against_a_separate_operating_point``
-       holds a grid point of each kit at 1 and 2 µm fingers against a
-       separate ngspice operating point within 1%, and
+       holds a grid point of each kit at 1 and 2 µm fingers against a separate
+       ngspice operating point within 1%, and
        ``test_requests_just_off_the_table_fail`` rejects a finger width that is
-       not tabled. The sizing and drawing at a tabled width stay open under
-       ``unbuilt:sizer:chopamp:sky130A`` and
+       not tabled. The sizer takes every finger width of the core from the
+       tabled 1, 2 and 4 µm (``saa_size/sizing.py``), and its predictions are
+       held against the schematic simulation in ``tests/test_prediction.py``
+       (R11). Only ``input_pair`` and ``chopper_in`` are drawn at their tabled
+       widths. The core stays open under
+       ``unbuilt:cell:sky130A:folded_cascode``, and ihp-sg13g2 under
        ``unbuilt:sizer:chopamp:ihp-sg13g2``.
+   * - R18
+     - The boost doublets can leave the gain margin small while the phase
+       margin passes.
+     - In the probes the ihp-sg13g2 core reached -180° at 70 to 110 MHz with
+       3.8 to 5.9 dB of gain margin at every corner, while its phase margin was
+       63° to 65°. The output of the PMOS boost amp peaked by 15 to 21 dB at
+       110 to 140 MHz.
+     - serious
+     - The ``ac`` bench prints the gain margin, the stretch row ``gain_margin``
+       holds it to 10 dB, and the sizer predicts it.
+     - Partly built on sky130A. The ``ac`` bench prints ``gm_db``, and
+       ``signoff run`` read 17.2, 16.0 and 19.3 dB at tt, ss_hot and ff_cold,
+       so ``gain_margin`` is met on the schematic. The sizer sets each boost
+       amp's unity-gain frequency f4 with its MIM capacitor at the geometric
+       mean of β·f5 and f6, and prints f3, f5, f4 and f6 for the four boost
+       amps. At tt f4/(β·f5) reads 6.8 and 2.4 to 2.5 across them, and f6/f4
+       reads 7.3 and 4.2 to 4.4. ``test_boost_placement_bounds`` in
+       ``tests/test_sizing.py`` places f4 just inside and just outside each
+       bound. The sizer's gain-margin prediction misses the boost doublet that
+       takes the phase past -180° near 180 MHz, so it gives 63.3 dB at tt where
+       the bench reads 17.2 dB. The sizer holds that prediction against the
+       10 dB row of ``spec/chopamp.toml``, so its own check does not bind until
+       the doublet is modelled. ``test_gain_margin_within_6_db`` in
+       ``tests/test_prediction.py`` is kept as an expected failure, and the gap
+       is listed as ``miss:gain-margin-prediction``. The ihp-sg13g2 core of
+       this case stays open under ``chopamp_sg13g2:spec:*``.
+   * - R19
+     - The chopper switches in series with the sinks and the mirror sources eat
+       the tightest margins.
+     - Without switches the sky130A mirror sources kept 100 mV of margin at
+       ss_hot in the probes, and the ihp-sg13g2 sinks 29 mV. A switch drop of
+       about 50 µA times its on-resistance comes straight out of those margins.
+     - serious
+     - The sizer counts the on-state drop of the ``chopper_fold`` and
+       ``chopper_load`` switches in every saturation margin.
+     - Built on sky130A. The headroom report of R4 counts the drops, 20.6 mV
+       for ``chopper_fold`` and 28.1 mV for ``chopper_load`` at tt.
+       ``test_switch_drops_against_the_operating_point`` in
+       ``tests/test_prediction.py`` holds both against the ``nodes`` bench at
+       tt within a ratio of 1.4, where they read 18.3 and 26.0 mV. Only tt is
+       held against a simulation, and the drops at the other corners and at the
+       crossings are predicted only. ihp-sg13g2, where the sinks hold the tight
+       margin, stays open under ``unbuilt:sizer:chopamp:ihp-sg13g2``.
 
 Review of the adopted fixes
 ---------------------------
@@ -378,8 +600,10 @@ spread), and the ihp-sg13g2 decks run beside a copy of the kit's
 ``.spiceinit`` with ``PDK=ihp-sg13g2`` and load ``.lib cornerRES.lib res_typ``
 or ``.lib cornerMOSlv.lib mos_ff``.
 
-The rules of A1, A2, A5 and A6 are written into the reasons of the pending
-rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
+On sky130A the sizer and the netlists of ``bias_gm`` and ``clock_gen`` now
+carry the rules of A1, A2 and A5. For ihp-sg13g2 those rules stay written into
+the reasons of the pending rows of its sizer, ``bias_gm`` and ``clock_gen``,
+and the rule of A6 into the reason of ``unbuilt:sizer:offset-model``.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +614,7 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
      - failing case
      - severity
      - fix proposed
-     - test or run that would cover it
+     - test or run that covers it
    * - A1
      - A series pair with res_xhigh_po is only half modelled by ngspice, so
        neither the sign-off runs nor a single kit coefficient gives the
@@ -417,12 +641,20 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        crossing report prints the card-based current beside the ngspice
        one. A single res_high_po, which ngspice models in full, is preferred
        where A2 allows it.
-     - Not built yet. Carried by the sizer's current prediction and the
-       ``bias_gm`` cell, with the resistor bench of R3 extended to
-       res_high_po and to the pair, and a test of the sizer's drift against
-       the card values. It stays open under
-       ``unbuilt:sizer:chopamp:sky130A``, ``unbuilt:cell:sky130A:bias_gm``
-       and ``unbuilt:crossings:sky130A``.
+     - Partly built on sky130A. ``saa_size/resistor.py`` takes each segment's
+       drift from its own model card, body and heads apart, and also the drift
+       that ngspice applies, which leaves out only the res_xhigh_po body.
+       ``tests/test_resistor.py`` holds the drift against the card values, and
+       its ``test_ngspice_resistance_against_the_cards`` holds the resistance
+       that ngspice reads at 27 and 125 °C against the prediction and prints
+       the gap to the card.
+       ``test_ngspice_applies_the_res_high_po_coefficients`` extends the probe
+       of R3 to res_high_po. Every prediction that follows the bias current is
+       made with both drifts (R12). res_high_po alone lies outside the share
+       window (R15), so the sizer chose a series pair (S1). The crossing report
+       that prints the card-based current beside the ngspice one is not built,
+       and ``bias_gm`` is not drawn. It stays open under
+       ``unbuilt:crossings:sky130A`` and ``unbuilt:cell:sky130A:bias_gm``.
    * - A2
      - The rule gives no bound for a low net coefficient, applies the drift
        to the supply current alone, and names one hot, low-resistance
@@ -445,11 +677,24 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        follows the bias current, which are the supply current at both hot,
        low-passive crossings, g_m1 and the unity-gain frequency at ss_hot,
        the bias spread and the start-up current at ff_cold.
-     - Not built yet. Carried by the sizer's predictions and by the ``chop``
-       bench at both hot, low-passive crossings. It stays open under
-       ``unbuilt:sizer:chopamp:sky130A``,
-       ``unbuilt:sizer:chopamp:ihp-sg13g2``, ``unbuilt:crossings:sky130A``
-       and ``unbuilt:crossings:ihp-sg13g2``.
+     - Partly built on sky130A. The card drift of the resistor of ``bias_gm``
+       lies between -3.4% and +5.2% at every passives corner (S1). The sizer
+       applies both drifts to the supply current at both hot, low-passive
+       crossings (R2), to the unity-gain frequency at ss_hot (R12) and to the
+       bias current. The ``bias`` bench, generated from the sizing, read
+       ``ibias_dev_pct`` of 0.09%, 4.30% and 0.23% at tt, ss_hot and ff_cold,
+       inside the ±15% of the stretch row ``bias_spread``. A run of ``bias_gm``
+       alone, sized as the test case ``tests/cases/bias/sizing.json`` and not
+       as the sizer chose it, read -27% at the fast, cold, high-passive
+       crossing, outside that band. CI does not run that crossing, and the
+       reason of ``unbuilt:crossings:sky130A`` names only the saturation
+       margins, not this figure. The start-up current at ff_cold needs the
+       ``startup`` bench, which is not written. The ``chop`` bench at both hot,
+       low-passive crossings is not run. It stays open under
+       ``unbuilt:crossings:sky130A``, ``chopamp_sky130:spec:startup``,
+       ``chopamp_sky130:spec:supply_current``,
+       ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
+       ``unbuilt:crossings:ihp-sg13g2``.
    * - A3
      - On ihp-sg13g2 ngspice applies the resistor coefficients, so the
        sky130A correction would count them twice there. rppd alone already
@@ -467,9 +712,11 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        zero on ihp-sg13g2. rppd alone stays the bias resistor there, with no
        series pair. The datasheet says that ngspice drops the coefficient on
        sky130A only.
-     - Not built yet. Carried by the sizer's current prediction, with an
-       ihp-sg13g2 counterpart of the resistor test of R3 that fails if
-       ngspice stops applying the rppd coefficient. It stays open under
+     - Not built on ihp-sg13g2. On sky130A ``saa_size/resistor.py`` sets the
+       drift that ngspice applies for each device model, and the res_xhigh_po
+       body is the only part it leaves out, so the correction is already set
+       per device. The ihp-sg13g2 side, rppd alone with no correction, and its
+       resistor test are not built. It stays open under
        ``unbuilt:sizer:chopamp:ihp-sg13g2``,
        ``unbuilt:cell:ihp-sg13g2:bias_gm`` and
        ``unbuilt:view:ihp-sg13g2:datasheet``.
@@ -492,10 +739,17 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        drawn at l ≥ 0.25 µm wherever their delay allows it. The budget gives
        the clock line for an 8 MHz input at 1.98 V and 125 °C, with its off
        current.
-     - Not built yet. Carried by ``clock_gen`` and by the ``chop`` bench at
-       the fast, hot crossing with high supply. It stays open under
-       ``unbuilt:cell:sky130A:clock_gen``,
-       ``unbuilt:sizer:chopamp:sky130A`` and ``unbuilt:crossings:sky130A``.
+     - Partly built on sky130A. Every pfet_01v8 of ``clock_gen`` is at
+       L ≥ 0.25 µm. ``saa_size/clock.py`` predicts the cell's supply current
+       from its gate charge, its load and the off current of every device. At
+       ff, 125 °C and 1.98 V, with an 8 MHz ``clk`` and 100 fF on each phase,
+       it predicts 4.41 µA, and ngspice reads 5.12 µA.
+       ``test_supply_current_against_simulation`` in
+       ``tests/test_clock_gen.py`` holds the two within a ratio of 1.4. The
+       ``chop`` bench at the fast, hot crossing with high supply is not run,
+       and ``clock_gen`` is not drawn. It stays open under
+       ``unbuilt:cell:sky130A:clock_gen``, ``unbuilt:crossings:sky130A`` and
+       ``chopamp_sky130:spec:supply_current``.
    * - A5
      - The way ``chop_en`` forces phase 1 is not fixed, so the divider's
        start state and a fall of ``chop_en`` during phase 2 are undefined.
@@ -515,12 +769,20 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        one generator that drives all three choppers. The ``chop`` bench
        holds ``chop_en`` low through the operating point and raises it at a
        fixed time, so that every run starts in phase 1.
-     - Not built yet. Carried by ``clock_gen``, with a bench of the cell
-       alone that drops ``chop_en`` in each phase at 40% duty and asserts
-       that ``ph1`` and ``ph2`` never overlap and that phase 1 follows every
-       reset, and by the ``chop`` bench. It stays open under
+     - Partly built on sky130A. ``chop_en`` is the synchronous reset of the
+       divider, sampled first by the synchronizer flip-flop, ahead of the
+       non-overlap generator (S2). The ``clock`` bench drops ``chop_en`` in
+       each phase at 40% and 60% duty and finds no overlap, with the least gaps
+       given under R16. ``test_supply_current_against_simulation`` asserts that
+       ``chop_en`` held low from the start holds phase 1 once two ``clk`` edges
+       have passed. No test asserts that phase 1 follows a reset that falls
+       during chopping. The DC state that this finding foresaw did occur in the
+       amplifier's benches with ``clk`` held, as B1 records. The ``chop`` bench
+       is not written, and ``clock_gen`` is not drawn. It stays open under
        ``unbuilt:cell:sky130A:clock_gen``,
-       ``unbuilt:cell:ihp-sg13g2:clock_gen``, ``chopamp_sky130:spec:*`` and
+       ``unbuilt:cell:ihp-sg13g2:clock_gen``,
+       ``chopamp_sky130:spec:offset_chopped``,
+       ``chopamp_sky130:spec:offset_chopped_nominal`` and
        ``chopamp_sg13g2:spec:*``.
    * - A6
      - The ripple rule names neither the loop nor the limit. The ripple that
@@ -556,11 +818,13 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        ripple bound stays written into the reason of
        ``unbuilt:sizer:offset-model`` and must move into the sizer's own
        report when that row is dropped.
-     - Not built yet. Carried by the offset model and the ``chop`` bench,
-       with a project test that holds the peak-to-peak output of every
-       Monte Carlo sample inside the sizer's window. It stays open under
-       ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:*`` and
-       ``chopamp_sg13g2:spec:*``.
+     - Not built yet. Carried by the offset model and the ``chop`` bench, with
+       a project test that holds the peak-to-peak output of every Monte Carlo
+       sample inside the sizer's window. The ``dc`` Monte Carlo that this fix
+       reads for the β = 1 ripple now runs, and its raw 3σ of 11 625 µV exceeds
+       ``ripple_unity_gain`` (S3). It stays open under
+       ``miss:ripple-unity-gain``, ``unbuilt:sizer:offset-model``,
+       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``.
    * - A7
      - With the kit's mismatch the source-side reading cannot be told from
        the pin reading, so no bench shows the change, and a return to the
@@ -576,8 +840,9 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
        ideal elements with a planted DC current between its inputs must
        make the source-side reading exceed the pin reading by 2·R_s·I, which
        is 200 µV for 20 nA.
-     - Not built yet. Carried by a test of the ``chop`` and ``dc`` benches
-       on that stub. It stays open under ``chopamp_sky130:spec:*`` and
+     - Not built yet. Carried by a test of the ``chop`` and ``dc`` benches on
+       that stub. It stays open under ``chopamp_sky130:spec:offset_chopped``,
+       ``chopamp_sky130:spec:offset_chopped_nominal`` and
        ``chopamp_sg13g2:spec:*``.
 
 .. rubric:: Sound on review of the adopted fixes
@@ -609,3 +874,49 @@ rows of the sizer, ``bias_gm``, ``clock_gen`` and the offset model.
   its source), the factor is 1.006.
 * The ``dc`` bench reads the same figure at both ends of R_s, because no
   current flows through R_s at an operating point.
+
+Findings made while building
+----------------------------
+
+Benching the sized schematic on sky130A gave one finding of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - B1
+     - With ``clk`` held, the slave latches of ``clock_gen`` have no defined DC
+       state, so a bench's operating point can leave every chopper open.
+     - The ``ac``, ``psrr``, ``dc`` and ``nodes`` benches hold ``clk`` still,
+       and the synchronous reset of the divider acts only on a ``clk`` edge. At
+       ff_cold ngspice settled the slave latches at a metastable point with
+       every chopper open, and the ``ac`` bench read a gain of -188 dB. This is
+       the DC solution of a toggle flip-flop that A5 foresaw, and the
+       synchronous reset of A5's fix does not remove it while ``clk`` is held.
+     - minor
+     - The ``ac``, ``psrr``, ``dc`` and ``nodes`` benches tie
+       ``xdut.xclock.div_s`` to ``vdd`` and ``xdut.xclock.sync_s`` to ``vss``
+       through 1 kΩ. The ties select the state that ``clk`` edges with
+       ``chop_en`` low reach, with the divider output high and the synchronizer
+       output low, and carry no current in that state. The ``ac``, ``psrr`` and
+       ``dc`` benches check ``ph1`` and ``ph2`` at the operating point and stop
+       without a figure outside phase 1. Once the top cell is laid out, both
+       nets must carry labels in the layout so that the ties find them in the
+       extracted netlist.
+     - Built for the schematic on sky130A. ``test_bench_fails_outside_phase_1``
+       in ``tests/test_benches.py`` runs the ``ac``, ``psrr`` and ``dc``
+       benches on a model of the amplifier with its phases outside their levels
+       and asserts that each stops without a figure, and
+       ``test_ac_accepts_phase_1_just_inside_the_levels`` checks the other
+       side. The ``nodes`` bench has no phase check of its own. With the ties
+       in place ``signoff run`` read the ff_cold figures given under R1. The
+       labels are not drawn, because ``chopamp`` and ``clock_gen`` are not laid
+       out. They stay open under ``unbuilt:cell:sky130A:clock_gen``,
+       ``unbuilt:cell:sky130A:chopamp`` and
+       ``unbuilt:cell:ihp-sg13g2:clock_gen``.

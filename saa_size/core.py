@@ -1,11 +1,9 @@
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .kits import Kit
 from .smallsignal import GROUND, Network, loop_figures
-from .tables import TableError
 
 # device of each role of the folded cascode, per kit
 ROLES = {

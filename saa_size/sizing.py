@@ -112,14 +112,6 @@ def least_area(candidates):
     return best
 
 
-def _rank(verdict):
-    return -verdict.shortfall
-
-
-def _closer(verdict, best):
-    return verdict.feasible or _rank(verdict) > _rank(best)
-
-
 class Sizer:
     def __init__(self, spec, kit, tables, bias=None, clock=None, area=None, progress=None):
         if not isinstance(kit, Kit):
@@ -415,10 +407,10 @@ class Sizer:
                     trial, built, verdict = least_area(candidates)[1]
                 else:
                     # until something is feasible, take the candidate that gets furthest down the checks
-                    closer = [c for c in candidates if _closer(c[2][2], best)]
+                    closer = [c for c in candidates if c[2][2].shortfall < best.shortfall]
                     if not closer:
                         continue
-                    trial, built, verdict = max(closer, key=lambda c: _rank(c[2][2]))[2]
+                    trial, built, verdict = min(closer, key=lambda c: c[2][2].shortfall)[2]
                 if built is design:
                     continue
                 choices, design, best = trial, built, verdict
@@ -715,12 +707,12 @@ def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=N
         sizer.progress(f"crossings not met by any sizing found: {error}")
     if not crossings_met:
         sizer.bias = kept
-    if True:
-        # the crossings' states are reported whether or not the search met them
-        for corner in CORNERS:
-            if not corner.ci:
-                for drift, factor in sizer.factors(corner, design).items():
-                    verdict.states[(corner.name, drift)] = operating_point(kit, tables, design, corner, sizer.kit_spec, factor)
+
+    # the crossings' states are reported whether or not the search met them
+    for corner in CORNERS:
+        if not corner.ci:
+            for drift, factor in sizer.factors(corner, design).items():
+                verdict.states[(corner.name, drift)] = operating_point(kit, tables, design, corner, sizer.kit_spec, factor)
     cells = sizer.cells(design)
     found = figures(sizer, design, verdict)
     found["crossings_met"] = crossings_met

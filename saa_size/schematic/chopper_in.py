@@ -4,14 +4,20 @@ from .sizes import mosfet_sizes
 PORTS = ("inp", "inn", "outp", "outn", "ph1", "ph2", "vss")
 
 
-def schematic(kit, sizes):
-    group = mosfet_sizes("chopper_in", sizes)
+def chopper(kit, name, ports, sizes, body, role):
+    """Four switches: the first phase joins inp to outp and inn to outn, the second crosses them."""
+    group = mosfet_sizes(name, sizes)
     common = dict(kit=kit, device=group["device"], w_um=group["w_um"], l_um=group["l_um"], fingers=group["fingers"],
-                  body="vss", role="input chopper")
+                  body=body, role=role)
+    straight, crossed = ports[4], ports[5]
     devices = (
-        Mosfet("straight_p", drain="outp", gate="ph1", source="inp", **common),
-        Mosfet("straight_n", drain="outn", gate="ph1", source="inn", **common),
-        Mosfet("cross_p", drain="outn", gate="ph2", source="inp", **common),
-        Mosfet("cross_n", drain="outp", gate="ph2", source="inn", **common),
+        Mosfet("straight_p", drain="outp", gate=straight, source="inp", **common),
+        Mosfet("straight_n", drain="outn", gate=straight, source="inn", **common),
+        Mosfet("cross_p", drain="outn", gate=crossed, source="inp", **common),
+        Mosfet("cross_n", drain="outp", gate=crossed, source="inn", **common),
     )
-    return Cell("chopper_in", PORTS, devices=devices)
+    return Cell(name, ports, devices=devices)
+
+
+def schematic(kit, sizes):
+    return chopper(kit, "chopper_in", PORTS, sizes, "vss", "input chopper")
