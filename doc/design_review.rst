@@ -339,8 +339,9 @@ Cases of the second review
        is, and the divider drives the non-overlap generator. The cell has 66
        devices. Its own ``clock`` bench drives ``clk`` at 8 MHz with 40% and
        60% duty, and the chop phases read a duty of 50.04 to 50.08%.
-       ``signoff run`` does not run that bench, because no row of the limits
-       uses it, so its figures come from separate runs at three corners (R16).
+       ``signoff run`` runs that bench at the three CI corners through the
+       project's own rows ``clock_duty`` (49 to 51%) and ``clock_gap``
+       (at least 0.5 ns), which are met on the schematic (R16).
        The ``supply`` bench drives ``clk`` at 8 MHz with 40% duty. The ``chop``
        bench, which would show the offset at that duty, is not written, and
        ``clock_gen`` is not drawn. It stays open under
@@ -507,8 +508,11 @@ restated yet.
        ``tests/test_clock_gen.py`` runs the bench at tt and asserts a positive
        gap and a duty within 1% of 50%. A faulty copy whose ``chop_en`` gates
        the divider output directly, the case of this finding, read -0.45 ns in
-       a single run that is not kept as a test. ``signoff run`` does not run
-       the ``clock`` bench, and ``clock_gen`` is not drawn. It stays open under
+       a single run that is not kept as a test. ``signoff run`` holds the
+       least gap to at least 0.5 ns at the three CI corners through the
+       project's own row ``clock_gap``, met on the schematic with the same
+       figures. ``clock_gen`` is not drawn. It stays open under
+       ``chopamp_sky130:spec:clock_gap``,
        ``unbuilt:cell:sky130A:clock_gen`` and
        ``unbuilt:cell:ihp-sg13g2:clock_gen``.
    * - R17

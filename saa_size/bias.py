@@ -12,7 +12,7 @@ from .files import write_text
 from .kits import Kit, KitError
 from .resistor import DRIFTS, FIXED_WIDTHS_UM, PASSIVES, REFERENCE_C, ResistorError, Segment, cards
 from .schematic.sizes import SizesError, group, mosfet_sizes
-from .tables import POINTS, TableError, _bracket
+from .tables import POINTS, TableError, bracket
 
 RATIO = 4
 GM_ID_N = 15.0
@@ -70,7 +70,7 @@ def _number(owner, value, what):
     return float(value)
 
 
-def _groups(kit, sizes):
+def device_groups(kit, sizes):
     if not isinstance(sizes, dict):
         raise BiasError(f"bias_gm: sizes must be a table, got {sizes!r}")
     found = {}
@@ -140,7 +140,7 @@ class _Device:
             self.table = tables.device(self.name)
             self.point = self.table.point_index(point)
             self.width = self.table.width_index(sizes["w_um"])
-            self.lengths = _bracket(self.table.lengths_um, sizes["l_um"], f"L of {self.name}", logarithmic=True)
+            self.lengths = bracket(self.table.lengths_um, sizes["l_um"], f"L of {self.name}", logarithmic=True)
         except TableError as error:
             raise BiasError(str(error)) from None
         self.w_um = sizes["w_um"]
@@ -155,8 +155,8 @@ class _Device:
         if not table.vgs[0] <= vgs <= table.vgs[-1]:
             raise TableError(f"VGS of {vgs:g} V of {self.name} lies outside the table's {table.vgs[0]:g} to {table.vgs[-1]:g}")
         total = 0.0
-        for s, vsb_weight in _bracket(table.vsb, vsb, f"VSB of {self.name}"):
-            for d, vds_weight in _bracket(table.vds, vds, f"VDS of {self.name}"):
+        for s, vsb_weight in bracket(table.vsb, vsb, f"VSB of {self.name}"):
+            for d, vds_weight in bracket(table.vds, vds, f"VDS of {self.name}"):
                 for l, length_weight in self.lengths:
                     curve = self.log_id_w[self.point, self.width, l, s, d]
                     total += vsb_weight * vds_weight * length_weight * float(np.interp(vgs, table.vgs, curve))
@@ -183,7 +183,7 @@ def _bisect(function, low, high, what, steps=36):
 
 class _Cell:
     def __init__(self, kit, tables, sizes, point, vdd):
-        groups = _groups(kit, sizes)
+        groups = device_groups(kit, sizes)
         self.devices = {name: _Device(tables, groups[name], point) for name in MOSFET_GROUPS if not name.startswith("cap")}
         self.vdd = vdd
         self.vds_low, self.vds_high = self.devices["diode_n"].vds_range

@@ -4,7 +4,7 @@ import numpy as np
 
 from .kits import Kit
 from .schematic import clock_gen
-from .tables import TableError, _bracket
+from .tables import TableError, bracket
 
 OUTPUTS = ("ph1", "ph1_b", "ph2", "ph2_b")
 
@@ -37,8 +37,8 @@ def off_current_a_per_um(table, point, finger_width_um, l_um, vds):
     if abs(table.vgs[0]) > 1e-9 or abs(table.vsb[0]) > 1e-9:
         raise TableError(f"the {table.device} table does not start at VGS = 0 and VSB = 0")
     logarithm = 0.0
-    for l, l_weight in _bracket(table.lengths_um, l_um, "L", logarithmic=True):
-        for d, d_weight in _bracket(table.vds, vds, "VDS"):
+    for l, l_weight in bracket(table.lengths_um, l_um, "L", logarithmic=True):
+        for d, d_weight in bracket(table.vds, vds, "VDS"):
             logarithm += l_weight * d_weight * math.log(float(table.data["id_w"][p, w, l, 0, d, 0]))
     return math.exp(logarithm)
 
@@ -52,8 +52,8 @@ def gate_charge_c_per_um(table, point, finger_width_um, l_um, swing):
         raise TableError(f"a swing of {swing:g} V lies outside the {table.device} table's VGS")
     vgs = table.vgs[table.vgs < swing - 1e-12]
     charge = 0.0
-    for l, l_weight in _bracket(table.lengths_um, l_um, "L", logarithmic=True):
-        for d, d_weight in _bracket(table.vds, min(max(swing / 2, table.vds[0]), table.vds[-1]), "VDS"):
+    for l, l_weight in bracket(table.lengths_um, l_um, "L", logarithmic=True):
+        for d, d_weight in bracket(table.vds, min(max(swing / 2, table.vds[0]), table.vds[-1]), "VDS"):
             curve = table.data["cgg_w"][p, w, l, 0, d]
             at_swing = float(np.interp(swing, table.vgs, curve))
             voltages = np.append(vgs, swing)

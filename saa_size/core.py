@@ -184,6 +184,11 @@ def _clamp(value, low, high):
     return min(max(value, low), high)
 
 
+def _vsb(kit, value):
+    # the tables end at 0.8 V of VSB on sky130A and 0.6 V on ihp-sg13g2
+    return _clamp(value, 0.0, 0.8 if kit is Kit.SKY130 else 0.6)
+
+
 def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     """Node voltages, device states and saturation margins of the core at one corner.
 
@@ -204,9 +209,8 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
         return _clamp(v, vds_low, vds_top)
 
     def vsb_of(v):
-        return _clamp(v, 0.0, 0.8 if kit is Kit.SKY130 else 0.6)
+        return _vsb(kit, v)
 
-    devices = {}
     # boost inputs pin the folded and load nodes; their drains are refined once
     ngate, pgate = vdd / 2, vdd / 2
     for _ in range(2):
@@ -297,14 +301,14 @@ def network(kit, tables, design, state, load_f):
     add("sink_r", GROUND, "tail", d["pair"])
     net.conductance("tail", GROUND, d["tail"].gds)
     net.capacitance("tail", GROUND, overlap * d["tail"].group.width_um)
+    top = kit.supply_range_v[1]
     g_fold = switch_conductance(kit, tables, design.groups["switch_fold"], point,
-                                _clamp(vdd - nodes["fold"], 0.0, kit.supply_range_v[1]), _clamp(nodes["fold"], 0, 0.8))
+                                _clamp(vdd - nodes["fold"], 0.0, top), _vsb(kit, nodes["fold"]))
     g_load = switch_conductance(kit, tables, design.groups["switch_load"], point,
-                                _clamp(nodes["load"], 0.0, kit.supply_range_v[1]), _clamp(vdd - nodes["load"], 0, 0.8))
-    switch_gate = {}
-    for name in ("switch_fold", "switch_load"):
-        group = design.groups[name]
-        switch_gate[name] = overlap * group.width_um * 2
+                                _clamp(nodes["load"], 0.0, top), _vsb(kit, vdd - nodes["load"]))
+
+    # both switches of a pair load the node with their gate overlaps
+    switch_gate = {name: 2 * overlap * design.groups[name].width_um for name in ("switch_fold", "switch_load")}
     for side, drain in (("l", "mirror"), ("r", "out")):
         add(f"sink_{side}", GROUND, GROUND, d["sink"])
         net.conductance(f"sink_{side}", f"fold_{side}", g_fold)

@@ -245,7 +245,7 @@ class Sizer:
         """Every predicted row at the CI corners, the headroom at the crossings and the supply current.
 
         Every check runs, and each miss adds its shortfall, scaled so that 50 mV of headroom, a tenth of
-        a row and a fifth of a decade of boost placement weigh alike; an infeasible search follows that sum.
+        a row and a fifth of a decade of boost placement weigh alike. An infeasible search follows that sum.
         """
         self.evaluations += 1
         rows, margins = self.spec.rows, self.spec.margins
@@ -520,6 +520,7 @@ def _worst(values, greater_is_better=True):
 
 def figures(sizer, design, verdict):
     """Predicted figures of a judged design: each row at its worst corner and drift, with the detail."""
+    boost.check([placement for _, _, placement in verdict.placements])
     found = {"corners": {}}
     for (name, drift), loop_figures in verdict.loops.items():
         found["corners"].setdefault(name, {})[drift] = {

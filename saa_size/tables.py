@@ -115,7 +115,7 @@ class OperatingPoint:
     vgs: float
 
 
-def _bracket(axis, value, what, logarithmic=False):
+def bracket(axis, value, what, logarithmic=False):
     # indices and weights of the grid values around value, which must lie on the grid's span
     tolerance = 1e-9 * max(1.0, abs(float(axis[-1])))
     if not axis[0] - tolerance <= value <= axis[-1] + tolerance:
@@ -252,10 +252,10 @@ class DeviceTable:
             self._places = {}
         if key not in self._places:
             self._places[key] = (self.point_index(point), self.width_index(finger_width_um),
-                                 _bracket(self.lengths_um, l_um, "L", logarithmic=True))
+                                 bracket(self.lengths_um, l_um, "L", logarithmic=True))
         p, w, lengths = self._places[key]
-        vsb_weights = _bracket(self.vsb, vsb, "VSB")
-        vds_weights = _bracket(self.vds, vds, "VDS")
+        vsb_weights = bracket(self.vsb, vsb, "VSB")
+        vds_weights = bracket(self.vds, vds, "VDS")
         return [(weight, self._curves(p, w, l, vsb_weights, vds_weights)) for l, weight in lengths]
 
     @staticmethod

@@ -1,5 +1,4 @@
-# sky130A layout rules in um, read by saa_size.layout.rules; names in comments are the rules of the
-# kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and Magic tech file
+# every length in um, each named after its rule in the kit's KLayout deck and Magic tech file
 
 GRID = 0.005
 

@@ -1,4 +1,4 @@
-from ..bias import BiasError, _groups, resistor_parts
+from ..bias import BiasError, device_groups, resistor_parts
 from ..devices import Cell, Mosfet, Resistor
 from .sizes import SizesError
 
@@ -31,7 +31,7 @@ ROLES = {
 
 def schematic(kit, sizes):
     try:
-        groups = _groups(kit, sizes)
+        groups = device_groups(kit, sizes)
         parts = resistor_parts(sizes)
     except BiasError as error:
         raise SizesError(str(error)) from None

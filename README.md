@@ -63,11 +63,11 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 | headroom | the voltage of every node of the plan's operating-point table from the devices' gate voltages at their current densities, with the on-state drop of the `chopper_fold` and `chopper_load` switches, and the saturation margin of every device, VDS - 2/(gm/ID) |
 | loop | a small-signal network of the whole core (both sides, the mirror, the boost amps and their capacitors, the switches' on conductance and the 2 pF load) solved from 1 Hz to 10 GHz, which gives the gain, the unity-gain frequency, the phase margin and the gain margin |
 | boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6, and β·f5 < f4 < f6 held |
-| bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core; the worse of the two is held against each row |
+| bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core, and the worse of the two is held against each row |
 | supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
 | area | the footprint of `chopamp` from the layout generator's footprint functions |
 
-A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, the core's currents are taken from its mirrors, and the design is judged again; where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, the core's currents are taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then.
 
@@ -165,7 +165,7 @@ Every bench is a plain ngspice deck in `benches/sky130A/` that instantiates `cho
 
 With `clk` held, the slave latches of `clock_gen` have no defined DC state, and ngspice can settle them at a metastable point that leaves every chopper open. The `ac`, `psrr`, `dc` and `nodes` benches therefore tie `xdut.xclock.div_s` to `vdd` and `xdut.xclock.sync_s` to `vss` through 1 kΩ, which selects the state that `clk` edges with `chop_en` low reach, and the first three check that `ph1` is high and `ph2` low before they read any figure.
 
-`signoff run` runs only the benches that a row of the limits uses, so `clock`, `supply` and `nodes` run through `signoff sim` in the tests. The `clock` bench, run through its own wrapper at three corners when the cell was designed, read a least gap of 2.02 ns at tt, 2.89 ns at ss, 125 °C and 1.62 V, and 1.33 ns at ff, -40 °C and 1.98 V.
+`signoff run` runs only the benches that a row uses. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%), which read 2.02 ns and 50.06% at tt, 2.89 ns and 50.08% at ss_hot, and 1.34 ns and 50.04% at ff_cold in `signoff run`. The `supply` and `nodes` benches run through `signoff sim` in the tests.
 
 ## Views
 
