@@ -355,7 +355,7 @@ def _windows(found, xhigh, high):
 
 
 def design_bias(kit, tables, sink, tail, current_a, *, ratio=RATIO, gm_id_n=GM_ID_N, gm_id_p=GM_ID_P, share=None,
-                xhigh_width_um=None, segment_um=SEGMENT_UM, progress=print, pdk_root=None):
+                xhigh_width_um=None, segment_um=SEGMENT_UM, progress=print, pdk_root=None, diode_fingers=None):
     """Size the constant-gm cell for current_a in each branch at tt, 27 C, typical supply and passives.
 
     The NMOS diode that sets vbn takes the sink's device, finger width and L, and the PMOS diode that
@@ -378,13 +378,13 @@ def design_bias(kit, tables, sink, tail, current_a, *, ratio=RATIO, gm_id_n=GM_I
         raise BiasError(f"bias_gm: the res_xhigh_po share must lie between 0 and 1, got {share!r}")
     try:
         return _design(kit, tables, sink, tail, current_a, ratio, gm_id_n, gm_id_p, share, xhigh_width_um,
-                       segment_um, progress, pdk_root)
+                       segment_um, progress, pdk_root, diode_fingers)
     except ResistorError as error:
         raise BiasError(f"bias_gm: {error}") from None
 
 
 def _design(kit, tables, sink, tail, current_a, ratio, gm_id_n, gm_id_p, share, xhigh_width_um, segment_um, progress,
-            pdk_root):
+            pdk_root, diode_fingers=None):
     found = cards(kit, pdk_root)
     vdd = kit.supply_v
 
@@ -392,8 +392,14 @@ def _design(kit, tables, sink, tail, current_a, ratio, gm_id_n, gm_id_p, share, 
     def shape(device):
         return {key: device[key] for key in ("device", "w_um", "l_um")}
 
-    diode_n = max(1, round(current_a / _diode_finger_a(tables, sink, gm_id_n, vdd)))
-    diode_p = max(1, round(current_a / _diode_finger_a(tables, tail, gm_id_p, vdd)))
+    # a caller that mirrors the diodes by finger count gives the counts itself
+    if diode_fingers is None:
+        diode_n = max(1, round(current_a / _diode_finger_a(tables, sink, gm_id_n, vdd)))
+        diode_p = max(1, round(current_a / _diode_finger_a(tables, tail, gm_id_p, vdd)))
+    else:
+        diode_n, diode_p = diode_fingers
+        if not all(isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in diode_fingers):
+            raise BiasError(f"bias_gm: diode finger counts must be whole numbers of at least 1, got {diode_fingers!r}")
     sizes = {
         "diode_n": {**shape(sink), "fingers": diode_n},
         "source_n": {**shape(sink), "fingers": ratio * diode_n},

@@ -91,10 +91,13 @@ def placements(kit, design, state, figures, feedback_factor, load_f):
 
 
 def cap_side_um(kit, cascode, boost, load, f5_hz, f6_hz, feedback_factor, least_um, step_um=0.1):
-    """MIM side that puts f4 at the geometric mean of beta*f5 and f6, never below least_um."""
+    """MIM side that puts f4 at the geometric mean of beta*f5 and f6, never below least_um.
+
+    The cap is also made at least as large as the cascode's own gate capacitance. Where the cascode's
+    gate held most of the boost output's capacitance, the PMOS boost loop peaked in the ac bench and
+    the gain margin fell to 16 dB, and the small-signal network of the core does not show that peaking.
+    """
     target = math.sqrt(feedback_factor * f5_hz * f6_hz)
-    wanted = boost.gm / (2 * math.pi * target) - boost_output_f(kit, cascode, boost, load, 0.0)
-    if wanted <= 0:
-        return least_um
+    wanted = max(boost.gm / (2 * math.pi * target) - boost_output_f(kit, cascode, boost, load, 0.0), cascode.cgg_f)
     side = math.sqrt(wanted / MIM_F_PER_UM2[kit])
     return max(least_um, math.ceil(side / step_um - 1e-9) * step_um)

@@ -24,6 +24,7 @@ GM_ID_CHOICES = {
     "pboost": (12.0, 14.0, 16.0, 18.0, 20.0),
 }
 LONGEST_UM = 2.0
+TWICE_MINIMUM = ("pcasc", "tail", "sink", "source")
 SWITCH_FINGERS = (1, 2, 3, 4, 6, 8)
 
 # a group wider than this many fingers is not a candidate, which keeps weak-inversion choices of
@@ -132,8 +133,10 @@ class Sizer:
         device = self.roles[role]
         table = self.tables.device(device)
         minimum = self.kit.minimum_length_um(device)
-        # the load cascodes start at twice the minimum, so that cutting them to the minimum is a real fault
-        least = 2 * minimum if role == "pcasc" else minimum
+        # The load cascodes start at twice the minimum, so that cutting them to the minimum is a real
+        # fault. The tail, sinks and sources do too, because the bias cell mirrors them from diodes at
+        # another drain voltage, and at the minimum L the copy is off by half.
+        least = 2 * minimum if role in TWICE_MINIMUM else minimum
         return tuple(float(l) for l in table.lengths_um if least - 1e-9 <= l <= LONGEST_UM + 1e-9)
 
     def options(self, role):
@@ -447,12 +450,12 @@ class BiasModel:
         self.typical_a = self.current_a(corner_named("tt"), "card")
 
     @classmethod
-    def design(cls, kit, tables, sink, tail, current_a, gm_id_n, gm_id_p):
+    def design(cls, kit, tables, sink, tail, current_a, gm_id_n, gm_id_p, diode_fingers=None):
         from . import bias
 
         notes = []
         sizes = bias.design_bias(kit, tables, sink.sizes(), tail.sizes(), current_a, gm_id_n=gm_id_n, gm_id_p=gm_id_p,
-                                 progress=notes.append)
+                                 progress=notes.append, diode_fingers=diode_fingers)
         return cls(kit, tables, sizes, notes)
 
     def _solve(self, corner, drift):
@@ -628,7 +631,7 @@ def reference_current(sink_finger_a, tail_finger_a, low=0.6 * REFERENCE_A, high=
         error = abs(tail_fingers * tail_finger_a / reference - 1)
         key = (round(error, 3), abs(reference - REFERENCE_A))
         if best is None or key < best[0]:
-            best = (key, reference)
+            best = (key, (reference, count, tail_fingers))
     if best is None:
         raise SizingError(f"no whole number of sink fingers of {sink_finger_a * 1e6:.3g} uA makes a bias reference "
                           f"between {low * 1e6:.3g} and {high * 1e6:.3g} uA")
@@ -642,12 +645,14 @@ def realize(sizer, design, verdict):
     """
     least = sizer.spec.rows["ugb_mhz"] * sizer.spec.margins["ugb_ratio"] * 1e6
     g = design.groups
-    reference = reference_current(design.sink_a / g["sink"].fingers, design.tail_a / g["tail"].fingers)
+    reference, sink_count, tail_count = reference_current(design.sink_a / g["sink"].fingers,
+                                                           design.tail_a / g["tail"].fingers)
     # the diodes take the gm/ID that the sized sinks and tail reach, so that their current per finger is the core's
     typical = verdict.states[("tt", "card")].devices
     for _ in range(5):
         model = BiasModel.design(sizer.kit, sizer.tables, g["sink"], g["tail"], reference,
-                                 gm_id_n=typical["sink"].gm_id, gm_id_p=typical["tail"].gm_id)
+                                 gm_id_n=typical["sink"].gm_id, gm_id_p=typical["tail"].gm_id,
+                                 diode_fingers=(sink_count, tail_count))
         tail_a = model.finger_a("diode_p") * g["tail"].fingers
         sink_a = model.finger_a("diode_n") * g["sink"].fingers
         if not sink_a > tail_a / 2:

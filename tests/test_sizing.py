@@ -121,9 +121,15 @@ def test_dominant_pole_against_hand_calculation():
 
 
 def test_reference_current_fills_whole_fingers():
-    # 3 uA sink fingers and 2 uA tail fingers meet at 6 uA and 12 uA; the one nearer 9 uA is kept
-    assert reference_current(3e-6, 2e-6) in (pytest.approx(6e-6), pytest.approx(12e-6))
-    assert reference_current(2e-6, 3e-6) == pytest.approx(6e-6) or reference_current(2e-6, 3e-6) == pytest.approx(12e-6)
+    # 3 uA sink fingers and 2 uA tail fingers meet exactly at 6 uA and at 12 uA, which lie equally far
+    # from 9 uA, so the first is kept, in either order of the two finger currents
+    reference, sink_fingers, tail_fingers = reference_current(3e-6, 2e-6)
+    assert (reference, sink_fingers, tail_fingers) == (pytest.approx(6e-6), 2, 3)
+    reference, sink_fingers, tail_fingers = reference_current(2e-6, 3e-6)
+    assert (reference, sink_fingers, tail_fingers) == (pytest.approx(6e-6), 3, 2)
+    # 7 uA sink fingers meet no whole tail finger count, and the nearest miss is kept
+    reference, sink_fingers, tail_fingers = reference_current(7e-6, 2e-6)
+    assert (sink_fingers, tail_fingers) == (1, 4)
     with pytest.raises(SizingError, match="makes a bias reference"):
         reference_current(40e-6, 3e-6)
 
