@@ -366,3 +366,17 @@ def test_startup_from_a_supply_ramp(sizes, tmp_path):
           f"{1e6 * supply:.2f} uA from vdd, vbn {figure(text, 'dead_v'):.3f} V at 2 us")
     assert current == pytest.approx(sizes["design_current_a"], rel=0.15)
     assert supply < 21e-6
+
+
+def test_design_takes_the_diode_finger_counts_it_is_given(tables, core):
+    designed = bias.design_bias(KIT, tables, core["sink"], core["tail"], DESIGN_CURRENT_A, progress=lambda _: None,
+                                diode_fingers=(3, 5))
+    assert designed["diode_n"]["fingers"] == 3 and designed["source_n"]["fingers"] == 3 * bias.RATIO
+    assert designed["diode_p"]["fingers"] == designed["mirror_p"]["fingers"] == 5
+
+
+@pytest.mark.parametrize("counts", [(0, 3), (2, 1.5), (True, 2)])
+def test_design_refuses_garbled_diode_finger_counts(tables, core, counts):
+    with pytest.raises(bias.BiasError, match="diode finger counts must be whole numbers"):
+        bias.design_bias(KIT, tables, core["sink"], core["tail"], DESIGN_CURRENT_A, progress=lambda _: None,
+                         diode_fingers=counts)

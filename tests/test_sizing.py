@@ -165,3 +165,19 @@ def test_cli_refuses_a_garbled_spec(tmp_path):
     assert done.returncode == 1
     assert "amplifier.load_pf of -2.0 lies outside" in done.stderr
     assert not (tmp_path / "sizing.json").exists()
+
+
+def test_current_sources_and_load_cascodes_start_at_twice_the_minimum(sizer):
+    assert sizer.lengths("tail")[0] == 0.35 and sizer.lengths("sink")[0] == 0.35
+    assert sizer.lengths("source")[0] == 0.7 and sizer.lengths("pcasc")[0] == 0.7
+    assert sizer.lengths("pair")[0] == 0.15 and sizer.lengths("ncasc")[0] == 0.15
+
+
+def test_boost_cap_is_no_smaller_than_the_cascodes_gate(sizer, first):
+    _, design = first
+    state = operating_point(Kit.SKY130, sizer.tables, design, CI_CORNERS[0], sizer.kit_spec)
+    d = state.devices
+    # bounds far above any f4 ask for no cap of their own, so the cascode's gate sets the side
+    side = boost.cap_side_um(Kit.SKY130, d["pcasc_r"], d["pboost"], d["pboost_load"], 1e12, 1e12, 1.0, 0.5)
+    assert 2e-15 * side ** 2 == pytest.approx(d["pcasc_r"].cgg_f, rel=0.05)
+    assert 2e-15 * (side - 0.1) ** 2 < d["pcasc_r"].cgg_f
