@@ -33,9 +33,9 @@ Every figure of the project in this document is a prediction or a schematic
 simulation on sky130A. The sizer's figures come from one run of
 ``make chopamp``, which calls
 ``saa-size chopamp spec/chopamp.toml --kit sky130A --objective area``. On this
-machine that run judged 1511 candidates in about two minutes and wrote
+machine that run judged 1123 candidates in about two minutes and wrote
 ``build/sky130A/chopamp/sizing.json``. It prints the devices, the figures, the
-boost placement, the headroom and the area, which is 7 286 µm² from the
+boost placement, the headroom and the area, which is 8 075 µm² from the
 footprint functions. The bench figures at tt, ss_hot and ff_cold are those of
 ``signoff run`` unless a row names another run.
 
@@ -71,14 +71,14 @@ Findings of the design review
        (the plan, section Benches).
      - Built on sky130A. The ``ac`` and ``psrr`` benches place the level shift
        in the DC feedback path. ``signoff run`` read ``vout_v`` as 0.901, 0.811
-       and 0.991 V at tt, ss_hot and ff_cold, with a gain of 84.1, 79.2 and
-       85.7 dB, a unity-gain frequency of 28.75, 23.86 and 35.61 MHz and a
-       phase margin of 82.0°, 81.3° and 81.9°. The ``psrr`` bench read 87.6,
-       87.1 and 89.5 dB.
+       and 0.991 V at tt, ss_hot and ff_cold, with a gain of 88.2, 80.1 and
+       92.1 dB, a unity-gain frequency of 27.2, 22.7 and 34.5 MHz and a
+       phase margin of 80.5°, 79.5° and 80.3°. The ``psrr`` bench read 90.7,
+       83.6 and 94.5 dB.
        ``test_slow_ac_bench_at_tt_sits_inside_the_output_window`` in
        ``tests/test_benches.py`` runs ``ac`` at tt on the schematic and asserts
-       that ``vout_v`` lies inside the sizer's window, which is 0.502 to
-       1.390 V at tt. The rows gain, ugb and phase_margin pass on the schematic
+       that ``vout_v`` lies inside the sizer's window, which is 0.498 to
+       1.405 V at tt. The rows gain, ugb and phase_margin pass on the schematic
        at all three corners, and they stay pending under
        ``chopamp_sky130:spec:gain``, ``chopamp_sky130:spec:ugb`` and
        ``chopamp_sky130:spec:phase_margin`` only because ``chopamp`` is not
@@ -92,13 +92,13 @@ Findings of the design review
      - serious
      - The typical total is held near 145 µA (the plan, section Budgets), and
        both hot, low-passive crossings are run.
-     - Partly built. The sizer predicts 142.3 µA at tt. The ``supply`` bench,
-       with ``clk`` at 8 MHz and 40% duty and chopping on, reads 138.6 µA
+     - Partly built. The sizer predicts 133.0 µA at tt. The ``supply`` bench,
+       with ``clk`` at 8 MHz and 40% duty and chopping on, reads 124.4 µA
        there, and ``test_supply_current_within_a_ratio_of_1_4`` in
        ``tests/test_prediction.py`` holds the two within a ratio of 1.4. The
        sizer holds the current at both hot, low-passive crossings below
        250/1.05 µA, about 238 µA, with both drifts of the bias resistor (R12).
-       Its worst figure is 226.6 µA, at the slow, hot, low-passive crossing
+       Its worst figure is 207.5 µA, at the fast, hot, low-passive crossing
        with the card drift. No simulation covers the crossings, because the
        ``chop`` bench is not written and the crossings are not run. It stays
        open under ``chopamp_sky130:spec:supply_current``,
@@ -147,18 +147,20 @@ Findings of the design review
        margin, VDS - 2/(gm/ID), falls below 20 mV at a CI corner is rejected,
        and ``test_headroom_rejection_names_its_node`` in
        ``tests/test_sizing.py`` checks that the rejection names its node. The
-       least margins are 36 mV at tt (mirror gate), 27 mV at ss_hot (load node,
-       PMOS source) and 43 mV at ff_cold. At the slow, cold crossing of this
-       finding the least margin is +6 mV, and at the fast, cold, high-passive
-       crossing it is +46 mV. Three crossings are negative at the load node.
-       They are the fast, hot, low-supply crossing at -341 mV, the slow, hot,
-       low-passive crossing at -18 mV and the fast, hot, low-passive crossing
-       at -324 mV. One search pass that also held the crossings found no sizing
-       that mends them, and no source-follower level shift is built, so they
-       are listed. ``test_headroom_nodes_against_the_operating_point`` in
+       least margins are 79 mV at tt (mirror gate), 25 mV at ss_hot (load node,
+       PMOS source) and 80 mV at ff_cold (mirror gate). At the slow, cold
+       crossing of this finding the least margin is +27 mV, at the output of
+       the NMOS boost amps (boost load), and at the fast, cold, high-passive
+       crossing it is +77 mV. Three crossings are negative. The fast, hot,
+       low-supply crossing reads -338 mV and the fast, hot, low-passive
+       crossing -332 mV, both at the load node (PMOS source). The slow, hot,
+       low-passive crossing reads -32 mV at the output of the NMOS boost amps
+       (boost load). One search pass that also held the crossings found no
+       sizing that mends them, and no source-follower level shift is built, so
+       they are listed. ``test_headroom_nodes_against_the_operating_point`` in
        ``tests/test_prediction.py`` runs the ``nodes`` bench at tt and holds
        eight node voltages within 30 mV of the sizer's, and all of them lie
-       within 18 mV. No bench runs at a crossing. It stays open under
+       within 8 mV. No bench runs at a crossing. It stays open under
        ``unbuilt:crossings:sky130A``, ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
        ``unbuilt:crossings:ihp-sg13g2``.
    * - R5
@@ -173,12 +175,15 @@ Findings of the design review
        both figures.
      - Partly built. The L grid of the load cascodes starts at 0.7 µm, twice
        the 0.35 µm minimum of pfet_01v8_lvt, and the sizing puts them at
-       0.7 µm. The sizer prints the gain with the cascodes cut to 0.35 µm,
-       74.7 dB at ss_hot against 78.4 dB as sized. That prediction lies only
-       0.3 dB below the 75 dB row, and at ss_hot the ``ac`` bench reads 0.8 dB
-       more gain than the sizer predicts, so only a simulation of the fault can
-       show whether it is caught. The ``[[fault]]`` entry is not written. It
-       stays open under ``unbuilt:fault:sky130A:load_cascode_min_length`` and
+       0.7 µm. The tail, the sinks and the PMOS sources now start at twice
+       their minimum L as well, for the reason given under S1. The sizer
+       prints the gain with the cascodes cut to 0.35 µm, 72.4 dB at ss_hot
+       against 78.8 dB as sized. That prediction lies 2.6 dB under the 75 dB
+       row, more than the 1.3 dB by which the ``ac`` bench at ss_hot reads
+       above the predicted gain, so the fault is expected to fail ``gain``. Only
+       a simulation of the fault can show that it is caught, and the
+       ``[[fault]]`` entry is not written. It stays open under
+       ``unbuilt:fault:sky130A:load_cascode_min_length`` and
        ``unbuilt:fault:ihp-sg13g2:load_cascode_min_length``.
    * - R6
      - The offset prediction adds its 1σ terms linearly.
@@ -194,7 +199,7 @@ Findings of the design review
        (``saa_size/offset.py``) on three unequal terms in both orders against a
        hand calculation, and by the ``dc`` Monte Carlo against the prediction
        in ``verify``. The ``dc`` bench now runs its 30 samples at tt, with a σ
-       of 3 875 µV (S3), but no offset model exists yet to print beside it. It
+       of 7 606 µV (S3), but no offset model exists yet to print beside it. It
        stays open under ``unbuilt:sizer:offset-model`` and
        ``unbuilt:verify:predicted-vs-extracted``.
    * - R7
@@ -259,14 +264,15 @@ Findings of the design review
      - Partly built. The sizer's small-signal network of the core holds the
        mirror node, where the sources' gates meet the cascode drains, and the
        boost loops. The sized sources sit at L = 1 µm, the case of this
-       finding. At tt the sizer predicts 82.6° of phase margin against 82.0°
+       finding. At tt the sizer predicts 81.8° of phase margin against 80.5°
        from the ``ac`` bench, and ``test_phase_margin_within_10_degrees`` in
        ``tests/test_prediction.py`` holds the two within 10°. Beside it,
-       ``test_gain_within_3_db`` holds 83.96 dB predicted against 84.11 dB
+       ``test_gain_within_3_db`` holds 87.84 dB predicted against 88.16 dB
        simulated, and ``test_unity_gain_frequency_within_a_ratio_of_1_4`` holds
-       29.84 MHz against 28.75 MHz. The same network misses the boost doublet
-       that sets the gain margin (R18). ``verify``, which holds the prediction
-       against extraction, is not built, and it stays open under
+       28.59 MHz against 27.16 MHz. The same network does not show the peaking
+       of the PMOS boost loop, so it predicts far more gain margin than the
+       bench reads (R18). ``verify``, which holds the prediction against
+       extraction, is not built, and it stays open under
        ``unbuilt:verify:predicted-vs-extracted``.
 
 Cases of the second review
@@ -306,11 +312,17 @@ Cases of the second review
      - Partly built on sky130A. ``saa_size/bias.py`` solves the constant-gm
        loop of ``bias_gm`` on the gm/ID tables at every corner, with the
        resistor of ``saa_size/resistor.py`` and both of its drifts (R12). The
-       resistor is a series pair of res_xhigh_po, 5.73 × 2.73 µm, and
-       res_high_po, 0.35 × 3.91 µm, of 5.84 kΩ with a res_xhigh_po share of
-       16.9%. By the cards it drifts by +0.73%, +0.50% and +0.95% from 27 to
+       resistor is a series pair of res_xhigh_po, 5.73 × 3.85 µm, and
+       res_high_po, 0.35 × 5.84 µm, of 8.16 kΩ with a res_xhigh_po share of
+       17.0%. By the cards it drifts by +0.93%, +0.69% and +1.16% from 27 to
        125 °C at nominal, high and low passives. The cell is designed for
-       12.67 µA and draws 25.5 µA from the supply. The sizer holds the
+       8.21 µA and draws 16.6 µA from the supply. The sizer gives its two
+       diodes the finger counts at which whole fingers of the sink and of the
+       tail carry the core's own current per finger. The tail, the sinks and
+       the PMOS sources, which the cell mirrors from diodes at another drain
+       voltage, start at twice the device minimum L, because at the minimum
+       the copy was off by half. A tail at L = 0.15 µm gave its mirror in the
+       bias cell 1.5 times the diode's current. The sizer holds the
        amplifier's current at both hot, low-passive crossings below 250/1.05 µA
        with both drifts (R2). ``tests/test_bias.py`` holds the card and ngspice
        predictions at one share against a hand calculation. No bench reads the
@@ -367,8 +379,12 @@ Cases of the second review
        loop with mismatch, in a bench of its own, and a ripple bound in the
        sizer's limit on the raw offset.
      - Measured in part. The 30 samples of the ``dc`` bench at tt read a σ of
-       3 875 µV about a mean of -2 031 µV, so the raw 3σ is 11 625 µV, above
-       the 10 000 µV of ``ripple_unity_gain``.
+       7 606 µV about a mean of -3 900 µV, so the raw 3σ is 22 818 µV, above
+       the 10 000 µV of ``ripple_unity_gain``. The σ was 3 875 µV in the
+       previous sizing, and it grew because the area objective shrinks the
+       sinks, which now have 4.2 µm² of gate each. ``signoff run`` measures
+       ``ripple_unity_gain`` as the mean plus 3σ, 18 918 µV, and reports it
+       missed on the schematic (R14).
        ``test_raw_offset_three_sigma_within_the_ripple_bound`` in
        ``tests/test_prediction.py`` is kept as an expected failure, and the
        excess is listed as ``miss:ripple-unity-gain``. The offset model that is
@@ -449,10 +465,11 @@ restated yet.
        corner. ``tests/test_bias.py`` holds the card and ngspice predictions at
        one share against a hand calculation, and
        ``test_review_figures_at_ss_hot`` in ``tests/test_resistor.py`` holds
-       the -3.8% and +3.8% of this case. At ss_hot the sizer predicts 78.4 dB
-       and 25.4 MHz with the card drift and 78.7 dB and 24.2 MHz with the
-       ngspice drift, and ``signoff run`` reads 23.86 MHz there, above the
-       20 MHz row. At ff_cold it predicts 85.9 dB and 36.4 and 37.4 MHz. The
+       the -3.8% and +3.8% of this case. At ss_hot the sizer predicts 78.8 dB
+       and 24.4 MHz with the card drift and 79.1 dB and 23.5 MHz with the
+       ngspice drift, and ``signoff run`` reads 22.7 MHz there, above the
+       20 MHz row. At ff_cold it predicts 91.9 dB with both drifts, and
+       35.8 MHz with the card drift and 36.7 MHz with the ngspice drift. The
        ``ugb`` row stays pending under ``chopamp_sky130:spec:ugb`` only because
        ``chopamp`` is not laid out. ihp-sg13g2 stays open under
        ``unbuilt:sizer:chopamp:ihp-sg13g2``.
@@ -466,9 +483,10 @@ restated yet.
        ``ripple_unity_gain`` and ``gain_margin``.
      - ``signoff run``, whose lock check fails on a copy that differs from the
        lock. With the ``ac`` bench in place it measures ``gain_margin``, which
-       is met (R18). It leaves ``ripple_unity_gain`` unmeasured, because it
-       reads the mean minus 3σ of the signed offset, -13 656 µV, against a lone
-       maximum. The project's own test reads the 3σ and lists the excess as a
+       is met (R18). From the ``dc`` bench it now also measures
+       ``ripple_unity_gain``, as the mean plus 3σ of the signed offset, and
+       reports it missed on the schematic at 18 918 µV against 10 000 µV. The
+       project's own test reads the 3σ, 22 818 µV, and lists the excess as a
        miss (S3).
    * - R15
      - The fixed window of 2% to 33% for the res_xhigh_po share breaks the
@@ -481,9 +499,9 @@ restated yet.
        geometry and passives corner and prints it. Only the drift bounds of
        -3.4% and +5.2% are fixed.
      - Built on sky130A. ``saa_size/resistor.py`` computes the window. For the
-       pair of ``bias_gm`` (S1) the sizer prints 0.1% to 32.5% at nominal
-       passives, 0.2% to 30.8% at high and 0.1% to 34.2% at low, so the chosen
-       share of 16.9% lies inside all three, and res_high_po alone lies just
+       pair of ``bias_gm`` (S1) the sizer prints 1.1% to 33.0% at nominal
+       passives, 1.1% to 31.4% at high and 1.1% to 34.8% at low, so the chosen
+       share of 17.0% lies inside all three, and res_high_po alone lies
        outside. ``tests/test_resistor.py`` holds the window for two geometries,
        with res_high_po 10 µm and 50 µm long, against the cards. The drawn
        resistor is not built and stays open under
@@ -510,8 +528,8 @@ restated yet.
        the divider output directly, the case of this finding, read -0.45 ns in
        a single run that is not kept as a test. ``signoff run`` holds the
        least gap to at least 0.5 ns at the three CI corners through the
-       project's own row ``clock_gap``, met on the schematic with the same
-       figures. ``clock_gen`` is not drawn. It stays open under
+       project's own row ``clock_gap``, met on the schematic with 2.02, 2.89
+       and 1.34 ns. ``clock_gen`` is not drawn. It stays open under
        ``chopamp_sky130:spec:clock_gap``,
        ``unbuilt:cell:sky130A:clock_gen`` and
        ``unbuilt:cell:ihp-sg13g2:clock_gen``.
@@ -553,21 +571,29 @@ restated yet.
      - The ``ac`` bench prints the gain margin, the stretch row ``gain_margin``
        holds it to 10 dB, and the sizer predicts it.
      - Partly built on sky130A. The ``ac`` bench prints ``gm_db``, and
-       ``signoff run`` read 17.2, 16.0 and 19.3 dB at tt, ss_hot and ff_cold,
+       ``signoff run`` read 25.4, 24.6 and 33.1 dB at tt, ss_hot and ff_cold,
        so ``gain_margin`` is met on the schematic. The sizer sets each boost
        amp's unity-gain frequency f4 with its MIM capacitor at the geometric
        mean of β·f5 and f6, and prints f3, f5, f4 and f6 for the four boost
-       amps. At tt f4/(β·f5) reads 6.8 and 2.4 to 2.5 across them, and f6/f4
-       reads 7.3 and 4.2 to 4.4. ``test_boost_placement_bounds`` in
+       amps. The capacitor is never smaller than the gate capacitance of the
+       cascode it drives. In the previous sizing the PMOS cascode's gate held
+       most of the capacitance at its boost amp's output, the PMOS boost loop
+       peaked, and the ``ac`` bench read a gain margin of only 16.0 to
+       19.3 dB. At tt f4/(β·f5) reads 5.6 for the NMOS boost amps and 1.18 to
+       1.20 for the PMOS ones, and f6/f4 reads 5.9 to 6.0 and 9.7 to 10.0. For
+       the PMOS boost amps the floor sets the capacitor, and f4 lies near
+       34 MHz against an f5 of 28.6 MHz. ``test_boost_placement_bounds`` in
        ``tests/test_sizing.py`` places f4 just inside and just outside each
-       bound. The sizer's gain-margin prediction misses the boost doublet that
-       takes the phase past -180° near 180 MHz, so it gives 63.3 dB at tt where
-       the bench reads 17.2 dB. The sizer holds that prediction against the
-       10 dB row of ``spec/chopamp.toml``, so its own check does not bind until
-       the doublet is modelled. ``test_gain_margin_within_6_db`` in
-       ``tests/test_prediction.py`` is kept as an expected failure, and the gap
-       is listed as ``miss:gain-margin-prediction``. The ihp-sg13g2 core of
-       this case stays open under ``chopamp_sg13g2:spec:*``.
+       bound. The sizer's small-signal network does not show the peaking of
+       the PMOS boost loop, so it predicts 78.4 dB of gain margin at tt where
+       the bench reads 25.4 dB, and 68.3 dB at ss_hot. At ff_cold its phase
+       does not reach -180° below 10 GHz. The sizer holds these predictions
+       against the 10 dB row of ``spec/chopamp.toml``, so its own check does
+       not bind until the peaking is modelled.
+       ``test_gain_margin_within_6_db`` in ``tests/test_prediction.py`` is
+       kept as an expected failure, and the gap is listed as
+       ``miss:gain-margin-prediction``. The ihp-sg13g2 core of this case
+       stays open under ``chopamp_sg13g2:spec:*``.
    * - R19
      - The chopper switches in series with the sinks and the mirror sources eat
        the tightest margins.
@@ -577,11 +603,11 @@ restated yet.
      - serious
      - The sizer counts the on-state drop of the ``chopper_fold`` and
        ``chopper_load`` switches in every saturation margin.
-     - Built on sky130A. The headroom report of R4 counts the drops, 20.6 mV
-       for ``chopper_fold`` and 28.1 mV for ``chopper_load`` at tt.
+     - Built on sky130A. The headroom report of R4 counts the drops, 9.5 mV
+       for ``chopper_fold`` and 20.2 mV for ``chopper_load`` at tt.
        ``test_switch_drops_against_the_operating_point`` in
        ``tests/test_prediction.py`` holds both against the ``nodes`` bench at
-       tt within a ratio of 1.4, where they read 18.3 and 26.0 mV. Only tt is
+       tt within a ratio of 1.4, where they read 8.0 and 18.3 mV. Only tt is
        held against a simulation, and the drops at the other corners and at the
        crossings are predicted only. ihp-sg13g2, where the sinks hold the tight
        margin, stays open under ``unbuilt:sizer:chopamp:ihp-sg13g2``.
@@ -686,13 +712,13 @@ and the rule of A6 into the reason of ``unbuilt:sizer:offset-model``.
        applies both drifts to the supply current at both hot, low-passive
        crossings (R2), to the unity-gain frequency at ss_hot (R12) and to the
        bias current. The ``bias`` bench, generated from the sizing, read
-       ``ibias_dev_pct`` of 0.09%, 4.30% and 0.23% at tt, ss_hot and ff_cold,
-       inside the ±15% of the stretch row ``bias_spread``. A run of ``bias_gm``
-       alone, sized as the test case ``tests/cases/bias/sizing.json`` and not
-       as the sizer chose it, read -27% at the fast, cold, high-passive
-       crossing, outside that band. CI does not run that crossing, and the
-       reason of ``unbuilt:crossings:sky130A`` names only the saturation
-       margins, not this figure. The start-up current at ff_cold needs the
+       ``ibias_dev_pct`` of 0.01%, 3.77% and 3.51% at tt, ss_hot and ff_cold,
+       inside the ±15% of the stretch row ``bias_spread``. An earlier run of
+       ``bias_gm`` alone, sized as the test case
+       ``tests/cases/bias/sizing.json`` and not as the sizer chose it, read
+       -27% at the fast, cold, high-passive crossing, outside that band.
+       The reason of ``unbuilt:crossings:sky130A`` gives that figure, and CI
+       does not run that crossing. The start-up current at ff_cold needs the
        ``startup`` bench, which is not written. The ``chop`` bench at both hot,
        low-passive crossings is not run. It stays open under
        ``unbuilt:crossings:sky130A``, ``chopamp_sky130:spec:startup``,
@@ -825,7 +851,7 @@ and the rule of A6 into the reason of ``unbuilt:sizer:offset-model``.
      - Not built yet. Carried by the offset model and the ``chop`` bench, with
        a project test that holds the peak-to-peak output of every Monte Carlo
        sample inside the sizer's window. The ``dc`` Monte Carlo that this fix
-       reads for the β = 1 ripple now runs, and its raw 3σ of 11 625 µV exceeds
+       reads for the β = 1 ripple now runs, and its raw 3σ of 22 818 µV exceeds
        ``ripple_unity_gain`` (S3). It stays open under
        ``miss:ripple-unity-gain``, ``unbuilt:sizer:offset-model``,
        ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``.

@@ -54,7 +54,9 @@ The PMOS input pair drives the folded nodes, where its drain currents join the N
 
 `spec/chopamp.toml` holds the load, the `clk` frequency, the source resistance of the benches, the feedback factor β, and for each kit the supply, the input common mode and the output level as a fraction of the supply. It also repeats the rows that the sizer predicts itself (gain, unity-gain frequency, phase margin, gain margin, supply current and area) with the margin by which each prediction must clear its row. `Spec.load` fails with a message that names any field that is missing, unknown, not a number or out of its range.
 
-Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. Choices that would need more than 64 fingers are not tried, and the load cascodes' L starts at twice the device minimum.
+Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. Choices that would need more than 64 fingers are not tried.
+
+The L of the load cascodes, the tail, the sinks and the PMOS sources starts at twice the device minimum. For the load cascodes this makes a cut to the minimum a real fault. The tail, the sinks and the sources are mirrored by the bias cell from diodes at another drain voltage, and at the minimum L that copy was off by half. A tail at L = 0.15 µm gave its mirror in the bias cell 1.5 times the diode's current.
 
 Each candidate is judged at the three CI corners and at the five crossings of the plan, with the corner tables of the gm/ID tables:
 
@@ -62,12 +64,14 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 |---|---|
 | headroom | the voltage of every node of the plan's operating-point table from the devices' gate voltages at their current densities, with the on-state drop of the `chopper_fold` and `chopper_load` switches, and the saturation margin of every device, VDS - 2/(gm/ID) |
 | loop | a small-signal network of the whole core (both sides, the mirror, the boost amps and their capacitors, the switches' on conductance and the 2 pF load) solved from 1 Hz to 10 GHz, which gives the gain, the unity-gain frequency, the phase margin and the gain margin |
-| boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6, and β·f5 < f4 < f6 held |
+| boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6 but never smaller than the gate capacitance of the cascode it drives, and β·f5 < f4 < f6 held |
 | bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core, and the worse of the two is held against each row |
 | supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
 | area | the footprint of `chopamp` from the layout generator's footprint functions |
 
-A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, the core's currents are taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In the previous sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. The sizer's small-signal network does not show that peaking, so it still predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`.
+
+A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then.
 
@@ -135,19 +139,21 @@ The sky130A cards vary the threshold alone, so every A_β there is near zero. Th
 
 ## Sized design
 
-`make chopamp` on this machine judged 1 511 candidates in about two minutes and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
+`make chopamp` on this machine judged 1 123 candidates in about two minutes and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
 
 | figure | tt, predicted | tt, schematic | ss_hot, predicted | ss_hot, schematic | ff_cold, predicted | ff_cold, schematic |
 |---|---|---|---|---|---|---|
-| gain | 84.0 dB | 84.1 dB | 78.4 dB | 79.2 dB | 85.9 dB | 85.7 dB |
-| unity-gain frequency | 29.8 MHz | 28.8 MHz | 24.2 MHz | 23.9 MHz | 36.4 MHz | 35.6 MHz |
-| phase margin | 82.6° | 82.0° | 82.1° | 81.3° | 82.1° | 81.9° |
-| gain margin | 63.3 dB | 17.2 dB | 59.2 dB | 16.0 dB | 66.6 dB | 19.3 dB |
+| gain | 87.8 dB | 88.2 dB | 78.8 dB | 80.1 dB | 91.9 dB | 92.1 dB |
+| unity-gain frequency | 28.6 MHz | 27.2 MHz | 23.5 MHz | 22.7 MHz | 35.8 MHz | 34.5 MHz |
+| phase margin | 81.8° | 80.5° | 81.4° | 79.5° | 81.2° | 80.3° |
+| gain margin | 78.4 dB | 25.4 dB | 68.3 dB | 24.6 dB | none below 10 GHz | 33.1 dB |
 | output at the operating point | 0.90 V | 0.901 V | 0.81 V | 0.811 V | 0.99 V | 0.991 V |
 
-At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. The gain margin is the one figure the sizer misses, because its network lacks the boost doublet that takes the phase past -180° near 180 MHz. It is listed in `signoff/pending` with both figures. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches.
+At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. At ff_cold the predicted phase does not reach -180° below 10 GHz, so the sizer gives no gain margin there. On the schematic the gain, the unity-gain frequency, the phase margin and the gain margin meet their rows at all three corners, and the bench's gain margin lies well above the 10 dB of `gain_margin`. The gain margin is still the one figure that the sizer misses, because its network does not show the peaking of the PMOS boost loop. The gap is listed in `signoff/pending` with both figures at tt. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches.
 
-The sized macro draws 142.3 µA at tt by prediction and 138.6 µA in the `supply` bench, with the bias cell and the clock generator. The worst prediction is 226.6 µA, at the slow, hot, low-passive crossing with the card drift. The footprint functions give 7 286 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 74.7 dB at ss_hot. Its headroom report keeps a positive margin at every CI corner and at the slow, cold and the fast, cold crossings, and finds the PMOS sources out of saturation at both fast, hot crossings and at the slow, hot, low-passive one. No sizing it found mends those, so `unbuilt:crossings:sky130A` stays listed.
+The sized macro draws 133.0 µA at tt by prediction and 124.4 µA in the `supply` bench, with the bias cell and the clock generator. The worst prediction is 207.5 µA, at the fast, hot, low-passive crossing with the card drift. The footprint functions give 8 075 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 72.4 dB at ss_hot, 2.6 dB under the 75 dB row. Its headroom report keeps a positive margin at every CI corner and at the slow, cold and the fast, cold crossings. It finds the PMOS sources out of saturation at both fast, hot crossings and the loads of the NMOS boost amps out of saturation at the slow, hot, low-passive one. No sizing it found mends those, so `unbuilt:crossings:sky130A` stays listed.
+
+The 30 samples of the `dc` bench at tt read a raw offset with a σ of 7 606 µV about a mean of -3 900 µV. `signoff run` measures `ripple_unity_gain` from them as the mean plus 3σ, 18 918 µV, and reports it missed against 10 000 µV. The project's own check in `tests/test_prediction.py` reads the 3σ as 22 818 µV, and the excess is listed as `miss:ripple-unity-gain`. The σ was 3 875 µV in the previous sizing. It grew because the area objective shrinks the sinks, which now have 4.2 µm² of gate each, and the offset model that is to bound it is not built yet.
 
 ## Benches
 
