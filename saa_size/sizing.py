@@ -188,8 +188,8 @@ class Sizer:
             groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, choice.fingers)
         minimum = self.kit.minimum_length_um(self.roles["switch_in"])
         groups["switch_in"] = Group(self.roles["switch_in"], INPUT_SWITCH["w_um"], minimum, INPUT_SWITCH["fingers"])
-        caps = dict(choices.get("caps", {"ncap": LEAST_CAP_UM, "pcap": LEAST_CAP_UM}))
-        return Design(groups, caps, tail_a, branch_a)
+        # the caps start at their least side, and place_caps sets them once the design is known
+        return Design(groups, {"ncap": LEAST_CAP_UM, "pcap": LEAST_CAP_UM}, tail_a, branch_a)
 
     def factors(self, corner, design):
         """Bias current over its typical value at a corner, with the card drift and with ngspice's.
@@ -227,6 +227,7 @@ class Sizer:
         return "cap_mim_m3_1" if self.kit is Kit.SKY130 else "cap_cmim"
 
     def area_of(self, design):
+        # without a footprint function the gate area stands in, which the unit tests use
         if self.area is None:
             return sum(g.width_um * g.l_um for g in design.groups.values())
         return self.area(self.kit, self.cells(design))
