@@ -130,37 +130,25 @@ def resistor_share(kit, sizes, pdk_root=None):
 
 
 class _Device:
-    """Drain current of one device group from the gm/ID tables, interpolated in L, VSB, VDS and log ID over VGS."""
-
-    _logs = {}
+    """Drain current of one device group from the gm/ID tables at a given gate voltage."""
 
     def __init__(self, tables, sizes, point):
         self.name = sizes["device"]
         try:
             self.table = tables.device(self.name)
-            self.point = self.table.point_index(point)
-            self.width = self.table.width_index(sizes["w_um"])
-            self.lengths = bracket(self.table.lengths_um, sizes["l_um"], f"L of {self.name}", logarithmic=True)
+            self.table.point_index(point)
+            self.table.width_index(sizes["w_um"])
+            bracket(self.table.lengths_um, sizes["l_um"], f"L of {self.name}", logarithmic=True)
         except TableError as error:
             raise BiasError(str(error)) from None
+        self.point = point
         self.w_um = sizes["w_um"]
+        self.l_um = sizes["l_um"]
         self.fingers = sizes["fingers"]
-        key = id(self.table)
-        if key not in self._logs:
-            self._logs[key] = (self.table, np.log(self.table.data["id_w"]))
-        self.log_id_w = self._logs[key][1]
 
     def current(self, vgs, vds, vsb=0.0, fingers=None):
-        table = self.table
-        if not table.vgs[0] <= vgs <= table.vgs[-1]:
-            raise TableError(f"VGS of {vgs:g} V of {self.name} lies outside the table's {table.vgs[0]:g} to {table.vgs[-1]:g}")
-        total = 0.0
-        for s, vsb_weight in bracket(table.vsb, vsb, f"VSB of {self.name}"):
-            for d, vds_weight in bracket(table.vds, vds, f"VDS of {self.name}"):
-                for l, length_weight in self.lengths:
-                    curve = self.log_id_w[self.point, self.width, l, s, d]
-                    total += vsb_weight * vds_weight * length_weight * float(np.interp(vgs, table.vgs, curve))
-        return math.exp(total) * self.w_um * (self.fingers if fingers is None else fingers)
+        on = self.table.at_vgs(self.point, self.w_um, self.l_um, vgs, vds, vsb)
+        return on.id_w * self.w_um * (self.fingers if fingers is None else fingers)
 
     @property
     def vds_range(self):

@@ -32,15 +32,9 @@ def toggle_rate(net):
 
 def off_current_a_per_um(table, point, finger_width_um, l_um, vds):
     """Drain current per um of width at VGS = 0 and the given |VDS|, without body bias."""
-    p = table.point_index(point)
-    w = table.width_index(finger_width_um)
     if abs(table.vgs[0]) > 1e-9 or abs(table.vsb[0]) > 1e-9:
         raise TableError(f"the {table.device} table does not start at VGS = 0 and VSB = 0")
-    logarithm = 0.0
-    for l, l_weight in bracket(table.lengths_um, l_um, "L", logarithmic=True):
-        for d, d_weight in bracket(table.vds, vds, "VDS"):
-            logarithm += l_weight * d_weight * math.log(float(table.data["id_w"][p, w, l, 0, d, 0]))
-    return math.exp(logarithm)
+    return table.at_vgs(point, finger_width_um, l_um, 0.0, vds, 0.0).id_w
 
 
 def gate_charge_c_per_um(table, point, finger_width_um, l_um, swing):

@@ -225,14 +225,13 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     nboost.vds, pboost.vds = ngate, vdd - pgate
 
     # chopper switches in their on state, closed by a full-swing phase
-    drops = {}
-    fold_switch = groups["switch_fold"]
-    on = tables.at_vgs(fold_switch.device, point, fold_switch.w_um, fold_switch.l_um, fit(vdd - fold), vds_low, vsb_of(fold))
-    drops["switch_fold"] = current("switch_fold") * vds_low / (on.id_w * fold_switch.width_um)
+    drops = {
+        "switch_fold": current("switch_fold") / switch_conductance(kit, tables, groups["switch_fold"], point,
+                                                                   fit(vdd - fold), vsb_of(fold)),
+        "switch_load": current("switch_load") / switch_conductance(kit, tables, groups["switch_load"], point,
+                                                                   fit(load), vsb_of(vdd - load)),
+    }
     sink_node = fold - drops["switch_fold"]
-    load_switch = groups["switch_load"]
-    on = tables.at_vgs(load_switch.device, point, load_switch.w_um, load_switch.l_um, fit(load), vds_low, vsb_of(vdd - load))
-    drops["switch_load"] = current("switch_load") * vds_low / (on.id_w * load_switch.width_um)
     source_node = load + drops["switch_load"]
 
     source = _state(tables, "source", groups["source"], current("source"), point, fit(vdd - source_node), 0.0)

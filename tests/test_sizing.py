@@ -149,22 +149,23 @@ def test_unknown_objective_and_kit_fail():
         size_chopamp(spec, "nokit")
 
 
-def test_cli_refuses_a_made_up_kit(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "saa_size.cli", "chopamp", str(SPEC), "--kit", "nokit",
+def refused(tmp_path, spec, kit, message):
+    # the command fails with the message and writes no sizing
+    done = subprocess.run([sys.executable, "-m", "saa_size.cli", "chopamp", str(spec), "--kit", kit,
                            "--out", str(tmp_path / "sizing.json"), "--no-make"], capture_output=True, text=True)
     assert done.returncode == 1
-    assert "unknown kit 'nokit'" in done.stderr
+    assert message in done.stderr
     assert not (tmp_path / "sizing.json").exists()
+
+
+def test_cli_refuses_a_made_up_kit(tmp_path):
+    refused(tmp_path, SPEC, "nokit", "unknown kit 'nokit'")
 
 
 def test_cli_refuses_a_garbled_spec(tmp_path):
     spec = tmp_path / "chopamp.toml"
     spec.write_text(SPEC.read_text().replace("load_pf = 2.0", "load_pf = -2.0"))
-    done = subprocess.run([sys.executable, "-m", "saa_size.cli", "chopamp", str(spec), "--kit", "sky130A",
-                           "--out", str(tmp_path / "sizing.json"), "--no-make"], capture_output=True, text=True)
-    assert done.returncode == 1
-    assert "amplifier.load_pf of -2.0 lies outside" in done.stderr
-    assert not (tmp_path / "sizing.json").exists()
+    refused(tmp_path, spec, "sky130A", "amplifier.load_pf of -2.0 lies outside")
 
 
 def test_current_sources_and_load_cascodes_start_at_twice_the_minimum(sizer):
