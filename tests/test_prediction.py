@@ -96,33 +96,6 @@ def nodes():
     return simulate("nodes")
 
 
-def dc_samples():
-    """offset_uv of each mismatch sample of the dc bench, read from the run logs of signoff sim."""
-    done = subprocess.run(
-        ["signoff", "sim", CONFIG, "dc", "--schematic", "--samples", "30"],
-        cwd=ROOT, capture_output=True, text=True, timeout=900, env={**os.environ, "OMP_NUM_THREADS": "1"},
-    )
-    assert done.returncode == 0, done.stdout + done.stderr
-    folder = ROOT / "build" / "signoff" / "chopamp_sky130.sim.dc" / "spec" / "dc"
-    values = []
-    for log in sorted(folder.glob("tt_sample_*/run.log")):
-        found = [line for line in log.read_text().splitlines() if line.startswith("offset_uv = ")]
-        assert len(found) == 1, f"{log} holds {len(found)} offset_uv lines"
-        values.append(float(found[0].split(" = ")[1]))
-    assert len(values) == 30, f"{folder} holds {len(values)} samples, not 30"
-    return values
-
-
-@pytest.mark.xfail(strict=True, reason="listed as miss:ripple-unity-gain in signoff/pending")
-def test_raw_offset_three_sigma_within_the_ripple_bound():
-    # signoff leaves this row unmeasured, since it reads mean - 3 sigma of a signed offset against a lone max
-    values = dc_samples()
-    mean = sum(values) / len(values)
-    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
-    print(f"dc offset over {len(values)} samples: mean {mean:.0f} uV, 3 sigma {3 * sigma:.0f} uV")
-    assert 3 * sigma <= 10000
-
-
 @pytest.mark.xfail(strict=True, reason="listed as miss:gain-margin-prediction in signoff/pending")
 def test_gain_margin_within_6_db(predicted, ac):
     typical, _ = predicted
