@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from .kits import Kit, KitError
-from .mismatch import DEFAULT_PAIRS, DEFAULT_SAMPLES, DEFAULT_SEED, MismatchError, fit_mismatch
+from .mismatch import DEFAULT_LENGTHS, DEFAULT_SAMPLES, DEFAULT_SEED, MismatchError, fit_mismatch
 from .spice import available_cores
 from .tables import TableError, build_tables
 
@@ -17,7 +17,7 @@ def _tables(args):
 
 def _fit_mismatch(args):
     kit = Kit.from_name(args.kit)
-    fit_mismatch(kit, pairs=args.pairs, samples=args.samples, seed=args.seed, out=args.out, jobs=args.jobs)
+    fit_mismatch(kit, lengths=args.lengths, samples=args.samples, seed=args.seed, out=args.out, jobs=args.jobs)
 
 
 def _chopamp(args):
@@ -71,9 +71,9 @@ def main(argv=None):
     tables.add_argument("--no-plots", action="store_true", help="write no plots beside the tables")
     tables.set_defaults(run=_tables)
 
-    fit = commands.add_parser("fit-mismatch", help="fit A_VT and A_beta of a kit's MOSFETs from pair Monte Carlo runs")
+    fit = commands.add_parser("fit-mismatch", help="fit the threshold and beta spreads of a kit's MOSFETs from pair Monte Carlo runs")
     fit.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
-    fit.add_argument("--pairs", type=int, default=DEFAULT_PAIRS, help=f"pair geometries per device, {DEFAULT_PAIRS} by default")
+    fit.add_argument("--lengths", type=int, default=DEFAULT_LENGTHS, help=f"L values per device and finger width, {DEFAULT_LENGTHS} by default")
     fit.add_argument("--samples", type=int, default=DEFAULT_SAMPLES, help=f"Monte Carlo pairs per geometry, {DEFAULT_SAMPLES} by default")
     fit.add_argument("--seed", type=int, default=DEFAULT_SEED, help=f"seed of the first run, {DEFAULT_SEED} by default")
     fit.add_argument("--out", help="file of the fit, tables/KIT/mismatch.toml by default")

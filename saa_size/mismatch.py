@@ -12,25 +12,28 @@ from .files import write_text
 from .kits import Kit
 from .netlist import mosfet_line
 from .raw import RawError, read_raw
+from .tables import grid_for
 from . import spice
 
-FORMAT = "saa-size mismatch fit 1"
+FORMAT = "saa-size mismatch fit 2"
 DEFAULT_ROOT = Path(__file__).resolve().parent.parent / "tables"
 RUNS = Path("build/mismatch/runs")
-DEFAULT_PAIRS = 8
-DEFAULT_SAMPLES = 200
+DEFAULT_LENGTHS = 5
+DEFAULT_SAMPLES = 120
 DEFAULT_SEED = 1
-LEAST_PAIRS = 3
+LEAST_LENGTHS = 3
 LEAST_SAMPLES = 10
 CONFIDENCE = 0.95
 TEMPERATURE_C = 27.0
 OVERDRIVE_V = 0.3
 DRIVE_TOLERANCE_V = 0.05
-
-# pair geometries run from a narrow, minimum-length device to 5 um by 4 um, which is 20 um2
-SMALLEST_WIDTH_UM = 0.5
-LARGEST_WIDTH_UM = 5.0
 LARGEST_LENGTH_UM = 4.0
+LENGTH_TOLERANCE_UM = 1e-6
+
+# A device of one finger and one of the sizer's most fingers are run at each geometry, and a
+# finger count between them is read from a spread that falls as one over the count plus a part
+# common to all fingers.
+FIT_FINGERS = (1, 64)
 
 # the threshold's share of each device's current is taken out with a cubic in its own threshold
 THRESHOLD_DEGREE = 3
@@ -64,27 +67,49 @@ class Coefficient:
 
 @dataclass(frozen=True)
 class PairResult:
-    w_um: float
+    finger_width_um: float
     l_um: float
+    fingers: int
     seed: int
     sigma_vt_mv: float
     sigma_beta_percent: float
 
     @property
     def area_um2(self):
-        return self.w_um * self.l_um
+        return self.finger_width_um * self.l_um * self.fingers
 
 
 @dataclass(frozen=True)
 class DeviceFit:
     device: str
-    pairs: tuple
+    geometries: tuple
     a_vt_mv_um: Coefficient
     a_beta_percent_um: Coefficient
+
+    @property
+    def finger_widths_um(self):
+        return tuple(sorted({pair.finger_width_um for pair in self.geometries}))
+
+    @property
+    def lengths_um(self):
+        return tuple(sorted({pair.l_um for pair in self.geometries}))
+
+    @property
+    def finger_counts(self):
+        return tuple(sorted({pair.fingers for pair in self.geometries}))
+
+    def geometry(self, finger_width_um, l_um, fingers):
+        for pair in self.geometries:
+            if (pair.finger_width_um, pair.l_um, pair.fingers) == (finger_width_um, l_um, fingers):
+                return pair
+        raise MismatchError(
+            f"{self.device} has no pair run at finger width {finger_width_um:g} um, L = {l_um:g} um, {fingers} fingers"
+        )
 
 
 @dataclass(frozen=True)
 class Settings:
+    lengths: int
     samples: int
     seed: int
     temperature_c: float
@@ -117,8 +142,8 @@ def fit_coefficient(areas_um2, sigmas, samples, confidence=CONFIDENCE):
     sigmas = np.asarray(sigmas, dtype=float)
     if areas.ndim != 1 or areas.shape != sigmas.shape:
         raise MismatchError("the areas and sigmas of a fit must be lists of one length")
-    if areas.size < LEAST_PAIRS:
-        raise MismatchError(f"a fit needs at least {LEAST_PAIRS} pair geometries, got {areas.size}")
+    if areas.size < LEAST_LENGTHS:
+        raise MismatchError(f"a fit needs at least {LEAST_LENGTHS} pair geometries, got {areas.size}")
     if not np.all(np.isfinite(areas)) or np.any(areas <= 0):
         raise MismatchError("every pair area of a fit must be a positive number")
     if not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
@@ -169,62 +194,62 @@ def pair_sigmas(vt_first, vt_second, current_first, current_second):
     return float(delta_vt.std(ddof=1)), float(delta_beta.std(ddof=1))
 
 
-def geometries(kit, device, pairs):
-    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < LEAST_PAIRS:
-        raise MismatchError(f"at least {LEAST_PAIRS} pair geometries per device are needed for a fit, got {pairs}")
+def fit_lengths(kit, device, lengths):
+    if isinstance(lengths, bool) or not isinstance(lengths, int) or lengths < LEAST_LENGTHS:
+        raise MismatchError(f"at least {LEAST_LENGTHS} lengths per device are needed for a fit, got {lengths!r}")
     minimum = kit.minimum_length_um(device)
-    shapes = []
-    for index in range(pairs):
-        step = index / (pairs - 1)
-        width = SMALLEST_WIDTH_UM * (LARGEST_WIDTH_UM / SMALLEST_WIDTH_UM) ** step
-        length = minimum * (LARGEST_LENGTH_UM / minimum) ** step
-        shapes.append((round(width, 2), round(length, 2)))
-    return shapes
+    return tuple(round(minimum * (LARGEST_LENGTH_UM / minimum) ** (index / (lengths - 1)), 2) for index in range(lengths))
+
+
+def finger_widths(kit):
+    return tuple(float(width) for width in grid_for(kit, "full").finger_widths_um)
 
 
 def _vds(kit):
     return round(kit.supply_v / 2, 3)
 
 
-def _pair_deck(kit, device, width, length, samples, seed, library, generator):
+def _pair_deck(kit, device, widths, length, fingers, samples, seed, library, generator):
     model = kit.model_name(device)
     sign = -1.0 if kit.is_pmos(device) else 1.0
     probe = spice.PROBES[kit]
     vds = _vds(kit)
-    names = [f"a{index}" for index in range(samples)] + [f"b{index}" for index in range(samples)]
-    paths = [probe["path"].format(instance=f"x{name}", model=model) for name in names]
-
     lines = [
-        f"* {samples} pairs of {device}, W = {width:g} um, L = {length:g} um, generated by {generator}; "
-        "edit the generator, not this file",
+        f"* {samples} pairs of {device} at each finger width, L = {length:g} um, {fingers} fingers, "
+        f"generated by {generator}; edit the generator, not this file",
         f".lib {library} {kit.model_section('mismatch')}",
         f".temp {TEMPERATURE_C:g}",
         f".option seed={seed}",
     ]
-    for name in names:
-        lines.append(mosfet_line(Mosfet(name, kit, device, drain="d", gate="g", source="0", body="0", w_um=width, l_um=length)))
-    lines += [f"vd d 0 {sign * vds:g}", f"vg g 0 {sign * vds:g}", ".save v(g)"]
-    lines += [f".save {path}[{parameter}]" for path in paths for parameter in ("vth", probe["current"])]
 
-    # The first operating point finds the mean threshold, and the gate is then set a fixed
-    # overdrive above it, so that every geometry is read in strong inversion.
-    lines += [".control", "set filetype=binary", "op", "let total = 0"]
-    lines += [f"let total = total + abs({path}[vth])" for path in paths]
-    lines += [
-        f"let drive = {sign:g} * (total / {len(paths)} + {OVERDRIVE_V:g})",
-        "alter vg dc = $&drive",
-        "op",
-        "write pairs.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", paths
+    # one gate per finger width, so that each width is driven from its own mean threshold
+    groups = []
+    for group, width in enumerate(widths):
+        names = [f"a{group}_{index}" for index in range(samples)] + [f"b{group}_{index}" for index in range(samples)]
+        for name in names:
+            drawn = Mosfet(name, kit, device, drain="d", gate=f"g{group}", source="0", body="0",
+                           w_um=width, l_um=length, fingers=fingers)
+            lines.append(mosfet_line(drawn))
+        lines.append(f"vg{group} g{group} 0 {sign * vds:g}")
+        groups.append([probe["path"].format(instance=f"x{name}", model=model) for name in names])
+    lines.append(f"vd d 0 {sign * vds:g}")
+    lines += [f".save v(g{group})" for group in range(len(widths))]
+    lines += [f".save {path}[{parameter}]" for paths in groups for path in paths for parameter in ("vth", probe["current"])]
+
+    # The first operating point finds the mean threshold of each width, and its gate is then set
+    # a fixed overdrive above it, so that every geometry is read in strong inversion.
+    lines += [".control", "set filetype=binary", "op"]
+    for group, paths in enumerate(groups):
+        lines.append("let total = 0")
+        lines += [f"let total = total + abs({path}[vth])" for path in paths]
+        lines += [f"let drive = {sign:g} * (total / {len(paths)} + {OVERDRIVE_V:g})", f"alter vg{group} dc = $&drive"]
+    lines += ["op", "write pairs.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", groups
 
 
-def _run_pairs(kit, device, width, length, samples, seed, folder, library, ngspice, pdk_root, generator):
-    where = f"{device} at W = {width:g} um, L = {length:g} um"
-    deck, paths = _pair_deck(kit, device, width, length, samples, seed, library, generator)
+def _run_pairs(kit, device, widths, length, fingers, samples, seed, folder, library, ngspice, pdk_root, generator):
+    where = f"{device} at L = {length:g} um, {fingers} fingers"
+    deck, groups = _pair_deck(kit, device, widths, length, fingers, samples, seed, library, generator)
     try:
         log = spice.run_deck(kit, folder, deck, where, ngspice=ngspice, pdk_root=pdk_root)
     except spice.SpiceError as error:
@@ -234,19 +259,26 @@ def _run_pairs(kit, device, width, length, samples, seed, folder, library, ngspi
     raw = folder / "pairs.raw"
     try:
         vectors = read_raw(raw)
-        vt = np.array([abs(float(vectors[f"{path}[vth]"][0])) for path in paths])
-        current = np.array([abs(float(vectors[f"{path}[{probe['current']}]"][0])) for path in paths])
-        gate = abs(float(vectors["v(g)"][0]))
+        readings = []
+        for group, paths in enumerate(groups):
+            vt = np.array([abs(float(vectors[f"{path}[vth]"][0])) for path in paths])
+            current = np.array([abs(float(vectors[f"{path}[{probe['current']}]"][0])) for path in paths])
+            readings.append((vt, current, abs(float(vectors[f"v(g{group})"][0]))))
     except (RawError, KeyError, IndexError) as error:
         raise MismatchError(f"ngspice left no usable operating point for {where} ({error}), see {log}") from None
     finally:
         raw.unlink(missing_ok=True)
-    check_drive(gate, float(vt.mean()), f"{where}, see {log}")
-    try:
-        sigma_vt, sigma_beta = pair_sigmas(vt[:samples], vt[samples:], current[:samples], current[samples:])
-    except MismatchError as error:
-        raise MismatchError(f"{error}, for {where}, see {log}") from None
-    return PairResult(width, length, seed, _rounded(sigma_vt * 1e3), _rounded(sigma_beta * 100.0))
+
+    results = []
+    for width, (vt, current, gate) in zip(widths, readings):
+        at = f"{where}, finger width {width:g} um, see {log}"
+        check_drive(gate, float(vt.mean()), at)
+        try:
+            sigma_vt, sigma_beta = pair_sigmas(vt[:samples], vt[samples:], current[:samples], current[samples:])
+        except MismatchError as error:
+            raise MismatchError(f"{error}, for {at}") from None
+        results.append(PairResult(width, length, fingers, seed, _rounded(sigma_vt * 1e3), _rounded(sigma_beta * 100.0)))
+    return results
 
 
 def check_drive(gate_v, mean_vt_v, where):
@@ -263,6 +295,21 @@ def _rounded(value):
     return float(f"{round(value, 4):.4g}")
 
 
+def spread_of_fingers(one, most, count, fingers):
+    # The ihp-sg13g2 cards draw W and L once for all fingers of an instance, so the variance
+    # is taken as S^2 / n + C^2 through the spreads of one finger and of count fingers.
+    first, last = one * one, most * most
+    if last >= first:
+        # no fall with the finger count, so the larger spread is kept at every count
+        return most
+    common = (count * last - first) / (count - 1)
+    if common <= 0.0:
+        # a fall steeper than one over the count is sampling noise, and the plain fall is kept
+        return one / math.sqrt(fingers)
+    own = (first - last) * count / (count - 1)
+    return math.sqrt(own / fingers + common)
+
+
 class Mismatch:
     def __init__(self, kit, devices, settings, source=""):
         self.kit = kit
@@ -276,19 +323,21 @@ class Mismatch:
             raise MismatchError(f"no mismatch fit for device '{name}' of {self.kit.value}, fitted devices are {known}")
         return self.devices[name]
 
-    def _area(self, w_um, l_um):
-        for name, value in (("W", w_um), ("L", l_um)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise MismatchError(f"{name} must be a positive number of um, got {value!r}")
-        return w_um * l_um
+    def sigma_vt_v(self, device, *, finger_width_um, l_um, fingers):
+        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_vt_mv") * 1e-3
 
-    def sigma_vt_v(self, device, w_um, l_um):
-        fit = self.device(device)
-        return fit.a_vt_mv_um.sizing * 1e-3 / math.sqrt(self._area(w_um, l_um))
+    def sigma_beta(self, device, *, finger_width_um, l_um, fingers):
+        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_beta_percent") * 1e-2
 
-    def sigma_beta(self, device, w_um, l_um):
+    def _sigma(self, device, finger_width_um, l_um, fingers, key):
         fit = self.device(device)
-        return fit.a_beta_percent_um.sizing * 1e-2 / math.sqrt(self._area(w_um, l_um))
+        width = _tabled_width(fit, finger_width_um)
+        length = _fitted_length(fit, l_um)
+        counts = fit.finger_counts
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or not counts[0] <= fingers <= counts[-1]:
+            raise MismatchError(f"the finger count of {device} must be a whole number from {counts[0]} to {counts[-1]}, got {fingers!r}")
+        one, most = (_along_length(fit, width, length, count, key) for count in (counts[0], counts[-1]))
+        return spread_of_fingers(one, most, counts[-1], fingers)
 
     @classmethod
     def load(cls, kit, path=None):
@@ -310,12 +359,15 @@ class Mismatch:
             f'format = "{FORMAT}"',
             f'kit = "{self.kit.value}"',
             f'section = "{self.kit.model_section("mismatch")}"',
+            f"lengths = {s.lengths}",
             f"samples = {s.samples}",
             f"seed = {s.seed}",
             f"temperature_c = {_number(s.temperature_c)}",
             f"overdrive_v = {_number(s.overdrive_v)}",
             f"vds_v = {_number(s.vds_v)}",
             f"confidence = {_number(CONFIDENCE)}",
+            f"finger_widths_um = [{', '.join(_number(w) for w in finger_widths(self.kit))}]",
+            f"fingers = [{', '.join(str(n) for n in FIT_FINGERS)}]",
         ]
         for name, fit in self.devices.items():
             for key, coefficient in (("a_vt_mv_um", fit.a_vt_mv_um), ("a_beta_percent_um", fit.a_beta_percent_um)):
@@ -328,17 +380,48 @@ class Mismatch:
                         f"interval = [{_number(coefficient.low)}, {_number(coefficient.high)}]",
                     ]
                 lines.append(f"residual = {_number(coefficient.residual)}")
-            for pair in fit.pairs:
+            for pair in fit.geometries:
                 lines += [
                     "",
-                    f"[[{name}.pairs]]",
-                    f"w_um = {_number(pair.w_um)}",
+                    f"[[{name}.geometries]]",
+                    f"finger_width_um = {_number(pair.finger_width_um)}",
                     f"l_um = {_number(pair.l_um)}",
+                    f"fingers = {pair.fingers}",
                     f"seed = {pair.seed}",
                     f"sigma_vt_mv = {_number(pair.sigma_vt_mv)}",
                     f"sigma_beta_percent = {_number(pair.sigma_beta_percent)}",
                 ]
         return "\n".join(lines) + "\n"
+
+
+def _tabled_width(fit, finger_width_um):
+    if isinstance(finger_width_um, bool) or not isinstance(finger_width_um, (int, float)) or not finger_width_um > 0:
+        raise MismatchError(f"the finger width of {fit.device} must be a positive number of um, got {finger_width_um!r}")
+    for width in fit.finger_widths_um:
+        if abs(width - finger_width_um) <= LENGTH_TOLERANCE_UM:
+            return width
+    known = ", ".join(f"{width:g}" for width in fit.finger_widths_um)
+    raise MismatchError(f"finger width {finger_width_um:g} um of {fit.device} is not tabled, the fitted widths are {known} um")
+
+
+def _fitted_length(fit, l_um):
+    if isinstance(l_um, bool) or not isinstance(l_um, (int, float)) or not l_um > 0:
+        raise MismatchError(f"L of {fit.device} must be a positive number of um, got {l_um!r}")
+    lengths = fit.lengths_um
+    if not lengths[0] - LENGTH_TOLERANCE_UM <= l_um <= lengths[-1] + LENGTH_TOLERANCE_UM:
+        raise MismatchError(
+            f"L = {l_um:g} um of {fit.device} is outside the fitted range, {lengths[0]:g} to {lengths[-1]:g} um"
+        )
+    return min(max(float(l_um), lengths[0]), lengths[-1])
+
+
+def _along_length(fit, width, length, fingers, key):
+    # Sigma squared times L is carried linearly in log L between the fitted lengths, which is
+    # exact for a pure Pelgrom law and holds zero spreads as well.
+    lengths = fit.lengths_um
+    products = [getattr(fit.geometry(width, fitted, fingers), key) ** 2 * fitted for fitted in lengths]
+    product = float(np.interp(math.log(length), np.log(lengths), products))
+    return math.sqrt(product / length)
 
 
 def _number(value):
@@ -393,9 +476,26 @@ def _parse_coefficient(table, where):
     return Coefficient(value, low, high, residual)
 
 
+def _parse_geometry(entry, at):
+    if not isinstance(entry, dict):
+        raise MismatchError(f"{at} must be a table")
+    _known(entry, ("finger_width_um", "l_um", "fingers", "seed", "sigma_vt_mv", "sigma_beta_percent"), at)
+    values = {key: float(_field(entry, key, (int, float), at)) for key in ("finger_width_um", "l_um", "sigma_vt_mv", "sigma_beta_percent")}
+    if values["finger_width_um"] <= 0 or values["l_um"] <= 0:
+        raise MismatchError(f"{at}: the finger width and L must be positive")
+    if values["sigma_vt_mv"] < 0 or values["sigma_beta_percent"] < 0:
+        raise MismatchError(f"{at}: a sigma must not be negative")
+    fingers = _field(entry, "fingers", (int,), at)
+    return PairResult(values["finger_width_um"], values["l_um"], fingers, _field(entry, "seed", (int,), at),
+                      values["sigma_vt_mv"], values["sigma_beta_percent"])
+
+
 def _parse(document, kit, path):
     where = str(path)
-    settings_keys = ("format", "kit", "section", "samples", "seed", "temperature_c", "overdrive_v", "vds_v", "confidence")
+    settings_keys = (
+        "format", "kit", "section", "lengths", "samples", "seed", "temperature_c", "overdrive_v", "vds_v", "confidence",
+        "finger_widths_um", "fingers",
+    )
     if _field(document, "format", (str,), where) != FORMAT:
         raise MismatchError(f"{where}: the format is not '{FORMAT}'")
     if _field(document, "kit", (str,), where) != kit.value:
@@ -405,7 +505,18 @@ def _parse(document, kit, path):
     samples = _field(document, "samples", (int,), where)
     if samples < LEAST_SAMPLES:
         raise MismatchError(f"{where}: a fit needs at least {LEAST_SAMPLES} samples, the file has {samples}")
+    lengths = _field(document, "lengths", (int,), where)
+    if lengths < LEAST_LENGTHS:
+        raise MismatchError(f"{where}: a fit needs at least {LEAST_LENGTHS} lengths, the file has {lengths}")
+    widths = _field(document, "finger_widths_um", (list,), where)
+    if widths != list(finger_widths(kit)):
+        tabled = ", ".join(f"{w:g}" for w in finger_widths(kit))
+        raise MismatchError(f"{where}: the fit ran at finger widths {widths}, not at the tabled {tabled} um")
+    counts = _field(document, "fingers", (list,), where)
+    if counts != list(FIT_FINGERS):
+        raise MismatchError(f"{where}: the fit ran at finger counts {counts}, not at {FIT_FINGERS[0]} and {FIT_FINGERS[-1]}")
     settings = Settings(
+        lengths=lengths,
         samples=samples,
         seed=_field(document, "seed", (int,), where),
         temperature_c=float(_field(document, "temperature_c", (int, float), where)),
@@ -422,36 +533,35 @@ def _parse(document, kit, path):
         table = document[name]
         if not isinstance(table, dict):
             raise MismatchError(f"{where}: {name} must be a table")
-        _known(table, ("a_vt_mv_um", "a_beta_percent_um", "pairs"), f"{where} [{name}]")
+        _known(table, ("a_vt_mv_um", "a_beta_percent_um", "geometries"), f"{where} [{name}]")
         a_vt = _parse_coefficient(_field(table, "a_vt_mv_um", (dict,), f"{where} [{name}]"), f"{where} [{name}.a_vt_mv_um]")
         a_beta = _parse_coefficient(
             _field(table, "a_beta_percent_um", (dict,), f"{where} [{name}]"), f"{where} [{name}.a_beta_percent_um]"
         )
-        entries = _field(table, "pairs", (list,), f"{where} [{name}]")
-        if len(entries) < LEAST_PAIRS:
-            raise MismatchError(f"{where} [{name}]: a fit needs at least {LEAST_PAIRS} pair geometries, the file has {len(entries)}")
-        pairs = []
-        for index, entry in enumerate(entries):
-            at = f"{where} [{name}.pairs] {index + 1}"
-            if not isinstance(entry, dict):
-                raise MismatchError(f"{at} must be a table")
-            _known(entry, ("w_um", "l_um", "seed", "sigma_vt_mv", "sigma_beta_percent"), at)
-            values = {key: float(_field(entry, key, (int, float), at)) for key in ("w_um", "l_um", "sigma_vt_mv", "sigma_beta_percent")}
-            if values["w_um"] <= 0 or values["l_um"] <= 0:
-                raise MismatchError(f"{at}: W and L must be positive")
-            if values["sigma_vt_mv"] < 0 or values["sigma_beta_percent"] < 0:
-                raise MismatchError(f"{at}: a sigma must not be negative")
-            pairs.append(PairResult(values["w_um"], values["l_um"], _field(entry, "seed", (int,), at),
-                                    values["sigma_vt_mv"], values["sigma_beta_percent"]))
-        devices[name] = DeviceFit(name, tuple(pairs), a_vt, a_beta)
+        entries = _field(table, "geometries", (list,), f"{where} [{name}]")
+        pairs = tuple(_parse_geometry(entry, f"{where} [{name}.geometries] {index + 1}") for index, entry in enumerate(entries))
+
+        # every tabled finger width, fitted L and finger count once
+        expected = [(w, l, n) for w in finger_widths(kit) for n in FIT_FINGERS for l in fit_lengths(kit, name, lengths)]
+        found = [(pair.finger_width_um, pair.l_um, pair.fingers) for pair in pairs]
+        missing = [shape for shape in expected if shape not in found]
+        if missing:
+            w, l, n = missing[0]
+            raise MismatchError(
+                f"{where} [{name}]: no geometry at finger width {w:g} um, L = {l:g} um, {n} fingers, "
+                f"{len(missing)} of {len(expected)} are missing"
+            )
+        if len(found) != len(expected):
+            raise MismatchError(f"{where} [{name}]: {len(found)} geometries where the fit runs {len(expected)}")
+        devices[name] = DeviceFit(name, pairs, a_vt, a_beta)
     return Mismatch(kit, devices, settings, source=where)
 
 
-def generator_line(kit, pairs, samples, seed):
-    return f"saa-size fit-mismatch --kit {kit.value} --pairs {pairs} --samples {samples} --seed {seed}"
+def generator_line(kit, lengths, samples, seed):
+    return f"saa-size fit-mismatch --kit {kit.value} --lengths {lengths} --samples {samples} --seed {seed}"
 
 
-def fit_mismatch(kit, pairs=DEFAULT_PAIRS, samples=DEFAULT_SAMPLES, seed=DEFAULT_SEED, out=None, jobs=None,
+def fit_mismatch(kit, lengths=DEFAULT_LENGTHS, samples=DEFAULT_SAMPLES, seed=DEFAULT_SEED, out=None, jobs=None,
                  runs=None, ngspice="ngspice", pdk_root=None, progress=print):
     if not isinstance(kit, Kit):
         raise MismatchError(f"kit must be a Kit, got {kit!r}")
@@ -459,7 +569,8 @@ def fit_mismatch(kit, pairs=DEFAULT_PAIRS, samples=DEFAULT_SAMPLES, seed=DEFAULT
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise MismatchError(f"{name} must be a whole number of at least {least}, got {value!r}")
     devices = kit.mosfet_names
-    work = [(device, width, length) for device in devices for width, length in geometries(kit, device, pairs)]
+    widths = finger_widths(kit)
+    work = [(device, length, fingers) for device in devices for length in fit_lengths(kit, device, lengths) for fingers in FIT_FINGERS]
     out = Path(out) if out is not None else DEFAULT_ROOT / kit.value / "mismatch.toml"
     runs = Path(runs) if runs is not None else RUNS / kit.value
     library = kit.model_library(pdk_root)
@@ -469,41 +580,46 @@ def fit_mismatch(kit, pairs=DEFAULT_PAIRS, samples=DEFAULT_SAMPLES, seed=DEFAULT
     if jobs < 1:
         raise MismatchError(f"at least one worker is needed, got {jobs}")
 
-    # one run per device and pair geometry, each with a seed of its own
-    generator = generator_line(kit, pairs, samples, seed)
+    # One run per device, L and finger count, each with a seed of its own. A run holds every
+    # finger width, since the set-up time of the sky130A cards grows as the square of the
+    # instance count and a run of about 700 instances costs least per instance.
+    generator = generator_line(kit, lengths, samples, seed)
     started = time.monotonic()
     tasks = {
         index: partial(
-            _run_pairs, kit, device, width, length, samples, seed + index,
-            runs / f"{device}_{index % pairs}", library, ngspice, pdk_root, generator,
+            _run_pairs, kit, device, widths, length, fingers, samples, seed + index,
+            runs / f"{device}_l{length:g}_n{fingers}", library, ngspice, pdk_root, generator,
         )
-        for index, (device, width, length) in enumerate(work)
+        for index, (device, length, fingers) in enumerate(work)
     }
 
     def report(done, index):
-        device, width, length = work[index]
-        progress(f"fit-mismatch {kit.value}: {done} of {len(work)} pairs done ({device}, W = {width:g} um, L = {length:g} um)")
+        device, length, fingers = work[index]
+        progress(f"fit-mismatch {kit.value}: {done} of {len(work)} runs done ({device}, L = {length:g} um, {fingers} fingers)")
 
     results = spice.run_parallel(tasks, jobs, MismatchError, report)
 
-    # fit each device
+    # pelgrom coefficients of one finger
     fits = {}
-    for number, device in enumerate(devices):
-        pairs_of_device = tuple(results[number * pairs + index] for index in range(pairs))
-        areas = [pair.area_um2 for pair in pairs_of_device]
+    for device in devices:
+        found = [pair for index, (name, _, _) in enumerate(work) if name == device for pair in results[index]]
+        pairs = tuple(sorted(found, key=lambda pair: (pair.finger_width_um, pair.fingers, pair.l_um)))
+        single = [pair for pair in pairs if pair.fingers == 1]
+        areas = [pair.area_um2 for pair in single]
         fits[device] = DeviceFit(
-            device, pairs_of_device,
-            fit_coefficient(areas, [pair.sigma_vt_mv for pair in pairs_of_device], samples),
-            fit_coefficient(areas, [pair.sigma_beta_percent for pair in pairs_of_device], samples),
+            device, pairs,
+            fit_coefficient(areas, [pair.sigma_vt_mv for pair in single], samples),
+            fit_coefficient(areas, [pair.sigma_beta_percent for pair in single], samples),
         )
-    settings = Settings(samples, seed, TEMPERATURE_C, OVERDRIVE_V, _vds(kit))
+    settings = Settings(lengths, samples, seed, TEMPERATURE_C, OVERDRIVE_V, _vds(kit))
     mismatch = Mismatch(kit, fits, settings, source=str(out))
     write_text(out, mismatch.text(generator))
     for device, fit in fits.items():
         progress(f"fit-mismatch {kit.value}: {device} A_VT {fit.a_vt_mv_um.describe('mV um')}")
         progress(f"fit-mismatch {kit.value}: {device} A_beta {fit.a_beta_percent_um.describe('% um')}")
+    geometries = sum(len(fit.geometries) for fit in fits.values())
     progress(
-        f"fit-mismatch {kit.value}: {len(work)} pairs of {samples} samples in {time.monotonic() - started:.0f} s "
-        f"on {jobs} workers, written to {out}"
+        f"fit-mismatch {kit.value}: {geometries} geometries of {samples} pairs in {len(work)} runs, "
+        f"{time.monotonic() - started:.0f} s on {jobs} workers, written to {out}"
     )
     return mismatch

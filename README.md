@@ -106,36 +106,63 @@ The currents, gm and gds are the model's own operating-point values, without the
 
 `Tables.load(Kit.SKY130).lookup(device, point, finger_width_um, l_um, gm_id, vds, vsb)` returns ID/W, gm/gds, cgg/W, VT and VGS at the given gm/ID. It interpolates linearly in VDS and VSB, linearly in log L between the two tabled lengths around L, and along each curve linearly in gm/ID, with ID/W taken in log. A curve is read from its greatest gm/ID up to the top of the VGS sweep, and the gm/ID is met at the highest VGS that reaches it. pfet_01v8 has a shoulder near its threshold where gm/ID rises again with VGS, and the highest crossing is the one on the strong-inversion side. A finger width that is not tabled, or an L, VDS, VSB or gm/ID outside the table, is an error.
 
-A reduced table of every device, made by the same command on a small grid, is committed in `tests/cases/tables/` for the unit tests. `make cases` rebuilds it. `tests/test_tables.py` holds a grid point of each kit, at two finger widths, against a separate ngspice operating point of the same device within 1%, and the gate capacitance against the AC gate current of a single device within 3%. It also reads the full tables, so `make tables` must run before `make test`.
+A reduced table of every device, made by the same command on a small grid, is committed in `tests/cases/tables/` for the unit tests. `make cases` rebuilds it. `tests/test_tables.py` holds a grid point of each kit, at two finger widths, against a separate ngspice operating point of the same device within 1%, and the gate capacitance against the AC gate current of a single device within 3%. It also reads the full tables, which `make test` builds first.
 
 ## Mismatch fit
 
-`saa-size fit-mismatch --kit KIT --pairs N` runs a Monte Carlo of device pairs on the kit's mismatch models (`tt_mm` on sky130A, `mos_tt_mismatch` on ihp-sg13g2) and fits the Pelgrom coefficients of every MOSFET of the kit:
+`saa-size fit-mismatch --kit KIT` runs a Monte Carlo of device pairs on the kit's mismatch models (`tt_mm` on sky130A, `mos_tt_mismatch` on ihp-sg13g2) for every MOSFET of the kit and writes the spread of each drawn shape to `tables/KIT/mismatch.toml`.
 
-σ(ΔVT) = A_VT/√(WL) and σ(Δβ/β) = A_β/√(WL)
+The sizer draws a device as a tabled finger width times a finger count, so the fit runs each device at every tabled finger width (1, 2 and 4 µm), at five L from the device minimum to 4 µm in equal ratios (`--lengths`), and at one finger and at 64 fingers, the most that the sizer draws. Each of these geometries holds 120 pairs (`--samples`) as separate instances, because each instance draws its own mismatch. One ngspice run holds all finger widths of one device, L and finger count. The set-up time of the sky130A cards grows as the square of the instance count, and a run of about 700 instances costs least per instance. Every run has a seed of its own, the first run `--seed` (1 by default) and each later run one more, so that a rebuild gives the same figures. The runs share the cores, one worker and one ngspice thread each, and the command prints how many runs are done of all.
 
-Each device is run at N pair geometries, with W from 0.5 to 5 µm and L from the device minimum to 4 µm, both in equal ratios, so that W·L runs from near the minimum to 20 µm². One ngspice run holds all the pairs of one geometry, 200 by default (`--samples`), as separate instances, because each instance draws its own mismatch. Every run has a seed of its own, the first run `--seed` (1 by default) and each later run one more, so that the geometries are independent samples and a rebuild gives the same figures. The runs share the cores, one worker and one ngspice thread each, and the command prints how many pairs are done of all.
+Each run is at 27 °C with the drain at half the supply. A first operating point finds the mean threshold of each finger width, and its gate is then set 0.3 V above it, so that every device is in strong inversion. ΔVT is the difference of the models' own thresholds. The log current of each device is fitted by a cubic in its own threshold over all devices of its geometry, and what is left of each device's log current is its β, so that Δβ/β holds no part that follows the threshold.
 
-Each run is at 27 °C with the drain at half the supply. A first operating point finds the mean threshold, and the gate is then set 0.3 V above it, so that every device is in strong inversion. ΔVT is the difference of the models' own thresholds. The log current of each device is fitted by a cubic in its own threshold over all devices of the run, and what is left of each device's log current is its β, so that Δβ/β holds no part that follows the threshold.
+### Reading the fit
 
-The fit weights each geometry's σ by its sampling variance at the fitted value, which makes A the mean of the geometries' own σ·√(WL). The 95% interval uses Student's t with N - 1 degrees of freedom and the larger of the sampling error and the scatter of the geometries about the fit. The residual is the RMS of that scatter. A coefficient whose interval reaches zero is written as near zero with the interval's upper end as its bound, and the sizer uses that bound. N below 3 is an error.
+`Mismatch.load(kit)` reads `tables/KIT/mismatch.toml`. `sigma_vt_v(device, finger_width_um=W, l_um=L, fingers=n)` gives σ(ΔVT) in volts of a pair of such devices, and `sigma_beta` with the same arguments gives σ(Δβ/β) as a fraction. Both read the stored geometries:
 
-`Mismatch.load(kit)` reads `tables/KIT/mismatch.toml`, and its `sigma_vt_v(device, w_um, l_um)` and `sigma_beta(device, w_um, l_um)` give the pair's σ(ΔVT) in volts and σ(Δβ/β) as a fraction. A missing file, a field that is missing, unknown or of the wrong type, and a fit of another kit are errors that name the file and the field.
+- Between two fitted L, σ²·L is interpolated linearly in log L, which is exact for a pure Pelgrom law.
+- Across the finger count, the variance is taken as S²/n + C² through the readings at one finger and at 64 fingers, where C is the part that all fingers of one instance share.
+- Where the 64-finger reading falls faster than one over √64, which only sampling noise does, C is set to zero and σ of one finger over √n is used, which lies above the reading. Where it does not fall at all, the larger reading is used at every count.
 
-The committed fits were written by `make update-fits`, which runs `make fits` (N = 8, 200 samples, seed 1) and copies its output over `tables/KIT/mismatch.toml`:
+| argument or file | error |
+|---|---|
+| a finger width that is not tabled | names the width and the fitted widths |
+| an L below the device minimum or above 4 µm | names L and the fitted range |
+| a finger count that is not a whole number from 1 to 64 | names the count |
+| a device that is not fitted | names the fitted devices |
+| a missing file, or a field that is missing, unknown or of the wrong type | names the file and the field |
+| a file of another kit, format or model section, or with a geometry missing or twice | names the file and what differs |
+
+### Committed fits
+
+The file also holds the Pelgrom coefficients, σ(ΔVT) = A_VT/√(WL) and σ(Δβ/β) = A_β/√(WL), fitted over the one-finger geometries. The fit weights each geometry's σ by its sampling variance at the fitted value, which makes A the mean of the geometries' own σ·√(WL). The 95% interval uses Student's t and the larger of the sampling error and the scatter of the geometries about the fit, and the residual is the RMS of that scatter. A coefficient whose interval reaches zero is written as near zero with the interval's upper end as its bound. The coefficients summarize each device, and the sizer reads the geometries.
+
+The committed fits were written by `make update-fits`, which runs `make fits` (5 lengths, 120 pairs, seed 1) and copies its output over `tables/KIT/mismatch.toml`:
 
 | kit | device | A_VT (mV·µm) | residual | A_β (%·µm) | residual |
 |---|---|---|---|---|---|
-| sky130A | nfet_01v8 | 7.72 (4.44 to 11.0) | 3.67 | near zero, below 0.0038 | 0.0029 |
-| sky130A | pfet_01v8 | 8.49 (8.13 to 8.85) | 0.31 | near zero, below 0.0002 | 0.0001 |
-| sky130A | nfet_01v8_lvt | 7.79 (7.46 to 8.11) | 0.28 | near zero, below 0.0006 | 0.0005 |
-| sky130A | pfet_01v8_lvt | 15.5 (14.9 to 16.2) | 0.65 | near zero, below 0.0005 | 0.0003 |
-| ihp-sg13g2 | sg13_lv_nmos | 5.54 (5.28 to 5.81) | 0.30 | 0.867 (0.824 to 0.910) | 0.048 |
-| ihp-sg13g2 | sg13_lv_pmos | 3.03 (2.91 to 3.16) | 0.11 | 0.743 (0.645 to 0.841) | 0.109 |
+| sky130A | nfet_01v8 | 6.47 (5.60 to 7.33) | 1.51 | near zero, below 0.00013 | 0.00014 |
+| sky130A | pfet_01v8 | 8.22 (7.93 to 8.52) | 0.46 | near zero, below 0.00007 | 0.00007 |
+| sky130A | nfet_01v8_lvt | 7.79 (7.49 to 8.10) | 0.53 | near zero, below 0.00009 | 0.00008 |
+| sky130A | pfet_01v8_lvt | 15.1 (14.6 to 15.7) | 0.90 | 0.00008 (0.000001 to 0.00016) | 0.00014 |
+| ihp-sg13g2 | sg13_lv_nmos | 5.62 (5.41 to 5.83) | 0.36 | 0.916 (0.830 to 1.002) | 0.150 |
+| ihp-sg13g2 | sg13_lv_pmos | 3.09 (2.98 to 3.20) | 0.19 | 1.07 (0.74 to 1.40) | 0.58 |
 
-The sky130A cards vary the threshold alone, so every A_β there is near zero. The nfet_01v8 card also scales its threshold spread by factors in 1/L, 1/W and 1/(WL), so its own coefficient falls from 16 mV·µm at the smallest geometry to 5 mV·µm at the largest. The single coefficient therefore overstates large nfet_01v8 devices and understates small ones, as its residual shows. On ihp-sg13g2, A_β also holds the cards' absolute spread of W and L, which does not scale with √(WL).
+The sky130A cards vary the threshold alone, so A_β there is numerical noise of the cubic. The nfet_01v8 card also scales its threshold spread by factors in 1/L, 1/W and 1/(WL) of one finger, which is why its residual is large and why a single coefficient does not serve the sizer. On sky130A the spread falls as one over the root of the finger count. Over the 60 one-finger geometries, σ of one finger over eight times σ of 64 fingers has a mean of 1.003 and runs from 0.79 to 1.17. The ihp-sg13g2 cards draw W and L once per instance, so all fingers of an instance with `m=` share that part of the spread. At the minimum L the threshold spread of one finger is only 2.4 to 4.7 times that of 64 fingers, against 7.8 to 9.0 at 4 µm, and the β spread falls by a factor of only 1.1 to 4.3 at these two L. The model follows the netlist line that the project writes, one instance with `m=` per device.
 
-`make fits` writes `build/mismatch/KIT/mismatch.toml`, and a test holds each equal to the committed file. `tests/test_mismatch.py` also runs one geometry of pfet_01v8 and of sg13_lv_nmos again with a seed of its own, in a deck of its own, and holds its σ(ΔVT) within 15% of the stored geometry, of A_VT/√(WL) and of the card's own figure (√2 times 5.856 mV·µm and 3.9 mV·µm), Its σ(Δβ/β), taken there from each device's gm/ID across the threshold difference, is held within 15% of the stored geometry and of the fit on ihp-sg13g2. On sky130A, what remains of it once its part that follows ΔVT is fitted out must stay below 0.01%.
+### Checks of the fit
+
+`make fits` writes `build/mismatch/KIT/mismatch.toml`, and a test holds each equal to the committed file. `tests/test_mismatch.py` holds every nfet_01v8 geometry within 20% of the card's own formula, and runs drawn devices at an L and a finger count that no fit run uses, each in a deck of its own with a seed of its own and 200 pairs, against the model:
+
+| kit | device | finger width | L | fingers | own Monte Carlo | model |
+|---|---|---|---|---|---|---|
+| sky130A | nfet_01v8 | 2 µm | 0.5 µm | 8 | 2.147 mV | 2.204 mV |
+| ihp-sg13g2 | sg13_lv_pmos | 1 µm | 1 µm | 4 | 1.536 mV | 1.613 mV |
+| ihp-sg13g2 | sg13_lv_nmos | 1 µm | 0.2 µm | 8 | 4.922 mV | 4.705 mV |
+
+Each must hold within 15%. For the short sg13_lv_nmos device the shared part matters, since one finger's σ over √8 gives 4.389 mV. The test also runs one one-finger geometry of pfet_01v8 and of sg13_lv_nmos again and holds its σ(ΔVT) within 15% of the stored figure and of the card's own figure (√2 times 5.856 mV·µm and 3.9 mV·µm). Its σ(Δβ/β), taken there from each device's gm/ID across the threshold difference, must be within 15% of the stored figure on ihp-sg13g2. It reads 0.476% against the stored 0.562%, 15.4% low, and is listed as `miss:mismatch-beta-second-simulation`. On sky130A, what remains of it once its part that follows ΔVT is fitted out must stay below 0.01%.
+
+With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s for ihp-sg13g2 (20 runs), 261 s for both.
 
 ## Sized design
 
