@@ -1,5 +1,6 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
+TOOL := $(VENV)/bin/saa-size
 KIT ?= sky130A
 SPEC ?= spec/chopamp.toml
 SIZING ?= build/$(KIT)/chopamp/sizing.json
@@ -8,8 +9,8 @@ DRAWN := input_pair chopper_in
 SOURCES := $(wildcard saa_size/*.py saa_size/layout/*.py saa_size/schematic/*.py)
 TABLE_KITS := sky130A ihp-sg13g2
 TABLE_SOURCES := saa_size/tables.py saa_size/raw.py saa_size/kits.py saa_size/netlist.py saa_size/devices.py saa_size/files.py saa_size/spice.py
-FIT_SOURCES := saa_size/mismatch.py saa_size/raw.py saa_size/kits.py saa_size/netlist.py saa_size/devices.py saa_size/files.py saa_size/spice.py
-FIT_PAIRS := 8
+FIT_SOURCES := saa_size/mismatch.py $(TABLE_SOURCES)
+FIT_LENGTHS := 5
 
 NETLISTS := $(CELLS:%=cells/$(KIT)/%.spice)
 GDS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
@@ -21,17 +22,20 @@ BENCHES := benches/$(KIT)/bias.spice
 
 all: netlists gds lef benches
 
-install:
+install: $(TOOL)
+
+$(TOOL): requirements.txt pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
 
 # sizes every device and prints the figures, then builds the views through views-from-sizing
-chopamp: build/tables/$(KIT)/index.toml
-	$(VENV)/bin/saa-size chopamp $(SPEC) --kit $(KIT) --objective area --out $(SIZING)
+chopamp: build/tables/$(KIT)/index.toml | $(TOOL)
+	$(TOOL) chopamp $(SPEC) --kit $(KIT) --objective area --out $(SIZING)
 
-$(SIZING): $(SPEC) $(SOURCES) build/tables/$(KIT)/index.toml
-	$(VENV)/bin/saa-size chopamp $(SPEC) --kit $(KIT) --objective area --out $@ --no-make
+$(SIZING): $(SPEC) $(SOURCES) build/tables/$(KIT)/index.toml | $(TOOL)
+	$(TOOL) chopamp $(SPEC) --kit $(KIT) --objective area --out $@ --no-make
 
 views-from-sizing: netlists gds lef benches
 netlists: $(NETLISTS)
@@ -53,13 +57,13 @@ build/$(KIT)/lef/%.lef: build/$(KIT)/gds/%.gds $(SOURCES)
 
 tables: $(TABLE_KITS:%=build/tables/%/index.toml)
 
-build/tables/%/index.toml: $(TABLE_SOURCES)
-	$(VENV)/bin/saa-size tables --kit $*
+build/tables/%/index.toml: $(TABLE_SOURCES) | $(TOOL)
+	$(TOOL) tables --kit $*
 
 fits: $(TABLE_KITS:%=build/mismatch/%/mismatch.toml)
 
-build/mismatch/%/mismatch.toml: $(FIT_SOURCES)
-	$(VENV)/bin/saa-size fit-mismatch --kit $* --pairs $(FIT_PAIRS) --out $@
+build/mismatch/%/mismatch.toml: $(FIT_SOURCES) | $(TOOL)
+	$(TOOL) fit-mismatch --kit $* --lengths $(FIT_LENGTHS) --out $@
 
 # copies the rebuilt fits over the committed ones, after a change of the fit
 update-fits: fits
@@ -68,14 +72,15 @@ update-fits: fits
 # rebuilds the reduced tables that the unit tests read
 cases:
 	for kit in $(TABLE_KITS); do \
-		$(VENV)/bin/saa-size tables --kit $$kit --grid reduced --no-plots --out tests/cases/tables/$$kit || exit 1; \
+		$(TOOL) tables --kit $$kit --grid reduced --no-plots --out tests/cases/tables/$$kit || exit 1; \
 	done
 
 # copies the built LEF over the committed one, after a layout change
 views: $(LEF)
 	cp $(LEF) cells/$(KIT)/
 
-test:
+# builds what the tests read, the tables and fits of both kits and the views of the sizing
+test: tables fits all | $(TOOL)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

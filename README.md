@@ -6,16 +6,14 @@ This release sizes every device of the macro on sky130A from the gm/ID tables an
 
 ## Setting up and building
 
-On a fresh machine with the tools below on PATH and `PDK_ROOT` set, this command installs the project, builds the gm/ID tables of sky130A, sizes the amplifier with `saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` and builds every netlist, GDS, LEF and generated bench from the sizing:
+On a fresh machine with the tools below on PATH and `PDK_ROOT` set, the first command installs the project, builds the gm/ID tables of sky130A, sizes the amplifier with `saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` and builds every netlist, GDS, LEF and generated bench from the sizing. The second runs the tests:
 
     make install chopamp
-
-The tests need the tables of both kits and the mismatch fits as well:
-
-    make tables fits
     make test
 
-`make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`.
+`make test` first builds, through its make prerequisites, what the tests read and is not built yet: the venv, the gm/ID tables and mismatch fits of both kits, and the sizing with its views.
+
+`make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`. It does so again only when `requirements.txt` or `pyproject.toml` is newer than that command.
 
 ## Tools the project needs
 
@@ -50,7 +48,7 @@ The PMOS input pair drives the folded nodes, where its drain currents join the N
 
 ## Sizing
 
-`saa-size chopamp SPEC --kit KIT --objective area` (or `make chopamp`) reads the specification, sizes every device, prints the devices with their predicted figures, writes `build/KIT/chopamp/sizing.json` and then builds the views through make (`--no-make` writes the sizing alone). `size_chopamp(Spec.load(path), kit=Kit.SKY130, objective="area")` does the same in Python and returns the devices, the predicted figures and the area. The sizing code is written for both kits, and this release proves it on sky130A.
+`saa-size chopamp SPEC --kit KIT --objective area` (or `make chopamp`) reads the specification, sizes every device, prints the devices with their predicted figures, writes `build/KIT/chopamp/sizing.json` and then builds the views through make (`--no-make` writes the sizing alone). After `from saa_size import Kit, Spec, size_chopamp`, the call `size_chopamp(Spec.load(path), kit=Kit.SKY130, objective="area")` does the same in Python and returns the devices, the predicted figures and the area. The package also exports `build_tables`, `Tables`, `fit_mismatch` and `Mismatch`, and `tests/test_package.py` runs that call and holds its devices and area equal to the sizing that `make` wrote. The sizing code is written for both kits, and this release proves it on sky130A.
 
 `spec/chopamp.toml` holds the load, the `clk` frequency, the source resistance of the benches, the feedback factor β, and for each kit the supply, the input common mode and the output level as a fraction of the supply. It also repeats the rows that the sizer predicts itself (gain, unity-gain frequency, phase margin, gain margin, supply current and area) with the margin by which each prediction must clear its row. `Spec.load` fails with a message that names any field that is missing, unknown, not a number or out of its range.
 
@@ -218,7 +216,7 @@ With `clk` held, the slave latches of `clock_gen` have no defined DC state, and 
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `make test` and `signoff run signoff/chopamp_sky130.toml`, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's pair count and time. Held to two cores, `make -B fits` took 99 s for sky130A (32 pair geometries) and 8 s for ihp-sg13g2 (16), and wrote files equal to the committed ones.
+`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `make test` and `signoff run signoff/chopamp_sky130.toml`, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's run count and time, which is given for two workers under Mismatch fit. Running each step on its own keeps its time apart in the log, and `make test` then finds them built.
 
 ## Documents
 
