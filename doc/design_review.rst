@@ -397,8 +397,8 @@ Findings of the design reviews of the plan
        copied, so the magnitude is held on both sides.
      - ``signoff run`` judges mean minus 3σ and mean plus 3σ of
        ``ripple_unity_gain`` and ``offset_chopped``.
-     - ``chopamp_sky130:spec:ripple_unity_gain``, for the raw offset that
-       the row still misses
+     - ``unbuilt:sizer:offset-model``, for the raw offset that the row
+       still misses
 
 Cases of the second review
 --------------------------
@@ -469,8 +469,8 @@ Cases of the second review
      - ``signoff run`` judges mean minus 3σ and mean plus 3σ of the ``dc``
        Monte Carlo against ``ripple_unity_gain`` and prints the row, which
        gates nothing as a stretch row.
-     - ``chopamp_sky130:spec:ripple_unity_gain``, ``unbuilt:sizer:offset-model``,
-       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``
+     - ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:offset_chopped``
+       and ``chopamp_sg13g2:spec:*``
    * - S4
      - ``offset_uv`` is measured at the macro's pins, so it leaves out the
        charge-injection error across R_s.
@@ -624,8 +624,8 @@ The project's review of the adopted fixes
      - Not covered yet, because the offset model and the ``chop`` bench are
        not built. The ``dc`` Monte Carlo that the fix reads is run by
        ``signoff run`` for ``ripple_unity_gain``.
-     - ``chopamp_sky130:spec:ripple_unity_gain``, ``unbuilt:sizer:offset-model``,
-       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``
+     - ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:offset_chopped``
+       and ``chopamp_sg13g2:spec:*``
    * - A7
      - With the kit's mismatch the source-side reading cannot be told from
        the pin reading, so a return to the pins passes every row.

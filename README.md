@@ -178,7 +178,7 @@ At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice 
 
 The sized macro draws 133.0 µA at tt by prediction and 124.4 µA in the `supply` bench, with the bias cell and the clock generator. The worst prediction is 207.5 µA, at the fast, hot, low-passive crossing with the card drift. The footprint functions give 8 075 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 72.4 dB at ss_hot, 2.6 dB under the 75 dB row. Its headroom report keeps a positive margin at every CI corner and at the slow, cold and the fast, cold crossings. It finds the PMOS sources out of saturation at both fast, hot crossings and the loads of the NMOS boost amps out of saturation at the slow, hot, low-passive one. No sizing it found mends those, so `unbuilt:crossings:sky130A` stays listed.
 
-The 30 samples of the `dc` bench at tt read a raw offset with a σ of 7 606 µV about a mean of -3 900 µV. `signoff run` judges the stretch row `ripple_unity_gain` from them, from the mean minus 3σ, -26 717 µV, to the mean plus 3σ, 18 918 µV, against ±10 000 µV. The row is missed and listed as `chopamp_sky130:spec:ripple_unity_gain`. The σ was 3 875 µV in the previous sizing. It grew because the area objective shrinks the sinks, which now have 4.2 µm² of gate each, and the offset model that is to bound it is not built yet.
+The 30 samples of the `dc` bench at tt read a raw offset with a σ of 7 606 µV about a mean of -3 900 µV. `signoff run` judges the stretch row `ripple_unity_gain` from them, from the mean minus 3σ, -26 717 µV, to the mean plus 3σ, 18 918 µV, against ±10 000 µV. The row is missed. As a stretch row it gates nothing, and `signoff run` refuses a pending row for it, so the figures stand in the row `unbuilt:sizer:offset-model` of the offset sizing that is to bound them. The σ was 3 875 µV in the previous sizing. It grew because the area objective shrinks the sinks, which now have 4.2 µm² of gate each, and the offset model that is to bound it is not built yet.
 
 ## Benches
 
