@@ -48,8 +48,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = Kit.from_name(args.kit)
-        if args.cell not in schematic.CELLS:
-            raise ValueError(f"no cell '{args.cell}', known are {', '.join(schematic.CELLS)}")
+        schematic.module(args.cell)
         sizing_path = args.sizing or default_path(kit)
         if args.view == "netlist":
             netlist(kit, args.cell, sizing_path, args.out)

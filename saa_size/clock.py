@@ -71,7 +71,7 @@ def supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz):
     leakage = 0.0
     for device in cell.devices:
         table = tables.device(device.device)
-        width = device.w_um * device.fingers * device.multiplier
+        width = device.total_width_um
         charge = width * gate_charge_c_per_um(table, point, device.w_um, device.l_um, vdd)
         charges[device.gate] = charges.get(device.gate, 0.0) + charge
 

@@ -147,6 +147,7 @@ class CornerState:
     nodes: dict
     devices: dict
     switch_drop_v: dict
+    switch_conductance_s: dict
     margins: list = field(default_factory=list)
 
     def least_margin(self):
@@ -225,12 +226,11 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     nboost.vds, pboost.vds = ngate, vdd - pgate
 
     # chopper switches in their on state, closed by a full-swing phase
-    drops = {
-        "switch_fold": current("switch_fold") / switch_conductance(kit, tables, groups["switch_fold"], point,
-                                                                   fit(vdd - fold), vsb_of(fold)),
-        "switch_load": current("switch_load") / switch_conductance(kit, tables, groups["switch_load"], point,
-                                                                   fit(load), vsb_of(vdd - load)),
+    conductances = {
+        "switch_fold": switch_conductance(kit, tables, groups["switch_fold"], point, fit(vdd - fold), vsb_of(fold)),
+        "switch_load": switch_conductance(kit, tables, groups["switch_load"], point, fit(load), vsb_of(vdd - load)),
     }
+    drops = {name: current(name) / conductance for name, conductance in conductances.items()}
     sink_node = fold - drops["switch_fold"]
     source_node = load + drops["switch_load"]
 
@@ -270,7 +270,7 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
         "fold": fold, "sink": sink_node, "ngate": ngate, "load": load, "source": source_node, "pgate": pgate,
         "mirror": mirror, "tail": tail_node, "out": out,
     }
-    state = CornerState(corner, vdd, factor, nodes, devices, drops)
+    state = CornerState(corner, vdd, factor, nodes, devices, drops, conductances)
     state.margins = [(name, MARGIN_NODES[name], device.margin_v) for name, device in devices.items()]
     return state
 
@@ -280,13 +280,11 @@ def switch_conductance(kit, tables, group, point, vgs, vsb):
     return on.id_w * group.width_um / SWITCH_VDS_V[kit]
 
 
-def network(kit, tables, design, state, load_f):
+def network(kit, design, state, load_f):
     """The open-loop AC network of the core at one corner, driven by 1 V on gate_p."""
     d = state.devices
     overlap = OVERLAP_F_PER_UM[kit]
     mim = MIM_F_PER_UM2[kit]
-    point = state.corner.point
-    vdd, nodes = state.supply_v, state.nodes
     net = Network()
 
     def add(drain, gate, source, device):
@@ -300,11 +298,8 @@ def network(kit, tables, design, state, load_f):
     add("sink_r", GROUND, "tail", d["pair"])
     net.conductance("tail", GROUND, d["tail"].gds)
     net.capacitance("tail", GROUND, overlap * d["tail"].group.width_um)
-    top = kit.supply_range_v[1]
-    g_fold = switch_conductance(kit, tables, design.groups["switch_fold"], point,
-                                _clamp(vdd - nodes["fold"], 0.0, top), _vsb(kit, nodes["fold"]))
-    g_load = switch_conductance(kit, tables, design.groups["switch_load"], point,
-                                _clamp(nodes["load"], 0.0, top), _vsb(kit, vdd - nodes["load"]))
+    g_fold = state.switch_conductance_s["switch_fold"]
+    g_load = state.switch_conductance_s["switch_load"]
 
     # both switches of a pair load the node with their gate overlaps
     switch_gate = {name: 2 * overlap * design.groups[name].width_um for name in ("switch_fold", "switch_load")}
@@ -331,5 +326,5 @@ FREQUENCIES_HZ = np.logspace(0, 10, 301)
 
 
 def loop(kit, tables, design, state, load_f):
-    voltages = network(kit, tables, design, state, load_f).solve(FREQUENCIES_HZ)
+    voltages = network(kit, design, state, load_f).solve(FREQUENCIES_HZ)
     return loop_figures(FREQUENCIES_HZ, voltages["out"])

@@ -43,14 +43,13 @@ class Mosfet:
         owner = f"MOSFET {self.name!r}"
         if not isinstance(self.kit, Kit):
             raise DeviceError(f"{owner}: kit must be a Kit, got {self.kit!r}")
-        self.kit.minimum_length_um(self.device)
+        minimum = self.kit.minimum_length_um(self.device)
         _positive(owner, "W", self.w_um)
         _positive(owner, "L", self.l_um)
         _count(owner, "fingers", self.fingers)
         _count(owner, "multiplier", self.multiplier)
         for terminal in ("drain", "gate", "source", "body"):
             _net(owner, terminal, getattr(self, terminal))
-        minimum = self.kit.minimum_length_um(self.device)
         if self.l_um < minimum - 1e-9:
             raise DeviceError(f"{owner}: L of {self.l_um} um is below the {minimum} um minimum of {self.device}")
 

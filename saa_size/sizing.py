@@ -101,7 +101,7 @@ class Result:
 
 
 def least_area(candidates):
-    """The feasible candidate of least area; candidates are (area, verdict, item), ties keep the first."""
+    """The feasible candidate of least area; candidates are (area, feasible, item), ties keep the first."""
     best = None
     for area, feasible, item in candidates:
         if not feasible:
@@ -537,7 +537,7 @@ def figures(sizer, design, verdict):
         where, value = _worst([((name, drift), figures[row]) for name, drifts in found["corners"].items()
                                for drift, figures in drifts.items()])
         found[row] = {"value": value, "corner": where[0], "drift": where[1]}
-    margins = [((name, drift), f[ "gain_margin_db"]) for name, drifts in found["corners"].items()
+    margins = [((name, drift), f["gain_margin_db"]) for name, drifts in found["corners"].items()
                for drift, f in drifts.items() if f["gain_margin_db"] is not None]
     if margins:
         where, value = _worst(margins)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import ngspice_runs
 from saa_size.design import default_path, read_sizing
 from saa_size.kits import Kit
 
@@ -60,14 +61,8 @@ def run_model(name, folder, **changes):
     values = {**MODEL_DEFAULTS, **changes}
     title, body = deck(name).split("\n", 1)
     head = [title, ".param vdd=1.8", *(f".param {key}={value:.12g}" for key, value in values.items())]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + MODEL.read_text() + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on the path")
+    result = ngspice_runs.run(folder, "\n".join(head) + "\n" + MODEL.read_text() + body,
+                              init=("set num_threads=1", "set ngbehavior=hsa"), deck="run.sp", timeout=60)
     return result.returncode, result.stdout + result.stderr
 
 

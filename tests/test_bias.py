@@ -1,18 +1,16 @@
 import copy
 import json
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from saa_size.design import default_path, read_sizing
-
+from ngspice_runs import SKY130_SIGNOFF, figure, output
 from saa_size import bias
 from saa_size.bias import BiasError
+from saa_size.design import default_path, read_sizing
 from saa_size.devices import Mosfet, Resistor
 from saa_size.kits import Kit
 from saa_size.layout.bias_gm import footprint
@@ -298,23 +296,6 @@ def test_footprint_estimate(sizes):
         footprint(rules, garbled(sizes, lambda s: s["source_n"].update(l_um=2.0)))
 
 
-def run_ngspice(folder, lines):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text("\n".join(lines) + "\n")
-    # the start-up file that sign-off writes for sky130
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    return result.stdout
-
-
-def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-    assert found, f"ngspice printed no {name}:\n{text[-3000:]}"
-    return float(found[-1])
-
-
 def wrapped_bench(sizes, process, passives, temp_c, vdd):
     # bias_gm alone inside a stand-in chopamp with the contract's ports, loaded the way sign-off does
     deck = bias.bias_bench(KIT, sizes).splitlines()
@@ -328,7 +309,7 @@ def wrapped_bench(sizes, process, passives, temp_c, vdd):
                          ids=[f"{c[1]}_{c[3]:g}C_{c[4]:g}V_{c[2]}" for c in CONDITIONS])
 def test_bias_bench_on_bias_gm_alone(tables, sizes, tmp_path, index):
     point, process, passives, temp_c, vdd = CONDITIONS[index]
-    text = run_ngspice(tmp_path, wrapped_bench(sizes, process, passives, temp_c, vdd))
+    text = output(tmp_path, "\n".join(wrapped_bench(sizes, process, passives, temp_c, vdd)) + "\n", SKY130_SIGNOFF)
     simulated = figure(text, "ibias_ua") * 1e-6
     deviation = figure(text, "ibias_dev_pct")
     assert deviation == pytest.approx(100 * (simulated / sizes["design_current_a"] - 1), abs=0.01)
@@ -359,7 +340,7 @@ def test_startup_from_a_supply_ramp(sizes, tmp_path):
         'echo "ibias_ua = $&ibias_ua"', 'echo "idd_ua = $&idd_ua"',
         "quit", ".endc", ".end",
     ]
-    text = run_ngspice(tmp_path, lines)
+    text = output(tmp_path, "\n".join(lines) + "\n", SKY130_SIGNOFF)
     current = figure(text, "ibias_ua") * 1e-6
     supply = figure(text, "idd_ua") * 1e-6
     print(f"after the ramp: {1e6 * current:.3f} uA in the resistor against {1e6 * sizes['design_current_a']:.3f} uA designed, "

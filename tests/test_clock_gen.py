@@ -1,13 +1,12 @@
 import copy
 import dataclasses
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ngspice_runs import figure, output
 from saa_size import clock
 from saa_size.clock import ClockError, gate_charge_c_per_um, off_current_a_per_um, supply_current_a, supply_current_terms
 from saa_size.devices import Mosfet
@@ -47,22 +46,6 @@ def garbled(group, **changes):
     else:
         del found[group]
     return found
-
-
-def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    return result.stdout
-
-
-def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-    assert found, f"ngspice printed no {name}:\n{text[-3000:]}"
-    return float(found[-1])
 
 
 def wrapped_bench(cell_text, process=None, temp_c=27.0, vdd=1.8):
@@ -233,7 +216,7 @@ def test_supply_current_against_simulation(tables, tmp_path):
         "end",
         "quit", ".endc", ".end",
     ]
-    text = run_ngspice(tmp_path, "\n".join(lines) + "\n")
+    text = output(tmp_path, "\n".join(lines) + "\n")
     simulated = figure(text, "idd_ua") * 1e-6
     predicted = supply_current_a(KIT, tables, sizes(KIT), LOAD_F, 1.98, "ff_hot", CLK_HZ)
     print(f"ff 125 C 1.98 V: simulated {1e6 * simulated:.3f} uA, predicted {1e6 * predicted:.3f} uA "
@@ -248,7 +231,7 @@ def test_supply_current_against_simulation(tables, tmp_path):
 
 
 def test_clock_bench_at_tt(tmp_path):
-    text = run_ngspice(tmp_path, wrapped_bench(netlist(), "tt", 27.0, 1.8))
+    text = output(tmp_path, wrapped_bench(netlist(), "tt", 27.0, 1.8))
     gap, duty = figure(text, "overlap_ns"), figure(text, "duty_pct")
     print(f"tt 27 C 1.8 V: least gap {gap:.3f} ns, duty {duty:.3f}%")
     assert len(re.findall(r"^run duty .* handovers$", text, re.M)) == 22
@@ -284,14 +267,14 @@ def stand_in(gap12, gap21, gap12_b, gap21_b, phase2_ns=None):
     ((1.5, 1.5, 1.0, -0.3), -0.3),
 ])
 def test_bench_takes_the_least_gap(tmp_path, gaps, least):
-    text = run_ngspice(tmp_path, wrapped_bench(stand_in(*gaps)))
+    text = output(tmp_path, wrapped_bench(stand_in(*gaps)))
     assert figure(text, "overlap_ns") == pytest.approx(least, abs=0.01)
     assert figure(text, "duty_pct") == pytest.approx(50, abs=0.01)
 
 
 @pytest.mark.parametrize("phase2_ns", [121.6, 128.5])
 def test_bench_times_the_duty(tmp_path, phase2_ns):
-    text = run_ngspice(tmp_path, wrapped_bench(stand_in(1.0, 1.0, 1.0, 1.0, phase2_ns)))
+    text = output(tmp_path, wrapped_bench(stand_in(1.0, 1.0, 1.0, 1.0, phase2_ns)))
     phase1_ns = 250.0 - 2.6 * 0.2 - 2.0 - (phase2_ns - 0.2)
     assert figure(text, "duty_pct") == pytest.approx(100 * phase1_ns / (phase1_ns + phase2_ns), abs=0.01)
 
@@ -299,7 +282,7 @@ def test_bench_times_the_duty(tmp_path, phase2_ns):
 def test_bench_fails_a_clock_that_never_hands_over(tmp_path):
     held = "\n".join([".subckt clock_gen clk chop_en ph1 ph1_b ph2 ph2_b vdd vss", "v1 ph1 vss 1.8", "v1b ph1_b vss 0",
                       "v2 ph2 vss 0", "v2b ph2_b vss 1.8", ".ends clock_gen"]) + "\n"
-    text = run_ngspice(tmp_path, wrapped_bench(held))
+    text = output(tmp_path, wrapped_bench(held))
     assert figure(text, "overlap_ns") < 0
     assert figure(text, "duty_pct") == 0
     assert "the phases never hand over" in text

@@ -1,11 +1,11 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_runs import SKY130_SIGNOFF, output
 from saa_size.kits import Kit, KitError
 from saa_size.resistor import (DRIFT_BOUNDS, ResistorError, Segment, cards, model_lines, pair_drift, segment_ohm,
                                share_window)
@@ -237,17 +237,13 @@ def simulate(tmp_path, process, passives):
     for _, name in GEOMETRIES:
         lines += [f"  let r = 0.1 / (-i(v{name}))", f'  echo "resistance name={name} temp=$t value=$&r"']
     lines += ["end", "quit", ".endc", ".end"]
-    (tmp_path / "deck.spice").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    text = output(tmp_path, "\n".join(lines) + "\n", SKY130_SIGNOFF)
     values = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match:
             values[match.group(1), int(match.group(2))] = float(match.group(3))
-    assert len(values) == 2 * len(GEOMETRIES), result.stdout[-2000:]
+    assert len(values) == 2 * len(GEOMETRIES), text[-2000:]
     return values
 
 

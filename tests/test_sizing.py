@@ -99,7 +99,7 @@ def test_gain_against_hand_calculation(sizer, first):
     r_n = boosted(d["ncasc_r"], d["nboost"], d["nboost_load"], 1 / g_fold + 1 / (d["sink"].gds + d["pair"].gds))
     r_p = boosted(d["pcasc_r"], d["pboost"], d["pboost_load"], 1 / g_load + 1 / d["source"].gds)
     hand_db = 20 * math.log10(d["pair"].gm * r_n * r_p / (r_n + r_p))
-    predicted = network(Kit.SKY130, sizer.tables, design, state, 2e-12).solve([1.0])["out"][0]
+    predicted = network(Kit.SKY130, design, state, 2e-12).solve([1.0])["out"][0]
     assert 20 * math.log10(abs(predicted)) == pytest.approx(hand_db, abs=1.0)
 
 

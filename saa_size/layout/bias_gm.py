@@ -2,19 +2,9 @@ import math
 
 from ..bias import BiasError, resistor_parts
 from ..schematic.bias_gm import TERMINALS
-from .placement import (BLOCK_SPACE, ROUTING_CLEARANCE, Item, Plan, device_group, origin_box, pad, polarity,
-                        row_block, stack, substrate_ring, track_pitch, well_rings)
+from .placement import (BLOCK_SPACE, ROUTING_CLEARANCE, Item, Plan, device_group, origin_box, pad, polarity, region,
+                        row_block, stack, track_pitch)
 from .primitives import Box, LayoutError
-
-# precision poly resistor rules of the kit, which the rule module does not carry yet: the contact
-# head beyond the body (licon.1c with li.5), resistor spacing (poly.2), the resistor implant around
-# the poly and the space between the implants of the two resistor kinds (rpm.2, urpm.2), and the
-# resistor to diffusion space (poly.9)
-RESISTOR_HEAD_UM = 2.16
-RESISTOR_SPACE_UM = 0.21
-RESISTOR_IMPLANT_UM = 0.20
-RESISTOR_IMPLANT_SPACE_UM = 0.84
-RESISTOR_TO_DIFF_UM = 0.48
 
 # matched pairs share rows with a dummy finger at each end; the rows fold until the block is no
 # wider than this many gates
@@ -69,12 +59,12 @@ def resistor_block(rules, sizes):
         raise LayoutError(str(error)) from None
     width = 0.0
     for index, (segment, count) in enumerate(parts):
-        implant = count * segment.w_um + (count - 1) * RESISTOR_SPACE_UM + 2 * RESISTOR_IMPLANT_UM
-        width += implant + (RESISTOR_IMPLANT_SPACE_UM if index else 0.0)
-    poly = max(segment.l_um for segment, _ in parts) + 2 * RESISTOR_HEAD_UM
+        implant = count * segment.w_um + (count - 1) * rules.poly_space + 2 * rules.resistor_implant_enclosure
+        width += implant + (rules.resistor_implant_space if index else 0.0)
+    poly = max(segment.l_um for segment, _ in parts) + 2 * rules.resistor_head
     band = ROUTING_CLEARANCE + pad(rules) + track_pitch(rules)
-    height = poly + 2 * RESISTOR_IMPLANT_UM + 2 * band
-    return Box(0.0, 0.0, rules.snap_up(width + 2 * RESISTOR_TO_DIFF_UM), rules.snap_up(height))
+    height = poly + 2 * rules.resistor_implant_enclosure + 2 * band
+    return Box(0.0, 0.0, rules.snap_up(width + 2 * rules.resistor_to_diff), rules.snap_up(height))
 
 
 def plan(rules, sizes):
@@ -91,17 +81,10 @@ def plan(rules, sizes):
     for kind, shelves in (("p", PMOS_SHELVES), ("n", NMOS_SHELVES)):
         for name in (name for names in shelves for name in names if name != "resistor"):
             if polarity(rules, groups[name]["device"]) != kind:
-                region = "n-well" if kind == "p" else "substrate"
-                raise LayoutError(f"bias_gm {name}: {groups[name]['device']} does not belong in the {region} region")
-        items = [[Item(name, blocks[name], _nets(name)) for name in names] for names in shelves]
-        extent, places, channels = stack(rules, items)
-        if kind == "p":
-            outline = well_rings(rules, extent, extent)["outline"]
-        else:
-            outline = substrate_ring(rules, extent)[1]
-        nets = frozenset().union(*(item.nets for shelf in items for item in shelf))
-        regions[kind] = dict(extent=extent, places=places, channels=channels, box=origin_box(rules, outline),
-                             nets=nets)
+                where = "n-well" if kind == "p" else "substrate"
+                raise LayoutError(f"bias_gm {name}: {groups[name]['device']} does not belong in the {where} region")
+        regions[kind] = region(rules, kind, [[Item(name, blocks[name], _nets(name)) for name in names]
+                                             for names in shelves])
 
     outline, places, channels = stack(rules, [
         [Item("pmos", regions["p"]["box"], regions["p"]["nets"])],

@@ -4,7 +4,7 @@ from ..schematic import folded_cascode as schematic
 from ..schematic.sizes import SizesError
 from .cells import cell_sizes, module
 from .placement import (BLOCK_SPACE, Item, Plan, capacitor_array, capacitor_plate, device_group, folded_rows,
-                        origin_box, polarity, row_block, stack, substrate_ring, well_rings)
+                        origin_box, polarity, region, row_block, stack)
 from .primitives import Box, LayoutError
 
 HOLDS = ("input_pair", "chopper_fold", "chopper_load")
@@ -103,14 +103,7 @@ def plan(rules, cells):
         if not members:
             continue
         shelves = [[Item(name, blocks[name], nets[name])] for name in members]
-        extent, places, channels = stack(rules, shelves)
-        if kind == "p":
-            outline = well_rings(rules, extent, extent)["outline"]
-        else:
-            outline = substrate_ring(rules, extent, keep=rules.matching_gate_to_well_edge)[1]
-        regions[kind] = dict(members=members, extent=extent, places=places, channels=channels,
-                             box=origin_box(rules, outline),
-                             nets=frozenset().union(*(nets[name] for name in members)))
+        regions[kind] = dict(region(rules, kind, shelves, keep=rules.matching_gate_to_well_edge), members=members)
 
     # PMOS region, the instances, then the NMOS region with the capacitors beside it, from vdd
     # down to vss; the plates stay off the devices so that the third and fourth metal over them

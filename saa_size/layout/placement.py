@@ -253,6 +253,20 @@ def stack(rules, shelves, space=BLOCK_SPACE):
     return Box(0.0, 0.0, width, height), places, channels
 
 
+def region(rules, polarity, shelves, keep=0.0):
+    """A stack of shelves inside its rings: an n-well with both rings for PMOS, a p-tap ring for NMOS.
+
+    keep holds the p-tap ring that far from the blocks, as a matched NMOS group needs.
+    """
+    extent, places, channels = stack(rules, shelves)
+    if polarity == "p":
+        outline = well_rings(rules, extent, extent)["outline"]
+    else:
+        outline = substrate_ring(rules, extent, keep=keep)[1]
+    nets = frozenset().union(*(item.nets for shelf in shelves for item in shelf))
+    return dict(extent=extent, places=places, channels=channels, box=origin_box(rules, outline), nets=nets)
+
+
 def row(rules, items):
     """Place items side by side from the left, bottoms aligned, with a routing channel between
     neighbours for the nets that pass from one side to the other.

@@ -71,6 +71,10 @@ class Rules:
     capm_plate_enclosure: float
     capm_plate_space: float
     capm_via_enclosure: float
+    resistor_head: float
+    resistor_implant_enclosure: float
+    resistor_implant_space: float
+    resistor_to_diff: float
     matching_gate_to_well_edge: float
 
     def layer(self, name):

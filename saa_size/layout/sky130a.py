@@ -80,6 +80,10 @@ RULES = dict(
     capm_plate_enclosure=0.14,  # capm.3, met3 bottom plate around the capm
     capm_plate_space=1.2,  # capm.2b, between bottom plates and to other met3
     capm_via_enclosure=0.14,  # capm.4
+    resistor_head=2.16,  # licon.1c with li.5, the contact head of a precision poly resistor beyond its body
+    resistor_implant_enclosure=0.20,  # rpm.3, the implant around the resistor poly
+    resistor_implant_space=0.84,  # rpm.2, between the implants of the two resistor kinds
+    resistor_to_diff=0.48,  # poly.9
     # the matching rule of the project, not a kit rule
     matching_gate_to_well_edge=2.0,
 )
