@@ -17,7 +17,7 @@ GDS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
 LEF := $(DRAWN:%=build/$(KIT)/lef/%.lef)
 BENCHES := benches/$(KIT)/bias.spice
 
-.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff clean
+.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists gds lef benches
@@ -85,6 +85,10 @@ test: tables fits all | $(TOOL)
 
 signoff: all
 	signoff run signoff/chopamp_sky130.toml
+
+# runs ac, bias and clock once at every crossing, outside CI, and writes doc/crossings.md
+crossings: all
+	$(PYTHON) -m saa_size.crossings --kit $(KIT)
 
 clean:
 	rm -rf build

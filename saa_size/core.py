@@ -13,7 +13,7 @@ ROLES = {
         "sink": "nfet_01v8",
         "ncasc": "nfet_01v8",
         "pcasc": "pfet_01v8_lvt",
-        "source": "pfet_01v8_lvt",
+        "source": "pfet_01v8",
         "nboost": "nfet_01v8_lvt",
         "pboost": "pfet_01v8_lvt",
         "switch_in": "nfet_01v8",
@@ -119,6 +119,7 @@ class DeviceState:
     vgs: float
     vt: float
     cgg_f: float
+    vdsat: float
     vds: float = 0.0
     gmb: float = 0.0
 
@@ -132,7 +133,9 @@ class DeviceState:
 
     @property
     def saturation_v(self):
-        return 2.0 / self.gm_id
+        # the model's own saturation voltage at the device's bias, which 2/(gm/ID) overstates by
+        # up to a factor of two in strong inversion
+        return self.vdsat
 
     @property
     def margin_v(self):
@@ -173,11 +176,14 @@ MARGIN_NODES = {
 
 def _state(tables, role, group, current, point, vds, vsb, body=False):
     op = tables.at_density(group.device, point, group.w_um, group.l_um, current / group.width_um, vds, vsb)
-    state = DeviceState(role, group, current, op.gm_id, op.gm_gds, op.vgs, op.vt, op.cgg_w * group.width_um, vds=vds)
+    state = DeviceState(role, group, current, op.gm_id, op.gm_gds, op.vgs, op.vt, op.cgg_w * group.width_um, op.vdsat,
+                        vds=vds)
     if body:
-        # the body transconductance follows the threshold's slope against VSB
-        higher = tables.at_density(group.device, point, group.w_um, group.l_um, current / group.width_um, vds, vsb + BODY_STEP_V)
-        state.gmb = state.gm * max(0.0, (higher.vt - op.vt) / BODY_STEP_V)
+        # the body transconductance follows the threshold's slope against VSB, read below VSB where
+        # the step would leave the table
+        step = BODY_STEP_V if vsb + BODY_STEP_V <= tables.device(group.device).vsb[-1] else -BODY_STEP_V
+        other = tables.at_density(group.device, point, group.w_um, group.l_um, current / group.width_um, vds, vsb + step)
+        state.gmb = state.gm * max(0.0, (other.vt - op.vt) / step)
     return state
 
 

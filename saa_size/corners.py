@@ -38,7 +38,7 @@ CORNERS = (
     Corner("ss_hot", "ss", "low", 125.0, "high", ci=True),
     Corner("ff_cold", "ff", "high", -40.0, "low", ci=True),
     Corner("slow_cold", "ss", "low", -40.0, "high", ci=False, binds="output window, mirror node, pair headroom"),
-    Corner("fast_hot_low_supply", "ff", "low", 125.0, "low", ci=False, binds="folded node against the sink"),
+    Corner("fast_hot_low_supply", "ff", "low", 125.0, "low", ci=False, binds="load node between the sources and the diode-side cascode"),
     Corner("slow_hot_low_passives", "ss", "low", 125.0, "low", ci=False, binds="supply current"),
     Corner("fast_hot_low_passives", "ff", "high", 125.0, "low", ci=False, binds="supply current"),
     Corner("fast_cold_high_passives", "ff", "high", -40.0, "high", ci=False, binds="phase margin, bias spread"),

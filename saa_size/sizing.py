@@ -17,15 +17,15 @@ GM_ID_CHOICES = {
     "pair": (12.0, 14.0, 16.0, 18.0, 20.0),
     "tail": (6.0, 8.0, 10.0, 12.0),
     "sink": (6.0, 8.0, 10.0, 12.0, 14.0),
-    "source": (8.0, 10.0, 12.0, 14.0),
+    "source": (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0),
     "ncasc": (10.0, 12.0, 14.0, 16.0, 18.0),
-    "pcasc": (8.0, 10.0, 12.0, 14.0, 16.0),
-    "nboost": (14.0, 16.0, 18.0, 20.0, 22.0),
-    "pboost": (12.0, 14.0, 16.0, 18.0, 20.0),
+    "pcasc": (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0),
+    "nboost": (14.0, 16.0, 18.0, 20.0, 22.0, 24.0),
+    "pboost": (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0),
 }
 LONGEST_UM = 2.0
 TWICE_MINIMUM = ("pcasc", "tail", "sink", "source")
-SWITCH_FINGERS = (1, 2, 3, 4, 6, 8)
+SWITCH_FINGERS = (1, 2, 3, 4, 6, 8, 12, 16)
 
 # a group wider than this many fingers is not a candidate, which keeps weak-inversion choices of
 # a slow device from asking for absurd widths
@@ -38,7 +38,7 @@ FINGER_MULTIPLE = {"pair": 4, "sink": 4, "source": 4}
 
 # design currents: the branches carry this share over half the tail, and each boost amp about this
 BRANCH_RATIO = 28.0 / 24.0
-BOOST_CHOICES_A = (2.0e-6, 3.0e-6, 4.0e-6, 6.0e-6)
+BOOST_CHOICES_A = (2.0e-6, 3.0e-6, 4.0e-6, 6.0e-6, 8.0e-6, 12.0e-6)
 FIRST_TAIL_A = 48.0e-6
 
 # current of each branch of the constant-gm cell at the typical corner, near the budget's 20 uA for
@@ -78,6 +78,8 @@ class Verdict:
     feasible: bool
     reason: str
     shortfall: float = 0.0
+    largest: float = 0.0
+    misses: list = field(default_factory=list)
     area_um2: float = math.inf
     states: dict = field(default_factory=dict)
     loops: dict = field(default_factory=dict)
@@ -111,6 +113,11 @@ def least_area(candidates):
     if best is None:
         raise SizingError("no candidate meets every predicted row")
     return best
+
+
+def distance(verdict):
+    """How far an infeasible verdict is from feasible: its largest miss, then the sum of its misses."""
+    return (verdict.largest, verdict.shortfall)
 
 
 class Sizer:
@@ -246,10 +253,13 @@ class Sizer:
         return replace(design, caps_um=sides)
 
     def judge(self, design, crossings=True):
-        """Every predicted row at the CI corners, the headroom at the crossings and the supply current.
+        """Every predicted row at the CI corners and, unless left out, at the crossings, and the supply current.
 
-        Every check runs, and each miss adds its shortfall, scaled so that 50 mV of headroom, a tenth of
-        a row and a fifth of a decade of boost placement weigh alike. An infeasible search follows that sum.
+        Every corner is held to the specification's saturation margin and to the gain, unity-gain and
+        phase margin rows with their margins. The boost placement and the gain margin, which tune the
+        design rather than bind it, are held at the CI corners only. Every check runs, and each miss adds
+        its shortfall, scaled so that 50 mV of headroom, a tenth of a row and a fifth of a decade of boost
+        placement weigh alike. An infeasible search follows the largest miss first and then their sum.
         """
         self.evaluations += 1
         rows, margins = self.spec.rows, self.spec.margins
@@ -260,43 +270,40 @@ class Sizer:
             misses.append((amount, reason))
 
         try:
-            for corner in CI_CORNERS:
+            for corner in CORNERS:
+                if not (corner.ci or crossings):
+                    continue
+                where = corner.name if corner.ci else f"the {corner.name} crossing"
                 for drift, factor in self.factors(corner, design).items():
                     key = (corner.name, drift)
                     state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
                     verdict.states[key] = state
                     for name, node, margin in state.margins:
                         if margin < margins["saturation_v"]:
-                            miss(f"headroom at {corner.name}: {node} keeps {margin * 1e3:.0f} mV",
+                            miss(f"headroom at {where}: {node} keeps {margin * 1e3:.0f} mV",
                                  (margins["saturation_v"] - margin) / 0.05)
                     figures = loop(self.kit, self.tables, design, state, self.load_f)
                     verdict.loops[key] = figures
-                    checks = (
+                    checks = [
                         ("gain", figures.gain_db, rows["gain_db"] + margins["gain_db"]),
                         ("ugb", figures.ugb_hz / 1e6, rows["ugb_mhz"] * margins["ugb_ratio"]),
                         ("phase_margin", figures.phase_margin_deg, rows["phase_margin_deg"] + margins["phase_margin_deg"]),
-                        ("gain_margin", figures.gain_margin_db, rows["gain_margin_db"] + margins["gain_margin_db"]),
-                    )
+                    ]
+                    if corner.ci:
+                        checks.append(("gain_margin", figures.gain_margin_db,
+                                       rows["gain_margin_db"] + margins["gain_margin_db"]))
                     for row, value, least in checks:
                         if not value >= least:
-                            miss(f"{row} at {corner.name} ({drift} drift): {value:.3g} below {least:.3g}",
+                            miss(f"{row} at {where} ({drift} drift): {value:.3g} below {least:.3g}",
                                  10 * (least - value) / least if math.isfinite(value) else 10.0)
+                    if not corner.ci:
+                        continue
                     for placement in boost.placements(self.kit, design, state, figures, self.spec.feedback_factor,
                                                       self.load_f):
                         verdict.placements.append((corner.name, drift, placement))
                         if not placement.inside:
                             miss(f"boost placement at {corner.name}: {placement.describe()}",
                                  -5 * math.log10(min(placement.low_ratio, placement.high_ratio)))
-            for corner in CORNERS:
-                if corner.ci or not crossings:
-                    continue
-                for drift, factor in self.factors(corner, design).items():
-                    state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
-                    verdict.states[(corner.name, drift)] = state
-                    for name, node, margin in state.margins:
-                        if margin < 0:
-                            miss(f"headroom at the {corner.name} crossing: {node} keeps {margin * 1e3:.0f} mV",
-                                 -margin / 0.05)
             verdict.supply = self.supply(design)
             least = rows["supply_current_ua"] / margins["supply_current_ratio"]
             for (name, drift), value in verdict.supply.items():
@@ -304,12 +311,13 @@ class Sizer:
                     miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
                          10 * (value * 1e6 / least - 1))
         except (TableError, NetworkError, CoreError) as error:
-            return Verdict(False, f"outside the tables: {error}", shortfall=math.inf)
+            return Verdict(False, f"outside the tables: {error}", shortfall=math.inf, largest=math.inf)
         if misses:
             worst = max(misses)
             return Verdict(False, f"{worst[1]}, and {len(misses) - 1} more" if len(misses) > 1 else worst[1],
-                           shortfall=sum(amount for amount, _ in misses), states=verdict.states, loops=verdict.loops,
-                           placements=verdict.placements, supply=verdict.supply)
+                           shortfall=sum(amount for amount, _ in misses), largest=worst[0],
+                           misses=[reason for _, reason in sorted(misses, reverse=True)], states=verdict.states,
+                           loops=verdict.loops, placements=verdict.placements, supply=verdict.supply)
         verdict.area_um2 = self.area_of(design)
         return verdict
 
@@ -411,10 +419,12 @@ class Sizer:
                     trial, built, verdict = least_area(candidates)[1]
                 else:
                     # until something is feasible, take the candidate that gets furthest down the checks
-                    closer = [c for c in candidates if c[2][2].shortfall < best.shortfall]
+                    # The largest miss leads, because the crossings' windows close from both sides,
+                    # and a sum lets a step that widens one margin by narrowing another look like progress.
+                    closer = [c for c in candidates if distance(c[2][2]) < distance(best)]
                     if not closer:
                         continue
-                    trial, built, verdict = min(closer, key=lambda c: c[2][2].shortfall)[2]
+                    trial, built, verdict = min(closer, key=lambda c: distance(c[2][2]))[2]
                 if built is design:
                     continue
                 choices, design, best = trial, built, verdict
@@ -556,6 +566,13 @@ def figures(sizer, design, verdict):
                               "nodes": {k: round(v, 4) for k, v in state.nodes.items()},
                               "switch_drop_mv": {k: round(v * 1e3, 2) for k, v in state.switch_drop_v.items()}}
     found["headroom"] = headroom
+    found["operating_points"] = {}
+    for (name, drift), state in verdict.states.items():
+        found["operating_points"].setdefault(name, {})[drift] = {
+            "nodes": {k: round(v, 4) for k, v in state.nodes.items()},
+            "saturation_v": {k: round(d.saturation_v, 4) for k, d in state.devices.items()},
+            "margin_v": {k: round(d.margin_v, 4) for k, d in state.devices.items()},
+        }
     found["placements"] = [
         {"corner": name, "drift": drift, "amp": p.amp, "f3_hz": p.f3_hz, "f5_hz": p.f5_hz, "f4_hz": p.f4_hz,
          "f6_hz": p.f6_hz, "low_ratio": p.low_ratio, "high_ratio": p.high_ratio}
@@ -589,7 +606,7 @@ def report(sizer, design, verdict, found, area, crossings_met):
     for name, side in design.caps_um.items():
         lines.append(f"{name:<12} {sizer.capacitor:<14} {side:>6g} um x {side:g} um")
     lines.append("")
-    lines.append("predicted at the CI corners (card drift / ngspice drift where they differ)")
+    lines.append("predicted at the CI corners and the crossings (card drift / ngspice drift where they differ)")
     for name, drifts in found["corners"].items():
         for drift, f in drifts.items():
             margin = "none" if f["gain_margin_db"] is None else f"{f['gain_margin_db']:.1f} dB"
@@ -608,7 +625,7 @@ def report(sizer, design, verdict, found, area, crossings_met):
     for name, h in found["headroom"].items():
         lines.append(f"  {name:<24} {h['margin_v'] * 1e3:6.0f} mV at {h['node']}")
     if not crossings_met:
-        lines.append("  a crossing keeps a negative margin that no sizing mended, so it is listed")
+        lines.append("  no sizing met every crossing, so the CI corners alone were held and the crossings stay listed")
     f = found["faulted_gain_db"]
     lines.append("")
     lines.append(f"gain with the load cascodes cut to L = {f['l_um']:g} um: {f['value']:.1f} dB at {f['corner']}, "
@@ -639,7 +656,7 @@ def reference_current(sink_finger_a, tail_finger_a, low=0.6 * REFERENCE_A, high=
     return best[1]
 
 
-def realize(sizer, design, verdict):
+def realize(sizer, design, verdict, crossings=True):
     """The bias cell for the sized core, and the core's currents as its mirrors then set them.
 
     All currents follow the cell's reference, so a slow unity-gain frequency is mended by raising it.
@@ -660,12 +677,26 @@ def realize(sizer, design, verdict):
             raise SizingError("the bias leaves the branches no current: the sinks carry less than half the tail")
         sizer.bias = model
         realized = sizer.place_caps(replace(design, tail_a=tail_a, branch_a=sink_a - tail_a / 2))
-        verdict = sizer.judge(realized, crossings=False)
+        verdict = sizer.judge(realized, crossings)
         slowest = min((f.ugb_hz for f in verdict.loops.values()), default=0.0)
         if slowest >= least:
             return realized, verdict
         reference *= least / slowest * 1.02
     return realized, verdict
+
+
+def search_and_realize(sizer, crossings):
+    """A search and the bias cell of its result, repeated on the new cell's corner factors until it holds."""
+    choices = None
+    for _ in range(3):
+        choices, design, verdict = sizer.search(start=choices, crossings=crossings)
+        searched = design
+        design, verdict = realize(sizer, design, verdict, crossings)
+        sizer.progress(f"bias cell sized: tail {searched.tail_a * 1e6:.1f} -> {design.tail_a * 1e6:.1f} uA, branch "
+                       f"{searched.branch_a * 1e6:.1f} -> {design.branch_a * 1e6:.1f} uA, {verdict.reason or 'every row kept'}")
+        if verdict.feasible:
+            return choices, design, verdict
+    raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
 
 
 def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=None, bias=None, clock=None,
@@ -685,41 +716,19 @@ def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=N
         seed = sizer.build(first, FIRST_TAIL_A)
         sizer.bias = BiasModel.design(kit, tables, seed.groups["sink"], seed.groups["tail"], REFERENCE_A,
                                       first["sink"].gm_id, first["tail"].gm_id)
-    # the bias cell of the sized core moves the corner currents a little, so the search is repeated
-    # on the new cell's factors until the realized design holds
-    choices = None
-    for _ in range(3):
-        choices, design, verdict = sizer.search(start=choices, crossings=False)
-        searched = design
-        design, verdict = realize(sizer, design, verdict)
-        sizer.progress(f"bias cell sized: tail {searched.tail_a * 1e6:.1f} -> {design.tail_a * 1e6:.1f} uA, branch "
-                       f"{searched.branch_a * 1e6:.1f} -> {design.branch_a * 1e6:.1f} uA, {verdict.reason or 'every row kept'}")
-        if verdict.feasible:
-            break
-    if not verdict.feasible:
-        raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
-
-    # then one pass that tries to mend the crossings as well
+    # The search holds the crossings as well. Where no sizing meets them, it is repeated on the CI
+    # corners alone, and the crossings are reported with their figures and listed.
     crossings_met = True
-    kept = sizer.bias
+    first_bias = sizer.bias
     try:
-        mended = sizer.search(start=choices, crossings=True, passes=1)
-        realized, checked = realize(sizer, mended[1], mended[2])
-        if checked.feasible and sizer.judge(realized, crossings=True).feasible:
-            choices, design, verdict = mended[0], realized, checked
-        else:
-            crossings_met = False
+        choices, design, verdict = search_and_realize(sizer, crossings=True)
     except SizingError as error:
-        crossings_met = False
         sizer.progress(f"crossings not met by any sizing found: {error}")
-    if not crossings_met:
-        sizer.bias = kept
+        crossings_met = False
+        sizer.bias = first_bias
+        choices, design, verdict = search_and_realize(sizer, crossings=False)
+        verdict = sizer.judge(design, crossings=True)
 
-    # the crossings' states are reported whether or not the search met them
-    for corner in CORNERS:
-        if not corner.ci:
-            for drift, factor in sizer.factors(corner, design).items():
-                verdict.states[(corner.name, drift)] = operating_point(kit, tables, design, corner, sizer.kit_spec, factor)
     cells = sizer.cells(design)
     found = figures(sizer, design, verdict)
     found["crossings_met"] = crossings_met

@@ -10,10 +10,12 @@ class SpiceError(RuntimeError):
     pass
 
 
-# where ngspice keeps each model's operating point, and the names of its overlap capacitances
+# where ngspice keeps each model's operating point, and the names of its saturation voltage and
+# overlap capacitances
 PROBES = {
-    Kit.SKY130: {"path": "@m.{instance}.m{model}", "current": "id", "overlaps": ("cgso", "cgdo")},
-    Kit.SG13G2: {"path": "@n.{instance}.n{model}", "current": "ids", "overlaps": ("cgsol", "cgdol")},
+    Kit.SKY130: {"path": "@m.{instance}.m{model}", "current": "id", "saturation": "vdsat", "overlaps": ("cgso", "cgdo")},
+    Kit.SG13G2: {"path": "@n.{instance}.n{model}", "current": "ids", "saturation": "vdss",
+                 "overlaps": ("cgsol", "cgdol")},
 }
 
 

@@ -15,9 +15,9 @@ from .raw import RawError, read_raw
 from . import spice
 
 BOLTZMANN_V_PER_K = 8.617333262e-5
-FORMAT = "saa-size gm/ID table 1"
+FORMAT = "saa-size gm/ID table 2"
 DEFAULT_ROOT = Path("build/tables")
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "vt")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "vt", "vdsat")
 AXES = ("finger_widths_um", "lengths_um", "vsb", "vds", "vgs")
 
 
@@ -113,6 +113,7 @@ class OperatingPoint:
     cgg_w: float
     vt: float
     vgs: float
+    vdsat: float
 
 
 def bracket(axis, value, what, logarithmic=False):
@@ -192,7 +193,7 @@ class DeviceTable:
                 self._fail(f"{name} has shape {values.shape}, the axes give {shape}")
             if not np.all(np.isfinite(values)):
                 self._fail(f"{name} holds values that are not finite")
-        for name in ("id_w", "cgg_w"):
+        for name in ("id_w", "cgg_w", "vdsat"):
             if np.any(self.data[name] <= 0):
                 self._fail(f"{name} holds values that are not positive")
 
@@ -278,7 +279,7 @@ class DeviceTable:
                 f"gm/ID of {gm_id:g} /V lies outside the {least:.3f} to {greatest:.3f} /V that {self.device} "
                 f"reaches at {point}, W = {finger_width_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
             )
-        found = dict.fromkeys(("id_w", "gm_gds", "cgg_w", "vt", "vgs"), 0.0)
+        found = dict.fromkeys(("id_w", "gm_gds", "cgg_w", "vt", "vgs", "vdsat"), 0.0)
         for weight, curves in corners:
             index, fraction = _crossing(curves["gm_id"], gm_id)
             following = min(index + 1, len(curves["gm_id"]) - 1)
@@ -289,7 +290,7 @@ class DeviceTable:
         return OperatingPoint(gm_id=float(gm_id), **found)
 
     def _along_vgs(self, corners, vgs_of):
-        found = dict.fromkeys(("gm_id", "id_w", "gm_gds", "cgg_w", "vt", "vgs"), 0.0)
+        found = dict.fromkeys(("gm_id", "id_w", "gm_gds", "cgg_w", "vt", "vgs", "vdsat"), 0.0)
         for weight, curves in corners:
             vgs = vgs_of(curves)
             for name in found:
@@ -426,7 +427,7 @@ def _sweep_deck(kit, device, point, grid, library, generator):
             lines.append(mosfet_line(instance))
             path = probe["path"].format(instance=f"x{instance.name}", model=model)
             names[w, l] = path
-            for parameter in (probe["current"], "gm", "gds", "vth", "cgg") + probe["overlaps"]:
+            for parameter in (probe["current"], "gm", "gds", "vth", probe["saturation"], "cgg") + probe["overlaps"]:
                 saves.append(f"{path}[{parameter}]")
     lines += ["vd d 0 0", "vg g 0 0", "vb b 0 0"]
     lines += [f".save {name}" for name in saves]
@@ -482,6 +483,7 @@ def _sweep(kit, device, point, grid, folder, library, ngspice, pdk_root, generat
                 data["gm_gds"][w, l, s] = vector("gm") / vector("gds")
                 data["cgg_w"][w, l, s] = gate_capacitance / grid.finger_widths_um[w]
                 data["vt"][w, l, s] = np.abs(vector("vth"))
+                data["vdsat"][w, l, s] = np.abs(vector(probe["saturation"]))
         except (RawError, KeyError) as error:
             raise TableError(f"ngspice left no usable sweep for {where} ({error}), see {log}") from None
         finally:

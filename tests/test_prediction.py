@@ -9,13 +9,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
 CONFIG = "signoff/chopamp_sky130.toml"
+HOT = "fast_hot_low_supply"
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
-def simulate(bench, corner="tt"):
+def simulate(bench, corner="tt", config=CONFIG):
     """Figures that signoff sim prints for one bench on the schematic at one corner."""
     done = subprocess.run(
-        ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner],
+        ["signoff", "sim", config, bench, "--schematic", "--corner", corner],
         cwd=ROOT, capture_output=True, text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     assert done.returncode == 0, done.stdout + done.stderr
@@ -94,6 +95,65 @@ def test_switch_drops_against_the_operating_point(predicted, nodes, switch, high
 @pytest.fixture(scope="module")
 def nodes():
     return simulate("nodes")
+
+
+def simulated_drift(figures, corner):
+    # ngspice applies its own resistor drift, which the sizer keeps apart only where it differs from the card's
+    drifts = figures["operating_points"][corner]
+    return drifts["ngspice"] if "ngspice" in drifts else drifts["card"]
+
+
+@pytest.fixture(scope="module")
+def hot_nodes():
+    return simulate("nodes", corner=HOT)
+
+
+@pytest.mark.parametrize("node, figure", [("load", "load_v"), ("fold", "fold_v")])
+def test_fast_hot_low_supply_nodes_against_the_operating_point(predicted, hot_nodes, node, figure):
+    _, figures = predicted
+    expected = simulated_drift(figures, HOT)["nodes"][node]
+    print(f"{node} at {HOT}: predicted {expected:.3f} V, simulated {hot_nodes[figure]:.3f} V")
+    assert hot_nodes[figure] == pytest.approx(expected, abs=0.03)
+
+
+def saturation_probe(figures_of_sizing, folder):
+    """A configuration and a deck that print VDSAT and VDS of the core's devices at the ac bench's operating point.
+
+    The deck is the nodes bench with its control block replaced, and each device's model name is taken
+    from the sizing, since a probe of the wrong model fails in ngspice.
+    """
+    cells = figures_of_sizing["cells"]
+    models = {"source_r": cells["folded_cascode"]["source"]["device"], "pcasc_l": cells["folded_cascode"]["pcasc"]["device"],
+              "sink_r": cells["folded_cascode"]["sink"]["device"]}
+    body = (ROOT / "benches" / "sky130A" / "nodes.spice").read_text().split(".control")[0]
+    lines = [".control", "op"]
+    for name, model in models.items():
+        path = f"@m.xdut.xcore.x{name}.msky130_fd_pr__{model}"
+        lines += [f"let {name}_vdsat = abs({path}[vdsat])", f'echo "{name}_vdsat = $&{name}_vdsat"']
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "saturation.spice"
+    deck.write_text(body.replace("* nodes bench of chopamp", "* saturation probe of chopamp", 1)
+                    + "\n".join(lines + [".endc", ".end"]) + "\n")
+    config = folder / "chopamp_sky130.toml"
+    config.write_text(f'include = "{CONFIG}"\nname = "saturation_probe"\n\n[[bench]]\nname = "saturation"\n'
+                      f'deck = "{deck.relative_to(ROOT)}"\n')
+    return str(config.relative_to(ROOT))
+
+
+@pytest.fixture(scope="module")
+def saturation():
+    config = saturation_probe(json.loads(SIZING.read_text()), ROOT / "build" / "tests" / "saturation")
+    return simulate("saturation", corner=HOT, config=config)
+
+
+@pytest.mark.parametrize("device, probe", [("source", "source_r"), ("pcasc_l", "pcasc_l"), ("sink", "sink_r")])
+def test_saturation_voltage_against_the_models_vdsat(predicted, saturation, device, probe):
+    # the sources and the diode-side cascode bound the load node's window at the fast, hot crossing
+    _, figures = predicted
+    simulated = saturation
+    expected = simulated_drift(figures, HOT)["saturation_v"][device]
+    print(f"{device} at {HOT}: predicted VDSAT {expected * 1e3:.0f} mV, ngspice {simulated[probe + '_vdsat'] * 1e3:.0f} mV")
+    assert simulated[probe + "_vdsat"] == pytest.approx(expected, rel=0.15)
 
 
 @pytest.mark.xfail(strict=True, reason="listed as miss:gain-margin-prediction in signoff/pending")

@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -7,10 +8,21 @@ import numpy as np
 import pytest
 
 from saa_size import boost
-from saa_size.core import network, operating_point, switch_conductance
+from saa_size.core import Design, Group, network, operating_point, switch_conductance
 from saa_size.corners import CI_CORNERS, CORNERS
 from saa_size.kits import Kit
-from saa_size.sizing import Choice, Sizer, SizingError, least_area, reference_current, size_chopamp
+from saa_size.sizing import (
+    CHOPPER_GATE_F,
+    BiasModel,
+    Choice,
+    ClockModel,
+    Sizer,
+    SizingError,
+    layout_area,
+    least_area,
+    reference_current,
+    size_chopamp,
+)
 from saa_size.smallsignal import Network, loop_figures
 from saa_size.spec import Spec
 from saa_size.tables import Tables
@@ -169,8 +181,9 @@ def test_cli_refuses_a_garbled_spec(tmp_path):
 
 
 def test_current_sources_and_load_cascodes_start_at_twice_the_minimum(sizer):
+    # twice the 0.15 um of pfet_01v8 and nfet_01v8 is 0.3 um, which the tables meet at 0.35 um
     assert sizer.lengths("tail")[0] == 0.35 and sizer.lengths("sink")[0] == 0.35
-    assert sizer.lengths("source")[0] == 0.7 and sizer.lengths("pcasc")[0] == 0.7
+    assert sizer.lengths("source")[0] == 0.35 and sizer.lengths("pcasc")[0] == 0.7
     assert sizer.lengths("pair")[0] == 0.15 and sizer.lengths("ncasc")[0] == 0.15
 
 
@@ -182,3 +195,76 @@ def test_boost_cap_is_no_smaller_than_the_cascodes_gate(sizer, first):
     side = boost.cap_side_um(Kit.SKY130, d["pcasc_r"], d["pboost"], d["pboost_load"], 1e12, 1e12, 1.0, 0.5)
     assert 2e-15 * side ** 2 == pytest.approx(d["pcasc_r"].cgg_f, rel=0.05)
     assert 2e-15 * (side - 0.1) ** 2 < d["pcasc_r"].cgg_f
+
+
+SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    """The sized design as make chopamp wrote it, with its own bias cell and clock generator."""
+    if not SIZING.is_file():
+        pytest.fail(f"{SIZING} is not built, run make chopamp first")
+    written = json.loads(SIZING.read_text())
+    spec, tables = Spec.load(SPEC), Tables.load(Kit.SKY130)
+    cells = written["cells"]
+    groups = {role: Group(**cells["folded_cascode"][role]) for role in
+              ("tail", "sink", "ncasc", "pcasc", "source", "nboost", "nboost_load", "pboost", "pboost_load")}
+    for role, cell in (("pair", "input_pair"), ("switch_in", "chopper_in"), ("switch_fold", "chopper_fold"),
+                       ("switch_load", "chopper_load")):
+        groups[role] = Group(**cells[cell])
+    caps = {name: cells["folded_cascode"][name]["w_um"] for name in ("ncap", "pcap")}
+    currents = written["currents_ua"]
+    design = Design(groups, caps, currents["tail"] * 1e-6, currents["branch"] * 1e-6)
+    sizer = Sizer(spec, Kit.SKY130, tables, bias=BiasModel(Kit.SKY130, tables, cells["bias_gm"]),
+                  clock=ClockModel(Kit.SKY130, tables, spec, CHOPPER_GATE_F), area=layout_area)
+    return sizer, design, written
+
+
+def pinned(monkeypatch, crossing, margin_v):
+    """Every saturation margin of one crossing set to margin_v, the other corners as the tables give them."""
+    from saa_size import sizing
+
+    def pinned_point(kit, tables, design, corner, spec_kit, factor=1.0):
+        state = operating_point(kit, tables, design, corner, spec_kit, factor)
+        if corner.name == crossing:
+            state.margins = [(name, node, margin_v) for name, node, _ in state.margins]
+        return state
+
+    monkeypatch.setattr(sizing, "operating_point", pinned_point)
+
+
+@pytest.mark.parametrize("offset_v, kept", [(-0.001, False), (0.001, True)])
+def test_a_crossing_margin_just_past_the_specifications_margin(sized, monkeypatch, offset_v, kept):
+    sizer, design, written = sized
+    if not written["figures"]["crossings_met"]:
+        pytest.fail("the sizing did not meet the crossings, so no kept candidate is at hand")
+    least = sizer.spec.margins["saturation_v"]
+    pinned(monkeypatch, "fast_hot_low_supply", least + offset_v)
+    verdict = sizer.judge(design, crossings=True)
+    crossing = [reason for reason in verdict.misses if "fast_hot_low_supply crossing" in reason]
+    assert verdict.feasible is kept
+    assert bool(crossing) is not kept
+    if not kept:
+        assert crossing[0].startswith("headroom at the fast_hot_low_supply crossing")
+        assert len(crossing) == len(verdict.misses), verdict.misses
+
+
+def test_a_crossing_is_not_judged_when_left_out(sized, monkeypatch):
+    sizer, design, _ = sized
+    pinned(monkeypatch, "fast_hot_low_supply", -0.5)
+    assert sizer.judge(design, crossings=False).feasible
+    assert not sizer.judge(design, crossings=True).feasible
+
+
+def test_body_transconductance_near_the_top_of_the_tables_is_read_below(sizer):
+    from saa_size.core import BODY_STEP_V, _state
+
+    group = Group("pfet_01v8_lvt", 1.0, 0.7, 10)
+    top = sizer.tables.device(group.device).vsb[-1]
+    vsb = top - BODY_STEP_V / 2
+    state = _state(sizer.tables, "pcasc", group, 20e-6, "tt", 0.5, vsb, body=True)
+    below = sizer.tables.at_density(group.device, "tt", 1.0, 0.7, 20e-6 / group.width_um, 0.5, vsb - BODY_STEP_V)
+    expected = state.gm * (below.vt - state.vt) / -BODY_STEP_V
+    assert state.gmb > 0
+    assert state.gmb == pytest.approx(expected)

@@ -30,6 +30,7 @@ BUILT = ROOT / "build" / "tables"
 SECOND_SIMULATION = {
     Kit.SKY130: {
         "point": "ss_hot",
+        "saturation": "vdsat",
         "library": "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice ss",
         "temp": 125,
         "unit": "",
@@ -40,6 +41,7 @@ SECOND_SIMULATION = {
     },
     Kit.SG13G2: {
         "point": "ff_cold",
+        "saturation": "vdss",
         "library": "cornerMOSlv.lib mos_ff",
         "temp": -40,
         "unit": "u",
@@ -86,7 +88,7 @@ def test_table_points_against_a_separate_operating_point(kit, tmp_path):
     for name, probe, current, _, _ in biased:
         lines.append(
             f'echo "{name} id = $&{probe}[{current}] gm = $&{probe}[gm] gds = $&{probe}[gds] '
-            f'vth = $&{probe}[vth] terminal = $&i(v{name}_d)"'
+            f'vth = $&{probe}[vth] vdsat = $&{probe}[{case["saturation"]}] terminal = $&i(v{name}_d)"'
         )
 
     # the terminal current a step either side, for a slope of its own
@@ -118,6 +120,7 @@ def test_table_points_against_a_separate_operating_point(kit, tmp_path):
             assert tabled["gm_id"] == pytest.approx(at["gm"] / abs(at["id"]), rel=0.01)
             assert tabled["gm_gds"] == pytest.approx(at["gm"] / at["gds"], rel=0.01)
             assert tabled["vt"] == pytest.approx(abs(at["vth"]), rel=0.01)
+            assert tabled["vdsat"] == pytest.approx(abs(at["vdsat"]), rel=0.01)
 
             # The table holds the model's own gm, and the source resistance lowers the terminal
             # slope by gm times a few tens of ohms, well under 2% here.
@@ -222,6 +225,7 @@ def synthetic(points=(POINTS[0],), gm_id=None):
         "gm_gds": 100 + 100 * vgs + 50 * vds,
         "cgg_w": 1e-15 * (1 + vgs),
         "vt": 0.4 + 0.1 * length + 0.01 * vsb + 0 * vgs,
+        "vdsat": 0.05 + 0.5 * vgs + 0.02 * length + 0 * vds,
     }
     return DeviceTable(Kit.SKY130, "nfet_01v8", points, axes, data)
 
@@ -236,6 +240,7 @@ def test_interpolation_against_a_hand_calculation():
     assert found.id_w == pytest.approx(math.exp(-20 + 10 * 0.2875 + 0.5))
     assert found.gm_gds == pytest.approx(153.75)
     assert found.cgg_w == pytest.approx(1.2875e-15)
+    assert found.vdsat == pytest.approx(0.05 + 0.5 * 0.2875 + 0.02 * 0.5)
     assert found.gm_id == 20.0
 
 
@@ -324,6 +329,7 @@ def test_missing_garbled_and_mismatched_tables_fail(tmp_path):
         "lacks": {name: value for name, value in fields.items() if name != "gm_gds"},
         "holds nfet_01v8_lvt of sky130A, where nfet_01v8": {**fields, "device": np.array("nfet_01v8_lvt")},
         "not finite": {**fields, "vt": np.where(fields["vt"] > 0.5, np.nan, fields["vt"])},
+        "vdsat holds values that are not positive": {**fields, "vdsat": np.where(fields["vgs"] < 0.1, 0.0, fields["vdsat"])},
         "has shape": {**fields, "id_w": fields["id_w"][:, :, :, :, :, :-1]},
         "does not rise strictly": {**fields, "vds": fields["vds"][::-1]},
         "format": {**fields, "format": np.array("another table")},

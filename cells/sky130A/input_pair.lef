@@ -5,13 +5,13 @@ MACRO input_pair
   CLASS BLOCK ;
   FOREIGN input_pair ;
   ORIGIN 0 0 ;
-  SIZE 33.030 BY 11.220 ;
+  SIZE 17.490 BY 15.220 ;
   PIN drain_n
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 30.185 4.275 30.505 7.945 ;
+        RECT 14.645 5.775 14.965 11.445 ;
     END
   END drain_n
   PIN drain_p
@@ -19,7 +19,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.525 3.275 2.845 6.945 ;
+        RECT 2.525 3.775 2.845 9.445 ;
     END
   END drain_p
   PIN inn
@@ -27,7 +27,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 30.785 5.130 31.105 8.800 ;
+        RECT 15.245 7.130 15.565 12.800 ;
     END
   END inn
   PIN inp
@@ -35,7 +35,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.925 2.420 2.245 6.090 ;
+        RECT 1.925 2.420 2.245 8.090 ;
     END
   END inp
   PIN tail
@@ -43,7 +43,7 @@ MACRO input_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.125 3.775 3.445 7.445 ;
+        RECT 3.125 4.775 3.445 10.445 ;
     END
   END tail
   PIN vdd
@@ -51,7 +51,7 @@ MACRO input_pair
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.525 9.695 31.505 10.105 ;
+        RECT 1.525 13.695 15.965 14.105 ;
     END
   END vdd
   PIN vss
@@ -59,376 +59,216 @@ MACRO input_pair
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.535 10.685 32.495 11.095 ;
+        RECT 0.535 14.685 16.955 15.095 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 32.905 0.535 ;
-      RECT 0.125 0.535 0.535 10.685 ;
-      RECT 0.125 10.685 32.905 11.095 ;
-      RECT 1.115 1.115 31.915 1.525 ;
-      RECT 1.115 1.525 1.525 9.695 ;
-      RECT 1.115 9.695 31.915 10.105 ;
-      RECT 1.525 5.125 4.500 5.455 ;
-      RECT 1.525 5.765 4.500 6.095 ;
-      RECT 3.830 2.920 4.000 4.950 ;
-      RECT 3.830 6.270 4.000 8.300 ;
-      RECT 4.170 5.125 4.500 5.455 ;
-      RECT 4.170 5.765 4.500 6.095 ;
-      RECT 4.670 2.920 4.840 4.950 ;
-      RECT 4.670 6.270 4.840 8.300 ;
-      RECT 5.010 2.415 5.340 2.745 ;
-      RECT 5.010 2.415 28.020 2.745 ;
-      RECT 5.010 8.475 5.340 8.805 ;
-      RECT 5.010 8.475 28.020 8.805 ;
-      RECT 5.055 2.460 5.295 2.700 ;
-      RECT 5.510 2.920 5.680 4.950 ;
-      RECT 5.510 6.270 5.680 8.300 ;
-      RECT 5.850 5.125 6.180 5.455 ;
-      RECT 5.850 5.125 27.180 5.455 ;
-      RECT 5.850 5.765 6.180 6.095 ;
-      RECT 5.850 5.765 27.180 6.095 ;
-      RECT 5.895 5.810 6.135 6.050 ;
-      RECT 6.350 2.920 6.520 4.950 ;
-      RECT 6.350 6.270 6.520 8.300 ;
-      RECT 6.690 5.125 7.020 5.455 ;
-      RECT 6.690 5.765 7.020 6.095 ;
-      RECT 7.190 2.920 7.360 4.950 ;
-      RECT 7.190 6.270 7.360 8.300 ;
-      RECT 7.530 2.415 7.860 2.745 ;
-      RECT 7.530 8.475 7.860 8.805 ;
-      RECT 8.030 2.920 8.200 4.950 ;
-      RECT 8.030 6.270 8.200 8.300 ;
-      RECT 8.370 2.415 8.700 2.745 ;
-      RECT 8.370 8.475 8.700 8.805 ;
-      RECT 8.870 2.920 9.040 4.950 ;
-      RECT 8.870 6.270 9.040 8.300 ;
-      RECT 9.210 5.125 9.540 5.455 ;
-      RECT 9.210 5.765 9.540 6.095 ;
-      RECT 9.710 2.920 9.880 4.950 ;
-      RECT 9.710 6.270 9.880 8.300 ;
-      RECT 10.050 5.125 10.380 5.455 ;
-      RECT 10.050 5.765 10.380 6.095 ;
-      RECT 10.550 2.920 10.720 4.950 ;
-      RECT 10.550 6.270 10.720 8.300 ;
-      RECT 10.890 2.415 11.220 2.745 ;
-      RECT 10.890 8.475 11.220 8.805 ;
-      RECT 11.390 2.920 11.560 4.950 ;
-      RECT 11.390 6.270 11.560 8.300 ;
-      RECT 11.730 2.415 12.060 2.745 ;
-      RECT 11.730 8.475 12.060 8.805 ;
-      RECT 12.230 2.920 12.400 4.950 ;
-      RECT 12.230 6.270 12.400 8.300 ;
-      RECT 12.570 5.125 12.900 5.455 ;
-      RECT 12.570 5.765 12.900 6.095 ;
-      RECT 13.070 2.920 13.240 4.950 ;
-      RECT 13.070 6.270 13.240 8.300 ;
-      RECT 13.410 5.125 13.740 5.455 ;
-      RECT 13.410 5.765 13.740 6.095 ;
-      RECT 13.910 2.920 14.080 4.950 ;
-      RECT 13.910 6.270 14.080 8.300 ;
-      RECT 14.250 2.415 14.580 2.745 ;
-      RECT 14.250 8.475 14.580 8.805 ;
-      RECT 14.750 2.920 14.920 4.950 ;
-      RECT 14.750 6.270 14.920 8.300 ;
-      RECT 15.090 2.415 15.420 2.745 ;
-      RECT 15.090 8.475 15.420 8.805 ;
-      RECT 15.590 2.920 15.760 4.950 ;
-      RECT 15.590 6.270 15.760 8.300 ;
-      RECT 15.930 5.125 16.260 5.455 ;
-      RECT 15.930 5.765 16.260 6.095 ;
-      RECT 16.430 2.920 16.600 4.950 ;
-      RECT 16.430 6.270 16.600 8.300 ;
-      RECT 16.770 5.125 17.100 5.455 ;
-      RECT 16.770 5.765 17.100 6.095 ;
-      RECT 17.270 2.920 17.440 4.950 ;
-      RECT 17.270 6.270 17.440 8.300 ;
-      RECT 17.610 2.415 17.940 2.745 ;
-      RECT 17.610 8.475 17.940 8.805 ;
-      RECT 18.110 2.920 18.280 4.950 ;
-      RECT 18.110 6.270 18.280 8.300 ;
-      RECT 18.450 2.415 18.780 2.745 ;
-      RECT 18.450 8.475 18.780 8.805 ;
-      RECT 18.950 2.920 19.120 4.950 ;
-      RECT 18.950 6.270 19.120 8.300 ;
-      RECT 19.290 5.125 19.620 5.455 ;
-      RECT 19.290 5.765 19.620 6.095 ;
-      RECT 19.790 2.920 19.960 4.950 ;
-      RECT 19.790 6.270 19.960 8.300 ;
-      RECT 20.130 5.125 20.460 5.455 ;
-      RECT 20.130 5.765 20.460 6.095 ;
-      RECT 20.630 2.920 20.800 4.950 ;
-      RECT 20.630 6.270 20.800 8.300 ;
-      RECT 20.970 2.415 21.300 2.745 ;
-      RECT 20.970 8.475 21.300 8.805 ;
-      RECT 21.470 2.920 21.640 4.950 ;
-      RECT 21.470 6.270 21.640 8.300 ;
-      RECT 21.810 2.415 22.140 2.745 ;
-      RECT 21.810 8.475 22.140 8.805 ;
-      RECT 22.310 2.920 22.480 4.950 ;
-      RECT 22.310 6.270 22.480 8.300 ;
-      RECT 22.650 5.125 22.980 5.455 ;
-      RECT 22.650 5.765 22.980 6.095 ;
-      RECT 23.150 2.920 23.320 4.950 ;
-      RECT 23.150 6.270 23.320 8.300 ;
-      RECT 23.490 5.125 23.820 5.455 ;
-      RECT 23.490 5.765 23.820 6.095 ;
-      RECT 23.990 2.920 24.160 4.950 ;
-      RECT 23.990 6.270 24.160 8.300 ;
-      RECT 24.330 2.415 24.660 2.745 ;
-      RECT 24.330 8.475 24.660 8.805 ;
-      RECT 24.830 2.920 25.000 4.950 ;
-      RECT 24.830 6.270 25.000 8.300 ;
-      RECT 25.170 2.415 25.500 2.745 ;
-      RECT 25.170 8.475 25.500 8.805 ;
-      RECT 25.670 2.920 25.840 4.950 ;
-      RECT 25.670 6.270 25.840 8.300 ;
-      RECT 26.010 5.125 26.340 5.455 ;
-      RECT 26.010 5.765 26.340 6.095 ;
-      RECT 26.510 2.920 26.680 4.950 ;
-      RECT 26.510 6.270 26.680 8.300 ;
-      RECT 26.850 5.125 27.180 5.455 ;
-      RECT 26.850 5.765 27.180 6.095 ;
-      RECT 26.895 5.170 27.135 5.410 ;
-      RECT 27.350 2.920 27.520 4.950 ;
-      RECT 27.350 6.270 27.520 8.300 ;
-      RECT 27.690 2.415 28.020 2.745 ;
-      RECT 27.690 8.475 28.020 8.805 ;
-      RECT 27.735 8.520 27.975 8.760 ;
-      RECT 28.190 2.920 28.360 4.950 ;
-      RECT 28.190 6.270 28.360 8.300 ;
-      RECT 28.530 5.125 28.860 5.455 ;
-      RECT 28.530 5.125 31.505 5.455 ;
-      RECT 28.530 5.765 28.860 6.095 ;
-      RECT 28.530 5.765 31.505 6.095 ;
-      RECT 29.030 2.920 29.200 4.950 ;
-      RECT 29.030 6.270 29.200 8.300 ;
-      RECT 31.505 1.525 31.915 9.695 ;
-      RECT 32.495 0.535 32.905 10.685 ;
+      RECT 0.125 0.125 17.365 0.535 ;
+      RECT 0.125 0.535 0.535 14.685 ;
+      RECT 0.125 14.685 17.365 15.095 ;
+      RECT 1.115 1.115 16.375 1.525 ;
+      RECT 1.115 1.525 1.525 13.695 ;
+      RECT 1.115 13.695 16.375 14.105 ;
+      RECT 1.525 7.125 4.425 7.455 ;
+      RECT 1.525 7.765 4.425 8.095 ;
+      RECT 3.830 3.070 4.000 6.800 ;
+      RECT 3.830 8.420 4.000 12.150 ;
+      RECT 4.095 7.125 4.425 7.455 ;
+      RECT 4.095 7.765 4.425 8.095 ;
+      RECT 4.520 3.070 4.690 6.800 ;
+      RECT 4.520 8.420 4.690 12.150 ;
+      RECT 4.785 2.415 5.115 2.745 ;
+      RECT 4.785 2.415 12.705 2.745 ;
+      RECT 4.785 12.475 5.115 12.805 ;
+      RECT 4.785 12.475 12.705 12.805 ;
+      RECT 4.830 2.460 5.070 2.700 ;
+      RECT 5.210 3.070 5.380 6.800 ;
+      RECT 5.210 8.420 5.380 12.150 ;
+      RECT 5.475 7.125 5.805 7.455 ;
+      RECT 5.475 7.125 12.015 7.455 ;
+      RECT 5.475 7.765 5.805 8.095 ;
+      RECT 5.475 7.765 12.015 8.095 ;
+      RECT 5.520 7.810 5.760 8.050 ;
+      RECT 5.900 3.070 6.070 6.800 ;
+      RECT 5.900 8.420 6.070 12.150 ;
+      RECT 6.165 7.125 6.495 7.455 ;
+      RECT 6.165 7.765 6.495 8.095 ;
+      RECT 6.590 3.070 6.760 6.800 ;
+      RECT 6.590 8.420 6.760 12.150 ;
+      RECT 6.855 2.415 7.185 2.745 ;
+      RECT 6.855 12.475 7.185 12.805 ;
+      RECT 7.280 3.070 7.450 6.800 ;
+      RECT 7.280 8.420 7.450 12.150 ;
+      RECT 7.545 2.415 7.875 2.745 ;
+      RECT 7.545 12.475 7.875 12.805 ;
+      RECT 7.970 3.070 8.140 6.800 ;
+      RECT 7.970 8.420 8.140 12.150 ;
+      RECT 8.235 7.125 8.565 7.455 ;
+      RECT 8.235 7.765 8.565 8.095 ;
+      RECT 8.660 3.070 8.830 6.800 ;
+      RECT 8.660 8.420 8.830 12.150 ;
+      RECT 8.925 7.125 9.255 7.455 ;
+      RECT 8.925 7.765 9.255 8.095 ;
+      RECT 9.350 3.070 9.520 6.800 ;
+      RECT 9.350 8.420 9.520 12.150 ;
+      RECT 9.615 2.415 9.945 2.745 ;
+      RECT 9.615 12.475 9.945 12.805 ;
+      RECT 10.040 3.070 10.210 6.800 ;
+      RECT 10.040 8.420 10.210 12.150 ;
+      RECT 10.305 2.415 10.635 2.745 ;
+      RECT 10.305 12.475 10.635 12.805 ;
+      RECT 10.730 3.070 10.900 6.800 ;
+      RECT 10.730 8.420 10.900 12.150 ;
+      RECT 10.995 7.125 11.325 7.455 ;
+      RECT 10.995 7.765 11.325 8.095 ;
+      RECT 11.420 3.070 11.590 6.800 ;
+      RECT 11.420 8.420 11.590 12.150 ;
+      RECT 11.685 7.125 12.015 7.455 ;
+      RECT 11.685 7.765 12.015 8.095 ;
+      RECT 11.730 7.170 11.970 7.410 ;
+      RECT 12.110 3.070 12.280 6.800 ;
+      RECT 12.110 8.420 12.280 12.150 ;
+      RECT 12.375 2.415 12.705 2.745 ;
+      RECT 12.375 12.475 12.705 12.805 ;
+      RECT 12.420 12.520 12.660 12.760 ;
+      RECT 12.800 3.070 12.970 6.800 ;
+      RECT 12.800 8.420 12.970 12.150 ;
+      RECT 13.065 7.125 13.395 7.455 ;
+      RECT 13.065 7.125 15.965 7.455 ;
+      RECT 13.065 7.765 13.395 8.095 ;
+      RECT 13.065 7.765 15.965 8.095 ;
+      RECT 13.490 3.070 13.660 6.800 ;
+      RECT 13.490 8.420 13.660 12.150 ;
+      RECT 15.965 1.525 16.375 13.695 ;
+      RECT 16.955 0.535 17.365 14.685 ;
     LAYER met1 ;
-      RECT 0.535 0.125 32.495 0.535 ;
-      RECT 1.525 1.115 31.505 1.525 ;
-      RECT 3.755 3.275 4.075 3.595 ;
-      RECT 3.755 7.625 4.075 7.945 ;
-      RECT 3.785 3.070 4.045 4.800 ;
-      RECT 3.785 6.420 4.045 8.150 ;
-      RECT 4.595 3.275 4.915 3.595 ;
-      RECT 4.595 7.625 4.915 7.945 ;
-      RECT 4.625 3.070 4.885 4.800 ;
-      RECT 4.625 6.420 4.885 8.150 ;
-      RECT 5.015 2.420 5.335 2.740 ;
-      RECT 5.435 3.775 5.755 4.095 ;
-      RECT 5.435 7.125 5.755 7.445 ;
-      RECT 5.465 3.070 5.725 4.800 ;
-      RECT 5.465 6.420 5.725 8.150 ;
-      RECT 5.855 5.770 6.175 6.090 ;
-      RECT 6.275 4.275 6.595 4.595 ;
-      RECT 6.275 6.625 6.595 6.945 ;
-      RECT 6.305 3.070 6.565 4.800 ;
-      RECT 6.305 6.420 6.565 8.150 ;
-      RECT 7.115 3.775 7.435 4.095 ;
-      RECT 7.115 7.125 7.435 7.445 ;
-      RECT 7.145 3.070 7.405 4.800 ;
-      RECT 7.145 6.420 7.405 8.150 ;
-      RECT 7.955 3.275 8.275 3.595 ;
-      RECT 7.955 7.625 8.275 7.945 ;
-      RECT 7.985 3.070 8.245 4.800 ;
-      RECT 7.985 6.420 8.245 8.150 ;
-      RECT 8.795 3.775 9.115 4.095 ;
-      RECT 8.795 7.125 9.115 7.445 ;
-      RECT 8.825 3.070 9.085 4.800 ;
-      RECT 8.825 6.420 9.085 8.150 ;
-      RECT 9.635 4.275 9.955 4.595 ;
-      RECT 9.635 6.625 9.955 6.945 ;
-      RECT 9.665 3.070 9.925 4.800 ;
-      RECT 9.665 6.420 9.925 8.150 ;
-      RECT 10.475 3.775 10.795 4.095 ;
-      RECT 10.475 7.125 10.795 7.445 ;
-      RECT 10.505 3.070 10.765 4.800 ;
-      RECT 10.505 6.420 10.765 8.150 ;
-      RECT 11.315 3.275 11.635 3.595 ;
-      RECT 11.315 7.625 11.635 7.945 ;
-      RECT 11.345 3.070 11.605 4.800 ;
-      RECT 11.345 6.420 11.605 8.150 ;
-      RECT 12.155 3.775 12.475 4.095 ;
-      RECT 12.155 7.125 12.475 7.445 ;
-      RECT 12.185 3.070 12.445 4.800 ;
-      RECT 12.185 6.420 12.445 8.150 ;
-      RECT 12.995 4.275 13.315 4.595 ;
-      RECT 12.995 6.625 13.315 6.945 ;
-      RECT 13.025 3.070 13.285 4.800 ;
-      RECT 13.025 6.420 13.285 8.150 ;
-      RECT 13.835 3.775 14.155 4.095 ;
-      RECT 13.835 7.125 14.155 7.445 ;
-      RECT 13.865 3.070 14.125 4.800 ;
-      RECT 13.865 6.420 14.125 8.150 ;
-      RECT 14.675 3.275 14.995 3.595 ;
-      RECT 14.675 7.625 14.995 7.945 ;
-      RECT 14.705 3.070 14.965 4.800 ;
-      RECT 14.705 6.420 14.965 8.150 ;
-      RECT 15.515 3.775 15.835 4.095 ;
-      RECT 15.515 7.125 15.835 7.445 ;
-      RECT 15.545 3.070 15.805 4.800 ;
-      RECT 15.545 6.420 15.805 8.150 ;
-      RECT 16.355 4.275 16.675 4.595 ;
-      RECT 16.355 6.625 16.675 6.945 ;
-      RECT 16.385 3.070 16.645 4.800 ;
-      RECT 16.385 6.420 16.645 8.150 ;
-      RECT 17.195 3.775 17.515 4.095 ;
-      RECT 17.195 7.125 17.515 7.445 ;
-      RECT 17.225 3.070 17.485 4.800 ;
-      RECT 17.225 6.420 17.485 8.150 ;
-      RECT 18.035 3.275 18.355 3.595 ;
-      RECT 18.035 7.625 18.355 7.945 ;
-      RECT 18.065 3.070 18.325 4.800 ;
-      RECT 18.065 6.420 18.325 8.150 ;
-      RECT 18.875 3.775 19.195 4.095 ;
-      RECT 18.875 7.125 19.195 7.445 ;
-      RECT 18.905 3.070 19.165 4.800 ;
-      RECT 18.905 6.420 19.165 8.150 ;
-      RECT 19.715 4.275 20.035 4.595 ;
-      RECT 19.715 6.625 20.035 6.945 ;
-      RECT 19.745 3.070 20.005 4.800 ;
-      RECT 19.745 6.420 20.005 8.150 ;
-      RECT 20.555 3.775 20.875 4.095 ;
-      RECT 20.555 7.125 20.875 7.445 ;
-      RECT 20.585 3.070 20.845 4.800 ;
-      RECT 20.585 6.420 20.845 8.150 ;
-      RECT 21.395 3.275 21.715 3.595 ;
-      RECT 21.395 7.625 21.715 7.945 ;
-      RECT 21.425 3.070 21.685 4.800 ;
-      RECT 21.425 6.420 21.685 8.150 ;
-      RECT 22.235 3.775 22.555 4.095 ;
-      RECT 22.235 7.125 22.555 7.445 ;
-      RECT 22.265 3.070 22.525 4.800 ;
-      RECT 22.265 6.420 22.525 8.150 ;
-      RECT 23.075 4.275 23.395 4.595 ;
-      RECT 23.075 6.625 23.395 6.945 ;
-      RECT 23.105 3.070 23.365 4.800 ;
-      RECT 23.105 6.420 23.365 8.150 ;
-      RECT 23.915 3.775 24.235 4.095 ;
-      RECT 23.915 7.125 24.235 7.445 ;
-      RECT 23.945 3.070 24.205 4.800 ;
-      RECT 23.945 6.420 24.205 8.150 ;
-      RECT 24.755 3.275 25.075 3.595 ;
-      RECT 24.755 7.625 25.075 7.945 ;
-      RECT 24.785 3.070 25.045 4.800 ;
-      RECT 24.785 6.420 25.045 8.150 ;
-      RECT 25.595 3.775 25.915 4.095 ;
-      RECT 25.595 7.125 25.915 7.445 ;
-      RECT 25.625 3.070 25.885 4.800 ;
-      RECT 25.625 6.420 25.885 8.150 ;
-      RECT 26.435 4.275 26.755 4.595 ;
-      RECT 26.435 6.625 26.755 6.945 ;
-      RECT 26.465 3.070 26.725 4.800 ;
-      RECT 26.465 6.420 26.725 8.150 ;
-      RECT 26.855 5.130 27.175 5.450 ;
-      RECT 27.275 3.775 27.595 4.095 ;
-      RECT 27.275 7.125 27.595 7.445 ;
-      RECT 27.305 3.070 27.565 4.800 ;
-      RECT 27.305 6.420 27.565 8.150 ;
-      RECT 27.695 8.480 28.015 8.800 ;
-      RECT 28.115 3.275 28.435 3.595 ;
-      RECT 28.115 7.625 28.435 7.945 ;
-      RECT 28.145 3.070 28.405 4.800 ;
-      RECT 28.145 6.420 28.405 8.150 ;
-      RECT 28.955 3.275 29.275 3.595 ;
-      RECT 28.955 7.625 29.275 7.945 ;
-      RECT 28.985 3.070 29.245 4.800 ;
-      RECT 28.985 6.420 29.245 8.150 ;
-      RECT 29.585 3.775 29.905 4.095 ;
-      RECT 29.585 3.775 29.905 7.445 ;
-      RECT 29.585 7.125 29.905 7.445 ;
+      RECT 0.535 0.125 16.955 0.535 ;
+      RECT 1.525 1.115 15.965 1.525 ;
+      RECT 3.755 3.775 4.075 4.095 ;
+      RECT 3.755 11.125 4.075 11.445 ;
+      RECT 3.785 3.170 4.045 6.700 ;
+      RECT 3.785 8.520 4.045 12.050 ;
+      RECT 4.445 3.775 4.765 4.095 ;
+      RECT 4.445 11.125 4.765 11.445 ;
+      RECT 4.475 3.170 4.735 6.700 ;
+      RECT 4.475 8.520 4.735 12.050 ;
+      RECT 4.790 2.420 5.110 2.740 ;
+      RECT 5.135 4.775 5.455 5.095 ;
+      RECT 5.135 10.125 5.455 10.445 ;
+      RECT 5.165 3.170 5.425 6.700 ;
+      RECT 5.165 8.520 5.425 12.050 ;
+      RECT 5.480 7.770 5.800 8.090 ;
+      RECT 5.825 5.775 6.145 6.095 ;
+      RECT 5.825 9.125 6.145 9.445 ;
+      RECT 5.855 3.170 6.115 6.700 ;
+      RECT 5.855 8.520 6.115 12.050 ;
+      RECT 6.515 4.775 6.835 5.095 ;
+      RECT 6.515 10.125 6.835 10.445 ;
+      RECT 6.545 3.170 6.805 6.700 ;
+      RECT 6.545 8.520 6.805 12.050 ;
+      RECT 7.205 3.775 7.525 4.095 ;
+      RECT 7.205 11.125 7.525 11.445 ;
+      RECT 7.235 3.170 7.495 6.700 ;
+      RECT 7.235 8.520 7.495 12.050 ;
+      RECT 7.895 4.775 8.215 5.095 ;
+      RECT 7.895 10.125 8.215 10.445 ;
+      RECT 7.925 3.170 8.185 6.700 ;
+      RECT 7.925 8.520 8.185 12.050 ;
+      RECT 8.585 5.775 8.905 6.095 ;
+      RECT 8.585 9.125 8.905 9.445 ;
+      RECT 8.615 3.170 8.875 6.700 ;
+      RECT 8.615 8.520 8.875 12.050 ;
+      RECT 9.275 4.775 9.595 5.095 ;
+      RECT 9.275 10.125 9.595 10.445 ;
+      RECT 9.305 3.170 9.565 6.700 ;
+      RECT 9.305 8.520 9.565 12.050 ;
+      RECT 9.965 3.775 10.285 4.095 ;
+      RECT 9.965 11.125 10.285 11.445 ;
+      RECT 9.995 3.170 10.255 6.700 ;
+      RECT 9.995 8.520 10.255 12.050 ;
+      RECT 10.655 4.775 10.975 5.095 ;
+      RECT 10.655 10.125 10.975 10.445 ;
+      RECT 10.685 3.170 10.945 6.700 ;
+      RECT 10.685 8.520 10.945 12.050 ;
+      RECT 11.345 5.775 11.665 6.095 ;
+      RECT 11.345 9.125 11.665 9.445 ;
+      RECT 11.375 3.170 11.635 6.700 ;
+      RECT 11.375 8.520 11.635 12.050 ;
+      RECT 11.690 7.130 12.010 7.450 ;
+      RECT 12.035 4.775 12.355 5.095 ;
+      RECT 12.035 10.125 12.355 10.445 ;
+      RECT 12.065 3.170 12.325 6.700 ;
+      RECT 12.065 8.520 12.325 12.050 ;
+      RECT 12.380 12.480 12.700 12.800 ;
+      RECT 12.725 3.775 13.045 4.095 ;
+      RECT 12.725 11.125 13.045 11.445 ;
+      RECT 12.755 3.170 13.015 6.700 ;
+      RECT 12.755 8.520 13.015 12.050 ;
+      RECT 13.415 3.775 13.735 4.095 ;
+      RECT 13.415 11.125 13.735 11.445 ;
+      RECT 13.445 3.170 13.705 6.700 ;
+      RECT 13.445 8.520 13.705 12.050 ;
+      RECT 14.045 4.775 14.365 5.095 ;
+      RECT 14.045 4.775 14.365 10.445 ;
+      RECT 14.045 10.125 14.365 10.445 ;
     LAYER met2 ;
       RECT 1.925 2.420 2.245 2.740 ;
-      RECT 1.925 2.450 5.335 2.710 ;
-      RECT 1.925 5.770 2.245 6.090 ;
-      RECT 1.925 5.800 6.175 6.060 ;
-      RECT 2.525 3.275 2.845 3.595 ;
-      RECT 2.525 3.305 29.275 3.565 ;
-      RECT 2.525 6.625 2.845 6.945 ;
-      RECT 2.525 6.655 26.755 6.915 ;
-      RECT 3.125 3.775 3.445 4.095 ;
-      RECT 3.125 3.805 29.905 4.065 ;
-      RECT 3.125 7.125 3.445 7.445 ;
-      RECT 3.125 7.155 29.905 7.415 ;
-      RECT 3.755 3.275 4.075 3.595 ;
-      RECT 3.755 7.625 4.075 7.945 ;
-      RECT 3.755 7.655 30.505 7.915 ;
-      RECT 4.595 3.275 4.915 3.595 ;
-      RECT 4.595 7.625 4.915 7.945 ;
-      RECT 5.015 2.420 5.335 2.740 ;
-      RECT 5.435 3.775 5.755 4.095 ;
-      RECT 5.435 7.125 5.755 7.445 ;
-      RECT 5.855 5.770 6.175 6.090 ;
-      RECT 6.275 4.275 6.595 4.595 ;
-      RECT 6.275 4.305 30.505 4.565 ;
-      RECT 6.275 6.625 6.595 6.945 ;
-      RECT 7.115 3.775 7.435 4.095 ;
-      RECT 7.115 7.125 7.435 7.445 ;
-      RECT 7.955 3.275 8.275 3.595 ;
-      RECT 7.955 7.625 8.275 7.945 ;
-      RECT 8.795 3.775 9.115 4.095 ;
-      RECT 8.795 7.125 9.115 7.445 ;
-      RECT 9.635 4.275 9.955 4.595 ;
-      RECT 9.635 6.625 9.955 6.945 ;
-      RECT 10.475 3.775 10.795 4.095 ;
-      RECT 10.475 7.125 10.795 7.445 ;
-      RECT 11.315 3.275 11.635 3.595 ;
-      RECT 11.315 7.625 11.635 7.945 ;
-      RECT 12.155 3.775 12.475 4.095 ;
-      RECT 12.155 7.125 12.475 7.445 ;
-      RECT 12.995 4.275 13.315 4.595 ;
-      RECT 12.995 6.625 13.315 6.945 ;
-      RECT 13.835 3.775 14.155 4.095 ;
-      RECT 13.835 7.125 14.155 7.445 ;
-      RECT 14.675 3.275 14.995 3.595 ;
-      RECT 14.675 7.625 14.995 7.945 ;
-      RECT 15.515 3.775 15.835 4.095 ;
-      RECT 15.515 7.125 15.835 7.445 ;
-      RECT 16.355 4.275 16.675 4.595 ;
-      RECT 16.355 6.625 16.675 6.945 ;
-      RECT 17.195 3.775 17.515 4.095 ;
-      RECT 17.195 7.125 17.515 7.445 ;
-      RECT 18.035 3.275 18.355 3.595 ;
-      RECT 18.035 7.625 18.355 7.945 ;
-      RECT 18.875 3.775 19.195 4.095 ;
-      RECT 18.875 7.125 19.195 7.445 ;
-      RECT 19.715 4.275 20.035 4.595 ;
-      RECT 19.715 6.625 20.035 6.945 ;
-      RECT 20.555 3.775 20.875 4.095 ;
-      RECT 20.555 7.125 20.875 7.445 ;
-      RECT 21.395 3.275 21.715 3.595 ;
-      RECT 21.395 7.625 21.715 7.945 ;
-      RECT 22.235 3.775 22.555 4.095 ;
-      RECT 22.235 7.125 22.555 7.445 ;
-      RECT 23.075 4.275 23.395 4.595 ;
-      RECT 23.075 6.625 23.395 6.945 ;
-      RECT 23.915 3.775 24.235 4.095 ;
-      RECT 23.915 7.125 24.235 7.445 ;
-      RECT 24.755 3.275 25.075 3.595 ;
-      RECT 24.755 7.625 25.075 7.945 ;
-      RECT 25.595 3.775 25.915 4.095 ;
-      RECT 25.595 7.125 25.915 7.445 ;
-      RECT 26.435 4.275 26.755 4.595 ;
-      RECT 26.435 6.625 26.755 6.945 ;
-      RECT 26.855 5.130 27.175 5.450 ;
-      RECT 26.855 5.160 31.105 5.420 ;
-      RECT 27.275 3.775 27.595 4.095 ;
-      RECT 27.275 7.125 27.595 7.445 ;
-      RECT 27.695 8.480 28.015 8.800 ;
-      RECT 27.695 8.510 31.105 8.770 ;
-      RECT 28.115 3.275 28.435 3.595 ;
-      RECT 28.115 7.625 28.435 7.945 ;
-      RECT 28.955 3.275 29.275 3.595 ;
-      RECT 28.955 7.625 29.275 7.945 ;
-      RECT 29.585 3.775 29.905 4.095 ;
-      RECT 29.585 7.125 29.905 7.445 ;
-      RECT 30.185 4.275 30.505 4.595 ;
-      RECT 30.185 7.625 30.505 7.945 ;
-      RECT 30.785 5.130 31.105 5.450 ;
-      RECT 30.785 8.480 31.105 8.800 ;
+      RECT 1.925 2.450 5.110 2.710 ;
+      RECT 1.925 7.770 2.245 8.090 ;
+      RECT 1.925 7.800 5.800 8.060 ;
+      RECT 2.525 3.775 2.845 4.095 ;
+      RECT 2.525 3.805 13.735 4.065 ;
+      RECT 2.525 9.125 2.845 9.445 ;
+      RECT 2.525 9.155 11.665 9.415 ;
+      RECT 3.125 4.775 3.445 5.095 ;
+      RECT 3.125 4.805 14.365 5.065 ;
+      RECT 3.125 10.125 3.445 10.445 ;
+      RECT 3.125 10.155 14.365 10.415 ;
+      RECT 3.755 3.775 4.075 4.095 ;
+      RECT 3.755 11.125 4.075 11.445 ;
+      RECT 3.755 11.155 14.965 11.415 ;
+      RECT 4.445 3.775 4.765 4.095 ;
+      RECT 4.445 11.125 4.765 11.445 ;
+      RECT 4.790 2.420 5.110 2.740 ;
+      RECT 5.135 4.775 5.455 5.095 ;
+      RECT 5.135 10.125 5.455 10.445 ;
+      RECT 5.480 7.770 5.800 8.090 ;
+      RECT 5.825 5.775 6.145 6.095 ;
+      RECT 5.825 5.805 14.965 6.065 ;
+      RECT 5.825 9.125 6.145 9.445 ;
+      RECT 6.515 4.775 6.835 5.095 ;
+      RECT 6.515 10.125 6.835 10.445 ;
+      RECT 7.205 3.775 7.525 4.095 ;
+      RECT 7.205 11.125 7.525 11.445 ;
+      RECT 7.895 4.775 8.215 5.095 ;
+      RECT 7.895 10.125 8.215 10.445 ;
+      RECT 8.585 5.775 8.905 6.095 ;
+      RECT 8.585 9.125 8.905 9.445 ;
+      RECT 9.275 4.775 9.595 5.095 ;
+      RECT 9.275 10.125 9.595 10.445 ;
+      RECT 9.965 3.775 10.285 4.095 ;
+      RECT 9.965 11.125 10.285 11.445 ;
+      RECT 10.655 4.775 10.975 5.095 ;
+      RECT 10.655 10.125 10.975 10.445 ;
+      RECT 11.345 5.775 11.665 6.095 ;
+      RECT 11.345 9.125 11.665 9.445 ;
+      RECT 11.690 7.130 12.010 7.450 ;
+      RECT 11.690 7.160 15.565 7.420 ;
+      RECT 12.035 4.775 12.355 5.095 ;
+      RECT 12.035 10.125 12.355 10.445 ;
+      RECT 12.380 12.480 12.700 12.800 ;
+      RECT 12.380 12.510 15.565 12.770 ;
+      RECT 12.725 3.775 13.045 4.095 ;
+      RECT 12.725 11.125 13.045 11.445 ;
+      RECT 13.415 3.775 13.735 4.095 ;
+      RECT 13.415 11.125 13.735 11.445 ;
+      RECT 14.045 4.775 14.365 5.095 ;
+      RECT 14.045 10.125 14.365 10.445 ;
+      RECT 14.645 5.775 14.965 6.095 ;
+      RECT 14.645 11.125 14.965 11.445 ;
+      RECT 15.245 7.130 15.565 7.450 ;
+      RECT 15.245 12.480 15.565 12.800 ;
   END
 END input_pair
 

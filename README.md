@@ -31,6 +31,8 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, the first co
 
 The PMOS input pair drives the folded nodes, where its drain currents join the NMOS sinks. Each side then passes through an NMOS cascode and a PMOS cascode to the output, and the PMOS sources form a mirror whose gate is the left cascodes' drain. The right cascodes' drain is the output. Each of the four cascodes has its own common-source boost amp, which senses the cascode's source node and drives its gate, with a MIM capacitor on the boost amp's output. Three choppers carry the signal across the input pair, the sinks and the PMOS sources: `chopper_in` at the inputs, `chopper_fold` between the sinks and the NMOS cascodes, and `chopper_load` between the PMOS sources and the PMOS cascodes. All three take the same phases from `clock_gen`.
 
+On sky130A the input pair, the tail and the PMOS sources are pfet_01v8, the sinks and NMOS cascodes nfet_01v8, and the PMOS cascodes, both boost inputs and the `chopper_load` switches LVT devices. The load node's window lies between the saturation of the sources and that of the diode-side PMOS cascode, whose drain is the sources' gate, and is the sources' VSG less both saturation voltages and the drop of the load switches. In the gm/ID tables, one 4 µm finger of pfet_01v8_lvt at L = 1 µm has a threshold of 0.15 V at ff and 125 °C and 0.67 V at ss and -40 °C. With pfet_01v8_lvt sources the window closed at ff, 125 °C and 1.62 V. An operating point of the sizing of commit d003409 there read the sources' VSG as 486 mV, their VDSAT as 297 mV and that of the diode-side cascode as 152 mV, against a load switch drop of 27 mV, and the `ac` bench lost 10 dB of gain. pfet_01v8 at the same L holds its threshold between 0.78 and 1.13 V over those points and the tabled finger widths, which leaves that window wide, and the sizer then meets the slow, cold crossing by the density of the sources and the NMOS boost input.
+
 | cell | ports | contents |
 |---|---|---|
 | `chopamp` | `vdd vss inp inn out clk chop_en` | the top cell, with `clock_gen`, `bias_gm`, `chopper_in` and `folded_cascode` |
@@ -54,13 +56,13 @@ The PMOS input pair drives the folded nodes, where its drain currents join the N
 
 Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. Choices that would need more than 64 fingers are not tried.
 
-The L of the load cascodes, the tail, the sinks and the PMOS sources starts at twice the device minimum. For the load cascodes this makes a cut to the minimum a real fault. The tail, the sinks and the sources are mirrored by the bias cell from diodes at another drain voltage, and at the minimum L that copy was off by half. A tail at L = 0.15 µm gave its mirror in the bias cell 1.5 times the diode's current.
+The L of the load cascodes, the tail, the sinks and the PMOS sources starts at twice the device minimum, or at the next tabled L above it. For the load cascodes this makes a cut to the minimum a real fault. The tail and the sinks are mirrored by the bias cell from diodes at another drain voltage, and at the minimum L that copy was off by half. A tail at L = 0.15 µm gave its mirror in the bias cell 1.5 times the diode's current. The sources take the same floor, which keeps their channel-length modulation, and so the mirror's gain error, low.
 
-Each candidate is judged at the three CI corners and at the five crossings of the plan, with the corner tables of the gm/ID tables:
+Each candidate is judged at the three CI corners and at the five crossings of the plan, with the corner tables of the gm/ID tables. The crossings are listed in `saa_size/corners.py` and in `doc/crossings.md`:
 
 | step | what is computed |
 |---|---|
-| headroom | the voltage of every node of the plan's operating-point table from the devices' gate voltages at their current densities, with the on-state drop of the `chopper_fold` and `chopper_load` switches, and the saturation margin of every device, VDS - 2/(gm/ID) |
+| headroom | the voltage of every node of the plan's operating-point table from the devices' gate voltages at their current densities, with the on-state drop of the `chopper_fold` and `chopper_load` switches, and the saturation margin of every device, VDS less the tabled VDSAT at the device's bias |
 | loop | a small-signal network of the whole core (both sides, the mirror, the boost amps and their capacitors, the switches' on conductance and the 2 pF load) solved from 1 Hz to 10 GHz, which gives the gain, the unity-gain frequency, the phase margin and the gain margin |
 | boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6 but never smaller than the gate capacitance of the cascode it drives, and β·f5 < f4 < f6 held |
 | bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core, and the worse of the two is held against each row |
@@ -69,7 +71,7 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 
 The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In the previous sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. The sizer's small-signal network does not show that peaking, so it still predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`.
 
-A candidate whose saturation margin falls below the specification's margin at a CI corner is rejected. The search then tries one more pass that also keeps every crossing at a positive margin. Where no sizing is found that mends a crossing, the crossing's figure is printed and the crossing stays listed in `signoff/pending`. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, the report says so, and the crossings' figures are printed. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then.
 
@@ -99,10 +101,11 @@ One ngspice run covers one device at one point, with every finger width and leng
 | `gm_gds` | intrinsic gain gm/gds |
 | `cgg_w` | gate capacitance with both overlaps per µm of finger width, F/µm |
 | `vt` | threshold voltage magnitude from the model's operating point, V |
+| `vdsat` | saturation voltage magnitude from the model's operating point (`vdsat` of BSIM4 on sky130A, `vdss` of PSP on ihp-sg13g2), V |
 
 The currents, gm and gds are the model's own operating-point values, without the drop across the source and drain resistances. A table whose gm/ID passes 1/UT at the temperature of its point is rejected when it is built or loaded.
 
-`Tables.load(Kit.SKY130).lookup(device, point, finger_width_um, l_um, gm_id, vds, vsb)` returns ID/W, gm/gds, cgg/W, VT and VGS at the given gm/ID. It interpolates linearly in VDS and VSB, linearly in log L between the two tabled lengths around L, and along each curve linearly in gm/ID, with ID/W taken in log. A curve is read from its greatest gm/ID up to the top of the VGS sweep, and the gm/ID is met at the highest VGS that reaches it. pfet_01v8 has a shoulder near its threshold where gm/ID rises again with VGS, and the highest crossing is the one on the strong-inversion side. A finger width that is not tabled, or an L, VDS, VSB or gm/ID outside the table, is an error.
+`Tables.load(Kit.SKY130).lookup(device, point, finger_width_um, l_um, gm_id, vds, vsb)` returns ID/W, gm/gds, cgg/W, VT, VDSAT and VGS at the given gm/ID. It interpolates linearly in VDS and VSB, linearly in log L between the two tabled lengths around L, and along each curve linearly in gm/ID, with ID/W taken in log. A curve is read from its greatest gm/ID up to the top of the VGS sweep, and the gm/ID is met at the highest VGS that reaches it. pfet_01v8 has a shoulder near its threshold where gm/ID rises again with VGS, and the highest crossing is the one on the strong-inversion side. A finger width that is not tabled, or an L, VDS, VSB or gm/ID outside the table, is an error.
 
 A reduced table of every device, made by the same command on a small grid, is committed in `tests/cases/tables/` for the unit tests. `make cases` rebuilds it. `tests/test_tables.py` holds a grid point of each kit, at two finger widths, against a separate ngspice operating point of the same device within 1%, and the gate capacitance against the AC gate current of a single device within 3%. It also reads the full tables, which `make test` builds first.
 
@@ -164,21 +167,21 @@ With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s
 
 ## Sized design
 
-`make chopamp` on this machine judged 1 123 candidates in about two minutes and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
+`make chopamp` on this machine judged 1 811 candidates in 2 min 47 s and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
 
 | figure | tt, predicted | tt, schematic | ss_hot, predicted | ss_hot, schematic | ff_cold, predicted | ff_cold, schematic |
 |---|---|---|---|---|---|---|
-| gain | 87.8 dB | 88.2 dB | 78.8 dB | 80.1 dB | 91.9 dB | 92.1 dB |
-| unity-gain frequency | 28.6 MHz | 27.2 MHz | 23.5 MHz | 22.7 MHz | 35.8 MHz | 34.5 MHz |
-| phase margin | 81.8° | 80.5° | 81.4° | 79.5° | 81.2° | 80.3° |
-| gain margin | 78.4 dB | 25.4 dB | 68.3 dB | 24.6 dB | none below 10 GHz | 33.1 dB |
+| gain | 85.8 dB | 86.0 dB | 83.4 dB | 83.9 dB | 87.1 dB | 87.1 dB |
+| unity-gain frequency | 28.2 MHz | 27.0 MHz | 23.8 MHz | 23.0 MHz | 34.8 MHz | 33.7 MHz |
+| phase margin | 84.8° | 84.2° | 84.9° | 83.8° | 84.4° | 84.1° |
+| gain margin | none below 10 GHz | 12.2 dB | 73.4 dB | 12.2 dB | none below 10 GHz | 11.5 dB |
 | output at the operating point | 0.90 V | 0.901 V | 0.81 V | 0.811 V | 0.99 V | 0.991 V |
 
-At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. At ff_cold the predicted phase does not reach -180° below 10 GHz, so the sizer gives no gain margin there. On the schematic the gain, the unity-gain frequency, the phase margin and the gain margin meet their rows at all three corners, and the bench's gain margin lies well above the 10 dB of `gain_margin`. The gain margin is still the one figure that the sizer misses, because its network does not show the peaking of the PMOS boost loop. The gap is listed in `signoff/pending` with both figures at tt. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches.
+At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. Where the predicted phase does not reach -180° below 10 GHz, the sizer gives no gain margin. The same run holds the five crossings as corners of every row, and `doc/crossings.md` gives the `ac`, `bias` and `clock` figures there. On the schematic the gain, the unity-gain frequency and the phase margin meet their rows at all eight corners, and the least gain, 78.4 dB, is at the fast, hot, low-supply crossing, where the sizer predicts 78.3 dB. The gain margin is the one figure that the sizer misses, because its network does not show the peaking of the PMOS boost loop. It meets its stretch row at the three CI corners and misses it at the three hot crossings. Both gaps are listed in `signoff/pending`. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches. At the fast, hot, low-supply crossing it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point.
 
-The sized macro draws 133.0 µA at tt by prediction and 124.4 µA in the `supply` bench, with the bias cell and the clock generator. The worst prediction is 207.5 µA, at the fast, hot, low-passive crossing with the card drift. The footprint functions give 8 075 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 72.4 dB at ss_hot, 2.6 dB under the 75 dB row. Its headroom report keeps a positive margin at every CI corner and at the slow, cold and the fast, cold crossings. It finds the PMOS sources out of saturation at both fast, hot crossings and the loads of the NMOS boost amps out of saturation at the slow, hot, low-passive one. No sizing it found mends those, so `unbuilt:crossings:sky130A` stays listed.
+The sized macro draws 133.2 µA at tt by prediction, with the bias cell and the clock generator. The worst prediction is 208.1 µA, at the slow, hot, low-passive crossing with the card drift. The footprint functions give 7 533 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 72.7 dB at the fast, hot, low-supply crossing, 2.3 dB under the 75 dB row. Its least saturation margin is 30 mV, at the diode-side NMOS cascode at the slow, cold crossing, and 40 mV at the load node at the fast, hot, low-supply crossing.
 
-The 30 samples of the `dc` bench at tt read a raw offset with a σ of 7 606 µV about a mean of -3 900 µV. `signoff run` judges the stretch row `ripple_unity_gain` from them, from the mean minus 3σ, -26 717 µV, to the mean plus 3σ, 18 918 µV, against ±10 000 µV. The row is missed. As a stretch row it gates nothing, and `signoff run` refuses a pending row for it, so the figures stand in the row `unbuilt:sizer:offset-model` of the offset sizing that is to bound them. The σ was 3 875 µV in the previous sizing. It grew because the area objective shrinks the sinks, which now have 4.2 µm² of gate each, and the offset model that is to bound it is not built yet.
+The 30 samples of the `dc` bench at tt read a raw offset with a σ of 5 787 µV about a mean of -2 354 µV. `signoff run` judges the stretch row `ripple_unity_gain` from them, from the mean minus 3σ, -19 714 µV, to the mean plus 3σ, 15 006 µV, against ±10 000 µV. The row is missed. As a stretch row it gates nothing, and `signoff run` refuses a pending row for it, so the figures stand in the row `unbuilt:sizer:offset-model` of the offset sizing that is to bound them. The σ was 7 606 µV in the previous sizing, whose sinks had 4.2 µm² of gate each, and the sinks now have 8 µm² each. The offset model that is to bound it is not built yet.
 
 ## Benches
 
@@ -196,7 +199,11 @@ Every bench is a plain ngspice deck in `benches/sky130A/` that instantiates `cho
 
 With `clk` held, the slave latches of `clock_gen` have no defined DC state, and ngspice can settle them at a metastable point that leaves every chopper open. The `ac`, `psrr`, `dc` and `nodes` benches therefore tie `xdut.xclock.div_s` to `vdd` and `xdut.xclock.sync_s` to `vss` through 1 kΩ, which selects the state that `clk` edges with `chop_en` low reach, and the first three check that `ph1` is high and `ph2` low before they read any figure.
 
-`signoff run` runs only the benches that a row uses. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%), which read 2.02 ns and 50.06% at tt, 2.89 ns and 50.08% at ss_hot, and 1.34 ns and 50.04% at ff_cold in `signoff run`. The `supply` and `nodes` benches run through `signoff sim` in the tests.
+`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the five crossings, which `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%), which read 2.02 ns and 50.06% at tt, 2.89 ns and 50.08% at ss_hot, and 1.34 ns and 50.04% at ff_cold in `signoff run`. The `supply` and `nodes` benches run through `signoff sim` in the tests.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block, `ac` of `chopamp`, `bias` of `bias_gm` and `clock` of `clock_gen`, once at each of the five crossings on the schematic netlists through `signoff sim`. It writes `doc/crossings.md` with the figures, the limits of their rows read from the sign-off configuration and the command, commit and date of the run. It is not part of CI, where `signoff run` holds every row at the crossings already. A bench line or figure that is missing or cannot be read, a failed simulation or a time-out stops it with an error, and no table is written.
 
 ## Views
 
