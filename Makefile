@@ -86,7 +86,8 @@ test: tables fits all | $(TOOL)
 signoff: all
 	signoff run signoff/chopamp_sky130.toml
 
-# runs ac, bias and clock once at every crossing, outside CI, and writes doc/crossings.md
+# runs ac, bias and clock once at every crossing and writes doc/crossings.md, which CI does not
+# rebuild, since signoff run holds the crossings as corners already
 crossings: all
 	$(PYTHON) -m saa_size.crossings --kit $(KIT)
 

@@ -4,9 +4,10 @@ Design review of chopamp
 The tables below hold the findings of the design reviews of the plan, R1 to
 R26 in the numbering of those reviews, and the project's own findings. These
 are S1 to S4 for the cases of the second review, A1 to A7 from the project's
-review of the adopted fixes, and B1 from building the amplifier. Each row
-gives the failing case, the fix or the reason there is none, the test or run
-that covers it, and the rows of ``signoff/pending`` under which it stays open.
+review of the adopted fixes, B1 from building the amplifier, and C1 to C7
+from the review of the crossing mend. Each row gives the failing case, the
+fix or the reason there is none, the test or run that covers it, and the rows
+of ``signoff/pending`` under which it stays open.
 
 Findings of the design reviews of the plan
 ------------------------------------------
@@ -50,9 +51,10 @@ Findings of the design reviews of the plan
        ``tests/test_prediction.py`` holds the sizer's current at tt against
        the ``supply`` bench. Nothing covers the hot, low-passive crossings
        yet, because the ``chop`` bench and the crossing runs are not built.
-     - ``chopamp_sky130:spec:supply_current``,
-       ``unbuilt:crossings:sky130A``, ``unbuilt:crossings:ihp-sg13g2`` and
-       ``chopamp_sg13g2:spec:*``
+     - ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
+       judges at the corners ``slow_hot_low_passives`` and
+       ``fast_hot_low_passives`` as well, ``unbuilt:crossings:ihp-sg13g2``
+       and ``chopamp_sg13g2:spec:*``
    * - R3
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - The resistor reads 6301, 6306 and 6274 Ω at -40, 27 and 125 °C, while
@@ -75,18 +77,21 @@ Findings of the design reviews of the plan
        about 0.1 V. On ihp-sg13g2 at ss, -40 °C and 1.08 V the window is about
        0.02 V, and at ff, 125 °C and 1.08 V the folded node falls to 0.14 V.
      - serious
-     - The mirror gate is a node of the operating-point table, the sky130A
-       mirror is pfet_01v8_lvt, the tables cover five process and temperature
-       points, and the output level is a fixed fraction of VDD. A negative
-       margin at a crossing is mended by resizing or by a level shift at the
-       boost input, or else the crossing is listed with its figure.
+     - The mirror gate is a node of the operating-point table, the tables
+       cover five process and temperature points, and the output level is a
+       fixed fraction of VDD. The sky130A mirror was pfet_01v8_lvt for this
+       finding, and R21 moved it back to pfet_01v8, whose slow, cold margin
+       the sizer now meets by the density of the sources and of the NMOS
+       boost input. Every crossing is held inside the sizer's search.
      - ``test_built_tables_cover_the_full_grid`` in ``tests/test_tables.py``,
        ``test_headroom_rejection_names_its_node`` in ``tests/test_sizing.py``
        and ``test_headroom_nodes_against_the_operating_point`` in
        ``tests/test_prediction.py`` cover the tables, the sizer's headroom
-       check and its node voltages at tt. No bench runs at a crossing, where
-       the sizer predicts three negative margins on sky130A.
-     - ``unbuilt:crossings:sky130A``,
+       check and its node voltages at tt. ``signoff run`` holds every row at
+       the corner ``slow_cold``, where the diode-side NMOS cascode binds (C3).
+     - ``chopamp_sky130:spec:gain``, ``chopamp_sky130:spec:ugb`` and
+       ``chopamp_sky130:spec:phase_margin``, whose rows ``signoff run``
+       judges at the corner ``slow_cold`` as well,
        ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
        ``unbuilt:crossings:ihp-sg13g2``
    * - R5
@@ -325,14 +330,21 @@ Findings of the design reviews of the plan
        sources and that of the diode-side PMOS cascode, and both edges follow
        the LVT threshold.
      - serious
-     - Not mended yet. Every crossing is to be held inside the sizer's
-       search, first by sizing the boost inputs and then by a level shift at
-       the PMOS boost input or another change that keeps common-source
-       boosting, and each mended crossing becomes a corner of
-       ``signoff run``.
-     - Nothing covers it yet beyond the sizer's headroom report, which
-       predicts the negative margin at the load node.
-     - ``unbuilt:crossings:sky130A``
+     - The sky130A mirror sources are pfet_01v8, whose threshold spans 0.78
+       to 1.13 V over the tabled points against 0.15 to 0.67 V for
+       pfet_01v8_lvt, which opens the window. The saturation margin is read
+       from the model's VDSAT, and the sizer holds every crossing inside its
+       search. Resizing the boost inputs, the sources, the cascodes and the
+       load switches of the LVT mirror reached at best 21 mV of least margin
+       in a search of the saturation margins alone, and none of the full
+       searches run from such starts ended with the boost placement and the
+       supply current kept as well.
+     - ``test_fast_hot_low_supply_nodes_against_the_operating_point`` and
+       ``test_saturation_voltage_against_the_models_vdsat`` in
+       ``tests/test_prediction.py``, and ``signoff run`` at the five crossing
+       corners, where ``fast_hot_low_supply`` reads 78.4 dB of gain.
+     - ``chopamp_sky130:spec:gain``, whose row ``signoff run`` judges at the
+       corners ``fast_hot_low_supply`` and ``fast_hot_low_passives`` as well
    * - R22
      - One A_VT per device misstates σ of the drawn fingers.
      - The nfet_01v8 card adds 1/W and 1/L terms. One 12 µm × 0.35 µm finger
@@ -430,8 +442,9 @@ Cases of the second review
      - ``test_prediction_against_a_hand_iteration`` in ``tests/test_bias.py``
        holds the card and ngspice predictions of the bias current. No bench
        reads the current at the hot, low-passive crossings yet.
-     - ``chopamp_sky130:spec:supply_current``,
-       ``unbuilt:crossings:sky130A``, ``unbuilt:cell:sky130A:bias_gm``,
+     - ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
+       judges at the corners ``slow_hot_low_passives`` and
+       ``fast_hot_low_passives`` as well, ``unbuilt:cell:sky130A:bias_gm``,
        ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
        ``unbuilt:cell:ihp-sg13g2:bias_gm``
    * - S2
@@ -523,7 +536,10 @@ The project's review of the adopted fixes
        ``test_ngspice_applies_the_res_high_po_coefficients`` in
        ``tests/test_kit_probes.py`` probes res_high_po. The crossing report
        is not built.
-     - ``unbuilt:crossings:sky130A`` and ``unbuilt:cell:sky130A:bias_gm``
+     - ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
+       judges at the corners ``slow_hot_low_passives`` and
+       ``fast_hot_low_passives`` as well, and
+       ``unbuilt:cell:sky130A:bias_gm``
    * - A2
      - The rule gives no bound for a low net coefficient, applies the drift
        to the supply current alone, and names one hot, low-passive crossing.
@@ -543,8 +559,10 @@ The project's review of the adopted fixes
        asserts the card drift of the sized resistor at each passives corner,
        and ``signoff run`` reads the bias spread from the ``bias`` bench. The
        start-up current and the crossings are not run.
-     - ``unbuilt:crossings:sky130A``, ``chopamp_sky130:spec:startup``,
-       ``chopamp_sky130:spec:supply_current``,
+     - ``chopamp_sky130:spec:startup`` and
+       ``chopamp_sky130:spec:supply_current``, whose rows ``signoff run``
+       judges at the corners ``slow_hot_low_passives`` and
+       ``fast_hot_low_passives`` as well,
        ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
        ``unbuilt:crossings:ihp-sg13g2``
    * - A3
@@ -580,8 +598,10 @@ The project's review of the adopted fixes
        ``tests/test_clock_gen.py`` holds the predicted supply current of
        ``clock_gen`` at ff, 125 °C and 1.98 V against ngspice. The ``chop``
        bench at that crossing is not run.
-     - ``unbuilt:cell:sky130A:clock_gen``, ``unbuilt:crossings:sky130A`` and
-       ``chopamp_sky130:spec:supply_current``
+     - ``unbuilt:cell:sky130A:clock_gen`` and
+       ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
+       judges at the corner ``fast_hot_low_passives`` (ff, 1.98 V, 125 °C)
+       as well
    * - A5
      - The way ``chop_en`` forces phase 1 is not fixed, so the divider's
        start state and a fall of ``chop_en`` during phase 2 are undefined.
@@ -680,3 +700,261 @@ Findings made while building
      - ``unbuilt:cell:sky130A:clock_gen``,
        ``unbuilt:cell:sky130A:chopamp`` and
        ``unbuilt:cell:ihp-sg13g2:clock_gen``
+
+Review of the crossing mend
+---------------------------
+
+The rows below are the findings of the review of the crossing mend, which
+moved the sky130A mirror sources from pfet_01v8_lvt to pfet_01v8, took each
+device's saturation margin from the model's own VDSAT, held the five
+crossings inside the sizer's search and made them corners of
+``signoff run``. The review ran the project's benches with
+``signoff sim --schematic`` at all eight corners, on the changed design and,
+for comparison, on the committed design with the same five corners added to
+a copy of its configuration. It probed operating points, branch currents,
+noise and single devices in separate ngspice decks built from the benches'
+run decks, and it placed the capacitors of its experiments in copies of the
+netlists only. Every ngspice run used one thread. Predicted figures come
+from ``build/sky130A/chopamp/sizing.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 24 7 20 20 12
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - pending row
+   * - C1
+     - The diode loop of the cascoded mirror now peaks near 200 MHz and sets
+       the gain margin, which the sizer does not see.
+     - ``signoff sim`` of ``ac`` reads a gain margin of 12.2 dB at tt, 12.2 dB
+       at ss_hot, 11.5 dB at ff_cold and 8.1, 7.6 and 6.4 dB at
+       ``fast_hot_low_supply``, ``slow_hot_low_passives`` and
+       ``fast_hot_low_passives``, where the committed design read 25.4, 24.6,
+       33.1, 32.2, 24.1 and 32.1 dB. The phase reaches -180° at 151 to 229 MHz
+       instead of 180 to 545 MHz. A probe of the branch currents at tt shows
+       the output-side source current 10.6 dB up at 200 MHz while the
+       diode-side cascode current is up 2.7 dB. By the ngspice operating point
+       at tt the sources' 396 µS against their two gates of 112 fF put the
+       loop's crossover near 280 MHz, above the load-node pole of the PMOS
+       cascode's 250 µS against about 170 fF, near 230 MHz. The committed
+       design had about 146 MHz against 260 MHz. With 50 fF more on each load
+       node the margin reads 9.8 dB at tt and 1.5 to 4.2 dB at the hot
+       crossings, and with 100 fF it reads 7.2 dB at tt and -1.1 to -7.4 dB at
+       the hot crossings, where the gain falls through 0 dB twice. The
+       committed design kept 18.8 dB or more with the same 100 fF. In a deck
+       of the ``ac`` bench a PMOS boost capacitor of 8.6 µm or 12 µm side
+       instead of 5.9 µm reads only 14.2 and 15.1 dB at tt. The sizer's
+       network carries gate capacitance but no junction capacitance, predicts
+       no -180° point at tt and ``fast_hot_low_passives`` and 67 to 79 dB at
+       the other two hot crossings, and the search holds the gain margin at
+       the CI corners only.
+     - serious
+     - Not mended yet. The review proposes a capacitor from the mirror
+       node to vdd, sized so that the crossover of the sources' gm against
+       the mirror node stays below half the load-node pole, with the
+       junction capacitance and an allowance for wiring counted on the load
+       node. 500 fF in a copy of the netlist read 25.4 to 31.2 dB at all
+       eight corners, with the phase margin at 77.5° to 79.0° and the
+       unity-gain frequency at 22.3 MHz or more, and with a further 100 fF on
+       each load node it read 9.5 to 11.1 dB at the hot crossings and
+       25.1 dB or more elsewhere. One attempt sized such a capacitor in the
+       search, holding the crossover at 0.8 of the load-node pole at every
+       corner and placing it at 0.6 at tt, with the junctions counted at
+       0.19 fF per µm of gate width. The search then chose another sizing, of
+       8 294 µm² with a 6.2 µm mirror capacitor, whose NMOS boost loop peaked
+       at 144 MHz, and ``signoff run`` read gain margins of -14.1 to 85.8 dB.
+       At ``slow_hot_low_passives`` an NMOS boost capacitor of 3 µm instead
+       of 5.7 µm read 81.5 dB and one of 10 µm read 12.8 dB in a copy of that
+       netlist. The boost placement's f6 leaves out the junctions of the
+       folded node, so the mirror capacitor and f6 are to take the junctions
+       together, and the attempt was not kept.
+     - ``ac.gm_db`` of ``signoff run`` at all eight corners, and
+       ``test_gain_margin_within_6_db`` in ``tests/test_prediction.py``, a
+       listed miss
+     - ``miss:gain-margin-prediction`` and ``unbuilt:crossings:sky130A``
+   * - C2
+     - The saturation margin of 20 mV, now counted from the model's VDSAT,
+       leaves the binding devices on the knee of their output curves, where
+       the tables cannot resolve them.
+     - At ``fast_hot_low_supply`` the ngspice operating point gives the
+       pfet_01v8 sources 156 mV of VSD over a VDSAT of 105 mV at a gm/ID of
+       12.5, where 2/(gm/ID) is 160 mV, and a gm/gds of 18. A sweep of one
+       source group at that corner and VSG reads a gm/gds of 8.8 at
+       VDSAT + 20 mV, 40 at 250 mV and 52 at 400 mV. In a deck of the ``ac``
+       bench, 20 mV less VSD on both sources costs 1.7 dB of gain (78.4 to
+       76.7 dB), and 40 mV costs 4.3 dB and leaves 74.0 dB. The diode-side
+       NMOS cascode at ``slow_cold`` has a VDSAT of 52 mV, 2.6 kT/q at
+       -40 °C, and the same sweep reads a gm/gds of 5.6 at VDSAT + 20 mV
+       against 21 at 400 mV. The tables step VDS by 90 mV from 90 mV, and
+       the headroom model clamps a lower VDS to 90 mV, so the gds of both
+       devices is interpolated across the knee, and the 83 mV that the sizer
+       predicts for the diode-side cascode at ``slow_cold`` is read at
+       90 mV.
+     - serious
+     - The gain row, with its margin of 3 dB, is held at each crossing with
+       every node moved by the saturation margin towards its limit, so that
+       the margin is spent where the gain is lost rather than counted from a
+       VDSAT that means little in moderate and weak inversion. The tables
+       gain VDS points every 30 mV up to 0.27 V, and the clamp at 90 mV is
+       dropped. The present sizing reads 76.7 dB at ``fast_hot_low_supply``
+       with the sources' VSD 20 mV lower, so the sizer must find more room
+       there.
+     - None yet. The gain row is held with its margin of 3 dB at every
+       crossing by the sizer and at all eight corners by ``signoff run`` on
+       the schematic. A test that holds the sizer's gain with the nodes moved
+       against the ``ac`` bench with the same shift at
+       ``fast_hot_low_supply`` would cover the shifted case.
+     - ``unbuilt:crossings:sky130A``
+   * - C3
+     - At the slow, cold crossing the diode-side NMOS cascode now binds with
+       25 mV over its VDSAT, and no test holds the nodes that set it.
+     - The ``nodes`` bench and the operating point at ``slow_cold`` read a
+       mirror node of 0.565 V over a folded node of 0.488 V, so the cascode
+       keeps 77 mV of VDS over 52 mV of VDSAT, with a gm/gds of 6.4 against
+       19.3 on the output side. The sizer predicts 30 mV, with the folded
+       node 9 mV low. The folded node sits 57 mV below the committed
+       design's, with the NMOS boost input at a gm/ID near 28. In a deck of
+       the ``ac`` bench 50 mV below the crossing's supply, the cascode keeps
+       30 mV of VDS with a gm/gds of 0.8, and the gain falls from 80.6 to
+       75.3 dB, close to the 6 dB that the mirrored half of the signal
+       carries.
+       ``test_fast_hot_low_supply_nodes_against_the_operating_point`` holds
+       the load and folded nodes at ``fast_hot_low_supply`` only, and within
+       30 mV, which is more than the margin.
+     - minor
+     - A test holds the sizer's folded and mirror nodes at ``slow_cold``
+       against the ``nodes`` bench within 10 mV, half the margin. It reads
+       0.479 V predicted against 0.488 V simulated for the folded node and
+       0.562 V against 0.565 V for the mirror node. The shifted check of C2
+       is still to cover the diode-side cascode at that crossing.
+     - ``test_slow_cold_nodes_against_the_operating_point`` in
+       ``tests/test_prediction.py``, and the ``gain`` row at ``slow_cold`` in
+       ``signoff run``
+     - ``unbuilt:crossings:sky130A``
+   * - C4
+     - On ihp-sg13g2 the PSP saturation voltage ``vdss`` behaves unlike
+       BSIM4's ``vdsat``, so one saturation margin means a different thing
+       on each kit, and the mend has no counterpart there.
+     - In the ihp-sg13g2 tables at W = 1 µm, L = 0.5 µm and VDS = 0.3 V,
+       sg13_lv_nmos reads a vdss of 148 mV at a gm/ID of 20 at ff_hot,
+       124 mV at tt and 110 mV at ss_cold, where 2/(gm/ID) is 100 mV, and at
+       a gm/ID of 12 it reads 181 mV at ff_hot against 167 mV. A sweep of
+       that device at ff and 125 °C and a gm/ID of 20 reads a gm/gds of 14.1
+       at vdss + 20 mV, 68% of its 20.9 at 0.4 V, where the sky130A devices
+       of C2 sit at 17% and 26%. The change therefore tightens the sg13g2
+       margins by up to about 50 mV in moderate and weak inversion, against
+       the 29 mV that its sinks kept at ss_hot in the feasibility probes
+       (R19). The kit keeps sg13_lv_pmos sources, whose threshold moves from
+       0.25 V at ff_hot to 0.44 V at ss_cold in the tables, less than the
+       0.11 to 0.76 V of the sky130A pfet_01v8_lvt cascodes between
+       ``fast_hot_low_supply`` and ``slow_cold`` in ngspice, so the
+       load-node window closes less there, but no sizing of the kit exists
+       to show it.
+     - minor
+     - Not mended, since ihp-sg13g2 is not sized yet. The margin of C2 is to
+       be defined the same way on both kits before its sizer is built. Its
+       crossings then become corners of its sign-off configuration, and
+       ``saa_size/crossings.py``, which knows sky130A only, gains the kit.
+     - ``make crossings`` and ``signoff run`` on ihp-sg13g2 once the sizer
+       and its configuration exist
+     - ``unbuilt:sizer:chopamp:ihp-sg13g2`` and
+       ``unbuilt:crossings:ihp-sg13g2``
+   * - C5
+     - The crossings as corners bring every bench without mismatch to eight
+       corners, which reaches every row but the mismatch rows and more than
+       doubles the cost of the transient benches.
+     - ``signoff sim`` of ``ac``, ``psrr``, ``nodes``, ``bias``, ``supply``
+       and ``clock`` at all eight corners met every binding and project row,
+       with the least gain of 78.4 dB at ``fast_hot_low_supply``, the least
+       unity-gain frequency of 22.9 MHz at ``slow_cold`` and the least phase
+       margin of 83.2°. ``psrr`` read 71.6 dB or more, and the ``supply``
+       bench 194 µA or less. The stretch rows miss, ``gain_margin`` at the
+       three hot crossings (C1) and ``bias_spread`` at all five, from -29.6%
+       at ``slow_cold`` to +52.4% at ``slow_hot_low_passives``, as the
+       constant-gm current follows 1/(µR²). Mismatch runs at the typical
+       corner only, so ``offset_chopped``, ``offset_unchopped`` and
+       ``ripple_unity_gain`` never reach a crossing, although at
+       ``slow_cold`` the output sits 90 mV from the PMOS cascode's VDSAT
+       (209 mV of VDS over 119 mV), the least room of any corner. The
+       transient benches still to be written, ``chop`` without mismatch and
+       ``startup``, run at eight corners instead of three. A chopped
+       transient of the schematic at tt took 3.0 s per µs of simulated time
+       on one thread, so five more start-up runs of 15 µs alone add about
+       4 minutes before extraction, against the plan's 20 minutes per kit.
+     - minor
+     - ``doc/crossings.md`` says that no Monte Carlo bench runs at a
+       crossing. The transient benches still to be written are to stay as
+       short as their settling allows at eight corners, and the raw offset
+       at ``slow_cold`` is left to the sizer's bound at each corner (A6). The
+       ``signoff run`` of this change took 26 s for its benches at eight
+       corners.
+     - the wall time of each bench in the CI log
+     - ``chopamp_sky130:spec:offset_chopped_nominal``,
+       ``chopamp_sky130:spec:supply_current`` and
+       ``chopamp_sky130:spec:startup``
+   * - C6
+     - A sizing that falls back to the CI corners is written as a usable
+       result, although the sign-off configuration now holds every crossing.
+     - Where no sizing meets the crossings, ``size_chopamp`` repeats the
+       search on the CI corners alone, records ``crossings_met`` as false
+       and prints that a crossing keeps a negative margin, although the
+       crossings are now also held to the gain, unity-gain frequency and
+       phase margin rows. ``saa-size chopamp`` still exits with success and
+       makes the views, and ``signoff run`` then fails at the crossing
+       corners with no pending row to explain it.
+     - minor
+     - ``saa-size chopamp`` prints the sizing of the CI corners and every
+       check that it misses, exits non-zero and writes no sizing when no
+       sizing meets the crossings. The report's sentence now says that the
+       CI corners alone were held.
+     - ``test_cli_writes_no_sizing_that_misses_a_crossing`` in
+       ``tests/test_sizing.py``
+     - none
+   * - C7
+     - The plan and earlier rows still describe the LVT mirror and crossings
+       that run outside CI.
+     - The plan's device table gives the sky130A sources as pfet_01v8_lvt in
+       strong inversion with the -0.14 V reason, while the sources are now
+       pfet_01v8 at a gm/ID of 12.4 to 20.7 across the eight corners in
+       ngspice, which is moderate inversion. R4's fix names the
+       pfet_01v8_lvt mirror, R21 reads "Not mended yet", the test columns of
+       R2 and R4 say that no bench runs at a crossing, and
+       ``doc/crossings.md`` and the ``crossings`` target of the ``Makefile``
+       say that the crossings run outside CI.
+     - minor
+     - R4, R21 and the test columns of R2 and R4 follow this change, the
+       crossing report and the ``Makefile`` say that ``signoff run`` holds
+       the crossings as corners and that ``make crossings`` writes the report
+       only, and the README gives the sources' device and its reason. The
+       plan is kept where it is shared with the project and is not edited
+       here, so its device table still names pfet_01v8_lvt sources.
+     - reading of the README, ``doc/crossings.md`` and this table
+     - none
+
+Sound on review. The sources' mismatch does not raise the raw offset. The
+``dc`` Monte Carlo of 30 samples at tt reads σ = 5.79 mV against 7.61 mV for
+the committed design, and by the mismatch fit and the ngspice operating point
+the σ of the difference between the two source groups is 2.3 mV, which their
+gm, 1.16 times the pair's, refers to 2.7 mV at the input, against 2.6 mV
+before and 7.1 mV from the sinks. ``ripple_unity_gain`` still misses at -19.7
+and +15.0 mV. A ``.noise`` analysis of the ``ac`` bench at tt reads 841 nV/√Hz
+at the input at 1 kHz against 1 111 nV/√Hz before. The sources' flicker noise
+doubled to 99 nV/√Hz but stays below the pair's 106 nV/√Hz and far below the
+sinks' 828 nV/√Hz, and all three lie between the choppers. The phase margin
+reads 83.2° to 84.4° at all eight corners, against 70.0° to 82.0° before, so
+the mirror pole does not limit it. The sizer's gain agrees with the bench
+within 1.6 dB where the crossings bind, 78.3 against 78.4 dB at
+``fast_hot_low_supply`` and 78.8 to 79.4 against 80.3 dB at ``slow_cold``. The
+layout generator's footprint functions draw the pfet_01v8 source group as a
+matched block of 30.2 µm by 6.39 µm, against 17.38 µm by 10.39 µm for the old
+group, inside the 40.5 µm width that the instances already set, and the
+macro's footprint is 7 533 µm², or 7 851 µm² with the old group in the same
+sizing. The body-effect lookup below VSB is a one-sided difference of the
+right sign. It serves the input pair at high supply, whose VSB of 0.82 V at
+``fast_hot_low_passives`` in the ``nodes`` bench lies past the tables' 0.8 V,
+where the headroom model reads the pair at 0.8 V.

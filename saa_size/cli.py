@@ -38,6 +38,11 @@ def _chopamp(args):
     except (SpecError, SizingError, BiasError, ResistorError, LayoutError) as error:
         raise ChopampError(str(error)) from None
     print("\n".join(result.lines))
+    if not result.figures["crossings_met"]:
+        # the sign-off configuration holds every crossing as a corner, so a sizing of the CI corners
+        # alone is printed for its figures and not written
+        misses = "; ".join(result.verdict.misses) or result.verdict.reason
+        raise ChopampError(f"no sizing meets every crossing, and no sizing is written: {misses}")
     out = args.out or default_path(kit)
     write_sizing(
         out, kit, f"saa-size chopamp {args.spec} --kit {kit.value} --objective {args.objective}", result.cells,

@@ -314,8 +314,10 @@ def document(kit, rows, figures, missed, run):
         f"The CI corners {listed([corner.name for corner in CI_CORNERS])} move process, supply, temperature and "
         "passives together. A crossing sets them against each other. The design has three kinds, slow and cold, "
         "fast and hot at low supply, and passives against transistors. The sizer judges every candidate at the "
-        "crossings, but the benches run there outside CI only. At each crossing the shortest bench of each "
-        f"block runs once on the schematic netlists, which is {listed(benches)}.",
+        "crossings, and the sign-off configuration holds them as corners of every row, so `signoff run` in CI "
+        "runs every bench there. This page is written outside CI. At each crossing the shortest bench of each "
+        f"block runs once on the schematic netlists, which is {listed(benches)}. Mismatch samples run at the "
+        "typical corner only, so no Monte Carlo bench runs at a crossing.",
         "",
         "## Crossings",
         "",

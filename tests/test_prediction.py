@@ -116,6 +116,21 @@ def test_fast_hot_low_supply_nodes_against_the_operating_point(predicted, hot_no
     assert hot_nodes[figure] == pytest.approx(expected, abs=0.03)
 
 
+@pytest.fixture(scope="module")
+def cold_nodes():
+    return simulate("nodes", corner="slow_cold")
+
+
+@pytest.mark.parametrize("node, figure", [("fold", "fold_v"), ("mirror", "mirror_v")])
+def test_slow_cold_nodes_against_the_operating_point(predicted, cold_nodes, node, figure):
+    # the diode-side NMOS cascode keeps the least margin here, so the nodes that set it are held
+    # within 10 mV, half the specification's saturation margin
+    _, figures = predicted
+    expected = simulated_drift(figures, "slow_cold")["nodes"][node]
+    print(f"{node} at slow_cold: predicted {expected:.3f} V, simulated {cold_nodes[figure]:.3f} V")
+    assert cold_nodes[figure] == pytest.approx(expected, abs=0.01)
+
+
 def saturation_probe(figures_of_sizing, folder):
     """A configuration and a deck that print VDSAT and VDS of the core's devices at the ac bench's operating point.
 

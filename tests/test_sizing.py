@@ -268,3 +268,19 @@ def test_body_transconductance_near_the_top_of_the_tables_is_read_below(sizer):
     expected = state.gm * (below.vt - state.vt) / -BODY_STEP_V
     assert state.gmb > 0
     assert state.gmb == pytest.approx(expected)
+
+
+def test_cli_writes_no_sizing_that_misses_a_crossing(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from saa_size import cli, sizing
+
+    miss = "headroom at the slow_cold crossing: mirror gate (diode-side NMOS cascode) keeps 12 mV"
+    fallback = SimpleNamespace(lines=["chopamp on sky130A"], figures={"crossings_met": False},
+                               verdict=SimpleNamespace(misses=[miss], reason=miss))
+    monkeypatch.setattr(sizing, "size_chopamp", lambda *args, **kwargs: fallback)
+    out = tmp_path / "sizing.json"
+    status = cli.main(["chopamp", str(SPEC), "--kit", "sky130A", "--out", str(out), "--no-make"])
+    assert status == 1
+    assert not out.exists()
+    assert f"no sizing meets every crossing, and no sizing is written: {miss}" in capsys.readouterr().err

@@ -69,11 +69,11 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 | supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
 | area | the footprint of `chopamp` from the layout generator's footprint functions |
 
-The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In the previous sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. The sizer's small-signal network does not show that peaking, so it still predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`.
+The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In an earlier sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. With the pfet_01v8 sources in moderate inversion the mirror's diode loop, from the mirror node through a source, the load switches and the diode-side cascode back to the mirror node, now crosses over near the pole of the load node, and the gain peaks near 200 MHz. The sizer's small-signal network shows neither peaking, so it predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`, and `doc/design_review.rst` gives the mirror capacitor that mends the peaking in a copy of the netlist and the attempt to size it.
 
-A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, the report says so, and the crossings' figures are printed. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, and that sizing is printed and refused. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
-An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then.
+An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then. So is a sizing that meets the CI corners but misses a crossing, since the sign-off run holds every crossing as a corner. Its devices and figures are printed, with every check that it misses.
 
 ## gm/ID tables
 
