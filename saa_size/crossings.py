@@ -315,7 +315,7 @@ def document(kit, rows, figures, missed, run):
         "passives together. A crossing sets them against each other. The design has three kinds, slow and cold, "
         "fast and hot at low supply, and passives against transistors. The sizer judges every candidate at the "
         "crossings, and the sign-off configuration holds them as corners of every row, so `signoff run` in CI "
-        "runs every bench there. This page is written outside CI. At each crossing the shortest bench of each "
+        "judges every row there. This page is written outside CI. At each crossing the shortest bench of each "
         f"block runs once on the schematic netlists, which is {listed(benches)}. Mismatch samples run at the "
         "typical corner only, so no Monte Carlo bench runs at a crossing.",
         "",
