@@ -20,6 +20,9 @@ DEFAULT_ROOT = Path("build/tables")
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "cgg_w", "vt", "vdsat")
 AXES = ("finger_widths_um", "lengths_um", "vsb", "vds", "vgs")
 
+# what a lookup returns beside gm/ID, every stored quantity and the gate voltage
+LOOKED_UP = tuple(name for name in QUANTITIES if name != "gm_id") + ("vgs",)
+
 
 class TableError(ValueError):
     pass
@@ -279,7 +282,7 @@ class DeviceTable:
                 f"gm/ID of {gm_id:g} /V lies outside the {least:.3f} to {greatest:.3f} /V that {self.device} "
                 f"reaches at {point}, W = {finger_width_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
             )
-        found = dict.fromkeys(("id_w", "gm_gds", "cgg_w", "vt", "vgs", "vdsat"), 0.0)
+        found = dict.fromkeys(LOOKED_UP, 0.0)
         for weight, curves in corners:
             index, fraction = _crossing(curves["gm_id"], gm_id)
             following = min(index + 1, len(curves["gm_id"]) - 1)
@@ -290,7 +293,7 @@ class DeviceTable:
         return OperatingPoint(gm_id=float(gm_id), **found)
 
     def _along_vgs(self, corners, vgs_of):
-        found = dict.fromkeys(("gm_id", "id_w", "gm_gds", "cgg_w", "vt", "vgs", "vdsat"), 0.0)
+        found = dict.fromkeys(("gm_id",) + LOOKED_UP, 0.0)
         for weight, curves in corners:
             vgs = vgs_of(curves)
             for name in found:

@@ -131,15 +131,14 @@ def test_slow_cold_nodes_against_the_operating_point(predicted, cold_nodes, node
     assert cold_nodes[figure] == pytest.approx(expected, abs=0.01)
 
 
-def saturation_probe(figures_of_sizing, folder):
-    """A configuration and a deck that print VDSAT and VDS of the core's devices at the ac bench's operating point.
+def saturation_probe(sizing, folder):
+    """A configuration and a deck that print the VDSAT of three core devices at the ac bench's operating point.
 
     The deck is the nodes bench with its control block replaced, and each device's model name is taken
     from the sizing, since a probe of the wrong model fails in ngspice.
     """
-    cells = figures_of_sizing["cells"]
-    models = {"source_r": cells["folded_cascode"]["source"]["device"], "pcasc_l": cells["folded_cascode"]["pcasc"]["device"],
-              "sink_r": cells["folded_cascode"]["sink"]["device"]}
+    core = sizing["cells"]["folded_cascode"]
+    models = {"source_r": core["source"]["device"], "pcasc_l": core["pcasc"]["device"], "sink_r": core["sink"]["device"]}
     body = (ROOT / "benches" / "sky130A" / "nodes.spice").read_text().split(".control")[0]
     lines = [".control", "op"]
     for name, model in models.items():
@@ -165,10 +164,10 @@ def saturation():
 def test_saturation_voltage_against_the_models_vdsat(predicted, saturation, device, probe):
     # the sources and the diode-side cascode bound the load node's window at the fast, hot crossing
     _, figures = predicted
-    simulated = saturation
     expected = simulated_drift(figures, HOT)["saturation_v"][device]
-    print(f"{device} at {HOT}: predicted VDSAT {expected * 1e3:.0f} mV, ngspice {simulated[probe + '_vdsat'] * 1e3:.0f} mV")
-    assert simulated[probe + "_vdsat"] == pytest.approx(expected, rel=0.15)
+    simulated = saturation[probe + "_vdsat"]
+    print(f"{device} at {HOT}: predicted VDSAT {expected * 1e3:.0f} mV, ngspice {simulated * 1e3:.0f} mV")
+    assert simulated == pytest.approx(expected, rel=0.15)
 
 
 @pytest.mark.xfail(strict=True, reason="listed as miss:gain-margin-prediction in signoff/pending")
