@@ -4,6 +4,7 @@ TOOL := $(VENV)/bin/saa-size
 KIT ?= sky130A
 SPEC ?= spec/chopamp.toml
 SIZING ?= build/$(KIT)/chopamp/sizing.json
+SIGNOFF_REPORT := build/signoff/chopamp_sky130/report.json
 CELLS := input_pair chopper_in chopper_fold chopper_load clock_gen bias_gm folded_cascode chopamp
 DRAWN := input_pair chopper_in
 SOURCES := $(wildcard saa_size/*.py saa_size/layout/*.py saa_size/schematic/*.py)
@@ -17,7 +18,7 @@ GDS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
 LEF := $(DRAWN:%=build/$(KIT)/lef/%.lef)
 BENCHES := benches/$(KIT)/bias.spice
 
-.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff crossings clean
+.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff crossings offsets clean
 .DELETE_ON_ERROR:
 
 all: netlists gds lef benches
@@ -79,9 +80,14 @@ cases:
 views: $(LEF)
 	cp $(LEF) cells/$(KIT)/
 
-# builds what the tests read, the tables and fits of both kits and the views of the sizing
-test: tables fits all | $(TOOL)
+# builds what the tests read, the tables and fits of both kits, the views of the sizing and the
+# sign-off run, whose chop samples tests/test_window.py holds
+test: tables fits all $(SIGNOFF_REPORT) | $(TOOL)
 	$(PYTHON) -m pytest -q tests
+
+# a FAIL verdict does not stop make, since the tests then judge the runs that it wrote
+$(SIGNOFF_REPORT): $(SIZING) | all
+	-signoff run signoff/chopamp_sky130.toml
 
 signoff: all
 	signoff run signoff/chopamp_sky130.toml
@@ -90,6 +96,12 @@ signoff: all
 # rebuild, since signoff run holds the crossings as corners already
 crossings: all
 	$(PYTHON) -m saa_size.crossings --kit $(KIT)
+
+# writes doc/offset.md, the offset predictions beside the sign-off run's Monte Carlo, which CI
+# does not rebuild, since tests/test_offset_prediction.py holds the same figures
+offsets: $(SIGNOFF_REPORT)
+	$(PYTHON) -m saa_size.report offsets build/signoff/chopamp_sky130 $(SIZING) > build/offset.md
+	mv build/offset.md doc/offset.md
 
 clean:
 	rm -rf build

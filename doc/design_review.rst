@@ -4,10 +4,11 @@ Design review of chopamp
 The tables below hold the findings of the design reviews of the plan, R1 to
 R26 in the numbering of those reviews, and the project's own findings. These
 are S1 to S4 for the cases of the second review, A1 to A7 from the project's
-review of the adopted fixes, B1 from building the amplifier, and C1 to C7
-from the review of the crossing mend. Each row gives the failing case, the
-fix or the reason there is none, the test or run that covers it, and the rows
-of ``signoff/pending`` under which it stays open.
+review of the adopted fixes, B1 from building the amplifier, C1 to C7 from the
+review of the crossing mend, and D1 to D7 from the review of the chopping
+changes. Each row gives the failing case, the fix or the reason there is none,
+the test or run that covers it, and the rows of ``signoff/pending`` under
+which it stays open.
 
 Findings of the design reviews of the plan
 ------------------------------------------
@@ -49,8 +50,8 @@ Findings of the design reviews of the plan
        plan gives it, and both hot, low-passive crossings are run.
      - ``test_supply_current_within_a_ratio_of_1_4`` in
        ``tests/test_prediction.py`` holds the sizer's current at tt against
-       the ``supply`` bench. Nothing covers the hot, low-passive crossings
-       yet, because the ``chop`` bench and the crossing runs are not built.
+       the ``chop`` bench, and ``signoff run`` reads ``chop.idd_ua`` at both
+       hot, low-passive crossings.
      - ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
        judges at the corners ``slow_hot_low_passives`` and
        ``fast_hot_low_passives`` as well, ``unbuilt:crossings:ihp-sg13g2``
@@ -119,10 +120,16 @@ Findings of the design reviews of the plan
        the linear sum of Robust Analog VLSI Circuit Design, section 3.5, is
        printed as an upper bound only. The raw-offset sizing uses the
        root-sum-square too.
-     - Not covered yet, because the offset model and ``verify`` are not
-       built.
-     - ``unbuilt:sizer:offset-model`` and
-       ``unbuilt:verify:predicted-vs-extracted``
+     - ``test_root_sum_square_and_linear_sum_of_unequal_terms_in_any_order``
+       and ``test_raw_offset_terms_against_a_hand_calculation`` in
+       ``tests/test_offset.py`` hold the sum against hand calculations.
+       ``test_unchopped_sigma_within_a_ratio_of_1_4`` in
+       ``tests/test_offset_prediction.py`` holds the predicted σ of 2 352 µV
+       against the 2 259 µV of the ``dc`` Monte Carlo of ``signoff run`` on
+       the schematic. The comparison against extraction waits for ``verify``.
+     - ``unbuilt:verify:predicted-vs-extracted``, and
+       ``miss:raw-offset-sizing`` for the raw-offset sizing, which ends at
+       4 371 µV of raw 3σ
    * - R7
      - The mismatch of the boost amps is not chopped.
      - The boost amps sense the cascode side of their choppers, so their
@@ -132,10 +139,17 @@ Findings of the design reviews of the plan
      - The residual model has a boost-amp term, which the sizer trades
        against the L of the sinks, pair and sources and the area of the boost
        inputs.
-     - Not covered yet, because the offset model and the ``chop`` bench are
-       not built.
-     - ``unbuilt:sizer:offset-model``,
-       ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``
+     - ``test_boost_terms_against_a_hand_calculation`` in
+       ``tests/test_offset.py`` holds the term.
+       ``test_chopped_three_sigma_within_a_ratio_of_1_4`` in
+       ``tests/test_offset_prediction.py`` holds the predicted 3σ of 340 µV
+       against the 253 µV of the ``chop`` Monte Carlo, and
+       ``test_boost_coefficient_within_a_ratio_of_1_4`` in
+       ``tests/test_offset_coefficients.py`` holds each boost input's
+       coefficient against the ``chop`` bench. ``signoff run`` reads
+       ``offset_chopped`` at -271 to +235 µV on the schematic.
+     - ``chopamp_sky130:spec:offset_chopped``,
+       ``unbuilt:verify:predicted-vs-extracted`` and ``chopamp_sg13g2:spec:*``
    * - R8
      - ``verify`` cannot run its own command line and would overwrite the
        sign-off report.
@@ -156,8 +170,10 @@ Findings of the design reviews of the plan
      - serious
      - The ``startup`` bench ramps the supply over 10 µs and then chops for
        5 µs, and each bench's wall time is written into the CI log.
-     - Not covered yet, because the ``startup`` bench is not written. The CI
-       log carries it once that bench runs in ``signoff run``.
+     - ``signoff run`` runs the ``startup`` bench at all eight corners, and
+       the CI log carries the wall time of each run. In the sign-off run on
+       the schematic its eight runs took 781.1 s, the longest 101.8 s, and the
+       whole run took 3 min 34 s on 8 cores.
      - ``chopamp_sky130:spec:startup`` and ``chopamp_sg13g2:spec:*``
    * - R10
      - The wrong-phase fault may crash the servo instead of failing its row.
@@ -167,8 +183,12 @@ Findings of the design reviews of the plan
      - minor
      - The servo output is clamped to the rails, so a loop of the wrong sign
        ends railed with a large offset that fails ``offset_chopped_nominal``.
-     - Not covered yet, because the ``[[fault]]`` entry
-       ``output_chopper_wrong_phase`` is not written.
+     - The ``chop`` bench clamps its servo to the rails. In the review of the
+       chopping changes the output choppers wired to the wrong phase, on the
+       previous sizing with the new wiring, railed the servo and read
+       200 000 µV at tt against 0.52 µV as wired. The ``[[fault]]`` entry
+       ``output_chopper_wrong_phase`` that runs it in ``signoff run`` is not
+       written yet.
      - ``unbuilt:fault:sky130A:output_chopper_wrong_phase`` and
        ``unbuilt:fault:ihp-sg13g2:output_chopper_wrong_phase``
    * - R11
@@ -211,13 +231,19 @@ Findings of the design reviews of the plan
        8 periods never shows it.
      - serious
      - Every sample must stay inside the output window from the release of
-       ``chop_en`` to the end, and the ``chop`` bench prints each sample's
-       least window margin. The sizer's raw bound includes the first step
-       after release, or else the bench releases ``chop_en`` with its servo
-       preset so that no step occurs.
-     - Not covered yet, because the ``chop`` bench is not built.
-     - ``unbuilt:sizer:offset-model`` and
-       ``chopamp_sky130:spec:offset_chopped``
+       ``chop_en`` to the end, and the ``chop`` bench prints each run's least
+       window margin as ``window_mv``. The sizer bounds the raw 3σ offset by
+       the least of the ripple row, the room of the output cascodes over the
+       corners and the ramp of a slow servo at tt. For the present sizing the
+       ripple row binds at 10 000 µV, against 70 445 µV of room at
+       ``slow_cold`` and 25 501 µV of ramp.
+     - ``test_every_monte_carlo_sample_keeps_the_output_window`` in
+       ``tests/test_window.py`` holds ``window_mv`` positive in each of the
+       30 samples of the sign-off run, which read 253 to 290 mV.
+       ``test_window_limits_take_the_least_room_and_the_servo_ramp`` and
+       ``test_the_raw_bound_is_the_smaller_limit_in_either_order`` in
+       ``tests/test_offset.py`` hold the bound.
+     - ``chopamp_sky130:spec:offset_chopped``, met on the schematic only
    * - R14
      - The project's copy of the locked limits lacked the stretch row
        ``ripple_unity_gain``.
@@ -227,7 +253,8 @@ Findings of the design reviews of the plan
      - The locked limits are copied again and now hold ``ripple_unity_gain``
        and ``gain_margin``.
      - ``signoff run`` fails its lock check on a copy that differs from the
-       lock, and it measures and prints ``ripple_unity_gain``.
+       lock, and it measures and prints ``ripple_unity_gain``, which reads
+       -7 333 to +6 221 µV on the schematic and is met.
      - none
    * - R15
      - A fixed window of 2% to 33% for the res_xhigh_po share breaks the
@@ -380,11 +407,22 @@ Findings of the design reviews of the plan
        near 1.4 mV, and tripling the loads' W and L read 206 µV.
      - serious
      - The boost-amp term uses each boost amp's whole input-referred offset,
-       load included, and the sizer sizes the loads against it.
-     - Not covered yet, because the offset model and the ``chop`` bench are
-       not built.
-     - ``unbuilt:sizer:offset-model`` and
-       ``chopamp_sky130:spec:offset_chopped``
+       load included, with a term for the overlap of the made-before-broken
+       output choppers. The boost loads take an L of their own, and the sizer
+       reads their current at each corner from that corner's tables at the
+       gate voltage of their bias line (D3).
+     - ``test_boost_terms_against_a_hand_calculation`` and
+       ``test_overlap_coefficients_against_a_hand_calculation`` in
+       ``tests/test_offset.py`` hold the term.
+       ``test_boost_coefficient_within_a_ratio_of_1_4`` in
+       ``tests/test_offset_coefficients.py`` puts a fixed offset on one boost
+       input in a copy of the sign-off run's nominal deck at tt and reads
+       -0.0276 V/V against a predicted -0.0376 V/V for the NMOS boost and
+       -0.0220 against -0.0249 V/V for the PMOS boost.
+       ``test_chopped_three_sigma_within_a_ratio_of_1_4`` in
+       ``tests/test_offset_prediction.py`` holds the predicted 3σ of 340 µV
+       against the 253 µV of the ``chop`` Monte Carlo.
+     - ``chopamp_sky130:spec:offset_chopped``, met on the schematic only
    * - R25
      - A transient step as long as the non-overlap gap misreads the chopped
        offset.
@@ -392,11 +430,13 @@ Findings of the design reviews of the plan
        samples read between a quarter of and 31 times their figures at 0.5 ns,
        while 1 ns and 0.5 ns agreed within 10% or 26 µV.
      - serious
-     - The ``chop`` bench keeps its maximum step well below the gap, and one
-       sample is rerun at half the step.
-     - Not covered yet, because the ``chop`` bench is not built.
-     - ``unbuilt:sizer:offset-model`` and
-       ``chopamp_sky130:spec:offset_chopped``
+     - The ``chop`` and ``startup`` benches step at most 0.1 ns, against a
+       least gap of 0.62 ns at ``ff_cold``, and one sample is rerun at half
+       the step.
+     - ``tests/test_chop_step.py`` reruns sample 1 of the sign-off run at
+       0.1 ns and at 0.05 ns and holds the two offsets within 10% or 30 µV.
+       They read -9.0 and -9.9 µV.
+     - ``chopamp_sky130:spec:offset_chopped``, met on the schematic only
    * - R26
      - The locked offset rows were one-sided for a signed figure.
      - ``offset_chopped`` and ``ripple_unity_gain`` held only a max, so the
@@ -409,8 +449,7 @@ Findings of the design reviews of the plan
        copied, so the magnitude is held on both sides.
      - ``signoff run`` judges mean minus 3σ and mean plus 3σ of
        ``ripple_unity_gain`` and ``offset_chopped``.
-     - ``unbuilt:sizer:offset-model``, for the raw offset that the row
-       still misses
+     - none
 
 Cases of the second review
 --------------------------
@@ -440,8 +479,9 @@ Cases of the second review
        series pair with opposite coefficients, is chosen for a low net
        coefficient. The same rule applies to rppd on ihp-sg13g2.
      - ``test_prediction_against_a_hand_iteration`` in ``tests/test_bias.py``
-       holds the card and ngspice predictions of the bias current. No bench
-       reads the current at the hot, low-passive crossings yet.
+       holds the card and ngspice predictions of the bias current, and
+       ``signoff run`` reads ``chop.idd_ua`` at both hot, low-passive
+       crossings, 203.9 µA at slow_hot_low_passives on the schematic.
      - ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
        judges at the corners ``slow_hot_low_passives`` and
        ``fast_hot_low_passives`` as well, ``unbuilt:cell:sky130A:bias_gm``,
@@ -460,8 +500,10 @@ Cases of the second review
        whatever the input duty. The ``chop`` bench drives a clock of 40% duty.
      - ``test_clock_bench_at_tt`` in ``tests/test_clock_gen.py`` asserts the
        chop duty for a ``clk`` of 40% and 60% duty, and ``signoff run`` holds
-       it at the three CI corners through the project's row ``clock_duty``.
-       The ``chop`` bench, which would show the offset, is not written.
+       it at every corner through the project's row ``clock_duty``. The
+       ``chop`` bench runs on a ``clk`` of 40% duty, and ``signoff run``
+       holds its offset through ``offset_chopped`` and
+       ``offset_chopped_nominal``.
      - ``chopamp_sky130:spec:offset_chopped``,
        ``chopamp_sky130:spec:offset_chopped_nominal``,
        ``unbuilt:cell:sky130A:clock_gen``,
@@ -477,13 +519,14 @@ Cases of the second review
        the ripple.
      - serious
      - The locked limits have since gained the stretch row
-       ``ripple_unity_gain`` (R14). The sizer is to bound the raw offset by
-       the ripple rule of A6, which is not built.
+       ``ripple_unity_gain`` (R14), and the sizer bounds the raw offset by the
+       ripple rule of A6.
      - ``signoff run`` judges mean minus 3σ and mean plus 3σ of the ``dc``
-       Monte Carlo against ``ripple_unity_gain`` and prints the row, which
-       gates nothing as a stretch row.
-     - ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:offset_chopped``
-       and ``chopamp_sg13g2:spec:*``
+       Monte Carlo against ``ripple_unity_gain``, -7 333 to +6 221 µV on the
+       schematic, which is met. The sizer predicts a raw 3σ of 7 057 µV under
+       the row's 10 000 µV, and the ``chop`` bench prints ``ripple_mv``, 0.86
+       to 1.76 mV without mismatch over the eight corners.
+     - ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``
    * - S4
      - ``offset_uv`` is measured at the macro's pins, so it leaves out the
        charge-injection error across R_s.
@@ -495,8 +538,11 @@ Cases of the second review
      - The ``chop`` and ``dc`` benches take the offset as the average
        difference between the source-side ends of the two R_s resistors, on
        nodes named apart from ``inp`` and ``inn``.
-     - Not covered yet by a test. The ``dc`` bench reads its offset between
-       ``src_p`` and ``src_n``, and the ``chop`` bench is not written.
+     - ``test_source_side_offset_counts_the_drop_across_both_source_resistors``
+       in ``tests/test_input_current.py`` runs ``dc`` and ``chop`` on the stub
+       ``tests/cases/stub_chopamp.spice``, which draws 1 µA from ``inp`` to
+       ``inn``, and holds ``offset_uv`` less ``pin_offset_uv`` to 10 mV within
+       2%.
      - ``chopamp_sky130:spec:offset_chopped``,
        ``chopamp_sky130:spec:offset_chopped_nominal`` and
        ``chopamp_sg13g2:spec:*``
@@ -557,8 +603,9 @@ The project's review of the adopted fixes
        spread and the start-up current at ff_cold.
      - ``test_resistor_share_lies_in_its_window`` in ``tests/test_bias.py``
        asserts the card drift of the sized resistor at each passives corner,
-       and ``signoff run`` reads the bias spread from the ``bias`` bench. The
-       start-up current and the crossings are not run.
+       and ``signoff run`` reads the bias spread from the ``bias`` bench and
+       the supply and start-up currents from the ``chop`` and ``startup``
+       benches at every corner, the crossings included.
      - ``chopamp_sky130:spec:startup`` and
        ``chopamp_sky130:spec:supply_current``, whose rows ``signoff run``
        judges at the corners ``slow_hot_low_passives`` and
@@ -596,8 +643,8 @@ The project's review of the adopted fixes
        current.
      - ``test_supply_current_against_simulation`` in
        ``tests/test_clock_gen.py`` holds the predicted supply current of
-       ``clock_gen`` at ff, 125 °C and 1.98 V against ngspice. The ``chop``
-       bench at that crossing is not run.
+       ``clock_gen`` at ff, 125 °C and 1.98 V against ngspice, and
+       ``signoff run`` reads ``chop.idd_ua`` at that crossing.
      - ``unbuilt:cell:sky130A:clock_gen`` and
        ``chopamp_sky130:spec:supply_current``, whose row ``signoff run``
        judges at the corner ``fast_hot_low_passives`` (ff, 1.98 V, 125 °C)
@@ -618,7 +665,8 @@ The project's review of the adopted fixes
      - ``test_supply_current_against_simulation`` in
        ``tests/test_clock_gen.py`` asserts that ``chop_en`` held low holds
        phase 1, and ``test_clock_bench_at_tt`` drops ``chop_en`` in each
-       phase. No test asserts phase 1 after a reset that falls during
+       phase. The ``chop`` bench checks phase 1 before the release of
+       ``chop_en``. No test asserts phase 1 after a reset that falls during
        chopping.
      - ``unbuilt:cell:sky130A:clock_gen``,
        ``unbuilt:cell:ihp-sg13g2:clock_gen``,
@@ -641,11 +689,14 @@ The project's review of the adopted fixes
        crossing. The ``chop`` bench prints the peak-to-peak
        output, and the β = 1 ripple is taken as twice the magnitude of
        ``dc.offset_uv``.
-     - Not covered yet, because the offset model and the ``chop`` bench are
-       not built. The ``dc`` Monte Carlo that the fix reads is run by
-       ``signoff run`` for ``ripple_unity_gain``.
-     - ``unbuilt:sizer:offset-model``, ``chopamp_sky130:spec:offset_chopped``
-       and ``chopamp_sg13g2:spec:*``
+     - ``test_window_limits_take_the_least_room_and_the_servo_ramp`` and
+       ``test_the_raw_bound_is_the_smaller_limit_in_either_order`` in
+       ``tests/test_offset.py`` hold the limits. The sizer prints them,
+       10 000 µV from the ripple row, 70 445 µV of room at ``slow_cold`` and
+       25 501 µV of servo ramp at tt. The ``chop`` bench prints ``ripple_mv``,
+       and ``signoff run`` judges ``ripple_unity_gain`` from the ``dc`` Monte
+       Carlo.
+     - ``chopamp_sky130:spec:offset_chopped`` and ``chopamp_sg13g2:spec:*``
    * - A7
      - With the kit's mismatch the source-side reading cannot be told from
        the pin reading, so a return to the pins passes every row.
@@ -658,8 +709,10 @@ The project's review of the adopted fixes
        elements with a planted DC current I between its inputs must make the
        source-side reading exceed the pin reading by 2·R_s·I, which is 200 µV
        for 20 nA.
-     - Not covered yet, because the test of the ``chop`` and ``dc`` benches
-       on that stub is not written.
+     - ``test_source_side_offset_counts_the_drop_across_both_source_resistors``
+       in ``tests/test_input_current.py`` runs ``dc`` and ``chop`` on the stub
+       ``tests/cases/stub_chopamp.spice`` with 1 µA between its inputs and
+       holds the two readings 2·R_s·I = 10 mV apart within 2%.
      - ``chopamp_sky130:spec:offset_chopped``,
        ``chopamp_sky130:spec:offset_chopped_nominal`` and
        ``chopamp_sg13g2:spec:*``
@@ -958,3 +1011,120 @@ sizing. The body-effect lookup below VSB is a one-sided difference of the
 right sign. It serves the input pair at high supply, whose VSB of 0.82 V at
 ``fast_hot_low_passives`` in the ``nodes`` bench lies past the tables' 0.8 V,
 where the headroom model reads the pair at 0.8 V.
+
+Review of the chopping changes
+------------------------------
+
+The rows below are the findings of the review of the chopping changes, which
+added the offset model and the raw-offset sizing, the ``chop`` and ``startup``
+benches, wired the output choppers to be made before broken and shortened the
+delay devices of ``clock_gen``. A reviewer who had no part in these changes
+read them and ran probes, and the rows give the fixes as they now stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 24 7 20 20 12
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - pending row
+   * - D1
+     - The shorter delay devices of ``clock_gen`` leave the gap between the
+       complements under the ``clock_gap`` row at ``ff_cold``.
+     - The ``clock`` bench at ``ff_cold`` with the delay devices at L = 0.5 µm
+       read 0.41 ns between ``ph1_b`` and ``ph2_b`` against the row's 0.5 ns,
+       while ``ph1`` and ``ph2`` kept 0.62 ns. A probe of ``clock_gen`` with
+       mismatch on and seeds 1 to 3 read 0.41 to 0.43 ns.
+     - serious
+     - The ``clock`` bench times the gap on ``ph1`` and ``ph2`` only, since
+       the complements drive the output choppers, which are made before
+       broken.
+     - ``test_bench_takes_the_least_gap`` in ``tests/test_clock_gen.py``,
+       whose stand-in cases show that a short gap between the complements no
+       longer counts, and ``clock_gap`` in ``signoff run``, which reads
+       0.621 ns at ``ff_cold`` on the schematic.
+     - ``chopamp_sky130:spec:clock_gap``, until ``clock_gen`` is laid out
+   * - D2
+     - A negative window room turns the raw bound negative, and the search
+       then favours a larger offset.
+     - ``window_limits`` and ``raw_bound``, called from Python with a room of
+       -9 mV, gave a negative bound, and the search then favoured a larger
+       offset.
+     - minor
+     - ``saa_size.sizing.offset_miss`` weighs a limit at or below zero as a
+       full miss that grows with the offset.
+     - ``test_a_closed_window_weighs_more_for_a_larger_offset`` and
+       ``test_an_offset_just_past_its_limit_weighs_little`` in
+       ``tests/test_offset.py``.
+     - none
+   * - D3
+     - A boost load at an L of its own no longer mirrors a fixed share of its
+       bias line over the corners.
+     - A probe of ``bias_gm`` with boost loads at L = 4 µm read the pfet on
+       ``vbp`` at -16.4% to +21.9% and the nfet on ``vbn`` at -15.1% to +24.2%
+       of its tt share at the corners.
+     - minor
+     - ``core.operating_point`` reads each load's current at every corner from
+       that corner's tables at the line's gate voltage, through
+       ``core.load_current_a``.
+     - No test holds the loads' currents alone. They enter the
+       ``supply_current`` row at all eight corners and the ``offset_chopped``
+       row of ``signoff run``.
+     - none
+   * - D4
+     - ``window_mv`` is set by the switching glitches at the load node.
+     - The ``chop`` bench at tt read a mean space of 487.7 mV from ``load_r``
+       to ``out``, which fell to 396.4 mV at the phase edges and stayed more
+       than 20 mV below the mean for 12.1 ns in 2 µs. At ``slow_cold`` the
+       operating point gives 210 mV and the least over time is 183.5 mV.
+     - minor
+     - None. The figure keeps the least over time, glitches included, which is
+       the stricter reading, and the raw bound's room limit at ``slow_cold``,
+       70 mV, is far from binding against the 10 mV of the ripple row.
+     - ``window_mv`` of the ``chop`` bench at every corner and
+       ``tests/test_window.py`` on the 30 samples.
+     - none
+   * - D5
+     - ``window.py`` subtracted the VDSAT of the card drift, while ngspice
+       runs its own drift.
+     - At ``slow_cold`` the sizer gives ``pcasc_r`` a VDSAT of 121.2 mV with
+       the card drift and 123.4 mV with the ngspice drift (computed).
+     - minor
+     - ``window.py`` takes the figure of the ngspice drift wherever the sizing
+       holds one.
+     - ``test_window_takes_the_smaller_margin`` in ``tests/test_window.py``,
+       whose sizing gives the two drifts different figures.
+     - none
+   * - D6
+     - The servo-ramp limit of the raw bound is for a servo that no bench has.
+     - The follower of the ``chop`` bench steps the output by ±V_OS only and
+       does not ramp (reasoned).
+     - minor
+     - Kept, since the plan names the ramp limit and it does not bind,
+       25 501 µV at tt against the 10 000 µV row.
+     - The sizer prints the three limits of the raw bound.
+     - none
+   * - D7
+     - The R25 entry named a step that the bench no longer takes.
+     - R25 gave a maximum step of 0.25 ns and a rerun at 0.125 ns, while the
+       ``chop`` bench now steps at most 0.1 ns.
+     - minor
+     - R25 names the 0.1 ns step and the rerun at 0.05 ns.
+     - ``tests/test_chop_step.py`` and the reading of this table.
+     - none
+
+Sound on review. The probes ran on the previous sizing with the new wiring,
+except where reasoned. With the output choppers wired to the wrong phase the
+servo still rails and reads 200 000 µV at tt, against 0.52 µV as wired. The
+overlap does no harm at power-up, since the ``startup`` bench at ``slow_cold``
+reads 87.2 µA against 86.7 µA before. At the release of ``chop_en`` the
+choppers are already in phase 1, and a fall of ``chop_en`` in phase 2 returns
+through one ordinary handover (reasoned). The gap of the input chopper, timed
+at 10% of the supply, is 0.62 ns at ``ff_cold`` to 1.38 ns at ``slow_cold``,
+so it never joins ``inp`` and ``inn``. The follower servo of ``chop`` is a
+fair stand-in for a unity-gain loop, and its offset carries the same
+finite-gain term.

@@ -33,21 +33,33 @@ def _chopamp(args):
     kit = Kit.from_name(args.kit)
     try:
         spec = Spec.load(args.spec)
-        result = size_chopamp(spec, kit=kit, objective=args.objective,
-                              progress=(lambda line: print(line, file=sys.stderr)) if args.verbose else None)
+        progress = (lambda line: print(line, file=sys.stderr)) if args.verbose else None
+        result = size_chopamp(spec, kit=kit, objective=args.objective, progress=progress)
+        print("\n".join(result.lines))
+        if not result.figures["crossings_met"]:
+            # the sign-off configuration holds every crossing as a corner, so a sizing of the CI corners
+            # alone is printed for its figures and not written
+            misses = "; ".join(result.verdict.misses) or result.verdict.reason
+            raise ChopampError(f"no sizing meets every crossing, and no sizing is written: {misses}")
+        if args.objective == "area":
+            # the raw-offset sizing of the same specification, sized by the same search and measured
+            # by the same footprint functions, for the area that chopping saves
+            raw = size_chopamp(spec, kit=kit, objective="raw-offset", progress=progress, start=result.choices,
+                               bias=result.bias)
+            result.figures["raw_offset_sizing"] = {
+                "area_um2": round(raw.area_um2, 1), "raw_three_sigma_uv": raw.figures["offset"]["raw_three_sigma_uv"],
+                "offset_met": raw.figures["offset_met"], "cells": raw.cells,
+            }
+            print("")
+            print("\n".join(area_comparison(result, raw, spec)))
     except (SpecError, SizingError, BiasError, ResistorError, LayoutError) as error:
         raise ChopampError(str(error)) from None
-    print("\n".join(result.lines))
-    if not result.figures["crossings_met"]:
-        # the sign-off configuration holds every crossing as a corner, so a sizing of the CI corners
-        # alone is printed for its figures and not written
-        misses = "; ".join(result.verdict.misses) or result.verdict.reason
-        raise ChopampError(f"no sizing meets every crossing, and no sizing is written: {misses}")
     out = args.out or default_path(kit)
     write_sizing(
         out, kit, f"saa-size chopamp {args.spec} --kit {kit.value} --objective {args.objective}", result.cells,
         spec=str(args.spec), area_um2=round(result.area_um2, 1),
         currents_ua={"tail": round(result.design.tail_a * 1e6, 3), "branch": round(result.design.branch_a * 1e6, 3)},
+        boost_ratio={amp: round(ratio, 6) for amp, ratio in result.design.boost_ratio.items()},
         figures=result.figures,
     )
     print(f"wrote {out}")
@@ -60,6 +72,19 @@ def _chopamp(args):
 
 class ChopampError(RuntimeError):
     pass
+
+
+def area_comparison(chopped, raw, spec):
+    """The areas of the chopped and the raw-offset sizing side by side, with the raw offset each reaches."""
+    reached = raw.figures["offset"]["raw_three_sigma_uv"]
+    held = spec.rows["raw_offset_uv"]
+    lines = [f"{'sizing':<12} {'area':>10} {'raw offset, 3 sigma':>20}",
+             f"{'chopped':<12} {chopped.area_um2:>6.0f} um2 {chopped.figures['offset']['raw_three_sigma_uv']:>17.0f} uV",
+             f"{'raw offset':<12} {raw.area_um2:>6.0f} um2 {reached:>17.0f} uV",
+             f"the raw-offset sizing takes {raw.area_um2 / chopped.area_um2:.2f} times the area of the chopped one"]
+    if not raw.figures["offset_met"]:
+        lines.append(f"the raw-offset search ends short of the {held:.0f} uV it holds, with every other row kept")
+    return lines
 
 
 def main(argv=None):
@@ -88,7 +113,9 @@ def main(argv=None):
     chopamp = commands.add_parser("chopamp", help="size every device of chopamp and write its sizing and views")
     chopamp.add_argument("spec", help="the specification, spec/chopamp.toml")
     chopamp.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
-    chopamp.add_argument("--objective", default="area", help="area, the least drawn area that meets every row")
+    chopamp.add_argument("--objective", default="area", choices=("area", "raw-offset"),
+                         help="area: the least drawn area that meets every row with chopping on, printed beside a "
+                              "raw-offset sizing; raw-offset: that sizing alone, with the raw offset held to raw_offset_uv")
     chopamp.add_argument("--out", help="the sizing to write, build/KIT/chopamp/sizing.json by default")
     chopamp.add_argument("--no-make", action="store_true", help="write the sizing only, without the views")
     chopamp.add_argument("--verbose", action="store_true", help="print each step of the search")

@@ -93,3 +93,43 @@ def supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz):
 def supply_current_a(kit, tables, sizes, load_f, vdd, point, clk_hz):
     """Average supply current of clock_gen in amperes, from the gm/ID tables."""
     return sum(supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz).values())
+
+
+def _stage_s(kit, tables, sizes, driver, pull_up, loads, load_f, vdd, point, stacked=1):
+    """Delay of one stage from half supply to half supply: its load charged by half the supply
+    through the on current of the pulling device, at the full supply on its gate."""
+    size = sizes[f"{driver}_{'p' if pull_up else 'n'}"]
+    table = tables.device(size["device"])
+    on = table.at_vgs(point, size["w_um"], size["l_um"], min(vdd, float(table.vgs[-1])),
+                      min(vdd / 2, float(table.vds[-1])), 0.0)
+    current = on.id_w * size["w_um"] * size["fingers"] / stacked
+    charge = 0.0
+    for name in loads:
+        gate = sizes[name]
+        gate_table = tables.device(gate["device"])
+        per_um = gate_charge_c_per_um(gate_table, point, gate["w_um"], gate["l_um"], vdd)
+        charge += gate["w_um"] * gate["fingers"] * per_um
+    return (charge / vdd + load_f) * (vdd / 2) / current
+
+
+def gap_s(kit, tables, sizes, load_f, vdd, point):
+    """The non-overlap gap from the fall of one phase to the rise of the other, stage by stage.
+
+    The fallen phase passes its two delay inverters, the other phase's NOR, whose pull-up is two
+    stacked devices, and that phase's two drivers, the last of which also carries the choppers.
+    Each stage's input ramps over about twice the half-swing time of the stage ahead, and a stage
+    passes half supply about half its input ramp later than it would on a step, so each stage adds
+    its own half-swing time and that of the stage ahead, starting with the fall of the phase.
+    """
+    both = ("_n", "_p")
+    stages = (
+        ("driver", False, [f"delay{s}" for s in both], load_f, 1),
+        ("delay", True, [f"delay{s}" for s in both], 0.0, 1),
+        ("delay", False, [f"logic{s}" for s in both], 0.0, 1),
+        ("logic", True, [f"driver{s}" for s in both], 0.0, 2),
+        ("driver", False, [f"driver{s}" for s in both], load_f, 1),
+        ("driver", True, [f"delay{s}" for s in both], load_f, 1),
+    )
+    steps = [_stage_s(kit, tables, sizes, driver, up, loads, extra, vdd, point, stacked)
+             for driver, up, loads, extra, stacked in stages]
+    return sum(steps[1:]) + sum(steps[:-1])

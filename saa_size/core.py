@@ -79,6 +79,8 @@ class Design:
     caps_um: dict
     tail_a: float
     branch_a: float
+    # each boost load's current over its bias line's, where its L differs from the line's
+    boost_ratio: dict = None
 
     @property
     def pair_a(self):
@@ -99,10 +101,11 @@ class Design:
             return self.sink_a
         if role in ("ncasc", "pcasc", "source", "switch_fold", "switch_load"):
             return self.branch_a
-        if role in ("nboost", "nboost_load"):
-            return self.tail_a * g["nboost_load"].width_um / g["tail"].width_um
-        if role in ("pboost", "pboost_load"):
-            return self.sink_a * g["pboost_load"].width_um / g["sink"].width_um
+        for amp, line in (("nboost", "tail"), ("pboost", "sink")):
+            if role in (amp, f"{amp}_load"):
+                if self.boost_ratio is not None:
+                    return self.current_a(line) * self.boost_ratio[amp]
+                return self.current_a(line) * g[f"{amp}_load"].width_um / g[line].width_um
         raise CoreError(f"no design current for role {role}")
 
     def supply_current_a(self):
@@ -196,6 +199,18 @@ def _vsb(kit, value):
     return _clamp(value, 0.0, 0.8 if kit is Kit.SKY130 else 0.6)
 
 
+def load_current_a(tables, point, mirror, load, line_a, load_vds):
+    """Current of a boost load at the gate voltage of its bias line, read from one point's tables.
+
+    The line's gate is set by a diode of the line's own device in the bias cell, so its VGS is
+    read at VDS = VGS for the line's current density.
+    """
+    density = line_a / mirror.width_um
+    vgs = tables.at_density(mirror.device, point, mirror.w_um, mirror.l_um, density, 0.5, 0.0).vgs
+    vgs = tables.at_density(mirror.device, point, mirror.w_um, mirror.l_um, density, vgs, 0.0).vgs
+    return tables.at_vgs(load.device, point, load.w_um, load.l_um, vgs, load_vds, 0.0).id_w * load.width_um
+
+
 def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     """Node voltages, device states and saturation margins of the core at one corner.
 
@@ -218,12 +233,20 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     def vsb_of(v):
         return _vsb(kit, v)
 
+    def boost_a(amp, line, load_vds):
+        # a load at an L of its own follows its line by the tables at this corner, not by the ratio at tt
+        if design.boost_ratio is None:
+            return current(amp)
+        return load_current_a(tables, point, groups[line], groups[f"{amp}_load"], current(line), load_vds)
+
     # boost inputs pin the folded and load nodes; their drains are refined once
     ngate, pgate = vdd / 2, vdd / 2
     for _ in range(2):
-        nboost = _state(tables, "nboost", groups["nboost"], current("nboost"), point, fit(ngate), 0.0)
+        boost_currents = {"nboost": boost_a("nboost", "tail", fit(vdd - ngate)),
+                          "pboost": boost_a("pboost", "sink", fit(pgate))}
+        nboost = _state(tables, "nboost", groups["nboost"], boost_currents["nboost"], point, fit(ngate), 0.0)
         fold = nboost.vgs
-        pboost = _state(tables, "pboost", groups["pboost"], current("pboost"), point, fit(vdd - pgate), 0.0)
+        pboost = _state(tables, "pboost", groups["pboost"], boost_currents["pboost"], point, fit(vdd - pgate), 0.0)
         load = vdd - pboost.vgs
         ncasc_r = _state(tables, "ncasc", groups["ncasc"], current("ncasc"), point, fit(out - fold), vsb_of(fold), body=True)
         ngate = fold + ncasc_r.vgs
@@ -262,9 +285,9 @@ def operating_point(kit, tables, design, corner, spec_kit, factor=1.0):
     pair.vds = tail_node - sink_node
     tail = _state(tables, "tail", groups["tail"], current("tail"), point, fit(vdd - tail_node), 0.0)
     tail.vds = vdd - tail_node
-    nboost_load = _state(tables, "nboost_load", groups["nboost_load"], current("nboost_load"), point, fit(vdd - ngate), 0.0)
+    nboost_load = _state(tables, "nboost_load", groups["nboost_load"], boost_currents["nboost"], point, fit(vdd - ngate), 0.0)
     nboost_load.vds = vdd - ngate
-    pboost_load = _state(tables, "pboost_load", groups["pboost_load"], current("pboost_load"), point, fit(pgate), 0.0)
+    pboost_load = _state(tables, "pboost_load", groups["pboost_load"], boost_currents["pboost"], point, fit(pgate), 0.0)
     pboost_load.vds = pgate
 
     devices = {

@@ -310,6 +310,20 @@ def spread_of_fingers(one, most, count, fingers):
     return math.sqrt(own / fingers + common)
 
 
+class PastFit:
+    """A mismatch model whose finger counts run on past the fit, for sizings that need more fingers."""
+
+    def __init__(self, model):
+        self.model = model
+        self.kit = model.kit
+
+    def sigma_vt_v(self, device, **sizes):
+        return self.model.sigma_vt_v(device, **sizes, past_fit=True)
+
+    def sigma_beta(self, device, **sizes):
+        return self.model.sigma_beta(device, **sizes, past_fit=True)
+
+
 class Mismatch:
     def __init__(self, kit, devices, settings, source=""):
         self.kit = kit
@@ -323,19 +337,22 @@ class Mismatch:
             raise MismatchError(f"no mismatch fit for device '{name}' of {self.kit.value}, fitted devices are {known}")
         return self.devices[name]
 
-    def sigma_vt_v(self, device, *, finger_width_um, l_um, fingers):
-        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_vt_mv") * 1e-3
+    def sigma_vt_v(self, device, *, finger_width_um, l_um, fingers, past_fit=False):
+        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_vt_mv", past_fit) * 1e-3
 
-    def sigma_beta(self, device, *, finger_width_um, l_um, fingers):
-        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_beta_percent") * 1e-2
+    def sigma_beta(self, device, *, finger_width_um, l_um, fingers, past_fit=False):
+        return self._sigma(device, finger_width_um, l_um, fingers, "sigma_beta_percent", past_fit) * 1e-2
 
-    def _sigma(self, device, finger_width_um, l_um, fingers, key):
+    def _sigma(self, device, finger_width_um, l_um, fingers, key, past_fit=False):
+        # past_fit carries the fitted fall with the finger count beyond the largest fitted count
         fit = self.device(device)
         width = _tabled_width(fit, finger_width_um)
         length = _fitted_length(fit, l_um)
         counts = fit.finger_counts
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or not counts[0] <= fingers <= counts[-1]:
-            raise MismatchError(f"the finger count of {device} must be a whole number from {counts[0]} to {counts[-1]}, got {fingers!r}")
+        most = math.inf if past_fit else counts[-1]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or not counts[0] <= fingers <= most:
+            reach = f"{counts[0]} up" if past_fit else f"{counts[0]} to {counts[-1]}"
+            raise MismatchError(f"the finger count of {device} must be a whole number from {reach}, got {fingers!r}")
         one, most = (_along_length(fit, width, length, count, key) for count in (counts[0], counts[-1]))
         return spread_of_fingers(one, most, counts[-1], fingers)
 

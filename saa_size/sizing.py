@@ -2,13 +2,16 @@ import math
 from dataclasses import dataclass, field, replace
 
 from . import boost
-from .core import ROLES, CoreError, Design, Group, loop, operating_point
+from .core import MIRRORS, ROLES, CoreError, Design, Group, load_current_a, loop, operating_point
 from .corners import CI_CORNERS, CORNERS, corner as corner_named
 from .kits import Kit
+from .mismatch import Mismatch, PastFit
+from .offset import (OffsetError, pair_coefficient, raw_bound, raw_offset, residual_offset,
+                     total_boost_coefficients, window_limits)
 from .smallsignal import NetworkError
 from .tables import TableError, Tables
 
-OBJECTIVES = ("area",)
+OBJECTIVES = ("area", "raw-offset")
 FINGER_WIDTHS_UM = (1.0, 2.0, 4.0)
 
 # gm/ID choices of each group, from strong inversion for the mirrors to weak inversion for the
@@ -56,8 +59,18 @@ INPUT_SWITCH = {"w_um": 1.0, "fingers": 1}
 # nominal drain and bulk voltages at which a group's gm/ID is turned into its finger count
 NOMINAL_BIAS = {
     "pair": (0.7, 0.5), "tail": (0.45, 0.0), "sink": (0.5, 0.0), "source": (0.35, 0.0), "ncasc": (0.4, 0.6),
-    "pcasc": (0.4, 0.4), "nboost": (0.9, 0.0), "pboost": (0.9, 0.0),
+    "pcasc": (0.4, 0.4), "nboost": (0.9, 0.0), "pboost": (0.9, 0.0), "nboost_load": (0.6, 0.0),
+    "pboost_load": (0.75, 0.0),
 }
+
+# The raw-offset sizing holds the raw offset alone to a few hundred uV, which takes devices
+# longer and wider than the chopped sizing ever needs, so it searches a larger grid. Past the
+# fit's 64 fingers the mismatch model carries its fitted fall with the finger count on.
+RAW_LONGEST_UM = 4.0
+SEARCH_TIGHTENING = 1.05
+PASSES = 8
+RAW_PASSES = 3
+RAW_MOST_FINGERS = 1024
 
 
 class SizingError(ValueError):
@@ -79,12 +92,14 @@ class Verdict:
     reason: str
     shortfall: float = 0.0
     largest: float = 0.0
+    offset_shortfall: float = 0.0
     misses: list = field(default_factory=list)
     area_um2: float = math.inf
     states: dict = field(default_factory=dict)
     loops: dict = field(default_factory=dict)
     placements: list = field(default_factory=list)
     supply: dict = field(default_factory=dict)
+    offsets: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -96,6 +111,8 @@ class Result:
     figures: dict
     verdict: Verdict
     lines: list
+    choices: dict = None
+    bias: object = None
 
     @property
     def devices(self):
@@ -115,15 +132,34 @@ def least_area(candidates):
     return best
 
 
+def offset_miss(value, most):
+    """The weight of an offset above its limit, in volts. A limit at or below zero, where the output
+    window has closed at some corner, weighs as a full miss that grows with the offset."""
+    if most <= 0:
+        return 10.0 + 1e3 * value
+    return 10 * (value / most - 1)
+
+
 def distance(verdict):
-    """How far an infeasible verdict is from feasible: its largest miss, then the sum of its misses."""
-    return (verdict.largest, verdict.shortfall)
+    """How far an infeasible verdict is from feasible: its largest miss, then the sum of its misses.
+
+    The offsets come last, so that a step which shrinks an offset by breaking another row is never
+    taken for progress. Shrinking an offset is then left to steps that keep every other row.
+    """
+    return (verdict.largest, verdict.shortfall, verdict.offset_shortfall)
 
 
 class Sizer:
-    def __init__(self, spec, kit, tables, bias=None, clock=None, area=None, progress=None):
+    def __init__(self, spec, kit, tables, bias=None, clock=None, area=None, progress=None, mismatch=None,
+                 objective="area"):
         if not isinstance(kit, Kit):
             raise SizingError(f"kit must be a Kit, got {kit!r}")
+        if objective not in OBJECTIVES:
+            raise SizingError(f"unknown objective '{objective}', known are {', '.join(OBJECTIVES)}")
+        self.objective = objective
+        self.mismatch = mismatch if mismatch is not None else Mismatch.load(kit)
+        if objective == "raw-offset":
+            self.mismatch = PastFit(self.mismatch)
         self.spec = spec
         self.kit = kit
         self.kit_spec = spec.for_kit(kit)
@@ -131,8 +167,16 @@ class Sizer:
         self.roles = ROLES[kit]
         self.bias = bias
         self.clock = clock
+        self.clock_cell = None
         self.area = area
         self.progress = progress or (lambda text: None)
+        # the first search of a sizing leaves the offsets out, see search_and_realize
+        self.hold_offsets = True
+        self.offset_tightening = 1.0
+        # the branch over half the tail, which the realized bias cell resets for the next search
+        self.branch_ratio = BRANCH_RATIO
+        # the raw-offset sizing is printed for comparison only, so its search stops sooner
+        self.passes = RAW_PASSES if objective == "raw-offset" else PASSES
         self.load_f = spec.load_pf * 1e-12
         self.evaluations = 0
 
@@ -144,11 +188,18 @@ class Sizer:
         # fault. The tail, sinks and sources do too, because the bias cell mirrors them from diodes at
         # another drain voltage, and at the minimum L the copy is off by half.
         least = 2 * minimum if role in TWICE_MINIMUM else minimum
-        return tuple(float(l) for l in table.lengths_um if least - 1e-9 <= l <= LONGEST_UM + 1e-9)
+        longest = RAW_LONGEST_UM if self.objective == "raw-offset" and role in ("pair", "sink", "source") else LONGEST_UM
+        return tuple(float(l) for l in table.lengths_um if least - 1e-9 <= l <= longest + 1e-9)
+
+    @property
+    def most_fingers(self):
+        return RAW_MOST_FINGERS if self.objective == "raw-offset" else MOST_FINGERS
 
     def options(self, role):
         if role.endswith("_current"):
             return [Choice(current_a=current) for current in BOOST_CHOICES_A]
+        if role in MIRRORS:
+            return [Choice(l_um=l) for l in self.lengths(MIRRORS[role])]
         if role in ("switch_fold", "switch_load"):
             minimum = self.kit.minimum_length_um(self.roles[role])
             return [Choice(w, minimum, fingers=n) for w in FINGER_WIDTHS_UM for n in SWITCH_FINGERS]
@@ -163,11 +214,11 @@ class Sizer:
         except TableError:
             return None
         count = max(multiple, multiple * round(current_a / (op.id_w * choice.w_um) / multiple))
-        return count if count <= MOST_FINGERS else None
+        return count if count <= self.most_fingers else None
 
     def build(self, choices, tail_a):
         """A design from a choice per group and the tail current; None where a choice cannot be met."""
-        branch_a = BRANCH_RATIO * tail_a / 2
+        branch_a = self.branch_ratio * tail_a / 2
         currents = {"pair": tail_a / 2, "tail": tail_a, "sink": tail_a / 2 + branch_a, "source": branch_a,
                     "ncasc": branch_a, "pcasc": branch_a}
         groups = {}
@@ -178,14 +229,24 @@ class Sizer:
                 return None
             groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, count)
 
-        # each boost load is one or more of the narrowest fingers of the bias line's own device at its
-        # L, which mirrors it by width, and the boost input takes the load's current
+        # Each boost load is whole fingers of the narrowest width of its bias line's device, at an L
+        # of its own, so that its mismatch can be sized apart from the line's. It sits at the line's
+        # gate voltage, so its current is read from the tables there, and the boost input takes it.
         narrowest = FINGER_WIDTHS_UM[0]
+        ratios = {}
         for amp, line in (("nboost", "tail"), ("pboost", "sink")):
             mirror = groups[line]
-            per_finger = currents[line] / mirror.width_um * narrowest
+            finger = Group(mirror.device, narrowest, choices[f"{amp}_load"].l_um, 1)
+            try:
+                per_finger = load_current_a(self.tables, "tt", mirror, finger, currents[line],
+                                            NOMINAL_BIAS[f"{amp}_load"][0])
+            except TableError:
+                return None
             load_fingers = max(1, round(choices[f"{amp}_current"].current_a / per_finger))
-            groups[f"{amp}_load"] = Group(mirror.device, narrowest, mirror.l_um, load_fingers)
+            if load_fingers > self.most_fingers:
+                return None
+            groups[f"{amp}_load"] = replace(finger, fingers=load_fingers)
+            ratios[amp] = per_finger * load_fingers / currents[line]
             count = self.fingers(amp, choices[amp], per_finger * load_fingers)
             if count is None:
                 return None
@@ -196,7 +257,7 @@ class Sizer:
         minimum = self.kit.minimum_length_um(self.roles["switch_in"])
         groups["switch_in"] = Group(self.roles["switch_in"], INPUT_SWITCH["w_um"], minimum, INPUT_SWITCH["fingers"])
         # the caps start at their least side, and place_caps sets them once the design is known
-        return Design(groups, {"ncap": LEAST_CAP_UM, "pcap": LEAST_CAP_UM}, tail_a, branch_a)
+        return Design(groups, {"ncap": LEAST_CAP_UM, "pcap": LEAST_CAP_UM}, tail_a, branch_a, boost_ratio=ratios)
 
     def factors(self, corner, design):
         """Bias current over its typical value at a corner, with the card drift and with ngspice's.
@@ -256,15 +317,17 @@ class Sizer:
         """Every predicted row at the CI corners and, unless left out, at the crossings, and the supply current.
 
         Every corner is held to the specification's saturation margin and to the gain, unity-gain and
-        phase margin rows with their margins. The boost placement and the gain margin, which tune the
-        design rather than bind it, are held at the CI corners only. Every check runs, and each miss adds
-        its shortfall, scaled so that 50 mV of headroom, a tenth of a row and a fifth of a decade of boost
-        placement weigh alike. An infeasible search follows the largest miss first and then their sum.
+        phase margin rows with their margins, and the typical corner to the offsets of the objective.
+        The boost placement and the gain margin, which tune the design rather than bind it, are held at
+        the CI corners only. Every check runs, and each miss adds its shortfall, scaled so that 50 mV of
+        headroom, a tenth of a row and a fifth of a decade of boost placement weigh alike. An infeasible
+        search follows the largest miss first, then their sum, and the offsets' misses last.
         """
         self.evaluations += 1
         rows, margins = self.spec.rows, self.spec.margins
         verdict = Verdict(True, "")
         misses = []
+        offset_misses = []
 
         def miss(reason, amount):
             misses.append((amount, reason))
@@ -310,16 +373,66 @@ class Sizer:
                 if value * 1e6 > least:
                     miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
                          10 * (value * 1e6 / least - 1))
-        except (TableError, NetworkError, CoreError) as error:
+            verdict.offsets = self.offsets(design, verdict.states, verdict.loops)
+            for row, value, most in self.offset_checks(verdict.offsets) if self.hold_offsets else []:
+                if value > most:
+                    reason = f"{row}: {value * 1e6:.0f} uV above {most * 1e6:.0f}"
+                    offset_misses.append((offset_miss(value, most), reason))
+        except (TableError, NetworkError, CoreError, OffsetError) as error:
             return Verdict(False, f"outside the tables: {error}", shortfall=math.inf, largest=math.inf)
-        if misses:
-            worst = max(misses)
-            return Verdict(False, f"{worst[1]}, and {len(misses) - 1} more" if len(misses) > 1 else worst[1],
-                           shortfall=sum(amount for amount, _ in misses), largest=worst[0],
-                           misses=[reason for _, reason in sorted(misses, reverse=True)], states=verdict.states,
-                           loops=verdict.loops, placements=verdict.placements, supply=verdict.supply)
+        if misses or offset_misses:
+            every = sorted(misses, reverse=True) + sorted(offset_misses, reverse=True)
+            worst = every[0]
+            return Verdict(False, f"{worst[1]}, and {len(every) - 1} more" if len(every) > 1 else worst[1],
+                           shortfall=sum(amount for amount, _ in misses), largest=max(misses)[0] if misses else 0.0,
+                           offset_shortfall=sum(amount for amount, _ in offset_misses),
+                           misses=[reason for _, reason in every], states=verdict.states,
+                           loops=verdict.loops, placements=verdict.placements, supply=verdict.supply,
+                           offsets=verdict.offsets)
         verdict.area_um2 = self.area_of(design)
         return verdict
+
+    def offsets(self, design, states, loops):
+        """The raw and the chopped offset at the typical corner, and the limits on the raw offset."""
+        state, figures = states[("tt", "card")], loops[("tt", "card")]
+        raw = raw_offset(self.mismatch, state)
+        f4_hz = {p.amp[:-2]: p.f4_hz for p in boost.placements(self.kit, design, state, figures,
+                                                                  self.spec.feedback_factor, self.load_f)
+                 if p.amp.endswith("_r")}
+        residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
+                                   self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3,
+                                   self.gap_s(state.corner), f4_hz, raw)
+        limits = window_limits(states, figures.ugb_hz, self.spec.chop_hz, self.spec.rows["ripple_unity_gain_uv"] * 1e-6)
+        coefficients = {"pair": pair_coefficient(state, self.spec.chop_hz),
+                        **total_boost_coefficients(state, self.spec.chop_hz, self.gap_s(state.corner), f4_hz)}
+        return {"raw": raw, "residual": residual, "limits": limits, "bound": raw_bound(limits),
+                "coefficients": coefficients, "gap_s": self.gap_s(state.corner)}
+
+    def offset_checks(self, offsets):
+        """(row, value, most) of each offset that the objective holds, in volts, with the margin taken off.
+
+        The chopped sizing holds the residual's 3 sigma and mean to offset_chopped and the raw 3 sigma
+        to the least of its limits. The raw-offset sizing holds the raw 3 sigma alone.
+        """
+        rows, ratio = self.spec.rows, self.spec.margins["offset_ratio"] * self.offset_tightening
+        raw = offsets["raw"].three_sigma_v
+        if self.objective == "raw-offset":
+            return [("raw offset (3 sigma)", raw, rows["raw_offset_uv"] * 1e-6 / ratio)]
+        residual = offsets["residual"]
+        name, bound = offsets["bound"]
+        return [
+            ("chopped offset (3 sigma)", residual.three_sigma_v, rows["offset_chopped_uv"] * 1e-6 / ratio),
+            ("chopped offset (mean)", abs(residual.mean_v), rows["offset_chopped_uv"] * 1e-6 / ratio),
+            (f"raw offset (3 sigma) against the {name}", raw, bound / ratio),
+        ]
+
+    def gap_s(self, corner):
+        """The clock generator's non-overlap gap, which is also the output choppers' overlap."""
+        # without a clock model for the supply current, the gap still comes from the fixed cell
+        if self.clock is None:
+            self.clock_cell = self.clock_cell or ClockModel(self.kit, self.tables, self.spec, CHOPPER_GATE_F)
+            return self.clock_cell.gap_s(corner)
+        return self.clock.gap_s(corner)
 
     def supply(self, design):
         """Supply current at the hot, low-passive crossings, with either drift."""
@@ -369,6 +482,8 @@ class Sizer:
             l = lengths[0] if l is None else min(lengths, key=lambda found: abs(found - l))
             choices[role] = Choice(w, l, gm_id)
         choices["nboost_current"] = choices["pboost_current"] = Choice(current_a=BOOST_CHOICES_A[1])
+        for load, line in MIRRORS.items():
+            choices[load] = Choice(l_um=choices[line].l_um)
         choices["switch_fold"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_fold"]), fingers=2)
         choices["switch_load"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_load"]), fingers=4)
         return choices
@@ -387,15 +502,20 @@ class Sizer:
             return None
         return design, self.judge(design, crossings)
 
-    def search(self, start=None, passes=8, crossings=True):
-        """Coordinate search: each group in turn takes its least-area choice that keeps every row."""
+    def search(self, start=None, passes=None, crossings=True):
+        """Coordinate search: each group in turn takes its least-area choice that keeps every row.
+
+        The raw-offset sizing may end with its offset missed and every other row kept, and then
+        returns what it reached, so that its area is still printed beside the chopped sizing's.
+        """
+        passes = passes or self.passes
         choices = dict(start or self.first_choices())
         found = self.candidate(choices, FIRST_TAIL_A, crossings)
         if found is None:
             raise SizingError("the first choices lie outside the tables")
         design, best = found
         order = ("pair", "sink", "source", "ncasc", "pcasc", "tail", "nboost", "pboost", "nboost_current",
-                 "pboost_current", "switch_fold", "switch_load")
+                 "pboost_current", "nboost_load", "pboost_load", "switch_fold", "switch_load")
         for number in range(passes):
             changed = False
             for role in order:
@@ -433,9 +553,14 @@ class Sizer:
                 self.progress(f"pass {number + 1}: {role} -> {self.describe_choice(choices[role])}, {state}")
             if not changed:
                 break
-        if not best.feasible:
+        if not best.feasible and not self.offset_alone_missed(best):
             raise SizingError(f"infeasible specification: {best.reason}")
         return choices, design, best
+
+    def offset_alone_missed(self, verdict):
+        """Whether the raw-offset sizing missed its offset and kept every other row."""
+        return (self.objective == "raw-offset" and not verdict.feasible and verdict.largest == 0
+                and verdict.shortfall == 0 and verdict.offset_shortfall > 0)
 
     @staticmethod
     def describe_choice(choice):
@@ -443,6 +568,8 @@ class Sizer:
             return f"{choice.current_a * 1e6:g} uA"
         if choice.fingers:
             return f"W {choice.w_um:g} um x {choice.fingers}, L {choice.l_um:g} um"
+        if not choice.w_um:
+            return f"L {choice.l_um:g} um"
         return f"W {choice.w_um:g} um, L {choice.l_um:g} um, gm/ID {choice.gm_id:g}"
 
 
@@ -517,6 +644,13 @@ class ClockModel:
                 self.kit, self.tables, self.cell, self.load_f, corner.supply_v(self.kit), corner.point, self.clk_hz)
         return self.cache[corner.name]
 
+    def gap_s(self, corner):
+        key = ("gap", corner.name)
+        if key not in self.cache:
+            self.cache[key] = self.module.gap_s(self.kit, self.tables, self.cell, self.load_f,
+                                                corner.supply_v(self.kit), corner.point)
+        return self.cache[key]
+
 
 def layout_area(kit, cells):
     """The drawn area of the whole macro from the layout generator's footprint functions."""
@@ -579,6 +713,8 @@ def figures(sizer, design, verdict):
         for name, drift, p in verdict.placements
     ]
 
+    found["offset"] = offset_figures(verdict.offsets)
+
     # the planted fault cuts the load cascodes to the device minimum where gain binds
     corner = corner_named(found["gain_db"]["corner"])
     drift = found["gain_db"]["drift"]
@@ -592,8 +728,30 @@ def figures(sizer, design, verdict):
     return found
 
 
+def offset_figures(offsets):
+    """The offset predictions at the typical corner in uV, term by term, with the raw-offset limits."""
+    raw, residual = offsets["raw"], offsets["residual"]
+    name, bound = offsets["bound"]
+    return {
+        "raw_sigma_uv": raw.sigma_v * 1e6,
+        "raw_three_sigma_uv": raw.three_sigma_v * 1e6,
+        "raw_linear_uv": raw.linear_v * 1e6,
+        "raw_terms_uv": {term.name: term.sigma_v * 1e6 for term in raw.terms},
+        "chopped_three_sigma_uv": residual.three_sigma_v * 1e6,
+        "chopped_sigma_uv": residual.sigma_v * 1e6,
+        "chopped_mean_uv": residual.mean_v * 1e6,
+        "chopped_terms_uv": {term.name: (term.mean_v if term.name == "finite gain" else term.sigma_v) * 1e6
+                             for term in residual.terms},
+        "raw_limits_uv": {limit: value * 1e6 for limit, value in offsets["limits"].items()},
+        "raw_bound": {"name": name, "value_uv": bound * 1e6},
+        "coefficients": offsets["coefficients"],
+        "gap_ns": offsets["gap_s"] * 1e9,
+    }
+
+
 def report(sizer, design, verdict, found, area, crossings_met):
-    lines = [f"chopamp on {sizer.kit.value}, sized for least area ({sizer.evaluations} candidates judged)", ""]
+    aim = "least area" if sizer.objective == "area" else "least area at a raw offset of its own"
+    lines = [f"chopamp on {sizer.kit.value}, sized for {aim} ({sizer.evaluations} candidates judged)", ""]
     lines.append(f"{'group':<12} {'device':<14} {'finger W':>8} {'L':>6} {'fingers':>7} {'current':>9} {'gm/ID':>6}")
     state = verdict.states[("tt", "card")]
     gm_id = {name.rsplit("_", 1)[0] if name.endswith(("_l", "_r")) else name: d.gm_id for name, d in state.devices.items()}
@@ -626,6 +784,16 @@ def report(sizer, design, verdict, found, area, crossings_met):
         lines.append(f"  {name:<24} {h['margin_v'] * 1e3:6.0f} mV at {h['node']}")
     if not crossings_met:
         lines.append("  no sizing met every crossing, so the CI corners alone were held and the crossings stay listed")
+    o = found["offset"]
+    lines.append("")
+    lines.append("input offset at tt, 1 sigma of each term")
+    lines.append("  raw: " + ", ".join(f"{name} {value:.0f} uV" for name, value in o["raw_terms_uv"].items()))
+    lines.append(f"  raw sigma {o['raw_sigma_uv']:.0f} uV (root-sum-square), linear sum {o['raw_linear_uv']:.0f} uV "
+                 f"(an upper bound only), 3 sigma {o['raw_three_sigma_uv']:.0f} uV")
+    lines.append("  raw 3 sigma limits: " + ", ".join(f"{name} {value:.0f} uV" for name, value in o["raw_limits_uv"].items())
+                 + f"; the {o['raw_bound']['name']} binds")
+    lines.append("  chopped: " + ", ".join(f"{name} {value:.1f} uV" for name, value in o["chopped_terms_uv"].items()))
+    lines.append(f"  chopped 3 sigma {o['chopped_three_sigma_uv']:.0f} uV, mean {o['chopped_mean_uv']:.1f} uV")
     f = found["faulted_gain_db"]
     lines.append("")
     lines.append(f"gain with the load cascodes cut to L = {f['l_um']:g} um: {f['value']:.1f} dB at {f['corner']}, "
@@ -685,29 +853,50 @@ def realize(sizer, design, verdict, crossings=True):
     return realized, verdict
 
 
-def search_and_realize(sizer, crossings):
+def search_and_realize(sizer, crossings, start=None):
     """A search and the bias cell of its result, repeated on the new cell's corner factors until it holds."""
-    choices = None
+    choices = start
     for _ in range(3):
-        choices, design, verdict = sizer.search(start=choices, crossings=crossings)
+        if choices is None:
+            # The offsets are left out until every other row holds, because from the first choices a
+            # search led by the largest miss trades every other row away against the raw offset.
+            sizer.hold_offsets = False
+            try:
+                choices, _, _ = sizer.search(crossings=crossings)
+            finally:
+                sizer.hold_offsets = True
+            sizer.progress("every row but the offsets held, the offsets are held from here")
+        # The bias cell's whole diode fingers move the realized currents by a few percent from the
+        # searched ones, and the offsets with them, so the search holds the offsets 5% tighter.
+        sizer.offset_tightening = SEARCH_TIGHTENING
+        try:
+            choices, design, verdict = sizer.search(start=choices, crossings=crossings)
+        finally:
+            sizer.offset_tightening = 1.0
         searched = design
         design, verdict = realize(sizer, design, verdict, crossings)
         sizer.progress(f"bias cell sized: tail {searched.tail_a * 1e6:.1f} -> {design.tail_a * 1e6:.1f} uA, branch "
                        f"{searched.branch_a * 1e6:.1f} -> {design.branch_a * 1e6:.1f} uA, {verdict.reason or 'every row kept'}")
-        if verdict.feasible:
+        if verdict.feasible or sizer.offset_alone_missed(verdict):
             return choices, design, verdict
+        # the next search takes the branch current that this bias cell's mirrors gave
+        sizer.branch_ratio = 2 * design.branch_a / design.tail_a
     raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
 
 
 def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=None, bias=None, clock=None,
-                 area=None):
-    """Size every device of chopamp for least area; returns the devices, the predicted figures and the area."""
+                 area=None, mismatch=None, start=None):
+    """Size every device of chopamp for least area; returns the devices, the predicted figures and the area.
+
+    start, the choices of an earlier sizing, lets the search begin there instead of the first choices.
+    """
     if objective not in OBJECTIVES:
         raise SizingError(f"unknown objective '{objective}', known are {', '.join(OBJECTIVES)}")
     if not isinstance(kit, Kit):
         raise SizingError(f"kit must be a Kit, got {kit!r}")
     tables = tables if tables is not None else Tables.load(kit)
-    sizer = Sizer(spec, kit, tables, bias=bias, clock=clock, area=area or layout_area, progress=progress)
+    sizer = Sizer(spec, kit, tables, bias=bias, clock=clock, area=area or layout_area, progress=progress,
+                  mismatch=mismatch, objective=objective)
     if sizer.clock is None:
         sizer.clock = ClockModel(kit, tables, spec, CHOPPER_GATE_F)
     if sizer.bias is None:
@@ -720,18 +909,30 @@ def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=N
     # corners alone, and the crossings are reported with their figures and listed.
     crossings_met = True
     first_bias = sizer.bias
+    if objective == "raw-offset" and start is not None:
+        # Started from a chopped sizing, the raw-offset search keeps that sizing's bias cell and
+        # currents, because it is printed for its area alone, and a new bias cell per search
+        # would only repeat the search.
+        choices, design, verdict = sizer.search(start=start, crossings=True)
+        return finish(sizer, choices, design, verdict, True)
     try:
-        choices, design, verdict = search_and_realize(sizer, crossings=True)
+        choices, design, verdict = search_and_realize(sizer, crossings=True, start=start)
     except SizingError as error:
         sizer.progress(f"crossings not met by any sizing found: {error}")
         crossings_met = False
-        sizer.bias = first_bias
-        choices, design, verdict = search_and_realize(sizer, crossings=False)
+        sizer.bias, sizer.branch_ratio = first_bias, BRANCH_RATIO
+        choices, design, verdict = search_and_realize(sizer, crossings=False, start=start)
         verdict = sizer.judge(design, crossings=True)
 
+    return finish(sizer, choices, design, verdict, crossings_met)
+
+
+def finish(sizer, choices, design, verdict, crossings_met):
+    """The result of a sized design: its cells, predicted figures, area and report."""
     cells = sizer.cells(design)
     found = figures(sizer, design, verdict)
     found["crossings_met"] = crossings_met
+    found["offset_met"] = not sizer.offset_alone_missed(verdict)
     total = sizer.area_of(design)
     lines = report(sizer, design, verdict, found, total, crossings_met) + sizer.bias.notes
-    return Result(kit, design, cells, total, found, verdict, lines)
+    return Result(sizer.kit, design, cells, total, found, verdict, lines, choices, sizer.bias)

@@ -29,6 +29,9 @@ ROWS = {
     "gain_margin_db": (0.0, 100.0),
     "supply_current_ua": (0.1, 100000.0),
     "area_um2": (1.0, 1e8),
+    "offset_chopped_uv": (0.1, 1e6),
+    "ripple_unity_gain_uv": (0.1, 1e6),
+    "raw_offset_uv": (0.1, 1e6),
 }
 MARGINS = {
     "gain_db": (0.0, 40.0),
@@ -38,6 +41,7 @@ MARGINS = {
     "supply_current_ratio": (1.0, 10.0),
     "saturation_v": (0.0, 1.0),
     "window_v": (0.0, 1.0),
+    "offset_ratio": (1.0, 10.0),
 }
 
 

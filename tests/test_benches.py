@@ -19,7 +19,7 @@ INSTANCE = "Xdut vdd vss inp inn out clk chop_en chopamp"
 FIGURES = {
     "ac": {"gain_db", "ugb_mhz", "pm_deg", "gm_db", "vout_v"},
     "psrr": {"psrr_db"},
-    "dc": {"offset_uv"},
+    "dc": {"offset_uv", "pin_offset_uv"},
 }
 
 # the feedback RC of the ac and psrr benches
@@ -209,10 +209,12 @@ def test_psrr_is_the_input_gain_over_the_supply_gain(tmp_path):
 
 @pytest.mark.parametrize("offset_v", [1e-3, -1e-3, 0.0])
 def test_dc_offset_opposes_a_planted_offset(tmp_path, offset_v):
-    # The model adds offset_v to inp, so the sources must supply -offset_v to hold the output.
+    # The model adds offset_v to inp, so the sources must supply -offset_v to hold the output. It
+    # draws no input current, so the pins read the same.
     code, text = run_model("dc", tmp_path, offset_v=offset_v)
     assert code == 0, text[-3000:]
-    assert printed(text) == {"offset_uv": pytest.approx(-1e6 * offset_v, abs=0.01)}
+    expected = pytest.approx(-1e6 * offset_v, abs=0.01)
+    assert printed(text) == {"offset_uv": expected, "pin_offset_uv": expected}
 
 
 def test_dc_loop_of_the_wrong_sign_rails(tmp_path):

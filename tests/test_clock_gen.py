@@ -257,14 +257,16 @@ def stand_in(gap12, gap21, gap12_b, gap21_b, phase2_ns=None):
     return "\n".join(lines) + "\n"
 
 
+# The complements drive the output choppers, which are made before broken, so their gaps and
+# overlaps are left to the offset benches and only ph1 and ph2 count here.
 @pytest.mark.parametrize("gaps, least", [
     ((0.6, 1.5, 1.0, 1.2), 0.6),
     ((1.5, 0.6, 1.0, 1.2), 0.6),
-    ((1.5, 1.5, 1.2, 0.4), 0.4),
-    ((1.5, 1.5, 0.4, 1.2), 0.4),
+    ((1.5, 1.4, 1.2, 0.4), 1.4),
+    ((1.4, 1.5, 0.4, 1.2), 1.4),
     ((0.05, 1.5, 1.0, 1.2), 0.05),
     ((-0.5, 1.5, 1.0, 1.2), -0.5),
-    ((1.5, 1.5, 1.0, -0.3), -0.3),
+    ((1.5, 1.5, 1.0, -0.3), 1.5),
 ])
 def test_bench_takes_the_least_gap(tmp_path, gaps, least):
     text = output(tmp_path, wrapped_bench(stand_in(*gaps)))

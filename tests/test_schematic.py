@@ -92,10 +92,11 @@ def test_output_choppers_take_the_phase_of_the_input_chopper():
     top_core = connections("chopamp", "folded_cascode")
     fold = connections("folded_cascode", "chopper_fold")
     load = connections("folded_cascode", "chopper_load")
-    # a core port carries the top net of the same name, so the phases meet by name
+    # A core port carries the top net of the same name, so the phases meet by name. The output
+    # choppers take the complement of the other phase, which asserts their switches through the gaps.
     assert (top_in["ph1"], top_in["ph2"]) == (top_core["ph1"], top_core["ph2"])
-    assert (fold["ph1"], fold["ph2"]) == ("ph1", "ph2")
-    assert (load["ph1_b"], load["ph2_b"]) == ("ph1_b", "ph2_b")
+    assert (fold["ph1"], fold["ph2"]) == ("ph2_b", "ph1_b")
+    assert (load["ph1_b"], load["ph2_b"]) == ("ph2", "ph1")
     clock = connections("chopamp", "clock_gen")
     for phase in ("ph1", "ph2", "ph1_b", "ph2_b"):
         assert clock[phase] == top_core[phase]

@@ -91,7 +91,7 @@ def test_headroom_rejection_names_its_node(sizer, first):
     design = sizer.build(starved, 48e-6)
     verdict = sizer.judge(sizer.place_caps(design), crossings=False)
     assert not verdict.feasible
-    assert "headroom at" in verdict.reason and "mirror gate" in verdict.reason
+    assert any(miss.startswith("headroom at") and "mirror gate" in miss for miss in verdict.misses), verdict.misses
 
 
 def test_gain_against_hand_calculation(sizer, first):
@@ -215,7 +215,7 @@ def sized():
         groups[role] = Group(**cells[cell])
     caps = {name: cells["folded_cascode"][name]["w_um"] for name in ("ncap", "pcap")}
     currents = written["currents_ua"]
-    design = Design(groups, caps, currents["tail"] * 1e-6, currents["branch"] * 1e-6)
+    design = Design(groups, caps, currents["tail"] * 1e-6, currents["branch"] * 1e-6, boost_ratio=written["boost_ratio"])
     sizer = Sizer(spec, Kit.SKY130, tables, bias=BiasModel(Kit.SKY130, tables, cells["bias_gm"]),
                   clock=ClockModel(Kit.SKY130, tables, spec, CHOPPER_GATE_F), area=layout_area)
     return sizer, design, written
@@ -284,3 +284,27 @@ def test_cli_writes_no_sizing_that_misses_a_crossing(tmp_path, monkeypatch, caps
     assert status == 1
     assert not out.exists()
     assert f"no sizing meets every crossing, and no sizing is written: {miss}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("met", [True, False])
+def test_area_comparison_prints_both_areas(met):
+    from types import SimpleNamespace
+
+    from saa_size.cli import area_comparison
+
+    chopped = SimpleNamespace(area_um2=9693.0, figures={"offset": {"raw_three_sigma_uv": 7057.0}})
+    raw = SimpleNamespace(area_um2=51696.0, figures={"offset": {"raw_three_sigma_uv": 4371.0}, "offset_met": met})
+    lines = area_comparison(chopped, raw, Spec.load(SPEC))
+    assert lines[1].split() == ["chopped", "9693", "um2", "7057", "uV"]
+    assert lines[2].split() == ["raw", "offset", "51696", "um2", "4371", "uV"]
+    assert lines[3] == "the raw-offset sizing takes 5.33 times the area of the chopped one"
+    assert ("ends short of the 500 uV" in lines[-1]) is not met
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:raw-offset-sizing in signoff/pending")
+def test_the_raw_offset_sizing_meets_its_offset():
+    written = json.loads(SIZING.read_text())["figures"]["raw_offset_sizing"]
+    held = Spec.load(SPEC).rows["raw_offset_uv"]
+    print(f"raw-offset sizing: {written['raw_three_sigma_uv']:.0f} uV at 3 sigma against {held:.0f} uV, "
+          f"{written['area_um2']:.0f} um2")
+    assert written["offset_met"] and written["raw_three_sigma_uv"] <= held

@@ -35,7 +35,8 @@ def test_committed_spec_loads():
     assert spec.feedback_factor == 1.0
     assert spec.chop_hz == 4e6
     assert spec.rows == {"gain_db": 75.0, "ugb_mhz": 20.0, "phase_margin_deg": 60.0, "gain_margin_db": 10.0,
-                         "supply_current_ua": 250.0, "area_um2": 25000.0}
+                         "supply_current_ua": 250.0, "area_um2": 25000.0, "offset_chopped_uv": 500.0,
+                         "ripple_unity_gain_uv": 10000.0, "raw_offset_uv": 500.0}
 
 
 def test_rows_repeat_the_locked_limits():
@@ -50,6 +51,8 @@ def test_rows_repeat_the_locked_limits():
     assert spec.rows["gain_margin_db"] == rows["gain_margin"]["min"]
     assert spec.rows["supply_current_ua"] == rows["supply_current"]["max"]
     assert spec.rows["area_um2"] == rows["area"]["max"]
+    assert spec.rows["offset_chopped_uv"] == rows["offset_chopped"]["max"] == -rows["offset_chopped"]["min"]
+    assert spec.rows["ripple_unity_gain_uv"] == rows["ripple_unity_gain"]["max"]
 
 
 @pytest.mark.parametrize("key", ["load_pf", "clk_mhz", "gain_db", "saturation_v", "output_fraction"])

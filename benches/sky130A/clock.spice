@@ -26,8 +26,11 @@ cph2_b ph2_b vss 100f
 .control
 set least_gap = 1e3
 set worst_duty = 50
-set phases = ( on1 on2 on1_b on2_b )
-set others = ( on2 on1 on2_b on1_b )
+* Only ph1 and ph2 must never be on together, since they drive the input chopper. The output
+* choppers take ph1_b, ph2_b and ph1, ph2 the other way round, and are meant to be made before
+* broken.
+set phases = ( on1 on2 )
+set others = ( on2 on1 )
 
 * The enable is released at 150 ns, so phase 2 starts on the clk edges at 385, 635 and 885 ns.
 * chop_en then falls in the middle of phase 1, in the middle of phase 2, and around the edge at
@@ -49,8 +52,6 @@ foreach duty 0.4 0.6
     let supply = v(vdd)
     let on1 = v(ph1)/supply - 0.1
     let on2 = v(ph2)/supply - 0.1
-    let on1_b = 0.9 - v(ph1_b)/supply
-    let on2_b = 0.9 - v(ph2_b)/supply
     let mid1 = v(ph1)/supply - 0.5
     let mid2 = v(ph2)/supply - 0.5
 
@@ -58,7 +59,7 @@ foreach duty 0.4 0.6
     let points = length(time)
     let start = time[0,points-2]
     let finish = time[1,points-1]
-    foreach level on1 on2 on1_b on2_b mid1 mid2
+    foreach level on1 on2 mid1 mid2
       let signal = $level
       let low = signal[0,points-2]
       let high = signal[1,points-1]
@@ -75,7 +76,7 @@ foreach duty 0.4 0.6
     let settled = 150e-9
     let gaps = 1e3
     let handovers = 0
-    foreach pair 1 2 3 4
+    foreach pair 1 2
       let turning_on = rise_$phases[$pair]
       let turning_off = fall_$phases[$pair]
       let other_on = rise_$others[$pair]
@@ -102,7 +103,7 @@ foreach duty 0.4 0.6
     end
 
     * both phases on at a sample with no turn-on to show it, as in a state held from the start
-    let both = (on1 gt 0 and on2 gt 0) or (on1_b gt 0 and on2_b gt 0)
+    let both = on1 gt 0 and on2 gt 0
     let both = both and time gt settled
     let overlap = mean(both[1,points-1] * (finish - start)) * (points - 1)
     if overlap gt 0 and gaps gt 0

@@ -45,7 +45,9 @@ let out_v = v(out)
 let servo_v = v(src_n)
 echo "output $&out_v V, servo $&servo_v V"
 let offset_uv = 1e6 * (v(src_p) - v(src_n))
+let pin_offset_uv = 1e6 * (v(inp) - v(inn))
 echo "offset_uv = $&offset_uv"
+echo "pin_offset_uv = $&pin_offset_uv"
 quit
 .endc
 .end

@@ -17,13 +17,15 @@ GROUPS = {
 }
 
 # pfet_01v8 stays at 0.25 um or longer, because at 0.15 um it leaks about 0.2 uA per um of width
-# at ff and 125 C, as much in all as the whole cell draws in switching
+# at ff and 125 C, as much in all as the whole cell draws in switching. The delay devices set the
+# non-overlap gap, which is also the time for which the output choppers short their two nodes, so
+# they are as short as keeps the gap above the clock_gap row at the fast corners.
 _SIZES = {
     Kit.SKY130: {
         "logic_n": {"device": "nfet_01v8", "w_um": 1.0, "l_um": 0.15, "fingers": 1},
         "logic_p": {"device": "pfet_01v8", "w_um": 1.0, "l_um": 0.25, "fingers": 1},
-        "delay_n": {"device": "nfet_01v8", "w_um": 1.0, "l_um": 1.4, "fingers": 1},
-        "delay_p": {"device": "pfet_01v8", "w_um": 1.0, "l_um": 1.4, "fingers": 1},
+        "delay_n": {"device": "nfet_01v8", "w_um": 1.0, "l_um": 0.5, "fingers": 1},
+        "delay_p": {"device": "pfet_01v8", "w_um": 1.0, "l_um": 0.5, "fingers": 1},
         "driver_n": {"device": "nfet_01v8", "w_um": 1.0, "l_um": 0.15, "fingers": 2},
         "driver_p": {"device": "pfet_01v8", "w_um": 2.0, "l_um": 0.25, "fingers": 2},
     },

@@ -53,10 +53,14 @@ def schematic(kit, sizes):
             devices.append(Capacitor(f"{name}_{side}", kit=kit, device=found["device"], top=_side(top, side),
                                      bottom=bottom, w_um=found["w_um"], l_um=found["l_um"], role=name))
 
-    # the pair drains join the sinks, and both choppers sit between those and the cascodes
+    # The pair drains join the sinks, and both choppers sit between those and the cascodes. These
+    # choppers carry the sinks' and the sources' bias current, so they are made before broken: each
+    # switch of phase 1 is held by the complement of phase 2, which stays asserted through both
+    # non-overlap gaps, and likewise for phase 2. Broken before made, the sinks and sources lost
+    # their path in every gap, and the chopped offset reached 2.4 to 4.2 mV at the fast, hot crossings.
     instances = (
         Instance("pair", "input_pair", ("gate_p", "gate_n", "sink_l", "sink_r", "tail", "vdd", "vss")),
-        Instance("fold", "chopper_fold", ("sink_l", "sink_r", "fold_l", "fold_r", "ph1", "ph2", "vss")),
-        Instance("load", "chopper_load", ("source_l", "source_r", "load_l", "load_r", "ph1_b", "ph2_b", "vdd")),
+        Instance("fold", "chopper_fold", ("sink_l", "sink_r", "fold_l", "fold_r", "ph2_b", "ph1_b", "vss")),
+        Instance("load", "chopper_load", ("source_l", "source_r", "load_l", "load_r", "ph2", "ph1", "vdd")),
     )
     return Cell("folded_cascode", PORTS, devices=tuple(devices), instances=instances)

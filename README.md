@@ -11,7 +11,7 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, the first co
     make install chopamp
     make test
 
-`make test` first builds, through its make prerequisites, what the tests read and is not built yet: the venv, the gm/ID tables and mismatch fits of both kits, and the sizing with its views.
+`make test` first builds, through its make prerequisites, what the tests read and is not built yet: the venv, the gm/ID tables and mismatch fits of both kits, the sizing with its views, and the sign-off run, which it repeats when the sizing is newer than the run's report.
 
 `make install` makes a venv in `.venv` with the pinned packages of `requirements.txt` (gdstk, numpy, matplotlib and pytest, all from PyPI) and installs the project into it in editable mode, which puts the `saa-size` command in `.venv/bin`. It does so again only when `requirements.txt` or `pyproject.toml` is newer than that command.
 
@@ -29,14 +29,14 @@ On a fresh machine with the tools below on PATH and `PDK_ROOT` set, the first co
 
 ## The amplifier
 
-The PMOS input pair drives the folded nodes, where its drain currents join the NMOS sinks. Each side then passes through an NMOS cascode and a PMOS cascode to the output, and the PMOS sources form a mirror whose gate is the left cascodes' drain. The right cascodes' drain is the output. Each of the four cascodes has its own common-source boost amp, which senses the cascode's source node and drives its gate, with a MIM capacitor on the boost amp's output. Three choppers carry the signal across the input pair, the sinks and the PMOS sources: `chopper_in` at the inputs, `chopper_fold` between the sinks and the NMOS cascodes, and `chopper_load` between the PMOS sources and the PMOS cascodes. All three take the same phases from `clock_gen`.
+The PMOS input pair drives the folded nodes, where its drain currents join the NMOS sinks. Each side then passes through an NMOS cascode and a PMOS cascode to the output, and the PMOS sources form a mirror whose gate is the left cascodes' drain. The right cascodes' drain is the output. Each of the four cascodes has its own common-source boost amp, which senses the cascode's source node and drives its gate, with a MIM capacitor on the boost amp's output. Three choppers carry the signal across the input pair, the sinks and the PMOS sources: `chopper_in` at the inputs, `chopper_fold` between the sinks and the NMOS cascodes, and `chopper_load` between the PMOS sources and the PMOS cascodes. `clock_gen` drives the input chopper with `ph1` and `ph2` and the two output choppers with the complements, so that the output choppers are made before broken (see Output choppers).
 
 On sky130A the input pair, the tail and the PMOS sources are pfet_01v8, the sinks and NMOS cascodes nfet_01v8, and the PMOS cascodes, both boost inputs and the `chopper_load` switches LVT devices. The load node's window lies between the saturation of the sources and that of the diode-side PMOS cascode, whose drain is the sources' gate, and is the sources' VSG less both saturation voltages and the drop of the load switches. In the gm/ID tables, one 4 µm finger of pfet_01v8_lvt at L = 1 µm has a threshold of 0.15 V at ff and 125 °C and 0.67 V at ss and -40 °C. With pfet_01v8_lvt sources the window closed at ff, 125 °C and 1.62 V. An operating point of the sizing of commit d003409 there read the sources' VSG as 486 mV, their VDSAT as 297 mV and that of the diode-side cascode as 152 mV, against a load switch drop of 27 mV, and the `ac` bench lost 10 dB of gain. pfet_01v8 at the same L holds its threshold between 0.78 and 1.13 V over those points and the tabled finger widths, which leaves that window wide, and the sizer then meets the slow, cold crossing by the density of the sources and the NMOS boost input.
 
 | cell | ports | contents |
 |---|---|---|
 | `chopamp` | `vdd vss inp inn out clk chop_en` | the top cell, with `clock_gen`, `bias_gm`, `chopper_in` and `folded_cascode` |
-| `folded_cascode` | `gate_p gate_n out ph1 ph2 ph1_b ph2_b vbn vbp vdd vss` | tail, input pair, sinks, NMOS and PMOS cascodes, PMOS sources, four boost amps with their loads and capacitors, `chopper_fold` and `chopper_load` |
+| `folded_cascode` | `gate_p gate_n out ph1 ph2 ph1_b ph2_b vbn vbp vdd vss` | tail, input pair, sinks, NMOS and PMOS cascodes, PMOS sources, four boost amps with their loads and capacitors, `chopper_fold` on `ph2_b` and `ph1_b`, `chopper_load` on `ph2` and `ph1` |
 | `input_pair` | `inp inn drain_p drain_n tail vdd vss` | two pfet_01v8 devices in two mirrored ABBA rows with a dummy finger at each row end, in an n-well with an n-tap guard ring at `vdd` and a p-tap ring at `vss` |
 | `chopper_in` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, `inp` to `outp` and `inn` to `outn` on `ph1`, `inp` to `outn` and `inn` to `outp` on `ph2` |
 | `chopper_fold` | `inp inn outp outn ph1 ph2 vss` | four nfet_01v8 switches, wired as `chopper_in` |
@@ -44,9 +44,34 @@ On sky130A the input pair, the tail and the PMOS sources are pfet_01v8, the sink
 | `clock_gen` | `clk chop_en ph1 ph1_b ph2 ph2_b vdd vss` | a synchronizer of `chop_en`, a divider by two with `chop_en` as its synchronous reset, and a non-overlap generator |
 | `bias_gm` | `vbn vbp vdd vss` | constant-gm bias with start-up, its resistor res_xhigh_po in series with res_high_po |
 
-`vbn` is the gate of the NMOS sinks and `vbp` that of the PMOS tail. The boost loads are fingers of the same devices at the same L, so every current of the core is a mirror of the bias cell. `ph1` high closes the straight switches and `ph2` high the crossed ones. With `chop_en` low, the divider is reset on the next `clk` edges and every chopper holds phase 1.
+`vbn` is the gate of the NMOS sinks and `vbp` that of the PMOS tail. The NMOS boost loads are pfet_01v8 on `vbp` and the PMOS boost loads nfet_01v8 on `vbn`, so every current of the core is a mirror of the bias cell. The boost loads take an L of their own, and at its own L a load does not mirror a fixed share of its line over the corners, so the sizer reads each load's current from that corner's tables at the line's gate voltage. In `chopper_in`, `ph1` high closes the straight switches and `ph2` high the crossed ones. In the output choppers the straight switches are closed while `ph2` is low and the crossed ones while `ph1` is low, so both sets conduct through each gap between the phases. With `chop_en` low, the divider is reset on the next `clk` edges and every chopper holds phase 1.
 
 `drain_p` is the drain of the input device whose gate is `inp`, and `drain_n` that of the device on `inn`. The input pair's first row is ABBA and its second row BAAB, so that both devices share one centroid. Both drawn cells are drawn so that a half turn about the cell center maps the layout onto itself with the two halves of the differential signal exchanged. `tests/test_symmetry.py` extracts both cells with `signoff extract` and fails where the wiring capacitance between two nets differs by more than 2% from that of their image, so the tests need the views built first.
+
+### Output choppers
+
+The output choppers carry the bias current of the sinks and of the PMOS sources, so they are made before broken. Broken before made, as they were first built, the sinks and sources lost their path in every gap between the phases. In the `chop` bench without mismatch on the previous sizing, the folded node then dipped from 0.36 V to 0.09 V and the mirror gate swung from 1.24 V to 0.32 V at each phase change, and the chopped offset read 2 370 µV at fast_hot_low_supply and 4 235 µV at fast_hot_low_passives.
+
+With ideal phase sources in place of `clock_gen`, the same bench at fast_hot_low_passives read:
+
+| gap between the phases | broken before made | made before broken |
+|---|---|---|
+| 2 ns | 4 360 µV | not run |
+| 1 ns | 661 µV | 30 µV |
+| 0.5 ns | 24 µV | not run |
+| 0.3 ns | -11 µV | -26 µV |
+
+With `clock_gen` itself, made before broken read 41 µV there. The gap of `clock_gen` is also the time for which both sets of output switches conduct. Its delay devices were shortened from L = 1.4 µm to 0.5 µm, which puts the gap at 0.62 ns at ff_cold, 0.88 ns at tt and 1.37 ns at slow_cold in the `clock` bench of `signoff run signoff/chopamp_sky130.toml`. With that short gap, the previous sizing read in the `chop` bench without mismatch:
+
+| corner | made before broken | broken before made |
+|---|---|---|
+| tt | 0.5 µV | -8 µV |
+| fast_hot_low_passives | -24 µV | 60 µV |
+| fast_hot_low_supply | -5 µV | 125 µV |
+| slow_hot_low_passives | -5 µV | 33 µV |
+| ss_hot | -4 µV | -11 µV |
+
+The overlap carries more of the boost amps' offset to the output. Per volt of offset at a boost input, the chopped offset rises 1.2 times for the NMOS boost and 1.3 times for the PMOS boost with the short gap, and 1.8 to 1.9 times with the long one. The overlap term of the residual model covers this (see Offset model). Since the complements now overlap by design, the `clock` bench times the gap on `ph1` and `ph2` only.
 
 ## Sizing
 
@@ -54,7 +79,7 @@ On sky130A the input pair, the tail and the PMOS sources are pfet_01v8, the sink
 
 `spec/chopamp.toml` holds the load, the `clk` frequency, the source resistance of the benches, the feedback factor β, and for each kit the supply, the input common mode and the output level as a fraction of the supply. It also repeats the rows that the sizer predicts itself (gain, unity-gain frequency, phase margin, gain margin, supply current and area) with the margin by which each prediction must clear its row. `Spec.load` fails with a message that names any field that is missing, unknown, not a number or out of its range.
 
-Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. Choices that would need more than 64 fingers are not tried.
+Every device is a tabled finger width times a finger count. The search runs over the finger width, L and gm/ID of each device group on the tt tables, and over the current of each boost amp. It starts from a middle choice of every group and then, group by group, takes the choice of least drawn area that keeps every predicted row, until a whole pass changes nothing. The tail current of each candidate is set so that the slowest predicted unity-gain frequency meets its row with margin. In the chopped sizing, choices that would need more than 64 fingers are not tried.
 
 The L of the load cascodes, the tail, the sinks and the PMOS sources starts at twice the device minimum, or at the next tabled L above it. For the load cascodes this makes a cut to the minimum a real fault. The tail and the sinks are mirrored by the bias cell from diodes at another drain voltage, and at the minimum L that copy was off by half. A tail at L = 0.15 µm gave its mirror in the bias cell 1.5 times the diode's current. The sources take the same floor, which keeps their channel-length modulation, and so the mirror's gain error, low.
 
@@ -67,6 +92,7 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 | boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6 but never smaller than the gate capacitance of the cascode it drives, and β·f5 < f4 < f6 held |
 | bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core, and the worse of the two is held against each row |
 | supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
+| offset | the raw and the chopped offset at tt by the offset model below |
 | area | the footprint of `chopamp` from the layout generator's footprint functions |
 
 The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In an earlier sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. With the pfet_01v8 sources in moderate inversion the mirror's diode loop, from the mirror node through a source, the load switches and the diode-side cascode back to the mirror node, now crosses over near the pole of the load node, and the gain peaks near 200 MHz. The sizer's small-signal network shows neither peaking, so it predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`, and `doc/design_review.rst` gives the mirror capacitor that mends the peaking in a copy of the netlist and the attempt to size it.
@@ -74,6 +100,59 @@ The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench.
 A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, and that sizing is printed and refused. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then. So is a sizing that meets the CI corners but misses a crossing, since the sign-off run holds every crossing as a corner. Its devices and figures are printed, with every check that it misses.
+
+### Offset model
+
+`saa_size/offset.py` predicts the input-referred offset at tt. The raw offset follows Robust Analog VLSI Circuit Design, section 3.5. Its terms are the threshold and the β of the pair, the sink current and the source current, each 1σ of the drawn device from the mismatch fit and referred to the input through g_m1. The predicted σ is their root-sum-square, and their linear sum is printed as an upper bound only.
+
+The residual offset with chopping on has the terms below. The random terms are combined as a root-sum-square, and the finite-gain term is the mean.
+
+| term | model |
+|---|---|
+| bandwidth | 4·f_chop·τ·V_OS on the folded and the load node, with τ the node's time constant and V_OS the raw offset chopped there |
+| charge injection | 2·f_chop·ΔQ·R_s, with ΔQ the channel charge difference of two input chopper switches |
+| boost amps | the offset of each boost amp, its input and its load together, carried to the output unchopped, with a term for the overlap of the made-before-broken output choppers |
+| divider skew | 2·f_chop·Δt·V_OS, with Δt the delay difference of the two phases' non-overlap chains |
+| finite gain | the output level less the mirror node, over the gain, which is the mean |
+
+The raw 3σ offset is bounded by the least of three limits. These are the 10 mV of the ripple row, the room of the output window, which is the least saturation margin of the output cascodes over the corners, and 2·r·f_chop/(π·f_u) at tt for the ramp of a slow servo, with r the room.
+
+The sizer holds the residual's 3σ and mean to 500 µV/1.25 and the raw 3σ to its bound/1.25, with `offset_ratio = 1.25` in `spec/chopamp.toml`. The search leaves the offsets out until every other row holds and then holds them last. During the search it holds them 5% tighter, because the bias cell's whole diode fingers move the realized currents once the search ends. A limit at or below zero, as a negative window room gives, counts as a full miss that grows with the offset, so the search never favours a larger offset. `tests/test_offset.py` holds the terms, the bound and that weighting against hand calculations.
+
+For the sized design the sizer prints:
+
+| figure | prediction |
+|---|---|
+| raw σ | 2 352 µV, linear sum 3 928 µV |
+| raw 3σ | 7 057 µV |
+| raw bound | 10 000 µV from the ripple row, which binds, against 70 445 µV of window room at slow_cold and 25 501 µV of servo ramp at tt |
+| chopped 3σ | 340 µV |
+| bandwidth term | 20.0 µV |
+| charge injection term | 1.6 µV |
+| boost amp term | 111.5 µV |
+| divider skew term | 0.1 µV |
+| finite-gain mean | 0.3 µV |
+
+`make offsets` writes `doc/offset.md`, which sets these beside the sign-off run's Monte Carlo. `tests/test_offset_prediction.py` holds the unchopped σ, predicted 2 352 µV against 2 259 µV simulated (0.96), and the chopped 3σ, 340 µV against 253 µV (0.74), within a ratio of 1.4. It also holds the sizer's gap estimate at tt, 1.16 ns, against the 0.88 ns of the `clock` bench, since the gap is the output choppers' overlap in the model. `tests/test_offset_coefficients.py` puts a fixed offset in series with one gate in a copy of the sign-off run's nominal `chop` deck at tt and holds the chopped offset per volt within a ratio of 1.4:
+
+| device | predicted | simulated |
+|---|---|---|
+| NMOS boost input | -0.0376 V/V | -0.0276 V/V |
+| PMOS boost input | -0.0249 V/V | -0.0220 V/V |
+| input pair, 20 mV | 7.1e-3 V/V | -7.6e-4 V/V |
+
+The pair's coefficient is missed by a factor of nine, so the model lacks the mechanism that carries the pair's offset through the choppers. It is listed as `miss:pair-coefficient-prediction`.
+
+### Raw-offset sizing
+
+`saa-size chopamp` also sizes the same specification for raw offset alone, with the raw 3σ held to `raw_offset_uv`, 500 µV, and prints the areas of both sizings side by side. `--objective raw-offset` writes that sizing alone. Its search runs L up to 4 µm and up to 1 024 fingers, with the mismatch fit's fall with finger count carried past the fit's 64 fingers, and started from a chopped sizing it keeps that sizing's bias cell.
+
+| sizing | area by the footprint functions | raw 3σ |
+|---|---|---|
+| chopped | 9 693 µm² | 7 057 µV |
+| raw offset | 51 696 µm² | 4 371 µV |
+
+The raw-offset sizing takes 5.33 times the area of the chopped one and still ends short of its 500 µV. This is listed as `miss:raw-offset-sizing`.
 
 ## gm/ID tables
 
@@ -167,21 +246,62 @@ With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s
 
 ## Sized design
 
-`make chopamp` on this machine judged 1 811 candidates in 2 min 47 s and wrote the sizing that the committed netlists name in their first lines. Its predictions and the schematic's figures from `signoff run signoff/chopamp_sky130.toml` are:
+`make chopamp` on this machine judged 3 585 candidates and wrote the sizing that the committed netlists name in their first lines. Its core devices are:
 
-| figure | tt, predicted | tt, schematic | ss_hot, predicted | ss_hot, schematic | ff_cold, predicted | ff_cold, schematic |
-|---|---|---|---|---|---|---|
-| gain | 85.8 dB | 86.0 dB | 83.4 dB | 83.9 dB | 87.1 dB | 87.1 dB |
-| unity-gain frequency | 28.2 MHz | 27.0 MHz | 23.8 MHz | 23.0 MHz | 34.8 MHz | 33.7 MHz |
-| phase margin | 84.8° | 84.2° | 84.9° | 83.8° | 84.4° | 84.1° |
-| gain margin | none below 10 GHz | 12.2 dB | 73.4 dB | 12.2 dB | none below 10 GHz | 11.5 dB |
-| output at the operating point | 0.90 V | 0.901 V | 0.81 V | 0.811 V | 0.99 V | 0.991 V |
+| group | device | finger width | fingers | L |
+|---|---|---|---|---|
+| pair | pfet_01v8 | 2 µm | 36 | 0.7 µm |
+| tail | pfet_01v8 | 1 µm | 23 | 0.5 µm |
+| sink | nfet_01v8 | 2 µm | 12 | 2 µm |
+| source | pfet_01v8 | 2 µm | 36 | 0.35 µm |
+| ncasc | nfet_01v8 | 1 µm | 16 | 0.35 µm |
+| pcasc | pfet_01v8_lvt | 1 µm | 45 | 0.7 µm |
+| nboost_load | pfet_01v8 | 1 µm | 5 | 1.4 µm |
+| nboost | nfet_01v8_lvt | 4 µm | 8 | 1.4 µm |
+| pboost_load | nfet_01v8 | 1 µm | 2 | 2 µm |
+| pboost | pfet_01v8_lvt | 2 µm | 14 | 1.4 µm |
+| switch_fold | nfet_01v8 | 2 µm | 1 | 0.15 µm |
+| switch_load | pfet_01v8_lvt | 2 µm | 1 | 0.35 µm |
 
-At ss_hot and ff_cold the predicted figure is the worse of the card and ngspice drifts. Where the predicted phase does not reach -180° below 10 GHz, the sizer gives no gain margin. The same run holds the five crossings as corners of every row, and `doc/crossings.md` gives the `ac`, `bias` and `clock` figures there. On the schematic the gain, the unity-gain frequency and the phase margin meet their rows at all eight corners, and the least gain, 78.4 dB, is at the fast, hot, low-supply crossing, where the sizer predicts 78.3 dB. The gain margin is the one figure that the sizer misses, because its network does not show the peaking of the PMOS boost loop. It meets its stretch row at the three CI corners and misses it at the three hot crossings. Both gaps are listed in `signoff/pending`. `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `supply` and `nodes` benches. At the fast, hot, low-supply crossing it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point.
+The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clock generator, and at worst 223.1 µA at slow_hot_low_passives with the card drift. The footprint functions give 9 693 µm² for the whole macro, against 7 533 µm² for the previous sizing. The offset predictions are given under Offset model.
 
-The sized macro draws 133.2 µA at tt by prediction, with the bias cell and the clock generator. The worst prediction is 208.1 µA, at the slow, hot, low-passive crossing with the card drift. The footprint functions give 7 533 µm² for the whole macro. The sizer prints the gain with the load cascodes cut to 0.35 µm as 72.7 dB at the fast, hot, low-supply crossing, 2.3 dB under the 75 dB row. Its least saturation margin is 30 mV, at the diode-side NMOS cascode at the slow, cold crossing, and 40 mV at the load node at the fast, hot, low-supply crossing.
+`signoff run signoff/chopamp_sky130.toml` on the schematic netlists ends in SIGNOFF OPEN, with every binding row met at all eight corners. Its figures are:
 
-The 30 samples of the `dc` bench at tt read a raw offset with a σ of 5 787 µV about a mean of -2 354 µV. `signoff run` judges the stretch row `ripple_unity_gain` from them, from the mean minus 3σ, -19 714 µV, to the mean plus 3σ, 15 006 µV, against ±10 000 µV. The row is missed. As a stretch row it gates nothing, and `signoff run` refuses a pending row for it, so the figures stand in the row `unbuilt:sizer:offset-model` of the offset sizing that is to bound them. The σ was 7 606 µV in the previous sizing, whose sinks had 4.2 µm² of gate each, and the sinks now have 8 µm² each. The offset model that is to bound it is not built yet.
+| row | kind | limit | figure |
+|---|---|---|---|
+| `gain` | binding | ≥ 75 dB | 82.7 dB at slow_cold to 99.3 dB |
+| `ugb` | binding | ≥ 20 MHz | 23.75 MHz at slow_cold to 35.3 MHz |
+| `phase_margin` | binding | ≥ 60° | 77.1° at slow_hot_low_passives to 80.8° |
+| `offset_chopped` | binding | 3σ within ±500 µV | 30 samples at tt, σ 84.3 µV, mean -18.2 µV, -271 to +235 µV |
+| `offset_chopped_nominal` | binding | within ±500 µV | -6.6 to +14.2 µV over the eight corners |
+| `supply_current` | binding | ≤ 250 µA | 81.7 µA at slow_cold to 203.9 µA at slow_hot_low_passives, 123.4 µA at tt |
+| `startup` | binding | ≥ 50 µA | 81.7 to 203.9 µA |
+| `clock_gap` | project | ≥ 0.5 ns | 0.621 ns at ff_cold to 1.37 ns |
+| `clock_duty` | project | 49 to 51% | 50.04 to 50.08% |
+| `psrr` | stretch | ≥ 60 dB | 74.3 to 99.3 dB, met |
+| `offset_unchopped` | stretch | σ printed | 2 259 µV |
+| `ripple_unity_gain` | stretch | 3σ within ±10 000 µV | -7 333 to +6 221 µV, met |
+| `gain_margin` | stretch | ≥ 10 dB | 4.7 dB at fast_hot_low_passives to 10.6 dB at slow_cold, 7.6 dB at tt, missed at seven of the eight corners |
+| `bias_spread` | stretch | within ±15% | -32.6% to +69.9%, missed |
+
+The area row is not judged, because `chopamp` is not laid out yet. Two stretch rows are missed. The sizer predicts 19 to 55 dB of gain margin over the eight corners, because its network misses the peaking of the boost loops and of the mirror's diode loop, and this gap is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at each crossing.
+
+`tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At the fast, hot, low-supply crossing it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point.
+
+The `chop` bench without mismatch in the same run reads, at each corner:
+
+| corner | `offset_uv` | `idd_ua` | `ripple_mv` | `window_mv` |
+|---|---|---|---|---|
+| tt | 2.3 | 123.4 | 1.30 | 272 |
+| ss_hot | 0.5 | 129.8 | 0.86 | 232 |
+| ff_cold | 2.7 | 126.2 | 1.76 | 337 |
+| slow_cold | 14.2 | 81.7 | 1.21 | 63 |
+| fast_hot_low_supply | 0.03 | 181.1 | 1.16 | 317 |
+| slow_hot_low_passives | 0.5 | 203.9 | 1.43 | 162 |
+| fast_hot_low_passives | -6.6 | 199.6 | 1.25 | 477 |
+| fast_cold_high_passives | 2.3 | 84.1 | 1.32 | 375 |
+
+The 30 Monte Carlo samples at tt keep `window_mv` between 253 and 290 mV. The `startup` bench reads the same supply current as `chop` at every corner.
 
 ## Benches
 
@@ -191,15 +311,26 @@ Every bench is a plain ngspice deck in `benches/sky130A/` that instantiates `cho
 |---|---|---|
 | `ac` | `chop_en` and `clk` low, `inp` at 0.2 V with AC 1, the output fed back to `inn` through an ideal level shift of the output level minus the input common mode and an RC of 1 GΩ and 1 F, 2 pF on `out` | `gain_db`, `ugb_mhz`, `pm_deg`, `gm_db`, `vout_v` |
 | `psrr` | the `ac` set-up, with the AC source on the supply for a second run | `psrr_db` at 1 kHz |
-| `dc` | a source holds `src_p` at 0.2 V and a servo clamped to the rails drives `src_n` until the output sits at its level, each through 5 kΩ, operating point only | `offset_uv`, V(src_p) - V(src_n) |
+| `dc` | a source holds `src_p` at 0.2 V and a servo clamped to the rails drives `src_n` until the output sits at its level, each through 5 kΩ, operating point only | `offset_uv`, V(src_p) - V(src_n), and `pin_offset_uv`, V(inp) - V(inn) |
 | `bias` | operating point, the bias resistor's current read through a bench copy of the resistor pair, generated from the sizing | `ibias_dev_pct` against the sizing's design current |
-| `clock` | `clock_gen` alone at 40% and 60% `clk` duty, `chop_en` dropped once in each phase and swept across the phase-2 edge | `overlap_ns`, `duty_pct` |
-| `supply` | `clk` at 8 MHz with 40% duty, `chop_en` raised after 300 ns, the output held at its level by a follower through an ideal level shift | `idd_ua` over the last microsecond |
+| `clock` | `clock_gen` alone at 40% and 60% `clk` duty, `chop_en` dropped once in each phase and swept across the phase-2 edge | `overlap_ns`, the least gap between `ph1` and `ph2`, and `duty_pct` |
+| `chop` | `clk` at 8 MHz with 40% duty, `chop_en` raised at 300 ns, a source holding `src_p` at 0.2 V and a unity follower of the output, shifted down by the output level minus 0.2 V and clamped to the rails, driving `src_n`, each through 5 kΩ, 2.5 µs in steps of at most 0.1 ns | over the last 2 µs: `offset_uv`, `pin_offset_uv`, `idd_ua` and `ripple_mv`; from the release on: `low_room_mv`, `high_room_mv` and `window_mv` |
+| `startup` | the supply ramped from 0 V over 10 µs with `clk` following it, `chop_en` raised at 10 µs, 15 µs in all, with the source, servo and step of `chop` | `idd_ua` over the last 2 µs |
 | `nodes` | the `ac` operating point | the core's node voltages |
 
 With `clk` held, the slave latches of `clock_gen` have no defined DC state, and ngspice can settle them at a metastable point that leaves every chopper open. The `ac`, `psrr`, `dc` and `nodes` benches therefore tie `xdut.xclock.div_s` to `vdd` and `xdut.xclock.sync_s` to `vss` through 1 kΩ, which selects the state that `clk` edges with `chop_en` low reach, and the first three check that `ph1` is high and `ph2` low before they read any figure.
 
-`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the five crossings, which `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%), which read 2.02 ns and 50.06% at tt, 2.89 ns and 50.08% at ss_hot, and 1.34 ns and 50.04% at ff_cold in `signoff run`. The `supply` and `nodes` benches run through `signoff sim` in the tests.
+The `chop` and `startup` benches have no such ties, since the ties would fight the divider once it runs. The `clk` edges ahead of the release of `chop_en` reset the divider from whatever state the operating point gives it, and `chop` checks that `ph1` is high and `ph2` low just before the release and that `ph2` rises after it.
+
+`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the five crossings, which `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at slow_cold, and the duty 50.04 to 50.08% over the eight corners. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
+
+### Chop bench
+
+The servo of `chop` follows the output with a gain of one, so the loop crosses over at the amplifier's own unity-gain frequency, 23.75 to 35.3 MHz over the corners in the sign-off run. A loop of the wrong sign ends railed with an offset of about 200 mV. `offset_uv` is read at the source-side ends of the two 5 kΩ resistors and so counts the drop of any input current across them, while `pin_offset_uv` is read at the pins. `tests/test_input_current.py` runs `dc` and `chop` on the ideal stub `tests/cases/stub_chopamp.spice`, which draws 1 µA from `inp` to `inn`, and holds the difference of the two readings to 10 mV within 2%.
+
+The two rooms are the least drain-source voltages of the output cascodes, V(out) - V(xdut.xcore.fold_r) for `ncasc_r` and V(xdut.xcore.load_r) - V(out) for `pcasc_r`, from the release of `chop_en` to the end. The post script `benches/sky130A/window.py` subtracts from each the VDSAT that the sizer predicts for that cascode at the corner with the drift that ngspice applies, since the bench runs under that drift, and prints the smaller result as `window_mv`. The rooms are the least over time, so the switching glitches at the load node set them. This is the stricter reading, and it is kept. The script reads the inner nodes only, never a device's own parameters, because the extracted netlists number their devices anew. `tests/test_window.py` holds `window_mv` positive in each of the 30 Monte Carlo samples of the sign-off run.
+
+After the release the offset settles to within 1 µV in 200 ns, in mismatch samples and at the slow and fast corners alike, so the run ends at 2.5 µs. The largest time step is the parameter `max_step`, 0.1 ns by default, well below the least gap between the phases, 0.62 ns at ff_cold, and `signoff sim ... --at max_step=0.05n` changes it. `tests/test_chop_step.py` copies the sign-off run's deck of sample 1, runs it at 0.1 ns and at 0.05 ns and holds the two offsets within 10% or 30 µV, whichever is larger. It reads -9.0 µV at 0.1 ns and -9.9 µV at 0.05 ns.
 
 ## Crossings
 
@@ -223,8 +354,17 @@ With `clk` held, the slave latches of `clock_gen` have no defined DC state, and 
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `make test` and `signoff run signoff/chopamp_sky130.toml`, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's run count and time, which is given for two workers under Mismatch fit. Running each step on its own keeps its time apart in the log, and `make test` then finds them built.
+`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `signoff run signoff/chopamp_sky130.toml` and then `make test`, which reads that run's `chop` samples, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's run count and time, which is given for two workers under Mismatch fit. Running each step on its own keeps its time apart in the log, and `make test` then finds them built.
+
+The benches of `signoff run signoff/chopamp_sky130.toml` on the schematic took 3 min 34 s in all on 8 cores:
+
+| bench | runs | wall time of all runs | longest run |
+|---|---|---|---|
+| `chop` | 38 | 699.5 s | 22.5 s |
+| `startup` | 8 | 781.1 s | 101.8 s |
+
+The eight `clock` runs took 109.5 s.
 
 ## Documents
 
-`doc/design_review.rst` holds the review table of the design, with the test or run that covers each finding.
+`doc/design_review.rst` holds the review table of the design, with the test or run that covers each finding. `doc/offset.md` sets the offset predictions beside the sign-off run's Monte Carlo, and `doc/crossings.md` gives the `ac`, `bias` and `clock` figures at the crossings.

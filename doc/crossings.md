@@ -32,14 +32,14 @@ The rows below are read from `signoff/chopamp_sky130.toml` and the files that it
 
 ## Results
 
-The figures come from `signoff sim build/crossings/chopamp_sky130.toml ac bias clock --schematic --corner slow_cold,fast_hot_low_supply,slow_hot_low_passives,fast_hot_low_passives,fast_cold_high_passives --out build/crossings/run`, run with OMP_NUM_THREADS=1 on 2026-12-25 15:23 UTC at commit e3a9acc. A figure in bold misses a row, and (stretch) marks a miss of a stretch row.
+The figures come from `signoff sim build/crossings/chopamp_sky130.toml ac bias clock --schematic --corner slow_cold,fast_hot_low_supply,slow_hot_low_passives,fast_hot_low_passives,fast_cold_high_passives --out build/crossings/run`, run with OMP_NUM_THREADS=1 on 2026-12-25 17:54 UTC at commit 0754bb2 plus uncommitted changes. A figure in bold misses a row, and (stretch) marks a miss of a stretch row.
 
 | Crossing | ac.gain_db | ac.ugb_mhz | ac.pm_deg | ac.gm_db | ac.vout_v | bias.ibias_ua | bias.ibias_dev_pct | clock.overlap_ns | clock.duty_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 80.35 | 22.87 | 83.75 | 16.93 | 0.8108 | 8.411 | **-29.62** (stretch) | 3.028 | 50.08 |
-| fast_hot_low_supply | 78.36 | 29.43 | 83.63 | **8.140** (stretch) | 0.8108 | 16.61 | **38.99** (stretch) | 2.361 | 50.06 |
-| slow_hot_low_passives | 82.87 | 31.27 | 83.25 | **7.601** (stretch) | 0.8108 | 18.21 | **52.35** (stretch) | 2.894 | 50.08 |
-| fast_hot_low_passives | 81.03 | 32.57 | 83.85 | **6.429** (stretch) | 0.9909 | 17.83 | **49.18** (stretch) | 1.586 | 50.04 |
-| fast_cold_high_passives | 86.92 | 24.87 | 84.40 | 14.66 | 0.9908 | 8.580 | **-28.20** (stretch) | 1.337 | 50.04 |
+| slow_cold | 82.69 | 23.75 | 79.45 | 10.57 | 0.8108 | 5.451 | **-31.59** (stretch) | 1.367 | 50.08 |
+| fast_hot_low_supply | 87.50 | 31.91 | 78.35 | **5.779** (stretch) | 0.8108 | 11.96 | **50.12** (stretch) | 0.9287 | 50.06 |
+| slow_hot_low_passives | 90.62 | 34.13 | 77.14 | **6.337** (stretch) | 0.8108 | 13.54 | **69.92** (stretch) | 1.204 | 50.08 |
+| fast_hot_low_passives | 90.82 | 34.99 | 79.08 | **4.706** (stretch) | 0.9909 | 12.76 | **60.15** (stretch) | 0.6479 | 50.04 |
+| fast_cold_high_passives | 98.94 | 25.16 | 80.78 | **9.408** (stretch) | 0.9908 | 5.367 | **-32.65** (stretch) | 0.6213 | 50.04 |
 
-The binding rows are met at every crossing. The stretch row gain_margin misses at fast_hot_low_supply, slow_hot_low_passives and fast_hot_low_passives. The stretch row bias_spread misses at every crossing. The project's own rows are met at every crossing.
+The binding rows are met at every crossing. The stretch row gain_margin misses at fast_hot_low_supply, slow_hot_low_passives, fast_hot_low_passives and fast_cold_high_passives. The stretch row bias_spread misses at every crossing. The project's own rows are met at every crossing.
