@@ -52,15 +52,18 @@ def figure_of(log, name):
     return value
 
 
-def sample_figures(run_folder, bench, name, samples=SAMPLES):
-    """The figure of every Monte Carlo sample of a bench in a signoff run, by sample number."""
+def sample_figures(run_folder, bench, name, samples=SAMPLES, log="run.log"):
+    """The figure of every Monte Carlo sample of a bench in a signoff run, by sample number.
+
+    A bench's post script prints into post.log beside the deck's run.log.
+    """
     folder = Path(run_folder) / "spec" / bench
     found = {}
     for place in folder.glob("tt_sample_*"):
         number = place.name.rsplit("_", 1)[1]
         if not number.isdigit():
             raise ReportError(f"{place} is not a numbered sample")
-        found[int(number)] = figure_of(place / "run.log", name)
+        found[int(number)] = figure_of(place / log, name)
     if sorted(found) != list(range(1, samples + 1)):
         raise ReportError(f"{folder} holds samples {sorted(found)}, not 1 to {samples}")
     return found

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from saa_size.report import ReportError, sample_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "chopamp_sky130"
@@ -13,54 +15,42 @@ WINDOW = ROOT / "benches" / "sky130A" / "window.py"
 SAMPLES = 30
 
 
-def window_margin(log):
-    """The window_mv that the chop bench's post script printed in one run, held positive.
-
-    signoff writes what the post script prints to post.log beside the deck's run.log.
-    """
-    assert log.is_file(), f"{log} is missing, so the post script of the chop bench never ran there"
-    found = re.findall(r"^window_mv = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
-    assert found, f"{log} holds no line 'window_mv = number'"
-    value = float(found[-1])
-    assert value > 0, f"{log}: the output leaves the window, window_mv = {value}"
-    return value
+def left_the_window(margins):
+    """The samples whose window_mv is not positive."""
+    return {number: value for number, value in margins.items() if not value > 0}
 
 
 def test_every_monte_carlo_sample_keeps_the_output_window():
     report = SIGNOFF_RUN / "report.json"
     assert report.is_file(), f"{report} is missing, run signoff run signoff/chopamp_sky130.toml first"
     assert report.stat().st_mtime >= SIZING.stat().st_mtime, f"{report} is older than {SIZING}, run signoff again"
-    runs = SIGNOFF_RUN / "spec" / "chop"
-    assert runs.is_dir(), f"{runs} is missing, so the sign-off run never ran the chop bench"
-    folders = sorted(runs.glob("tt_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
-    assert [folder.name for folder in folders] == [f"tt_sample_{n}" for n in range(1, SAMPLES + 1)]
-
-    margins = {folder.name: window_margin(folder / "post.log") for folder in folders}
+    margins = sample_figures(SIGNOFF_RUN, "chop", "window_mv", samples=SAMPLES, log="post.log")
     print(f"window_mv of {SAMPLES} samples: least {min(margins.values()):.1f} mV, "
           f"most {max(margins.values()):.1f} mV")
+    assert not left_the_window(margins)
 
 
-@pytest.mark.parametrize("line, holds", [("window_mv = -0.1", False), ("window_mv = 0.1", True)])
-def test_margin_just_past_the_limit(tmp_path, line, holds):
-    log = tmp_path / "post.log"
-    log.write_text(line + "\n")
-    if holds:
-        assert window_margin(log) == 0.1
-    else:
-        with pytest.raises(AssertionError, match="leaves the window"):
-            window_margin(log)
+@pytest.mark.parametrize("margins, left", [({1: -0.1, 2: 0.1}, {1: -0.1}), ({1: 0.1, 2: -0.1}, {2: -0.1}),
+                                            ({1: 0.1, 2: 0.2}, {}), ({1: 0.0}, {1: 0.0})])
+def test_a_margin_just_past_the_limit_leaves_the_window(margins, left):
+    assert left_the_window(margins) == left
 
 
-def test_garbled_margin_fails(tmp_path):
-    log = tmp_path / "post.log"
-    log.write_text("window_mv = 12.5 mV\n")
-    with pytest.raises(AssertionError, match="holds no line"):
-        window_margin(log)
+@pytest.mark.parametrize("text, message", [("window_mv = 12.5.3\n", "not a number"),
+                                           ("window_mv = 12.5 mV\n", "prints no window_mv"),
+                                           ("idd_ua = 120\n", "prints no window_mv")])
+def test_a_garbled_or_missing_margin_fails(tmp_path, text, message):
+    place = tmp_path / "spec" / "chop" / "tt_sample_1"
+    place.mkdir(parents=True)
+    (place / "post.log").write_text(text)
+    with pytest.raises(ReportError, match=message):
+        sample_figures(tmp_path, "chop", "window_mv", samples=1, log="post.log")
 
 
-def test_missing_post_log_fails(tmp_path):
-    with pytest.raises(AssertionError, match="is missing"):
-        window_margin(tmp_path / "post.log")
+def test_a_sample_without_a_post_log_fails(tmp_path):
+    (tmp_path / "spec" / "chop" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(ReportError, match="post.log is missing"):
+        sample_figures(tmp_path, "chop", "window_mv", samples=1, log="post.log")
 
 
 def write_run(folder, low_mv, high_mv):
