@@ -284,7 +284,7 @@ The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clo
 | `gain_margin` | stretch | ≥ 10 dB | 4.7 dB at fast_hot_low_passives to 10.6 dB at slow_cold, 7.6 dB at tt, missed at seven of the eight corners |
 | `bias_spread` | stretch | within ±15% | -32.6% to +69.9%, missed |
 
-The area row is not judged, because `chopamp` is not laid out yet. Two stretch rows are missed. The sizer predicts 19 to 55 dB of gain margin over the eight corners, because its network misses the peaking of the boost loops and of the mirror's diode loop, and this gap is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at each crossing.
+The area row is not judged, because `chopamp` is not laid out yet. Two stretch rows are missed. The sizer predicts 18.9 to 55.8 dB of gain margin over the eight corners, because its network misses the peaking of the boost loops and of the mirror's diode loop, and this gap is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at each crossing.
 
 `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At the fast, hot, low-supply crossing it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point.
 
