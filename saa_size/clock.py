@@ -95,7 +95,7 @@ def supply_current_a(kit, tables, sizes, load_f, vdd, point, clk_hz):
     return sum(supply_current_terms(kit, tables, sizes, load_f, vdd, point, clk_hz).values())
 
 
-def _stage_s(kit, tables, sizes, driver, pull_up, loads, load_f, vdd, point, stacked=1):
+def stage_s(kit, tables, sizes, driver, pull_up, loads, load_f, vdd, point, stacked=1):
     """Delay of one stage from half supply to half supply: its load charged by half the supply
     through the on current of the pulling device, at the full supply on its gate."""
     size = sizes[f"{driver}_{'p' if pull_up else 'n'}"]
@@ -130,6 +130,6 @@ def gap_s(kit, tables, sizes, load_f, vdd, point):
         ("driver", False, [f"driver{s}" for s in both], load_f, 1),
         ("driver", True, [f"delay{s}" for s in both], load_f, 1),
     )
-    steps = [_stage_s(kit, tables, sizes, driver, up, loads, extra, vdd, point, stacked)
+    steps = [stage_s(kit, tables, sizes, driver, up, loads, extra, vdd, point, stacked)
              for driver, up, loads, extra, stacked in stages]
     return sum(steps[1:]) + sum(steps[:-1])

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from . import clock
 from .core import SWITCH_VDS_V, Group
 from .mismatch import MismatchError
 from .schematic import clock_gen
@@ -180,26 +181,21 @@ def injection_sigma_c(kit, tables, mismatch, design, state):
 def divider_skew_sigma_s(kit, tables, mismatch, state):
     """sigma of the delay difference of the two phases' non-overlap chains.
 
-    Each chain is two inverters of the delay devices, each charging the next one's gates through
-    its on current, and a threshold shift of one device moves its delay by dVT over its drive.
+    Each chain is two inverters of the delay devices, each charging the next one's gates, and a
+    threshold shift of one device moves its delay by dVT over its drive.
     """
     sizes = clock_gen.sizes(kit)
     point, vdd = state.corner.point, state.supply_v
-    stage = []
-    for name in ("delay_n", "delay_p"):
+    gates = ["delay_n", "delay_p"]
+    skews = []
+    for name, pull_up in (("delay_n", False), ("delay_p", True)):
         size = sizes[name]
         table = tables.device(size["device"])
-        on = table.at_vgs(point, size["w_um"], size["l_um"], min(vdd, float(table.vgs[-1])),
-                          min(vdd / 2, float(table.vds[-1])), 0.0)
-        stage.append((size, on))
-    gates_f = sum(on.cgg_w * size["w_um"] * size["fingers"] for size, on in stage)
-    skews = []
-    for size, on in stage:
-        current = on.id_w * size["w_um"] * size["fingers"]
-        delay = gates_f * vdd / 2 / current
-        group = Group(size["device"], size["w_um"], size["l_um"], size["fingers"])
-        sigma_vt, _ = device_sigmas(mismatch, group)
-        skews.append(delay * sigma_vt / max(vdd - abs(on.vt), 0.1))
+        delay = clock.stage_s(kit, tables, sizes, "delay", pull_up, gates, 0.0, vdd, point)
+        vt = table.at_vgs(point, size["w_um"], size["l_um"], min(vdd, float(table.vgs[-1])),
+                          min(vdd / 2, float(table.vds[-1])), 0.0).vt
+        sigma_vt, _ = device_sigmas(mismatch, Group(size["device"], size["w_um"], size["l_um"], size["fingers"]))
+        skews.append(delay * sigma_vt / max(vdd - abs(vt), 0.1))
     # two stages on each of two chains
     return root_sum_square(skews) * 2.0
 

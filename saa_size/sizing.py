@@ -399,14 +399,14 @@ class Sizer:
         f4_hz = {p.amp[:-2]: p.f4_hz for p in boost.placements(self.kit, design, state, figures,
                                                                   self.spec.feedback_factor, self.load_f)
                  if p.amp.endswith("_r")}
+        gap = self.gap_s(state.corner)
         residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
-                                   self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3,
-                                   self.gap_s(state.corner), f4_hz, raw)
+                                   self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
         limits = window_limits(states, figures.ugb_hz, self.spec.chop_hz, self.spec.rows["ripple_unity_gain_uv"] * 1e-6)
         coefficients = {"pair": pair_coefficient(state, self.spec.chop_hz),
-                        **total_boost_coefficients(state, self.spec.chop_hz, self.gap_s(state.corner), f4_hz)}
+                        **total_boost_coefficients(state, self.spec.chop_hz, gap, f4_hz)}
         return {"raw": raw, "residual": residual, "limits": limits, "bound": raw_bound(limits),
-                "coefficients": coefficients, "gap_s": self.gap_s(state.corner)}
+                "coefficients": coefficients, "gap_s": gap}
 
     def offset_checks(self, offsets):
         """(row, value, most) of each offset that the objective holds, in volts, with the margin taken off.

@@ -6,13 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from saa_size.report import ReportError, sample_figures
+from saa_size.report import SAMPLES, ReportError, sample_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "chopamp_sky130"
 WINDOW = ROOT / "benches" / "sky130A" / "window.py"
-SAMPLES = 30
 
 
 def left_the_window(margins):
