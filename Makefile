@@ -12,13 +12,14 @@ TABLE_KITS := sky130A ihp-sg13g2
 TABLE_SOURCES := saa_size/tables.py saa_size/raw.py saa_size/kits.py saa_size/netlist.py saa_size/devices.py saa_size/files.py saa_size/spice.py
 FIT_SOURCES := saa_size/mismatch.py $(TABLE_SOURCES)
 FIT_LENGTHS := 5
+BENCH_CORE ?= $(shell $(PYTHON) -c "import os; print(min(os.sched_getaffinity(0)))" 2>/dev/null || echo 0)
 
 NETLISTS := $(CELLS:%=cells/$(KIT)/%.spice)
 GDS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
 LEF := $(DRAWN:%=build/$(KIT)/lef/%.lef)
 BENCHES := benches/$(KIT)/bias.spice
 
-.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff crossings offsets clean
+.PHONY: all install chopamp views-from-sizing netlists gds lef benches views tables cases fits update-fits test signoff crossings offsets bench-sizing profile-sizing clean
 .DELETE_ON_ERROR:
 
 all: netlists gds lef benches
@@ -102,6 +103,15 @@ crossings: all
 offsets: $(SIGNOFF_REPORT)
 	$(PYTHON) -m saa_size.report offsets build/signoff/chopamp_sky130 $(SIZING) > build/offset.md
 	mv build/offset.md doc/offset.md
+
+# times the sizing on one core beside one chop transient at tt, which CI does not run, since a time
+# is a figure of the machine and gates nothing
+bench-sizing: all | $(TOOL)
+	OMP_NUM_THREADS=1 taskset -c $(BENCH_CORE) $(PYTHON) -m saa_size.benchmark time --kit $(KIT) --spec $(SPEC) --sizing $(SIZING)
+
+# the same sizing under cProfile, with the functions that hold its time
+profile-sizing: build/tables/$(KIT)/index.toml | $(TOOL)
+	OMP_NUM_THREADS=1 taskset -c $(BENCH_CORE) $(PYTHON) -m saa_size.benchmark profile --kit $(KIT) --spec $(SPEC)
 
 clean:
 	rm -rf build

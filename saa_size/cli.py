@@ -27,25 +27,24 @@ def _chopamp(args):
     from .design import default_path, write_sizing
     from .layout.primitives import LayoutError
     from .resistor import ResistorError
-    from .sizing import SizingError, size_chopamp
+    from .sizing import SizingError, size_and_compare, size_chopamp
     from .spec import Spec, SpecError
 
     kit = Kit.from_name(args.kit)
     try:
         spec = Spec.load(args.spec)
         progress = (lambda line: print(line, file=sys.stderr)) if args.verbose else None
-        result = size_chopamp(spec, kit=kit, objective=args.objective, progress=progress)
+        if args.objective == "area":
+            result, raw = size_and_compare(spec, kit, progress)
+        else:
+            result, raw = size_chopamp(spec, kit=kit, objective=args.objective, progress=progress), None
         print("\n".join(result.lines))
         if not result.figures["crossings_met"]:
             # the sign-off configuration holds every crossing as a corner, so a sizing of the CI corners
             # alone is printed for its figures and not written
             misses = "; ".join(result.verdict.misses) or result.verdict.reason
             raise ChopampError(f"no sizing meets every crossing, and no sizing is written: {misses}")
-        if args.objective == "area":
-            # the raw-offset sizing of the same specification, sized by the same search and measured
-            # by the same footprint functions, for the area that chopping saves
-            raw = size_chopamp(spec, kit=kit, objective="raw-offset", progress=progress, start=result.choices,
-                               bias=result.bias)
+        if raw is not None:
             result.figures["raw_offset_sizing"] = {
                 "area_um2": round(raw.area_um2, 1), "raw_three_sigma_uv": raw.figures["offset"]["raw_three_sigma_uv"],
                 "offset_met": raw.figures["offset_met"], "cells": raw.cells,

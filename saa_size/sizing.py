@@ -1,8 +1,12 @@
 import math
+from collections import OrderedDict
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+
 from . import boost
-from .core import MIRRORS, ROLES, CoreError, Design, Group, load_current_a, loop, operating_point
+from .core import (MIRRORS, ROLES, CoreError, Design, Group, Shape, load_currents, loop, loops, operating_point,
+                   operating_points)
 from .corners import CI_CORNERS, CORNERS, corner as corner_named
 from .kits import Kit
 from .mismatch import Mismatch, PastFit
@@ -72,9 +76,47 @@ PASSES = 8
 RAW_PASSES = 3
 RAW_MOST_FINGERS = 1024
 
+# operating points and loops kept for the search, about a pass of the search's worth, since the
+# next search's first pass judges the designs of the last pass again
+STATES_KEPT = 32768
+
+# the bound of a judgement that stops at its first miss
+NO_MISS = (0.0, 0.0, 0.0)
+
+# what the design cache keeps for choices that no design meets
+UNMET = object()
+
 
 class SizingError(ValueError):
     pass
+
+
+class Missed(Exception):
+    """A judgement that stops once its misses reach its bound."""
+
+
+class Recent:
+    """A dictionary that keeps its most recently used entries only."""
+
+    def __init__(self, size):
+        if size < 1:
+            raise SizingError(f"a cache keeps at least one entry, got {size}")
+        self.size = size
+        self.entries = OrderedDict()
+        self.hits = 0
+
+    def get(self, key):
+        found = self.entries.get(key)
+        if found is not None:
+            self.entries.move_to_end(key)
+            self.hits += 1
+        return found
+
+    def put(self, key, value):
+        self.entries[key] = value
+        self.entries.move_to_end(key)
+        if len(self.entries) > self.size:
+            self.entries.popitem(last=False)
 
 
 @dataclass(frozen=True)
@@ -100,6 +142,9 @@ class Verdict:
     placements: list = field(default_factory=list)
     supply: dict = field(default_factory=dict)
     offsets: dict = field(default_factory=dict)
+    # a judgement that ended at its bound, and one that went through the CI corners only
+    stopped: bool = False
+    partial: bool = False
 
 
 @dataclass
@@ -113,6 +158,7 @@ class Result:
     lines: list
     choices: dict = None
     bias: object = None
+    counts: dict = None
 
     @property
     def devices(self):
@@ -178,7 +224,106 @@ class Sizer:
         # the raw-offset sizing is printed for comparison only, so its search stops sooner
         self.passes = RAW_PASSES if objective == "raw-offset" else PASSES
         self.load_f = spec.load_pf * 1e-12
-        self.evaluations = 0
+        # candidates priced, candidates judged, and operating points and loops solved
+        self.counts = {"tried": 0, "judged": 0, "operating_points": 0, "loops": 0}
+        # operating points and loops are pure functions of a design and a corner, and the search
+        # asks for the same ones again, from tail_for_ugb, place_caps and judge
+        self.densities = {}
+        # tail currents of the trials of the present role, found side by side before they are judged
+        self.tails = {}
+        self.states = Recent(STATES_KEPT)
+        self.loops = Recent(STATES_KEPT)
+        self.areas = Recent(STATES_KEPT)
+        self.designs = Recent(STATES_KEPT)
+        self.placed = Recent(STATES_KEPT)
+
+    def operating_point(self, design, corner, factor=1.0):
+        return self.operating_points(design, [(corner, factor)])[0]
+
+    def operating_points(self, design, cases):
+        """The operating point of a design at each (corner, factor); the first error met is raised."""
+        found = self.states_of([(design, corner, factor) for corner, factor in cases])
+        for state in found:
+            if isinstance(state, Exception):
+                raise state
+        return found
+
+    def states_of(self, items):
+        """The operating point of each (design, corner, factor), or the error that a lone solve of it meets.
+
+        Those not kept are solved as one batch, whatever their designs. A batch that meets an error
+        is split in halves and each solved again, down to the single item that meets it, so that an
+        error stays with its item.
+        """
+        keys = [(design.core_key, corner.name, factor) for design, corner, factor in items]
+        return self._kept(self.states, keys, items, "operating_points", self._solve_states)
+
+    def _solve_states(self, items):
+        try:
+            return operating_points(self.kit, self.tables, [design for design, _, _ in items],
+                                    [(corner, factor) for _, corner, factor in items], self.kit_spec)
+        except (TableError, CoreError) as error:
+            if len(items) == 1:
+                return [error]
+            half = len(items) // 2
+            return self._solve_states(items[:half]) + self._solve_states(items[half:])
+
+    def cases(self, design, corners):
+        """(corner, factor) of each corner and bias drift, with the drift's name."""
+        return [(corner, drift, factor) for corner in corners for drift, factor in self.factors(corner, design).items()]
+
+    def loop(self, design, state):
+        found = self.loops_of(design, [state])[0]
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    def loops_of(self, design, states):
+        """The loop figures of a design at each of its operating points; see loops_for."""
+        return self.loops_for([(design, state) for state in states])
+
+    def loops_for(self, items):
+        """The loop figures of each (design, state), those not kept solved as one batch.
+
+        A loop without a unity-gain crossing, or a singular network, gives its NetworkError in place
+        of figures.
+        """
+        keys = [(design.key, state.corner.name, state.factor) for design, state in items]
+        return self._kept(self.loops, keys, items, "loops", self._solve_loops)
+
+    def _solve_loops(self, items):
+        try:
+            return loops(self.kit, [design for design, _ in items], [state for _, state in items], self.load_f)
+        except NetworkError as error:
+            if len(items) == 1:
+                return [error]
+            half = len(items) // 2
+            return self._solve_loops(items[:half]) + self._solve_loops(items[half:])
+
+    def _kept(self, cache, keys, items, count, solve):
+        # each key solved once, errors returned but not kept
+        found = [cache.get(key) for key in keys]
+        todo = {}
+        for index, value in enumerate(found):
+            if value is None:
+                todo.setdefault(keys[index], index)
+        if todo:
+            self.counts[count] += len(todo)
+            solved = dict(zip(todo, solve([items[index] for index in todo.values()])))
+            for key, value in solved.items():
+                if not isinstance(value, Exception):
+                    cache.put(key, value)
+            found = [solved[key] if value is None else value for key, value in zip(keys, found)]
+        return found
+
+    def placements(self, design, state, figures):
+        """The boost placements of a design at one of its operating points, each solved once."""
+        key = (design.key, state.corner.name, state.factor)
+        found = self.placed.get(key)
+        if found is None:
+            found = boost.placements(self.kit, design, state, figures, self.spec.feedback_factor, self.load_f)
+            self.placed.put(key, found)
+        return found
 
     def lengths(self, role):
         device = self.roles[role]
@@ -207,50 +352,97 @@ class Sizer:
         return [Choice(w, l, gm) for w in widths for l in self.lengths(role) for gm in GM_ID_CHOICES[role]]
 
     def fingers(self, role, choice, current_a, multiple=1):
-        device = self.roles[role]
-        vds, vsb = NOMINAL_BIAS[role]
-        try:
-            op = self.tables.lookup(device, "tt", choice.w_um, choice.l_um, choice.gm_id, vds, vsb)
-        except TableError:
+        # the density of a choice does not follow the current, so each choice is looked up once
+        key = (role, choice.w_um, choice.l_um, choice.gm_id)
+        if key not in self.densities:
+            device = self.roles[role]
+            vds, vsb = NOMINAL_BIAS[role]
+            try:
+                self.densities[key] = self.tables.lookup(device, "tt", choice.w_um, choice.l_um, choice.gm_id, vds, vsb).id_w
+            except TableError:
+                self.densities[key] = None
+        id_w = self.densities[key]
+        if id_w is None:
             return None
-        count = max(multiple, multiple * round(current_a / (op.id_w * choice.w_um) / multiple))
+        count = max(multiple, multiple * round(current_a / (id_w * choice.w_um) / multiple))
         return count if count <= self.most_fingers else None
 
     def build(self, choices, tail_a):
         """A design from a choice per group and the tail current; None where a choice cannot be met."""
-        branch_a = self.branch_ratio * tail_a / 2
-        currents = {"pair": tail_a / 2, "tail": tail_a, "sink": tail_a / 2 + branch_a, "source": branch_a,
-                    "ncasc": branch_a, "pcasc": branch_a}
-        groups = {}
-        for role, current in currents.items():
-            choice = choices[role]
-            count = self.fingers(role, choice, current, multiple=FINGER_MULTIPLE.get(role, 1))
-            if count is None:
-                return None
-            groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, count)
+        return self.build_many([(choices, tail_a)])[0]
+
+    def build_many(self, items):
+        """build of each (choices, tail_a), with the boost loads' currents of all read as one batch."""
+        keys = [(tuple(sorted(choices.items())), tail_a, self.branch_ratio) for choices, tail_a in items]
+        found = [self.designs.get(key) for key in keys]
+        todo = [index for index, design in enumerate(found) if design is None]
+        for index, design in zip(todo, self._build([items[index] for index in todo])):
+            found[index] = design or UNMET
+            self.designs.put(keys[index], found[index])
+        return [None if design is UNMET else design for design in found]
+
+    def _build(self, items):
+        starts = []
+        for choices, tail_a in items:
+            branch_a = self.branch_ratio * tail_a / 2
+            currents = {"pair": tail_a / 2, "tail": tail_a, "sink": tail_a / 2 + branch_a, "source": branch_a,
+                        "ncasc": branch_a, "pcasc": branch_a}
+            groups = {}
+            for role, current in currents.items():
+                choice = choices[role]
+                count = self.fingers(role, choice, current, multiple=FINGER_MULTIPLE.get(role, 1))
+                if count is None:
+                    groups = None
+                    break
+                groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, count)
+            starts.append(None if groups is None else (choices, tail_a, branch_a, currents, groups, {}))
 
         # Each boost load is whole fingers of the narrowest width of its bias line's device, at an L
         # of its own, so that its mismatch can be sized apart from the line's. It sits at the line's
         # gate voltage, so its current is read from the tables there, and the boost input takes it.
         narrowest = FINGER_WIDTHS_UM[0]
-        ratios = {}
         for amp, line in (("nboost", "tail"), ("pboost", "sink")):
-            mirror = groups[line]
-            finger = Group(mirror.device, narrowest, choices[f"{amp}_load"].l_um, 1)
-            try:
-                per_finger = load_current_a(self.tables, "tt", mirror, finger, currents[line],
-                                            NOMINAL_BIAS[f"{amp}_load"][0])
-            except TableError:
-                return None
-            load_fingers = max(1, round(choices[f"{amp}_current"].current_a / per_finger))
-            if load_fingers > self.most_fingers:
-                return None
-            groups[f"{amp}_load"] = replace(finger, fingers=load_fingers)
-            ratios[amp] = per_finger * load_fingers / currents[line]
-            count = self.fingers(amp, choices[amp], per_finger * load_fingers)
-            if count is None:
-                return None
-            groups[amp] = Group(self.roles[amp], choices[amp].w_um, choices[amp].l_um, count)
+            going = [index for index, start in enumerate(starts) if start is not None]
+            mirrors = [starts[index][4][line] for index in going]
+            fingers = [Group(mirror.device, narrowest, starts[index][0][f"{amp}_load"].l_um, 1)
+                       for mirror, index in zip(mirrors, going)]
+            per_finger = self._load_currents(mirrors, fingers, [starts[index][3][line] for index in going],
+                                             NOMINAL_BIAS[f"{amp}_load"][0])
+            for index, finger, current in zip(going, fingers, per_finger):
+                choices, _, _, currents, groups, ratios = starts[index]
+                if current is None:
+                    starts[index] = None
+                    continue
+                load_fingers = max(1, round(choices[f"{amp}_current"].current_a / current))
+                if load_fingers > self.most_fingers:
+                    starts[index] = None
+                    continue
+                groups[f"{amp}_load"] = replace(finger, fingers=load_fingers)
+                ratios[amp] = current * load_fingers / currents[line]
+                count = self.fingers(amp, choices[amp], current * load_fingers)
+                if count is None:
+                    starts[index] = None
+                    continue
+                groups[amp] = Group(self.roles[amp], choices[amp].w_um, choices[amp].l_um, count)
+        return [None if start is None else self._finish(*start) for start in starts]
+
+    def _load_currents(self, mirrors, loads, lines_a, load_vds):
+        # the current per finger of each load, or None where the tables cannot give it
+        if not mirrors:
+            return []
+        points = ("tt",) * len(mirrors)
+        try:
+            found = load_currents(self.tables, points, Shape(mirrors), Shape(loads), np.array(lines_a),
+                                   np.full(len(mirrors), load_vds))
+            return found.tolist()
+        except TableError:
+            if len(mirrors) == 1:
+                return [None]
+            half = len(mirrors) // 2
+            return (self._load_currents(mirrors[:half], loads[:half], lines_a[:half], load_vds)
+                    + self._load_currents(mirrors[half:], loads[half:], lines_a[half:], load_vds))
+
+    def _finish(self, choices, tail_a, branch_a, currents, groups, ratios):
         for role in ("switch_fold", "switch_load"):
             choice = choices[role]
             groups[role] = Group(self.roles[role], choice.w_um, choice.l_um, choice.fingers)
@@ -298,22 +490,27 @@ class Sizer:
         # without a footprint function the gate area stands in, which the unit tests use
         if self.area is None:
             return sum(g.width_um * g.l_um for g in design.groups.values())
-        return self.area(self.kit, self.cells(design))
+        key = (design.key, self.bias, self.clock)
+        found = self.areas.get(key)
+        if found is None:
+            found = self.area(self.kit, self.cells(design))
+            self.areas.put(key, found)
+        return found
 
     def place_caps(self, design):
         """Caps that put each boost amp's f4 between beta*f5 and f6 at the typical corner."""
-        state = operating_point(self.kit, self.tables, design, CI_CORNERS[0], self.kit_spec)
-        figures = loop(self.kit, self.tables, design, state, self.load_f)
+        state = self.operating_point(design, CI_CORNERS[0])
+        figures = self.loop(design, state)
         sides = {}
         for amp, cap, cascode in (("nboost", "ncap", "ncasc_r"), ("pboost", "pcap", "pcasc_r")):
-            found = [p for p in boost.placements(self.kit, design, state, figures, self.spec.feedback_factor, self.load_f)
+            found = [p for p in self.placements(design, state, figures)
                      if p.amp == f"{amp}_r"][0]
             d = state.devices
             sides[cap] = boost.cap_side_um(self.kit, d[cascode], d[amp], d[f"{amp}_load"], figures.ugb_hz,
                                            found.f6_hz, self.spec.feedback_factor, LEAST_CAP_UM)
         return replace(design, caps_um=sides)
 
-    def judge(self, design, crossings=True):
+    def judge(self, design, crossings=True, bound=None, ci_only=False):
         """Every predicted row at the CI corners and, unless left out, at the crossings, and the supply current.
 
         Every corner is held to the specification's saturation margin and to the gain, unity-gain and
@@ -322,30 +519,67 @@ class Sizer:
         the CI corners only. Every check runs, and each miss adds its shortfall, scaled so that 50 mV of
         headroom, a tenth of a row and a fifth of a decade of boost placement weigh alike. An infeasible
         search follows the largest miss first, then their sum, and the offsets' misses last.
+
+        bound, where given, is a distance at which the judgement stops. Misses only add to a distance,
+        so once those found reach the bound the design cannot come nearer, and the verdict then holds
+        those misses alone. With NO_MISS it stops at the first miss, and the supply current, the
+        cheapest row, is checked first. With ci_only, it ends where the crossings would start, which
+        tells whether a judgement to this bound would go on to them.
         """
-        self.evaluations += 1
+        if not ci_only:
+            self.counts["judged"] += 1
         rows, margins = self.spec.rows, self.spec.margins
         verdict = Verdict(True, "")
         misses = []
+        supply_misses = []
         offset_misses = []
+        running = [0.0, 0.0, 0.0]
 
-        def miss(reason, amount):
-            misses.append((amount, reason))
+        def reached(amount, offset=False):
+            if offset:
+                running[2] += amount
+            else:
+                running[0] = max(running[0], amount)
+                running[1] += amount
+            return bound is not None and tuple(running) >= bound
+
+        def miss(reason, amount, found=misses):
+            found.append((amount, reason))
+            if reached(amount):
+                raise Missed()
+
+        def check_supply():
+            verdict.supply = self.supply(design)
+            least = rows["supply_current_ua"] / margins["supply_current_ratio"]
+            for (name, drift), value in verdict.supply.items():
+                if value * 1e6 > least:
+                    miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
+                         10 * (value * 1e6 / least - 1), supply_misses)
 
         try:
-            for corner in CORNERS:
-                if not (corner.ci or crossings):
-                    continue
-                where = corner.name if corner.ci else f"the {corner.name} crossing"
-                for drift, factor in self.factors(corner, design).items():
+            if bound == NO_MISS:
+                check_supply()
+            # the CI corners first, which tail_for_ugb has mostly solved already, then the crossings
+            groups = [self.cases(design, CI_CORNERS)]
+            if crossings and not ci_only:
+                groups.append(self.cases(design, [corner for corner in CORNERS if not corner.ci]))
+            for group in groups:
+                states = self.states_of([(design, corner, factor) for corner, _, factor in group])
+                solved = self.loops_for([(design, state) for state in states if not isinstance(state, Exception)])
+                solved.reverse()
+                for (corner, drift, factor), state in zip(group, states):
+                    if isinstance(state, Exception):
+                        raise state
+                    figures = solved.pop()
+                    where = corner.name if corner.ci else f"the {corner.name} crossing"
                     key = (corner.name, drift)
-                    state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
                     verdict.states[key] = state
                     for name, node, margin in state.margins:
                         if margin < margins["saturation_v"]:
                             miss(f"headroom at {where}: {node} keeps {margin * 1e3:.0f} mV",
                                  (margins["saturation_v"] - margin) / 0.05)
-                    figures = loop(self.kit, self.tables, design, state, self.load_f)
+                    if isinstance(figures, Exception):
+                        raise figures
                     verdict.loops[key] = figures
                     checks = [
                         ("gain", figures.gain_db, rows["gain_db"] + margins["gain_db"]),
@@ -361,25 +595,28 @@ class Sizer:
                                  10 * (least - value) / least if math.isfinite(value) else 10.0)
                     if not corner.ci:
                         continue
-                    for placement in boost.placements(self.kit, design, state, figures, self.spec.feedback_factor,
-                                                      self.load_f):
+                    for placement in self.placements(design, state, figures):
                         verdict.placements.append((corner.name, drift, placement))
                         if not placement.inside:
                             miss(f"boost placement at {corner.name}: {placement.describe()}",
                                  -5 * math.log10(min(placement.low_ratio, placement.high_ratio)))
-            verdict.supply = self.supply(design)
-            least = rows["supply_current_ua"] / margins["supply_current_ratio"]
-            for (name, drift), value in verdict.supply.items():
-                if value * 1e6 > least:
-                    miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
-                         10 * (value * 1e6 / least - 1))
+            if ci_only:
+                return Verdict(not (misses or supply_misses), "", shortfall=running[1], largest=running[0], partial=True)
+            if bound != NO_MISS:
+                check_supply()
             verdict.offsets = self.offsets(design, verdict.states, verdict.loops)
             for row, value, most in self.offset_checks(verdict.offsets) if self.hold_offsets else []:
                 if value > most:
-                    reason = f"{row}: {value * 1e6:.0f} uV above {most * 1e6:.0f}"
-                    offset_misses.append((offset_miss(value, most), reason))
+                    offset_misses.append((offset_miss(value, most), f"{row}: {value * 1e6:.0f} uV above {most * 1e6:.0f}"))
+                    if reached(offset_misses[-1][0], offset=True):
+                        raise Missed()
+        except Missed:
+            every = sorted(misses + supply_misses, reverse=True) + sorted(offset_misses, reverse=True)
+            return Verdict(False, f"stopped at {every[0][1]}", shortfall=running[1], largest=running[0],
+                           offset_shortfall=running[2], misses=[reason for _, reason in every], stopped=True)
         except (TableError, NetworkError, CoreError, OffsetError) as error:
             return Verdict(False, f"outside the tables: {error}", shortfall=math.inf, largest=math.inf)
+        misses += supply_misses
         if misses or offset_misses:
             every = sorted(misses, reverse=True) + sorted(offset_misses, reverse=True)
             worst = every[0]
@@ -396,9 +633,7 @@ class Sizer:
         """The raw and the chopped offset at the typical corner, and the limits on the raw offset."""
         state, figures = states[("tt", "card")], loops[("tt", "card")]
         raw = raw_offset(self.mismatch, state)
-        f4_hz = {p.amp[:-2]: p.f4_hz for p in boost.placements(self.kit, design, state, figures,
-                                                                  self.spec.feedback_factor, self.load_f)
-                 if p.amp.endswith("_r")}
+        f4_hz = {p.amp[:-2]: p.f4_hz for p in self.placements(design, state, figures) if p.amp.endswith("_r")}
         gap = self.gap_s(state.corner)
         residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
                                    self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
@@ -450,24 +685,93 @@ class Sizer:
 
     def tail_for_ugb(self, choices, tail_a):
         """The tail current that puts the slowest predicted unity-gain frequency on its row with margin."""
+        key = self.tail_key(choices, tail_a)
+        if key not in self.tails:
+            return self.tails_for_ugb([choices], tail_a)[0]
+        return self.tails[key]
+
+    def tail_key(self, choices, tail_a):
+        # what the tail current of a choice follows besides the choice: the search's start and the bias
+        return tuple(sorted(choices.items())), tail_a, self.branch_ratio, self.bias
+
+    def tails_for_ugb(self, trials, tail_a):
+        """tail_for_ugb of each of the trials, all started from tail_a and iterated side by side.
+
+        Each trial takes the steps that it takes alone, and the operating points and loops of every
+        trial's step are solved as one batch. None stands for a trial that leaves the tables.
+        """
         least = self.spec.rows["ugb_mhz"] * self.spec.margins["ugb_ratio"] * 1e6 * 1.002
         aim = least * 1.02
+        found = {}
+        going = dict(enumerate([tail_a] * len(trials)))
         for _ in range(8):
-            design = self.build(choices, tail_a)
-            if design is None:
-                return None
-            slowest = math.inf
-            try:
-                for corner in CI_CORNERS:
-                    for factor in self.factors(corner, design).values():
-                        state = operating_point(self.kit, self.tables, design, corner, self.kit_spec, factor)
-                        slowest = min(slowest, loop(self.kit, self.tables, design, state, self.load_f).ugb_hz)
-            except (TableError, NetworkError, CoreError):
-                return None
-            if least <= slowest <= aim * 1.02:
+            designs = {}
+            built = self.build_many([(trials[number], tail) for number, tail in going.items()])
+            for number, design in zip(going, built):
+                if design is None:
+                    found[number] = None
+                else:
+                    designs[number] = design
+            items = [(number, design, corner, factor) for number, design in designs.items()
+                     for corner, _, factor in self.cases(design, CI_CORNERS)]
+            states = self.states_of([item[1:] for item in items])
+            solved = self.loops_for([(item[1], state) for item, state in zip(items, states)
+                                     if not isinstance(state, Exception)])
+            solved.reverse()
+            slowest = dict.fromkeys(designs, math.inf)
+            for (number, _, _, _), state in zip(items, states):
+                figures = state if isinstance(state, Exception) else solved.pop()
+                if isinstance(figures, Exception) or slowest[number] is None:
+                    slowest[number] = None
+                else:
+                    slowest[number] = min(slowest[number], figures.ugb_hz)
+            going = {}
+            for number, value in slowest.items():
+                tail = designs[number].tail_a
+                if value is None:
+                    found[number] = None
+                elif least <= value <= aim * 1.02:
+                    found[number] = tail
+                else:
+                    going[number] = tail * aim / value
+            if not going:
                 break
-            tail_a = tail_a * aim / slowest
-        return tail_a
+        found.update(going)
+        tails = [found[number] for number in range(len(trials))]
+        for trial, tail in zip(trials, tails):
+            self.tails[self.tail_key(trial, tail_a)] = tail
+        return tails
+
+    def prefetch(self, trials, tail_a, crossings, best):
+        """Solve ahead, as batches, the operating points and loops that judging the trials asks for.
+
+        The CI corners of every trial that may win are solved first. A trial goes on to the
+        crossings only where its misses at the CI corners stay short of the present design's
+        distance, or where it has none once the present design is feasible; the judgement of a
+        trial never asks for more, since its bound only falls as the trials are judged in turn.
+        """
+        tails = [(trial, self.tails.get(self.tail_key(trial, tail_a))) for trial in trials]
+        designs = []
+        for design in self.build_many([(trial, tail) for trial, tail in tails if tail is not None]):
+            if design is None:
+                continue
+            try:
+                design = self.place_caps(design)
+            except (TableError, NetworkError, CoreError):
+                continue
+            if not best.feasible or self.area_of(design) <= best.area_um2:
+                designs.append(design)
+        self.solve_ahead(designs, CI_CORNERS)
+        if not crossings:
+            return
+        bound = NO_MISS if best.feasible else distance(best)
+        going = [design for design in designs if not self.judge(design, crossings, bound, ci_only=True).stopped]
+        self.solve_ahead(going, [corner for corner in CORNERS if not corner.ci])
+
+    def solve_ahead(self, designs, corners):
+        items = [(design, corner, factor) for design in designs for corner, _, factor in self.cases(design, corners)]
+        states = self.states_of(items)
+        self.loops_for([(item[0], state) for item, state in zip(items, states) if not isinstance(state, Exception)])
 
     def first_choices(self):
         """A start in the middle of each group's range, near the plan's operating points."""
@@ -488,8 +792,13 @@ class Sizer:
         choices["switch_load"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_load"]), fingers=4)
         return choices
 
-    def candidate(self, choices, tail_a, crossings=True):
-        """The design of one set of choices, with its tail current set by the unity-gain row."""
+    def candidate(self, choices, tail_a, crossings=True, beaten=None, bound=None):
+        """The design of one set of choices, with its tail current set by the unity-gain row.
+
+        beaten, where given, tells from a design's area that it cannot win, and such a design is
+        returned unjudged, with verdict None. bound is passed on to judge.
+        """
+        self.counts["tried"] += 1
         tail_a = self.tail_for_ugb(choices, tail_a)
         if tail_a is None:
             return None
@@ -500,7 +809,9 @@ class Sizer:
             design = self.place_caps(design)
         except (TableError, NetworkError, CoreError):
             return None
-        return design, self.judge(design, crossings)
+        if beaten is not None and beaten(self.area_of(design)):
+            return design, None
+        return design, self.judge(design, crossings, bound)
 
     def search(self, start=None, passes=None, crossings=True):
         """Coordinate search: each group in turn takes its least-area choice that keeps every row.
@@ -520,20 +831,40 @@ class Sizer:
             changed = False
             for role in order:
                 candidates = []
-                for option in self.options(role):
-                    if option == choices[role]:
-                        continue
-                    trial = dict(choices, **{role: option})
+                # Once a design is feasible, a candidate wins only by a smaller area, or by an equal
+                # area to the present design, which least_area sees last, and not by an area that an
+                # earlier candidate reached. Before that, it wins only by coming nearer than the
+                # present design and every earlier candidate. A candidate that cannot win is judged
+                # no further than it takes to tell.
+                least, nearest = [math.inf], [distance(best)]
+
+                def beaten(area):
+                    return area > best.area_um2 or area >= least[0]
+
+                trials = [dict(choices, **{role: option}) for option in self.options(role) if option != choices[role]]
+                if best.feasible:
+                    # a choice that is no smaller at the present tail current is not tried
+                    rough = self.build_many([(trial, design.tail_a) for trial in trials])
+                    trials = [trial for trial, built in zip(trials, rough) if built is not None
+                              and self.area_of(replace(built, caps_um=design.caps_um)) < best.area_um2]
+
+                # the tail currents of all trials side by side, then each trial in turn
+                self.tails = {}
+                self.tails_for_ugb(trials, design.tail_a)
+                self.prefetch(trials, design.tail_a, crossings, best)
+                for trial in trials:
                     if best.feasible:
-                        # a choice that is no smaller at the present tail current is not tried
-                        rough = self.build(trial, design.tail_a)
-                        if rough is None or self.area_of(replace(rough, caps_um=design.caps_um)) >= best.area_um2:
-                            continue
-                    found = self.candidate(trial, design.tail_a, crossings)
-                    if found is None:
+                        found = self.candidate(trial, design.tail_a, crossings, beaten, NO_MISS)
+                    else:
+                        found = self.candidate(trial, design.tail_a, crossings, bound=nearest[0])
+                    if found is None or found[1] is None:
                         continue
                     built, verdict = found
+                    if verdict.feasible:
+                        least[0] = min(least[0], verdict.area_um2)
+                    nearest[0] = min(nearest[0], distance(verdict))
                     candidates.append((verdict.area_um2, verdict.feasible, (trial, built, verdict)))
+                self.tails = {}
                 if best.feasible:
                     candidates.append((best.area_um2, True, (choices, design, best)))
                     trial, built, verdict = least_area(candidates)[1]
@@ -751,7 +1082,9 @@ def offset_figures(offsets):
 
 def report(sizer, design, verdict, found, area, crossings_met):
     aim = "least area" if sizer.objective == "area" else "least area at a raw offset of its own"
-    lines = [f"chopamp on {sizer.kit.value}, sized for {aim} ({sizer.evaluations} candidates judged)", ""]
+    counts = sizer.counts
+    lines = [f"chopamp on {sizer.kit.value}, sized for {aim} ({counts['judged']} of {counts['tried']} candidates "
+             f"judged, {counts['operating_points']} operating points solved)", ""]
     lines.append(f"{'group':<12} {'device':<14} {'finger W':>8} {'L':>6} {'fingers':>7} {'current':>9} {'gm/ID':>6}")
     state = verdict.states[("tt", "card")]
     gm_id = {name.rsplit("_", 1)[0] if name.endswith(("_l", "_r")) else name: d.gm_id for name, d in state.devices.items()}
@@ -927,6 +1260,20 @@ def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=N
     return finish(sizer, choices, design, verdict, crossings_met)
 
 
+def size_and_compare(spec, kit=Kit.SKY130, progress=None):
+    """The chopped sizing and the raw-offset sizing of the same specification, as saa-size chopamp makes them.
+
+    The raw-offset sizing is sized by the same search from the chopped sizing's choices and bias cell,
+    and priced by the same footprint functions, for the area that chopping saves. A chopped sizing
+    that misses a crossing is returned alone, with None in place of the raw one.
+    """
+    result = size_chopamp(spec, kit=kit, objective="area", progress=progress)
+    if not result.figures["crossings_met"]:
+        return result, None
+    raw = size_chopamp(spec, kit=kit, objective="raw-offset", progress=progress, start=result.choices, bias=result.bias)
+    return result, raw
+
+
 def finish(sizer, choices, design, verdict, crossings_met):
     """The result of a sized design: its cells, predicted figures, area and report."""
     cells = sizer.cells(design)
@@ -935,4 +1282,4 @@ def finish(sizer, choices, design, verdict, crossings_met):
     found["offset_met"] = not sizer.offset_alone_missed(verdict)
     total = sizer.area_of(design)
     lines = report(sizer, design, verdict, found, total, crossings_met) + sizer.bias.notes
-    return Result(sizer.kit, design, cells, total, found, verdict, lines, choices, sizer.bias)
+    return Result(sizer.kit, design, cells, total, found, verdict, lines, choices, sizer.bias, dict(sizer.counts))

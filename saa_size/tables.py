@@ -1,3 +1,4 @@
+import bisect
 import math
 import time
 import zipfile
@@ -124,7 +125,7 @@ def bracket(axis, value, what, logarithmic=False):
     tolerance = 1e-9 * max(1.0, abs(float(axis[-1])))
     if not axis[0] - tolerance <= value <= axis[-1] + tolerance:
         raise TableError(f"{what} of {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
-    upper = int(np.searchsorted(axis, value))
+    upper = bisect.bisect_left(axis, value)
     for index in (upper - 1, upper):
         if 0 <= index < len(axis) and abs(axis[index] - value) <= tolerance:
             return [(index, 1.0)]
@@ -147,6 +148,269 @@ def _crossing(gm_id, target):
     if index == len(gm_id) - 1:
         return (index, 0.0) if gm_id[index] == target else None
     return index, float((gm_id[index] - target) / (gm_id[index] - gm_id[index + 1]))
+
+
+@dataclass(frozen=True)
+class OperatingPoints:
+    gm_id: np.ndarray
+    id_w: np.ndarray
+    gm_gds: np.ndarray
+    cgg_w: np.ndarray
+    vt: np.ndarray
+    vgs: np.ndarray
+    vdsat: np.ndarray
+
+
+def _batch_columns(points, **columns):
+    # batch arguments as arrays
+    count = len(points)
+    if not count:
+        raise TableError("the batch is empty, it needs at least one point name with its biases")
+    arrays = []
+    for name, values in columns.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (count,):
+            raise TableError(f"{name} must hold one value per point name, {count} in all, but has shape {values.shape}")
+        arrays.append(values)
+    return arrays
+
+
+def _is_scalar(value):
+    # np.ndim makes an array of a plain number first, so plain numbers skip it
+    return isinstance(value, float | int) or np.ndim(value) == 0
+
+
+def _sizes(points, finger_width_um, l_um):
+    # one width and L for the batch, else a column of each
+    if _is_scalar(finger_width_um) and _is_scalar(l_um):
+        return float(finger_width_um), float(l_um)
+    count = len(points)
+    if _is_scalar(finger_width_um):
+        finger_width_um = np.full(count, float(finger_width_um))
+    if _is_scalar(l_um):
+        l_um = np.full(count, float(l_um))
+    return _batch_columns(points, finger_width_um=finger_width_um, l_um=l_um)
+
+
+def _raise_first(single, first):
+    # Run the single lookups up to the first known failure and let them raise. One before it can
+    # fail on a check that the batch had not reached yet, and then its message is the one to give.
+    method, points, *columns = single
+    for k in range(first + 1):
+        method(points[k], *(float(values[k]) if isinstance(values, np.ndarray) else values for values in columns))
+    raise TableError(f"element {first} of the batch fails, but its single lookup does not")
+
+
+def _position_tables(axis, stride):
+    # bracket() by searchsorted position
+    tolerance = 1e-9 * max(1.0, abs(float(axis[-1])))
+    index = np.arange(axis.size + 1)
+
+    # Put sentinels a span and a volt beyond both ends, so that the differences stay finite for
+    # values far off the axis, and give them the offsets of the end values.
+    gap = 1.0 + axis[-1] - axis[0]
+    low = np.concatenate(([axis[0] - gap], axis))
+    high = np.concatenate((axis, [axis[-1] + gap]))
+    return {
+        "low": low,
+        "high": high,
+        "span": high - low,
+        "tolerance": np.full(index.size, tolerance),
+        "least": np.full(index.size, axis[0] - tolerance),
+        "greatest": np.full(index.size, axis[-1] + tolerance),
+        "below": np.maximum(index - 1, 0) * stride,
+        "above": np.minimum(index, axis.size - 1) * stride,
+    }
+
+
+class _Batches:
+    """Lookup arrays of one table for batches, each step a fixed few numpy calls.
+
+    Every element takes two VSB and two VDS neighbours. A value on a grid point takes that point
+    with weight one and a neighbour with weight zero, and terms of zero leave the sums unchanged.
+    The L neighbours are shared by the batch, or found per element when each has its own width and L.
+    The sums and products keep the order of the single lookup, so the results match it bit for bit.
+    """
+
+    def __init__(self, table):
+        self.table = table
+        stack = table._stacked
+        _, widths, lengths, vsbs, vdss, quantities, columns = stack.shape
+
+        # blocks of quantities along VGS
+        self.flat = stack.reshape(-1)
+        self.block_size = quantities * columns
+        self.pair_starts = (np.arange(quantities)[:, None] * columns + np.arange(2)).reshape(-1, 1, 1)
+        self.point_starts = {
+            point.name: number * widths * lengths * vsbs * vdss for number, point in enumerate(table.points)
+        }
+        self.width_stride, self.length_stride = lengths * vsbs * vdss, vsbs * vdss
+        self.shared = {}
+        self.row_starts = {}
+
+        # widths and L per element
+        self.widths = table.finger_widths_um[:, None]
+        self.length_positions = _position_tables(table.lengths_um, self.length_stride)
+        self.log_lengths = np.array([math.log(length) for length in table.lengths_um.tolist()])
+
+        # Read each log ID/W row with one column more, which the blend overwrites with inf. Rows
+        # that never fall need no running maximum, and a blend of them with weights of zero or more
+        # never falls either, since rounding keeps the order of products and sums.
+        self.rows = stack.reshape(-1, quantities * columns)[:, : columns + 1]
+        self.never_falls = np.all(np.diff(self.rows[:, :columns], axis=-1) >= 0, axis=-1)
+        self.none_fall = bool(self.never_falls.all())
+
+        # VSB then VDS positions
+        vsb, vds = _position_tables(table.vsb, vdss), _position_tables(table.vds, 1)
+        self.vds_start = vsbs + 1
+        self.positions = {name: np.concatenate((vsb[name], vds[name])) for name in vsb}
+        self.neighbours = np.stack((self.positions.pop("below"), self.positions.pop("above")))
+
+        # interpolation along VGS
+        self.column_of = np.maximum(np.arange(columns + 1) - 1, 0)
+        self.gate_low = table.vgs[self.column_of]
+        self.gate_span = np.diff(table.vgs)[np.minimum(self.column_of, columns - 2)]
+
+        # inverse along VGS
+        self.gate_below = np.concatenate((table.vgs[:1], table.vgs))
+        self.gate_step = np.concatenate(([0.0], np.diff(table.vgs), [0.0]))
+
+    def shared_places(self, finger_width_um, l_um):
+        # width and length offsets
+        key = (finger_width_um, l_um)
+        if key not in self.shared:
+            w = self.table.width_index(finger_width_um)
+            lengths = bracket(self.table.lengths_um, l_um, "L", logarithmic=True)
+            starts = np.array([w * self.width_stride + l * self.length_stride for l, _ in lengths])
+            self.shared[key] = starts[:, None], [weight for _, weight in lengths]
+        return self.shared[key]
+
+    def element_places(self, widths, lengths):
+        # width offsets
+        matches = np.abs(self.widths - widths) <= 1e-9
+        starts = matches.argmax(axis=0) * self.width_stride
+
+        # L grid hits within tolerance
+        upper = self.table.lengths_um.searchsorted(lengths)
+        positions = self.length_positions
+        tolerance = positions["tolerance"][upper]
+        on_below = lengths - positions["low"][upper] <= tolerance
+        on_grid = on_below | (positions["high"][upper] - lengths <= tolerance)
+        inside = (positions["least"][upper] <= lengths) & (lengths <= positions["greatest"][upper])
+        fits = matches.any(axis=0) & inside
+
+        # one length when every L lies on the grid
+        below, above = positions["below"][upper], positions["above"][upper]
+        nearest = np.where(on_below, below, above)
+        if on_grid.all():
+            return ((starts + nearest)[None, :], [1.0]), fits
+
+        # Pair an element on the grid with its own curve at weight zero, not with a neighbour. Its
+        # current is then in reach on both, and the zero term leaves even a signed zero unchanged.
+        # Take the logs with math.log, as bracket() does, since np.log can differ in the last bit.
+        between = fits & ~on_grid
+        lower = upper[between] - 1
+        at = np.array([math.log(length) for length in lengths[between].tolist()])
+        fraction = np.zeros(lengths.size)
+        fraction[between] = (at - self.log_lengths[lower]) / (self.log_lengths[lower + 1] - self.log_lengths[lower])
+        offsets = np.where(on_grid, nearest, (below, above))
+        return (starts + offsets, np.array((1.0 - fraction, fraction))), fits
+
+    def locate(self, points, vds, vsb):
+        # points and axis positions
+        starts = [self.point_starts.get(name, -1) for name in points]
+        known = -1 not in starts
+        starts = np.array(starts)
+        values = np.concatenate((vsb, vds))
+        upper = np.concatenate((self.table.vsb.searchsorted(vsb), self.table.vds.searchsorted(vds) + self.vds_start))
+        positions = self.positions
+
+        # grid hits within tolerance
+        tolerance = positions["tolerance"][upper]
+        below = values - positions["low"][upper]
+        on_below = below <= tolerance
+        on_above = positions["high"][upper] - values <= tolerance
+
+        inside = (positions["least"][upper] <= values) & (values <= positions["greatest"][upper])
+        return starts, known, inside, upper, below, on_below, on_above
+
+    def places(self, lengths, located):
+        # block indices and weights
+        starts, _, _, upper, below, on_below, on_above = located
+        fraction = below / self.positions["span"][upper]
+        fraction[on_above] = 1.0
+        fraction[on_below] = 0.0
+        pair = np.array((1.0 - fraction, fraction))
+        offsets = self.neighbours[:, upper]
+        count = starts.size
+        blocks = (lengths[0] + starts) + (offsets[:, None, :count] + offsets[None, :, count:])[:, :, None]
+        return blocks, pair[:, None, :count] * pair[None, :, count:]
+
+    def rising(self, blocks, weights):
+        # Blend the log ID/W rows one corner at a time, in place. Whole batches of rows run to
+        # megabytes, and fewer and smaller temporaries make the blend faster.
+        rising = self.rows[blocks[0, 0]]
+        rising *= weights[0, 0, :, None]
+        for corner in ((0, 1), (1, 0), (1, 1)):
+            part = self.rows[blocks[corner]]
+            part *= weights[corner][:, None]
+            rising += part
+        rising[..., -1] = np.inf
+        if not (self.none_fall or self.never_falls[blocks].all()):
+            np.maximum.accumulate(rising[..., :-1], axis=-1, out=rising[..., :-1])
+        return rising
+
+    @staticmethod
+    def counts(rising, target):
+        # Count the points at or below the target by the first one above it. np.interp finds its
+        # interval so on a row that stays flat, and the inf column is always above.
+        return (rising > target[:, None]).argmax(axis=-1)
+
+    def invert(self, rising, target, count):
+        # np.interp over every row
+        if count.shape not in self.row_starts:
+            self.row_starts[count.shape] = np.arange(0, rising.size, rising.shape[-1]).reshape(count.shape)
+        after = self.row_starts[count.shape] + count
+        flat = rising.reshape(-1)
+        low = flat[after - 1]
+
+        # Past the last point the inf column and a zero step leave the last gate voltage, which is
+        # what np.interp returns there.
+        slope = self.gate_step[count] / (flat[after] - low)
+        return slope * (target - low) + self.gate_below[count]
+
+    def at_vgs(self, blocks, weights, vgs):
+        # both columns of every quantity
+        position = self.table.vgs.searchsorted(vgs, side="right")
+        starts = blocks * self.block_size + self.column_of[position]
+        parts = weights[:, :, None, None, :] * self.flat.take(self.pair_starts + starts[:, :, None], mode="clip")
+        pairs = (parts[0, 0] + parts[0, 1] + parts[1, 0] + parts[1, 1]).reshape(-1, 2, *vgs.shape)
+        lower, upper = pairs[:, 0], pairs[:, 1]
+
+        # At the last point the upper column runs into the next block, or off the end of the table,
+        # where take clips it. A step of zero drops it out, as on every grid point.
+        low = self.gate_low[position]
+        step = vgs - low
+
+        # _at_vgs multiplies the gate voltage by (high - low) / (high - low), which is exactly one
+        return (upper - lower) / self.gate_span[position] * step + lower, step + low
+
+    @staticmethod
+    def operating_points(length_weights, values, gates):
+        # Sum over lengths, skipping a shared weight of one. The gate voltage starts from its first
+        # term, not from 0.0 as in _operating_point, which leaves a sum of zero or more unchanged.
+        total = gate = None
+        for number, weight in enumerate(length_weights):
+            if isinstance(weight, float) and weight == 1.0:
+                part, gate_part = values[:, number], gates[number]
+            else:
+                part, gate_part = weight * values[:, number], weight * gates[number]
+            total = part if total is None else total + part
+            gate = gate_part if gate is None else gate + gate_part
+
+        found = dict(zip(QUANTITIES, total))
+        found["id_w"] = np.array([math.exp(value) for value in found["id_w"].tolist()])
+        return OperatingPoints(vgs=gate, **found)
 
 
 class DeviceTable:
@@ -249,18 +513,64 @@ class DeviceTable:
         curves["vgs"] = self.vgs
         return curves
 
-    def _corners(self, point, finger_width_um, l_um, vds, vsb):
+    def _places_of(self, point, finger_width_um, l_um, vds, vsb):
         # the point, width and length of a search repeat, so their indices are kept
         key = (point, finger_width_um, l_um)
         if not hasattr(self, "_places"):
             self._places = {}
+            self._axes = {name: getattr(self, name).tolist() for name in ("vsb", "vds", "vgs")}
         if key not in self._places:
             self._places[key] = (self.point_index(point), self.width_index(finger_width_um),
                                  bracket(self.lengths_um, l_um, "L", logarithmic=True))
         p, w, lengths = self._places[key]
-        vsb_weights = bracket(self.vsb, vsb, "VSB")
-        vds_weights = bracket(self.vds, vds, "VDS")
+        vsb_weights = bracket(self._axes["vsb"], vsb, "VSB")
+        vds_weights = bracket(self._axes["vds"], vds, "VDS")
+        return p, w, lengths, vsb_weights, vds_weights
+
+    def _corners(self, point, finger_width_um, l_um, vds, vsb):
+        p, w, lengths, vsb_weights, vds_weights = self._places_of(point, finger_width_um, l_um, vds, vsb)
         return [(weight, self._curves(p, w, l, vsb_weights, vds_weights)) for l, weight in lengths]
+
+    def _blend(self, place, weights, quantity=slice(None), columns=slice(None)):
+        # the weighted sum over the VSB and VDS neighbours, summed in the order that _curves takes
+        total = None
+        for s, vsb_weight in weights[0]:
+            for d, vds_weight in weights[1]:
+                part = (vsb_weight * vds_weight) * self._stacked[place + (s, d, quantity, columns)]
+                total = part if total is None else total + part
+        return total
+
+    def _at_vgs(self, place, weights, vgs):
+        """Every quantity and the gate voltage at vgs along one curve, each as np.interp reads it.
+
+        Only the two columns around vgs are summed, and the interpolation repeats np.interp's own
+        arithmetic, so that the result is the same to the last bit as interpolating whole curves.
+        """
+        axis = self._axes["vgs"]
+        last = len(axis) - 1
+        if vgs <= axis[0] or vgs >= axis[last]:
+            column = 0 if vgs <= axis[0] else last
+            return self._blend(place, weights, columns=column), axis[column]
+        index = bisect.bisect_right(axis, vgs) - 1
+        if axis[index] == vgs:
+            return self._blend(place, weights, columns=index), axis[index]
+        pair = self._blend(place, weights, columns=slice(index, index + 2))
+        low, high = axis[index], axis[index + 1]
+        found = (pair[:, 1] - pair[:, 0]) / (high - low) * (vgs - low) + pair[:, 0]
+        return found, (high - low) / (high - low) * (vgs - low) + low
+
+    def _operating_point(self, places, vgs_of):
+        p, w, lengths, vsb_weights, vds_weights = places
+        total, gate = None, 0.0
+        for l, weight in lengths:
+            place = (p, w, l)
+            values, vgs = self._at_vgs(place, (vsb_weights, vds_weights), vgs_of(place, (vsb_weights, vds_weights)))
+            part = weight * values
+            total = part if total is None else total + part
+            gate += weight * vgs
+        found = dict(zip(QUANTITIES, total.tolist()))
+        found["id_w"] = math.exp(found["id_w"])
+        return OperatingPoint(vgs=gate, **found)
 
     @staticmethod
     def _range(corners):
@@ -292,26 +602,16 @@ class DeviceTable:
         found["id_w"] = math.exp(found["id_w"])
         return OperatingPoint(gm_id=float(gm_id), **found)
 
-    def _along_vgs(self, corners, vgs_of):
-        found = dict.fromkeys(("gm_id",) + LOOKED_UP, 0.0)
-        for weight, curves in corners:
-            vgs = vgs_of(curves)
-            for name in found:
-                values = curves[name] if name != "vgs" else self.vgs
-                found[name] += weight * float(np.interp(vgs, self.vgs, values))
-        found["id_w"] = math.exp(found["id_w"])
-        return OperatingPoint(**found)
-
     def at_density(self, point, finger_width_um, l_um, id_w, vds, vsb):
         """The operating point that carries id_w (A/um) at the given VDS and VSB."""
         if not id_w > 0:
             raise TableError(f"current density of {self.device} must be positive, got {id_w!r}")
-        corners = self._corners(point, finger_width_um, l_um, vds, vsb)
+        places = self._places_of(point, finger_width_um, l_um, vds, vsb)
         target = math.log(id_w)
 
-        def vgs_of(curves):
+        def vgs_of(place, weights):
             # the current rises with VGS, and its running maximum keeps the inverse single-valued
-            rising = np.maximum.accumulate(curves["id_w"])
+            rising = np.maximum.accumulate(self._blend(place, weights, quantity=0))
             if not rising[0] <= target <= rising[-1]:
                 raise TableError(
                     f"{id_w * 1e6:.4g} uA/um lies outside the {math.exp(rising[0]) * 1e6:.3g} to "
@@ -320,14 +620,81 @@ class DeviceTable:
                 )
             return float(np.interp(target, rising, self.vgs))
 
-        return self._along_vgs(corners, vgs_of)
+        return self._operating_point(places, vgs_of)
 
     def at_vgs(self, point, finger_width_um, l_um, vgs, vds, vsb):
         """The operating point at a given gate voltage magnitude, for switches in their on state."""
         if not self.vgs[0] <= vgs <= self.vgs[-1]:
             raise TableError(f"VGS of {vgs:g} V lies outside the table's {self.vgs[0]:g} to {self.vgs[-1]:g} V")
-        corners = self._corners(point, finger_width_um, l_um, vds, vsb)
-        return self._along_vgs(corners, lambda curves: vgs)
+        places = self._places_of(point, finger_width_um, l_um, vds, vsb)
+        return self._operating_point(places, lambda place, weights: float(vgs))
+
+    @property
+    def _batches(self):
+        if not hasattr(self, "_batch_tables"):
+            self._batch_tables = _Batches(self)
+        return self._batch_tables
+
+    def _places_of_many(self, single, in_range):
+        # width and L places, shared or per element
+        _, points, finger_width_um, l_um, _, vds, vsb = single
+        if isinstance(l_um, np.ndarray):
+            lengths, fits = self._batches.element_places(finger_width_um, l_um)
+            in_range = in_range & fits
+        else:
+            try:
+                lengths = self._batches.shared_places(finger_width_um, l_um)
+            except TableError:
+                # every element fails on a width or L off the table, so the first one reports it
+                _raise_first(single, 0)
+        located = self._batches.locate(points, vds, vsb)
+
+        # first failing element
+        starts, known, inside = located[:3]
+        if not (known and inside.all() and in_range.all()):
+            count = starts.size
+            failing = ~((starts >= 0) & inside[:count] & inside[count:] & in_range)
+            _raise_first(single, int(failing.argmax()))
+        return lengths, self._batches.places(lengths, located)
+
+    def at_density_many(self, points, finger_width_um, l_um, id_w, vds, vsb):
+        """at_density for a batch of points and biases, as arrays.
+
+        finger_width_um and l_um are each one value for the batch or an array of one per point.
+        Element k equals at_density of the k-th point, width, L, id_w, vds and vsb to the last bit.
+        A batch with elements off the table fails as the single lookup of the first of them does.
+        """
+        id_w, vds, vsb = _batch_columns(points, id_w=id_w, vds=vds, vsb=vsb)
+        finger_width_um, l_um = _sizes(points, finger_width_um, l_um)
+        single = (self.at_density, points, finger_width_um, l_um, id_w, vds, vsb)
+        lengths, (blocks, weights) = self._places_of_many(single, id_w > 0)
+        batches = self._batches
+
+        # gate voltage per length
+        target = np.array([math.log(value) for value in id_w.tolist()])
+        rising = batches.rising(blocks, weights)
+        count = batches.counts(rising, target)
+
+        # currents out of reach
+        if not (count.all() and (target <= rising[..., -2]).all()):
+            reached = ((count > 0) & (target <= rising[..., -2])).all(axis=0)
+            _raise_first(single, int(reached.argmin()))
+        vgs = batches.invert(rising, target, count)
+        return batches.operating_points(lengths[1], *batches.at_vgs(blocks, weights, vgs))
+
+    def at_vgs_many(self, points, finger_width_um, l_um, vgs, vds, vsb):
+        """at_vgs for a batch of points and biases, as arrays.
+
+        finger_width_um and l_um are each one value for the batch or an array of one per point.
+        Element k equals at_vgs of the k-th point, width, L, vgs, vds and vsb to the last bit. A
+        batch with elements off the table fails as the single lookup of the first of them does.
+        """
+        vgs, vds, vsb = _batch_columns(points, vgs=vgs, vds=vds, vsb=vsb)
+        finger_width_um, l_um = _sizes(points, finger_width_um, l_um)
+        single = (self.at_vgs, points, finger_width_um, l_um, vgs, vds, vsb)
+        lengths, (blocks, weights) = self._places_of_many(single, (self.vgs[0] <= vgs) & (vgs <= self.vgs[-1]))
+        gates = vgs[None, :].repeat(len(lengths[1]), axis=0)
+        return self._batches.operating_points(lengths[1], *self._batches.at_vgs(blocks, weights, gates))
 
     def save(self, path):
         arrays = {
@@ -408,6 +775,12 @@ class Tables:
 
     def at_vgs(self, device, point, finger_width_um, l_um, vgs, vds, vsb):
         return self.device(device).at_vgs(point, finger_width_um, l_um, vgs, vds, vsb)
+
+    def at_density_many(self, device, points, finger_width_um, l_um, id_w, vds, vsb):
+        return self.device(device).at_density_many(points, finger_width_um, l_um, id_w, vds, vsb)
+
+    def at_vgs_many(self, device, points, finger_width_um, l_um, vgs, vds, vsb):
+        return self.device(device).at_vgs_many(points, finger_width_um, l_um, vgs, vds, vsb)
 
 
 def _sweep_deck(kit, device, point, grid, library, generator):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from saa_size import boost
-from saa_size.core import Design, Group, network, operating_point, switch_conductance
+from saa_size.core import Design, Group, network, operating_point, operating_points, switch_conductance
 from saa_size.corners import CI_CORNERS, CORNERS
 from saa_size.kits import Kit
 from saa_size.sizing import (
@@ -221,17 +221,22 @@ def sized():
     return sizer, design, written
 
 
-def pinned(monkeypatch, crossing, margin_v):
+def pinned(monkeypatch, sizer, crossing, margin_v):
     """Every saturation margin of one crossing set to margin_v, the other corners as the tables give them."""
     from saa_size import sizing
 
-    def pinned_point(kit, tables, design, corner, spec_kit, factor=1.0):
-        state = operating_point(kit, tables, design, corner, spec_kit, factor)
-        if corner.name == crossing:
-            state.margins = [(name, node, margin_v) for name, node, _ in state.margins]
-        return state
+    # the sizer keeps the operating points that it solved, so it starts afresh for each pinning
+    monkeypatch.setattr(sizer, "states", sizing.Recent(sizing.STATES_KEPT))
+    monkeypatch.setattr(sizer, "loops", sizing.Recent(sizing.STATES_KEPT))
 
-    monkeypatch.setattr(sizing, "operating_point", pinned_point)
+    def pinned_points(kit, tables, design, cases, spec_kit):
+        states = operating_points(kit, tables, design, cases, spec_kit)
+        for state in states:
+            if state.corner.name == crossing:
+                state.margins = [(name, node, margin_v) for name, node, _ in state.margins]
+        return states
+
+    monkeypatch.setattr(sizing, "operating_points", pinned_points)
 
 
 @pytest.mark.parametrize("offset_v, kept", [(-0.001, False), (0.001, True)])
@@ -240,7 +245,7 @@ def test_a_crossing_margin_just_past_the_specifications_margin(sized, monkeypatc
     if not written["figures"]["crossings_met"]:
         pytest.fail("the sizing did not meet the crossings, so no kept candidate is at hand")
     least = sizer.spec.margins["saturation_v"]
-    pinned(monkeypatch, "fast_hot_low_supply", least + offset_v)
+    pinned(monkeypatch, sizer, "fast_hot_low_supply", least + offset_v)
     verdict = sizer.judge(design, crossings=True)
     crossing = [reason for reason in verdict.misses if "fast_hot_low_supply crossing" in reason]
     assert verdict.feasible is kept
@@ -252,18 +257,20 @@ def test_a_crossing_margin_just_past_the_specifications_margin(sized, monkeypatc
 
 def test_a_crossing_is_not_judged_when_left_out(sized, monkeypatch):
     sizer, design, _ = sized
-    pinned(monkeypatch, "fast_hot_low_supply", -0.5)
+    pinned(monkeypatch, sizer, "fast_hot_low_supply", -0.5)
     assert sizer.judge(design, crossings=False).feasible
     assert not sizer.judge(design, crossings=True).feasible
 
 
 def test_body_transconductance_near_the_top_of_the_tables_is_read_below(sizer):
-    from saa_size.core import BODY_STEP_V, _state
+    from saa_size.core import BODY_STEP_V, _column, Shape
 
     group = Group("pfet_01v8_lvt", 1.0, 0.7, 10)
     top = sizer.tables.device(group.device).vsb[-1]
     vsb = top - BODY_STEP_V / 2
-    state = _state(sizer.tables, "pcasc", group, 20e-6, "tt", 0.5, vsb, body=True)
+    column = _column(sizer.tables, "pcasc", Shape([group]), np.array([20e-6]), ("tt",), np.array([0.5]),
+                     np.array([vsb]), body=True)
+    state = column.states()[0]
     below = sizer.tables.at_density(group.device, "tt", 1.0, 0.7, 20e-6 / group.width_um, 0.5, vsb - BODY_STEP_V)
     expected = state.gm * (below.vt - state.vt) / -BODY_STEP_V
     assert state.gmb > 0

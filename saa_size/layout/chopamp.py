@@ -22,8 +22,15 @@ def _nets(rules, cells):
         raise LayoutError(f"chopamp: the sizing's cells must be a table, got {cells!r}")
     if "chopamp" not in cells:
         raise LayoutError("the sizing has no sizes for cell chopamp")
-    cell = schematic.schematic(Kit.from_name(rules.kit), cells["chopamp"])
-    return {instance.cell: frozenset(instance.connections) for instance in cell.instances}
+    key = (rules.kit, json.dumps(cells["chopamp"], sort_keys=True))
+    if key not in _NETS:
+        cell = schematic.schematic(Kit.from_name(rules.kit), cells["chopamp"])
+        _NETS[key] = {instance.cell: frozenset(instance.connections) for instance in cell.instances}
+    return _NETS[key]
+
+
+# nets of the top cell by kit and its own sizes, which a search asks for with every candidate
+_NETS = {}
 
 
 # footprints already planned, by kit, cell and sizes; a search prices the same bias and clock cells

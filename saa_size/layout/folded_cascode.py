@@ -42,8 +42,21 @@ def _groups(rules, sizes):
     return groups
 
 
+# nets by kit and devices; the numbers of a sizing leave the nets alone, and _groups and
+# capacitor_plate check them on every call
+_NETS = {}
+
+
 def _nets(rules, sizes):
     """Nets of each device group, capacitor pair and instance, from the schematic at these sizes."""
+    key = (rules.kit, tuple((name, found.get("device")) if isinstance(found, dict) else (name, None)
+                            for name, found in sorted(sizes.items())))
+    if key not in _NETS:
+        _NETS[key] = _schematic_nets(rules, sizes)
+    return _NETS[key]
+
+
+def _schematic_nets(rules, sizes):
     try:
         cell = schematic.schematic(Kit.from_name(rules.kit), sizes)
     except (SizesError, DeviceError) as error:

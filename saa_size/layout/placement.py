@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from ..kits import Kit, KitError
 from ..schematic.sizes import SizesError, mosfet_sizes
 from .primitives import Box, LayoutError, head_gap, head_reach, pad_side, row_length, row_sd
+from .rules import memoized
 
 # clearances between blocks of a cell, chosen above the kit rules so that a size change moves
 # blocks apart instead of breaking a spacing
@@ -55,24 +56,29 @@ def polarity(rules, device):
     return "p" if Kit.from_name(rules.kit).is_pmos(device) else "n"
 
 
+@memoized
 def pad(rules):
     return pad_side(rules, 1, 0, 2)
 
 
+@memoized
 def track(rules):
     via = rules.cut(1)
     return rules.snap_up(via.size + 2 * via.above_side)
 
 
+@memoized
 def track_pitch(rules):
     # a track passes the landing pad of its neighbour's via, which is wider than the track
     return rules.snap_up((track(rules) + pad(rules)) / 2 + rules.metal(2).space)
 
 
+@memoized
 def spine_pitch(rules):
     return rules.snap_up(pad(rules) + 2 * rules.metal(1).space)
 
 
+@memoized
 def spine_band(rules, count):
     """Width beside a row taken by `count` spines of the first metal, from the row end out."""
     if count == 0:
@@ -80,6 +86,7 @@ def spine_band(rules, count):
     return rules.snap_up(ROUTING_CLEARANCE + pad(rules) + (count - 1) * spine_pitch(rules))
 
 
+@memoized
 def row_gap(rules):
     """Space between two rows whose gate heads face each other."""
     npc_reach = head_gap(rules) + rules.contact_size + rules.npc_enclosure
@@ -96,6 +103,7 @@ def track_span(rules, width):
     return width - 2 * rules.contact_diff_enclosure
 
 
+@memoized
 def tracks_fitting(rules, width):
     span = track_span(rules, width)
     if span < track(rules):
@@ -144,6 +152,7 @@ def snapped(rules, box):
     return Box(*(rules.snap(c) for c in (box.x0, box.y0, box.x1, box.y1)))
 
 
+@memoized
 def row_block(rules, width, length, gates_per_row, rows, tracks_per_row, spines_left, spines_right):
     """Size of `rows` rows of `gates_per_row` fingers, heads facing between rows, spines at the ends.
 

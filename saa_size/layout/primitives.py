@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from .rules import memoized
+
 
 class LayoutError(ValueError):
     pass
@@ -38,6 +40,7 @@ class Box:
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
 
+@memoized
 def pad_side(rules, level, bottom, top):
     """Side of a square landing pad on metal level `level` of a via stack from bottom to top."""
     metal = rules.metal(level)
@@ -157,11 +160,13 @@ def row_length(fingers, gate_length, sd_width):
     return (fingers + 1) * sd_width + fingers * gate_length
 
 
+@memoized
 def head_reach(rules):
     """Distance from the diffusion edge to the outer edge of a gate head's first metal."""
     return head_gap(rules) + rules.contact_size + rules.first_metal_contact_enclosure
 
 
+@memoized
 def head_gap(rules):
     # room for the contact-to-diffusion rule and for first-metal spacing between a head and the strips
     enclosure = rules.first_metal_contact_enclosure
@@ -169,6 +174,7 @@ def head_gap(rules):
     return rules.snap_up(max(rules.poly_contact_to_diff, strips))
 
 
+@memoized
 def sd_width(rules):
     # 0.05 um above the contact rules, so that via pads on neighbouring strips keep their spacing
     # at the kit's shortest gate
@@ -179,6 +185,7 @@ def head_pad_width(rules, length):
     return max(length, rules.contact_size + 2 * rules.poly_contact_enclosure)
 
 
+@memoized
 def row_sd(rules, length, heads_repeat=True):
     """Source/drain width of a row at gate length `length`.
 

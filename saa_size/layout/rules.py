@@ -1,3 +1,4 @@
+import functools
 import importlib
 from dataclasses import dataclass
 
@@ -121,6 +122,25 @@ def _build(kit, table):
 
 
 _LOADED = {}
+
+
+def memoized(function):
+    """Keep each result of a pure function of the rules and of numbers, by rules object and arguments.
+
+    The footprint functions ask the same rule arithmetic many thousand times in a sizing, and Rules,
+    which holds a dict, cannot key a functools cache.
+    """
+    found = {}
+
+    @functools.wraps(function)
+    def wrapper(rules, *args, **options):
+        key = (id(rules), args, tuple(sorted(options.items())))
+        if key not in found:
+            # the rules are kept beside the result, so that their id is not reused
+            found[key] = (rules, function(rules, *args, **options))
+        return found[key][1]
+
+    return wrapper
 
 
 def rules_for(kit):
