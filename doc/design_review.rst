@@ -2,7 +2,7 @@ Design review of chopamp
 ========================
 
 The tables below hold the findings of the design reviews of the plan, R1 to
-R26 in the numbering of those reviews, and the project's own findings. These
+R28 in the numbering of those reviews, and the project's own findings. These
 are S1 to S4 for the cases of the second review, A1 to A7 from the project's
 review of the adopted fixes, B1 from building the amplifier, C1 to C7 from the
 review of the crossing mend, and D1 to D7 from the review of the chopping
@@ -449,6 +449,30 @@ Findings of the design reviews of the plan
        copied, so the magnitude is held on both sides.
      - ``signoff run`` judges mean minus 3σ and mean plus 3σ of
        ``ripple_unity_gain`` and ``offset_chopped``.
+     - none
+   * - R27
+     - The crossings were picked by hand and miss the binding ones.
+     - Each extreme of the passives was taken in one direction only, and the
+       mixed process corners were left out. At ss, -40 °C and 1.62 V the
+       gain read 82.3 dB with high passives and 68.6 dB with low passives,
+       and at a mixed corner at -40 °C and 1.62 V it read 61.5 to 64.3 dB,
+       with the PMOS boost amp's output on its rail.
+     - serious
+     - Not mended yet. The crossings are to be every combination of the
+       extremes of process (sf and fs included), temperature, supply and
+       passives, held in the sizer's search and run by ``make crossings``.
+       The sizing speed of R28 comes first, since the grid multiplies the
+       corners of every judgement by five.
+     - None yet. ``signoff run`` holds the eight corners of
+       ``saa_size/corners.py`` only.
+     - ``unbuilt:crossings:sky130A``
+   * - R28
+     - The sizer's time does not fit the CI budget once the layout lands.
+     - ``make chopamp`` took 692 s and the tests 650 s in the CI run of
+       commit 5c503c7, in one process, so neither shrinks with cores.
+     - serious
+     - SIZING_SPEED_FIX
+     - SIZING_SPEED_COVER
      - none
 
 Cases of the second review

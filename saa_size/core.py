@@ -378,6 +378,7 @@ def operating_points(kit, tables, design, cases, spec_kit):
         "mirror": mirror, "tail": tail_node, "out": out,
     }
     by_case = {name: found.states() for name, found in columns.items()}
+    margins = {name: (found.vds - found.vdsat).tolist() for name, found in columns.items()}
     nodes = {name: values.tolist() for name, values in nodes.items()}
     drops = {name: values.tolist() for name, values in drops.items()}
     conductances = {name: values.tolist() for name, values in conductances.items()}
@@ -387,7 +388,7 @@ def operating_points(kit, tables, design, cases, spec_kit):
         state = CornerState(corner, float(vdd[index]), given, {name: v[index] for name, v in nodes.items()},
                             devices, {name: v[index] for name, v in drops.items()},
                             {name: v[index] for name, v in conductances.items()})
-        state.margins = [(name, MARGIN_NODES[name], device.margin_v) for name, device in devices.items()]
+        state.margins = [(name, MARGIN_NODES[name], margins[name][index]) for name in devices]
         states.append(state)
     return states
 

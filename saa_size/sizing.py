@@ -178,6 +178,15 @@ def least_area(candidates):
     return best
 
 
+def cannot_win(area, present_um2, earlier_um2):
+    """Whether a feasible candidate of this area loses to the present design or an earlier candidate.
+
+    least_area keeps the first of equal areas and sees the present design last, so a candidate wins
+    at an area equal to the present design's but not at one equal to an earlier candidate's.
+    """
+    return area > present_um2 or area >= earlier_um2
+
+
 def offset_miss(value, most):
     """The weight of an offset above its limit, in volts. A limit at or below zero, where the output
     window has closed at some corner, weighs as a full miss that grows with the offset."""
@@ -839,7 +848,7 @@ class Sizer:
                 least, nearest = [math.inf], [distance(best)]
 
                 def beaten(area):
-                    return area > best.area_um2 or area >= least[0]
+                    return cannot_win(area, best.area_um2, least[0])
 
                 trials = [dict(choices, **{role: option}) for option in self.options(role) if option != choices[role]]
                 if best.feasible:

@@ -185,10 +185,14 @@ def _decomposed(conductance, capacitance, vector, omega, index):
         direct = np.linalg.solve(matrix, right)[..., index, 0]
     except np.linalg.LinAlgError:
         direct = np.full((len(vector), probes.size), np.nan)
-    missed = ~np.all(np.abs(found[:, probes] - direct) <= RESPONSE_TOLERANCE * np.abs(direct), axis=1)
-    for case in np.flatnonzero(missed):
+    for case in np.flatnonzero(~agrees(found[:, probes], direct)):
         found[case] = _direct(conductance[case], capacitance[case], vector[case], omega)[:, index]
     return found
+
+
+def agrees(found, direct):
+    """Whether each row of decomposed responses lies within RESPONSE_TOLERANCE of the direct solves."""
+    return np.all(np.abs(found - direct) <= RESPONSE_TOLERANCE * np.abs(direct), axis=-1)
 
 
 # One complex array, grown as needed, holds the terms of every decomposed batch. A batch of a

@@ -99,6 +99,21 @@ The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench.
 
 A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, and that sizing is printed and refused. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
+### Speed
+
+The search judges thousands of candidates, each at eight corners with either bias drift, so the sizer solves the operating points and loops of many corners at once:
+
+| step | how |
+|---|---|
+| table lookups | `at_density_many` and `at_vgs_many` read a batch of corners and devices, each with its own point, finger width, L and biases, in a fixed few numpy calls, and every element equals the single lookup to the last bit |
+| operating points | `operating_points` solves one array per node and device, with an element per (design, corner, drift) |
+| loops | the networks of a batch are decomposed together, A = G⁻¹C = VΛV⁻¹, so that the response at the 301 frequencies costs one eigen-decomposition in place of 301 solves. The response is held against direct solves at 1 MHz and 100 MHz, and a network that misses them by more than 1e-3 is solved directly |
+| tail currents | the tail current of every option of a group is iterated side by side, each option taking the steps that it takes alone |
+| judgements | once a design is feasible, a candidate whose area cannot win is not judged, and the others are judged to their first miss, the supply current first. Before that, a candidate is judged only until its misses reach those of the nearest design so far |
+| reuse | operating points, loops, boost placements, designs and areas are kept by design and corner for a pass of the search |
+
+The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move in their ninth or later digit and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives both before and after this change.
+
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then. So is a sizing that meets the CI corners but misses a crossing, since the sign-off run holds every crossing as a corner. Its devices and figures are printed, with every check that it misses.
 
 ### Offset model
