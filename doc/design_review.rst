@@ -471,8 +471,21 @@ Findings of the design reviews of the plan
      - ``make chopamp`` took 692 s and the tests 650 s in the CI run of
        commit 5c503c7, in one process, so neither shrinks with cores.
      - serious
-     - SIZING_SPEED_FIX
-     - SIZING_SPEED_COVER
+     - The sizer solves the operating points and loops of many corners and
+       candidates as batches, with batched table lookups that equal the
+       single ones to the last bit and one eigen-decomposition of each
+       network in place of a solve at each of 301 frequencies. It iterates
+       the tail currents of all options of a group side by side, judges a
+       candidate only as far as it can still win, and keeps what it solved
+       for about a pass of the search. The same sizing took 59.3 s in place
+       of 613 s on one core, as ``doc/sizing_speed.md`` gives it.
+     - ``tests/test_batches.py`` holds each batched result against the
+       single solve of its item, the decomposed response against the direct
+       solve and the stop of a bounded judgement.
+       ``tests/test_table_batches.py`` holds the batched lookups against the
+       single ones bit for bit, ``tests/test_package.py`` holds the README's
+       call against the sizing that make wrote, and ``make bench-sizing``
+       times the sizing beside one ``chop`` transient.
      - none
 
 Cases of the second review

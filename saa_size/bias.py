@@ -217,8 +217,14 @@ def _point(name, temp_c):
     raise BiasError(f"no process and temperature point '{name}', known are {known}")
 
 
-def operating_point(kit, tables, sizes, point, temp_c, passives="nom", drift="card", vdd=None, pdk_root=None):
-    """Solve VGS1(I) = VGS2(I) + I*R with the tables at one point and the resistor at its temperature."""
+def operating_point(kit, tables, sizes, point, temp_c, passives="nom", drift="card", vdd=None, pdk_root=None,
+                    branches=None):
+    """Solve VGS1(I) = VGS2(I) + I*R with the tables at one point and the resistor at its temperature.
+
+    branches, a dict kept across calls for the same sizes, holds the diodes' gate voltages by point,
+    supply and current. They do not follow the resistor, so corners that differ in the passives or
+    the drift alone find most of them there.
+    """
     if not isinstance(kit, Kit):
         raise BiasError(f"kit must be a Kit, got {kit!r}")
     if passives not in PASSIVES:
@@ -233,11 +239,19 @@ def operating_point(kit, tables, sizes, point, temp_c, passives="nom", drift="ca
         raise BiasError(str(error)) from None
     cell = _Cell(kit, tables, sizes, point, vdd)
 
+    def branch_voltages(current):
+        if branches is None:
+            return cell.branch_voltages(current)
+        key = (point, vdd, current)
+        if key not in branches:
+            branches[key] = cell.branch_voltages(current)
+        return branches[key]
+
     def mismatch(log_current):
         # log of the source device's current over the resistor's; positive below the operating point
         current = math.exp(log_current)
         try:
-            source_gate, diode_gate = cell.branch_voltages(current)
+            source_gate, diode_gate = branch_voltages(current)
             resistor_v = current * ohm
             if resistor_v >= diode_gate:
                 return -math.inf
@@ -268,7 +282,7 @@ def operating_point(kit, tables, sizes, point, temp_c, passives="nom", drift="ca
             high = middle
     current = math.exp(0.5 * (low + high))
     try:
-        source_gate, diode_gate = cell.branch_voltages(current)
+        source_gate, diode_gate = branch_voltages(current)
         branch = cell.devices["diode_n"].current(diode_gate, diode_gate)
         startup = cell.startup(diode_gate)
     except TableError as error:

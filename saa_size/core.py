@@ -168,10 +168,16 @@ class CornerState:
     switch_drop_v: dict
     switch_conductance_s: dict
     margins: list = field(default_factory=list)
+    # gm, gds, gmb, cgg and width of each device of DEVICES, a row each, for building networks
+    small_signal: np.ndarray = None
 
     def least_margin(self):
         return min(self.margins, key=lambda item: item[2])
 
+
+# the devices of an operating point in the order of its small-signal rows
+DEVICES = ("tail", "pair", "sink", "ncasc_l", "ncasc_r", "pcasc_l", "pcasc_r", "source", "nboost", "nboost_load",
+           "pboost", "pboost_load")
 
 # node that each saturation margin protects, by device
 MARGIN_NODES = {
@@ -378,6 +384,10 @@ def operating_points(kit, tables, design, cases, spec_kit):
         "mirror": mirror, "tail": tail_node, "out": out,
     }
     by_case = {name: found.states() for name, found in columns.items()}
+    small_signal = np.stack([np.stack((found.gm_id * found.current, found.gm_id * found.current / found.gm_gds,
+                                       found.gmb if found.gmb is not None else np.zeros(len(cases)), found.cgg_f,
+                                       np.broadcast_to(found.shape.width_um, (len(cases),))), axis=-1)
+                             for found in (columns[name] for name in DEVICES)], axis=1)
     margins = {name: (found.vds - found.vdsat).tolist() for name, found in columns.items()}
     nodes = {name: values.tolist() for name, values in nodes.items()}
     drops = {name: values.tolist() for name, values in drops.items()}
@@ -389,6 +399,7 @@ def operating_points(kit, tables, design, cases, spec_kit):
                             devices, {name: v[index] for name, v in drops.items()},
                             {name: v[index] for name, v in conductances.items()})
         state.margins = [(name, MARGIN_NODES[name], margins[name][index]) for name in devices]
+        state.small_signal = small_signal[index]
         states.append(state)
     return states
 
@@ -431,13 +442,14 @@ def _network(kit, designs, states, load_f, cases):
             return read(designs[0], states[0])
         return np.array([read(design, state) for design, state in zip(designs, states)])
 
+    rows = np.stack([state.small_signal for state in states], axis=-1) if cases is not None else None
+
     def add(drain, gate, source, name):
-        devices = [state.devices[name] for state in states]
         if cases is None:
-            gm, gds, gmb, cgg, width = (devices[0].gm, devices[0].gds, devices[0].gmb, devices[0].cgg_f,
-                                        devices[0].group.width_um)
+            device = states[0].devices[name]
+            gm, gds, gmb, cgg, width = device.gm, device.gds, device.gmb, device.cgg_f, device.group.width_um
         else:
-            gm, gds, gmb, cgg, width = np.array([(d.gm, d.gds, d.gmb, d.cgg_f, d.group.width_um) for d in devices]).T
+            gm, gds, gmb, cgg, width = rows[DEVICES.index(name)]
         net.mosfet(drain, gate, source, gm, gds, gmb, cgs=cgg - overlap * width, cgd=overlap * width)
 
     # the input drives gate_p with 1 V through a stiff source

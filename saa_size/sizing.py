@@ -245,6 +245,7 @@ class Sizer:
         self.areas = Recent(STATES_KEPT)
         self.designs = Recent(STATES_KEPT)
         self.placed = Recent(STATES_KEPT)
+        self.typical = Recent(STATES_KEPT)
 
     def operating_point(self, design, corner, factor=1.0):
         return self.operating_points(design, [(corner, factor)])[0]
@@ -641,16 +642,25 @@ class Sizer:
     def offsets(self, design, states, loops):
         """The raw and the chopped offset at the typical corner, and the limits on the raw offset."""
         state, figures = states[("tt", "card")], loops[("tt", "card")]
-        raw = raw_offset(self.mismatch, state)
-        f4_hz = {p.amp[:-2]: p.f4_hz for p in self.placements(design, state, figures) if p.amp.endswith("_r")}
-        gap = self.gap_s(state.corner)
-        residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
-                                   self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
+        raw, residual, f4_hz, gap = self.typical_offsets(design, state, figures)
         limits = window_limits(states, figures.ugb_hz, self.spec.chop_hz, self.spec.rows["ripple_unity_gain_uv"] * 1e-6)
         coefficients = {"pair": pair_coefficient(state, self.spec.chop_hz),
                         **total_boost_coefficients(state, self.spec.chop_hz, gap, f4_hz)}
         return {"raw": raw, "residual": residual, "limits": limits, "bound": raw_bound(limits),
                 "coefficients": coefficients, "gap_s": gap}
+
+    def typical_offsets(self, design, state, figures):
+        """The raw and the chopped offset, which follow the typical corner alone, with f4 and the gap."""
+        found = self.typical.get(design.key)
+        if found is None:
+            raw = raw_offset(self.mismatch, state)
+            f4_hz = {p.amp[:-2]: p.f4_hz for p in self.placements(design, state, figures) if p.amp.endswith("_r")}
+            gap = self.gap_s(state.corner)
+            residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
+                                       self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
+            found = (raw, residual, f4_hz, gap)
+            self.typical.put(design.key, found)
+        return found
 
     def offset_checks(self, offsets):
         """(row, value, most) of each offset that the objective holds, in volts, with the margin taken off.
@@ -658,16 +668,21 @@ class Sizer:
         The chopped sizing holds the residual's 3 sigma and mean to offset_chopped and the raw 3 sigma
         to the least of its limits. The raw-offset sizing holds the raw 3 sigma alone.
         """
-        rows, ratio = self.spec.rows, self.spec.margins["offset_ratio"] * self.offset_tightening
-        raw = offsets["raw"].three_sigma_v
+        found = self.typical_checks(offsets["raw"], offsets["residual"])
         if self.objective == "raw-offset":
-            return [("raw offset (3 sigma)", raw, rows["raw_offset_uv"] * 1e-6 / ratio)]
-        residual = offsets["residual"]
+            return found
         name, bound = offsets["bound"]
+        ratio = self.spec.margins["offset_ratio"] * self.offset_tightening
+        return found + [(f"raw offset (3 sigma) against the {name}", offsets["raw"].three_sigma_v, bound / ratio)]
+
+    def typical_checks(self, raw, residual):
+        """The offset checks that need the typical corner alone, all but the raw offset against its bound."""
+        rows, ratio = self.spec.rows, self.spec.margins["offset_ratio"] * self.offset_tightening
+        if self.objective == "raw-offset":
+            return [("raw offset (3 sigma)", raw.three_sigma_v, rows["raw_offset_uv"] * 1e-6 / ratio)]
         return [
             ("chopped offset (3 sigma)", residual.three_sigma_v, rows["offset_chopped_uv"] * 1e-6 / ratio),
             ("chopped offset (mean)", abs(residual.mean_v), rows["offset_chopped_uv"] * 1e-6 / ratio),
-            (f"raw offset (3 sigma) against the {name}", raw, bound / ratio),
         ]
 
     def gap_s(self, corner):
@@ -925,6 +940,7 @@ class BiasModel:
         self.cell = sizes
         self.notes = list(notes)
         self.cache = {}
+        self.branches = {}
         self.typical_a = self.current_a(corner_named("tt"), "card")
 
     @classmethod
@@ -940,7 +956,7 @@ class BiasModel:
         key = (corner.name, drift)
         if key not in self.cache:
             args = (self.kit, self.tables, self.cell, corner.point, corner.temp_c, corner.passives, drift)
-            solved = self.module.operating_point(*args, vdd=corner.supply_v(self.kit))
+            solved = self.module.operating_point(*args, vdd=corner.supply_v(self.kit), branches=self.branches)
             self.cache[key] = (solved.current_a, solved.supply_a)
         return self.cache[key]
 
@@ -1276,10 +1292,12 @@ def size_and_compare(spec, kit=Kit.SKY130, progress=None):
     and priced by the same footprint functions, for the area that chopping saves. A chopped sizing
     that misses a crossing is returned alone, with None in place of the raw one.
     """
-    result = size_chopamp(spec, kit=kit, objective="area", progress=progress)
+    tables = Tables.load(kit)
+    result = size_chopamp(spec, kit=kit, objective="area", tables=tables, progress=progress)
     if not result.figures["crossings_met"]:
         return result, None
-    raw = size_chopamp(spec, kit=kit, objective="raw-offset", progress=progress, start=result.choices, bias=result.bias)
+    raw = size_chopamp(spec, kit=kit, objective="raw-offset", tables=tables, progress=progress, start=result.choices,
+                       bias=result.bias)
     return result, raw
 
 

@@ -1,28 +1,16 @@
 import math
 from dataclasses import fields, replace
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from saa_size import smallsignal
-from saa_size.core import (CoreError, FREQUENCIES_HZ, Group, loop, loops, network, networks, operating_point,
-                           operating_points)
+from saa_size.core import CoreError, FREQUENCIES_HZ, loop, loops, network, operating_point, operating_points
 from saa_size.corners import CI_CORNERS, CORNERS
 from saa_size.kits import Kit
 from saa_size.sizing import NO_MISS, Choice, Recent, Sizer, SizingError, cannot_win, distance
 from saa_size.smallsignal import RESPONSE_TOLERANCE, Network, NetworkError, agrees, loop_figures, loop_figures_many
-from saa_size.spec import Spec
-from saa_size.tables import TableError, Tables
-
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "spec" / "chopamp.toml"
-
-
-@pytest.fixture(scope="module")
-def sizer():
-    # the full tables, which make tables builds before the tests
-    return Sizer(Spec.load(SPEC), Kit.SKY130, Tables.load(Kit.SKY130))
+from saa_size.tables import TableError
 
 
 @pytest.fixture(scope="module")

@@ -32,12 +32,6 @@ SPEC = ROOT / "spec" / "chopamp.toml"
 
 
 @pytest.fixture(scope="module")
-def sizer():
-    # the full tables, which make tables builds before the tests
-    return Sizer(Spec.load(SPEC), Kit.SKY130, Tables.load(Kit.SKY130))
-
-
-@pytest.fixture(scope="module")
 def first(sizer):
     choices = sizer.first_choices()
     return choices, sizer.place_caps(sizer.build(choices, 48e-6))

@@ -176,40 +176,34 @@ def compare(table, kind, arguments):
     return len(points), mismatches
 
 
-@pytest.mark.parametrize("kind", ["density", "gate"])
-@pytest.mark.parametrize("kit", list(Kit), ids=lambda kit: kit.value)
-def test_batches_equal_single_lookups_to_the_last_bit(tables, kit, kind):
-    rng = np.random.default_rng(20 + 2 * list(Kit).index(kit) + (kind == "gate"))
+def compare_batches(tables, kit, kind, seed, batches, mixed):
+    # the batches of every device of a kit against the single lookups, failing on the worst field
+    rng = np.random.default_rng(seed + 2 * list(Kit).index(kit) + (kind == "gate"))
     covered, mismatches = 0, []
     devices = tables(kit).devices
     for device, table in devices.items():
-        for _ in range(BATCHES_PER_KIT // len(devices)):
-            count, found = compare(table, kind, batch_of(rng, table, kind))
+        for number in range(batches // len(devices)):
+            # with mixed sizes, one batch of the sizer's size, then small ones
+            count = (300 if number == 0 else int(rng.integers(1, 33))) if mixed else None
+            count, found = compare(table, kind, batch_of(rng, table, kind, mixed=mixed, count=count))
             covered += count
             mismatches += [(device,) + mismatch for mismatch in found]
     assert covered > 12000
     if mismatches:
         worst = max(mismatches, key=lambda mismatch: mismatch[1])
         pytest.fail(f"{len(mismatches)} fields differ, the most by {worst[1]:.3g} relative, in {worst[0]} {worst[2:]}")
+
+
+@pytest.mark.parametrize("kind", ["density", "gate"])
+@pytest.mark.parametrize("kit", list(Kit), ids=lambda kit: kit.value)
+def test_batches_equal_single_lookups_to_the_last_bit(tables, kit, kind):
+    compare_batches(tables, kit, kind, 20, BATCHES_PER_KIT, mixed=False)
 
 
 @pytest.mark.parametrize("kind", ["density", "gate"])
 @pytest.mark.parametrize("kit", list(Kit), ids=lambda kit: kit.value)
 def test_batches_of_mixed_widths_and_lengths_equal_single_lookups_to_the_last_bit(tables, kit, kind):
-    rng = np.random.default_rng(40 + 2 * list(Kit).index(kit) + (kind == "gate"))
-    covered, mismatches = 0, []
-    devices = tables(kit).devices
-    for device, table in devices.items():
-        # one batch of the sizer's size, then small ones
-        for number in range(MIXED_BATCHES_PER_KIT // len(devices)):
-            count = 300 if number == 0 else int(rng.integers(1, 33))
-            count, found = compare(table, kind, batch_of(rng, table, kind, mixed=True, count=count))
-            covered += count
-            mismatches += [(device,) + mismatch for mismatch in found]
-    assert covered > 12000
-    if mismatches:
-        worst = max(mismatches, key=lambda mismatch: mismatch[1])
-        pytest.fail(f"{len(mismatches)} fields differ, the most by {worst[1]:.3g} relative, in {worst[0]} {worst[2:]}")
+    compare_batches(tables, kit, kind, 40, MIXED_BATCHES_PER_KIT, mixed=True)
 
 
 def test_a_falling_and_flat_current_blends_to_the_last_bit():

@@ -261,7 +261,7 @@ With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s
 
 ## Sized design
 
-`make chopamp` on this machine judged 3 585 candidates and wrote the sizing that the committed netlists name in their first lines. Its core devices are:
+`make chopamp` on this machine tried 6 204 candidates in the chopped search, judged 4 433 of them, and wrote the sizing that the committed netlists name in their first lines. Its core devices are:
 
 | group | device | finger width | fingers | L |
 |---|---|---|---|---|
@@ -370,6 +370,17 @@ After the release the offset settles to within 1 µV in 200 ns, in mismatch samp
 ## Continuous integration
 
 `bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `signoff run signoff/chopamp_sky130.toml` and then `make test`, which reads that run's `chop` samples, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's run count and time, which is given for two workers under Mismatch fit. Running each step on its own keeps its time apart in the log, and `make test` then finds them built.
+
+`make tables`, `make fits` and `signoff run` take as many workers as the cores that the process may run on, so a run held to fewer cores takes fewer workers. `.ci/run` on a clean clone of commit 22e0c20 with an empty HOME, held to two cores with `taskset -c 0,1`, passed in about 18 minutes:
+
+| step | wall time |
+|---|---|
+| install | 14 s |
+| tables | 87 s |
+| fits | 180 s |
+| chopamp | 66 s |
+| signoff | 522 s |
+| tests | 194 s |
 
 The benches of `signoff run signoff/chopamp_sky130.toml` on the schematic took 3 min 34 s in all on 8 cores:
 

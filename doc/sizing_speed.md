@@ -1,0 +1,66 @@
+# Sizing speed
+
+`saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` sizes the amplifier twice, once for the chopped offset and once for the raw offset alone. It gives the same devices, the same area and the same raw-offset sizing as before this change, in about a tenth of the time on one core.
+
+## Runs
+
+| run | what | where |
+|---|---|---|
+| before | `python -m cProfile -o sizing.prof -m saa_size.cli chopamp spec/chopamp.toml --kit sky130A --objective area --no-make` at commit 5c503c7, and the same command without cProfile under `/usr/bin/time` | one core of this 8-core machine, `taskset -c 7` and `taskset -c 6`, `OMP_NUM_THREADS=1` |
+| after | `make profile-sizing`, and `make bench-sizing` for the time without cProfile | one core of the same machine, `taskset -c 7` and `taskset -c 6` |
+
+Both sizings wrote the same `cells` and the same raw-offset `cells` to `sizing.json`, compared key by key. The predicted figures agree to about the ninth digit, for example a gain margin of 55.77764378 dB before and 55.77764349 dB after at `fast_hot_low_supply`, because the loops are now solved by decomposition (see the README, Speed).
+
+## Figures
+
+| figure | before | after |
+|---|---|---|
+| wall time without cProfile | 613 s | 59.3 s |
+| wall time under cProfile | 962 s | 85.5 s |
+| candidates tried (designs built for a choice and priced) | 9 316 | 9 316 |
+| candidates judged | 7 886 | 7 246 |
+| operating points solved | 221 676 | 111 900 |
+| loops solved | 221 563 | 146 008 |
+| single table lookups | 8 989 560 | 234 223, nearly all in the bias cell's bisection |
+| batched table lookups | none | 46 218 |
+| time per candidate tried, without cProfile | 66 ms | 6.4 ms |
+
+The number of candidates tried is the search's own and did not change. Fewer are judged because a candidate that cannot win on area is no longer judged.
+
+## Where the time goes
+
+Before, by cumulative time under cProfile:
+
+| function | calls | seconds |
+|---|---|---|
+| `Sizer.judge` | 7 886 | 529 |
+| `core.operating_point` | 221 676 | 478 |
+| `DeviceTable.at_density` | 7 209 130 | 371 |
+| `core.loop` | 221 563 | 391 |
+| `numpy.linalg.solve`, 301 frequencies a loop | 221 563 | 213 |
+| `Sizer.tail_for_ugb` | 9 316 | 365 |
+
+After:
+
+| function | calls | seconds |
+|---|---|---|
+| `Sizer.prefetch`, the judged corners of all options as batches | 224 | 33.0 |
+| `Sizer.tails_for_ugb`, all options of a group side by side | 227 | 31.5 |
+| `core.loops`, of which `numpy.linalg.eig` 7.6 s | 1 038 | 26.2 |
+| `core.operating_points` | 1 404 | 25.4 |
+| `Sizer.judge` | 14 780 | 11.0 |
+| `Sizer.area_of`, the footprint functions | 10 237 | 8.9 |
+| `bias.operating_point`, the constant-gm cell at each corner | 34 | 5.3 |
+
+The eigen-decomposition of the 16-node network is the largest single cost left. The bias cell's operating points are solved by nested bisection with single lookups, 34 times in a sizing, and corners that differ only in the passives or the drift share the diodes' gate voltages.
+
+## Benchmark
+
+`make bench-sizing` runs the sizing and one `chop` transient at tt on the committed netlists in the same run:
+
+| figure | before | after |
+|---|---|---|
+| sizing | 613 s | 59.3 s |
+| `chop` transient at tt | 12.1 s | 11.4 s |
+| sizing over `chop` transient | 50.7 | 5.2 |
+| candidates tried per second | 15.2 | 157.1 |
