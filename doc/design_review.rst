@@ -451,7 +451,7 @@ Findings of the design reviews of the plan
        ``ripple_unity_gain`` and ``offset_chopped``.
      - none
    * - R27
-     - The crossings were picked by hand and miss the binding ones.
+     - The crossings were listed one by one and miss the binding ones.
      - Each extreme of the passives was taken in one direction only, and the
        mixed process corners were left out. At ss, -40 °C and 1.62 V the
        gain read 82.3 dB with high passives and 68.6 dB with low passives,
@@ -477,8 +477,9 @@ Findings of the design reviews of the plan
        network in place of a solve at each of 301 frequencies. It iterates
        the tail currents of all options of a group side by side, judges a
        candidate only as far as it can still win, and keeps what it solved
-       for about a pass of the search. The same sizing took 59.3 s in place
-       of 613 s on one core, as ``doc/sizing_speed.md`` gives it.
+       for about a pass of the search. The same sizing took 55.8 s in place
+       of 665 s on one core under the same load, as ``doc/sizing_speed.md``
+       gives it.
      - ``tests/test_batches.py`` holds each batched result against the
        single solve of its item, the decomposed response against the direct
        solve and the stop of a bounded judgement.

@@ -6,16 +6,19 @@
 
 | run | what | where |
 |---|---|---|
-| before | `python -m cProfile -o sizing.prof -m saa_size.cli chopamp spec/chopamp.toml --kit sky130A --objective area --no-make` at commit 5c503c7, and the same command without cProfile under `/usr/bin/time` | one core of this 8-core machine, `taskset -c 7` and `taskset -c 6`, `OMP_NUM_THREADS=1` |
-| after | `make profile-sizing`, and `make bench-sizing` for the time without cProfile | one core of the same machine, `taskset -c 7` and `taskset -c 6` |
+| before, profile | `python -m cProfile -o sizing.prof -m saa_size.cli chopamp spec/chopamp.toml --kit sky130A --objective area --no-make` at commit 5c503c7 | one core of this 8-core machine, `taskset -c 7`, `OMP_NUM_THREADS=1` |
+| after, profile | `make profile-sizing` at commit d555fd4 | `taskset -c 6` |
+| benchmark | `saa-size chopamp` of commit 5c503c7 without cProfile under `/usr/bin/time` on `taskset -c 5`, while `python -m saa_size.benchmark time`, which `make bench-sizing` runs, of commit d555fd4 ran on `taskset -c 6` and `.ci/run` on `taskset -c 0,1` | the same machine, both sizings under the same load |
 
 Both sizings wrote the same `cells` and the same raw-offset `cells` to `sizing.json`, compared key by key. The predicted figures agree to about the ninth digit, for example a gain margin of 55.77764378 dB before and 55.77764349 dB after at `fast_hot_low_supply`, because the loops are now solved by decomposition (see the README, Speed).
+
+The machine's times scatter by about 10% from run to run. Other runs of the sizing of 5c503c7 without cProfile took 538 s and 613 s, and other runs of the final sizing 54 s to 62 s.
 
 ## Figures
 
 | figure | before | after |
 |---|---|---|
-| wall time without cProfile | 613 s | 59.3 s |
+| wall time without cProfile, in the benchmark run | 665 s | 55.8 s |
 | wall time under cProfile | 962 s | 85.5 s |
 | candidates tried (designs built for a choice and priced) | 9 316 | 9 316 |
 | candidates judged | 7 886 | 7 246 |
@@ -23,7 +26,7 @@ Both sizings wrote the same `cells` and the same raw-offset `cells` to `sizing.j
 | loops solved | 221 563 | 146 008 |
 | single table lookups | 8 989 560 | 234 223, nearly all in the bias cell's bisection |
 | batched table lookups | none | 46 218 |
-| time per candidate tried, without cProfile | 66 ms | 6.4 ms |
+| time per candidate tried, without cProfile | 71 ms | 6.0 ms |
 
 The number of candidates tried is the search's own and did not change. Fewer are judged because a candidate that cannot win on area is no longer judged.
 
@@ -56,11 +59,13 @@ The eigen-decomposition of the 16-node network is the largest single cost left. 
 
 ## Benchmark
 
-`make bench-sizing` runs the sizing and one `chop` transient at tt on the committed netlists in the same run:
+`make bench-sizing` runs the sizing and one `chop` transient at tt on the committed netlists in the same run. The netlists of both commits are the same, so one transient serves both:
 
 | figure | before | after |
 |---|---|---|
-| sizing | 613 s | 59.3 s |
-| `chop` transient at tt | 12.1 s | 11.4 s |
-| sizing over `chop` transient | 50.7 | 5.2 |
-| candidates tried per second | 15.2 | 157.1 |
+| sizing | 665 s | 55.8 s |
+| `chop` transient at tt | 15.0 s | 15.0 s |
+| sizing over `chop` transient | 44.3 | 3.7 |
+| candidates tried per second | 14.0 | 166.8 |
+
+The sizing is 11.9 times faster in this run, and between 8.7 and 12.3 times over the scatter of the other runs.
