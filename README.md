@@ -112,7 +112,7 @@ The search judges thousands of candidates, each at eight corners with either bia
 | judgements | once a design is feasible, a candidate whose area cannot win is not judged, and the others are judged to their first miss, the supply current first. Before that, a candidate is judged only until its misses reach those of the nearest design so far |
 | reuse | operating points, loops, boost placements, designs and areas are kept by design and corner for a pass of the search |
 
-The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move in their ninth or later digit and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives both before and after this change.
+The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move by a few parts in a billion and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives the profile and the benchmark of the sizing before and after its solves were batched.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then. So is a sizing that meets the CI corners but misses a crossing, since the sign-off run holds every crossing as a corner. Its devices and figures are printed, with every check that it misses.
 

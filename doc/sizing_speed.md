@@ -1,6 +1,6 @@
 # Sizing speed
 
-`saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` sizes the amplifier twice, once for the chopped offset and once for the raw offset alone. It gives the same devices, the same area and the same raw-offset sizing as before this change, in about a tenth of the time on one core.
+`saa-size chopamp spec/chopamp.toml --kit sky130A --objective area` sizes the amplifier twice, once for the chopped offset and once for the raw offset alone. Since its operating points and loops are solved in batches (see the README, Speed), it gives the same devices, the same area and the same raw-offset sizing as commit 5c503c7 did, in about a tenth of the time on one core.
 
 ## Runs
 
@@ -10,7 +10,7 @@
 | after, profile | `make profile-sizing` at commit d555fd4 | `taskset -c 6` |
 | benchmark | `saa-size chopamp` of commit 5c503c7 without cProfile under `/usr/bin/time` on `taskset -c 5`, while `python -m saa_size.benchmark time`, which `make bench-sizing` runs, of commit d555fd4 ran on `taskset -c 6` and `.ci/run` on `taskset -c 0,1` | the same machine, both sizings under the same load |
 
-Both sizings wrote the same `cells` and the same raw-offset `cells` to `sizing.json`, compared key by key. The predicted figures agree to about the ninth digit, for example a gain margin of 55.77764378 dB before and 55.77764349 dB after at `fast_hot_low_supply`, because the loops are now solved by decomposition (see the README, Speed).
+Both sizings wrote the same `cells` and the same raw-offset `cells` to `sizing.json`, compared key by key. The predicted figures agree to a few parts in a billion, for example a gain margin of 55.77764378 dB before and 55.77764349 dB after at `fast_hot_low_supply`, because the loops are now solved by decomposition (see the README, Speed).
 
 The machine's times scatter by about 10% from run to run. Other runs of the sizing of 5c503c7 without cProfile took 538 s and 613 s, and other runs of the final sizing 54 s to 62 s.
 
