@@ -103,13 +103,11 @@ class Recent:
             raise SizingError(f"a cache keeps at least one entry, got {size}")
         self.size = size
         self.entries = OrderedDict()
-        self.hits = 0
 
     def get(self, key):
         found = self.entries.get(key)
         if found is not None:
             self.entries.move_to_end(key)
-            self.hits += 1
         return found
 
     def put(self, key, value):
@@ -142,9 +140,8 @@ class Verdict:
     placements: list = field(default_factory=list)
     supply: dict = field(default_factory=dict)
     offsets: dict = field(default_factory=dict)
-    # a judgement that ended at its bound, and one that went through the CI corners only
+    # a judgement that ended at its bound
     stopped: bool = False
-    partial: bool = False
 
 
 @dataclass
@@ -245,17 +242,11 @@ class Sizer:
         self.areas = Recent(STATES_KEPT)
         self.designs = Recent(STATES_KEPT)
         self.placed = Recent(STATES_KEPT)
-        self.typical = Recent(STATES_KEPT)
 
     def operating_point(self, design, corner, factor=1.0):
-        return self.operating_points(design, [(corner, factor)])[0]
-
-    def operating_points(self, design, cases):
-        """The operating point of a design at each (corner, factor); the first error met is raised."""
-        found = self.states_of([(design, corner, factor) for corner, factor in cases])
-        for state in found:
-            if isinstance(state, Exception):
-                raise state
+        found = self.states_of([(design, corner, factor)])[0]
+        if isinstance(found, Exception):
+            raise found
         return found
 
     def states_of(self, items):
@@ -283,14 +274,10 @@ class Sizer:
         return [(corner, drift, factor) for corner in corners for drift, factor in self.factors(corner, design).items()]
 
     def loop(self, design, state):
-        found = self.loops_of(design, [state])[0]
+        found = self.loops_for([(design, state)])[0]
         if isinstance(found, Exception):
             raise found
         return found
-
-    def loops_of(self, design, states):
-        """The loop figures of a design at each of its operating points; see loops_for."""
-        return self.loops_for([(design, state) for state in states])
 
     def loops_for(self, items):
         """The loop figures of each (design, state), those not kept solved as one batch.
@@ -611,7 +598,7 @@ class Sizer:
                             miss(f"boost placement at {corner.name}: {placement.describe()}",
                                  -5 * math.log10(min(placement.low_ratio, placement.high_ratio)))
             if ci_only:
-                return Verdict(not (misses or supply_misses), "", shortfall=running[1], largest=running[0], partial=True)
+                return Verdict(not (misses or supply_misses), "", shortfall=running[1], largest=running[0])
             if bound != NO_MISS:
                 check_supply()
             verdict.offsets = self.offsets(design, verdict.states, verdict.loops)
@@ -642,25 +629,16 @@ class Sizer:
     def offsets(self, design, states, loops):
         """The raw and the chopped offset at the typical corner, and the limits on the raw offset."""
         state, figures = states[("tt", "card")], loops[("tt", "card")]
-        raw, residual, f4_hz, gap = self.typical_offsets(design, state, figures)
+        raw = raw_offset(self.mismatch, state)
+        f4_hz = {p.amp[:-2]: p.f4_hz for p in self.placements(design, state, figures) if p.amp.endswith("_r")}
+        gap = self.gap_s(state.corner)
+        residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
+                                   self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
         limits = window_limits(states, figures.ugb_hz, self.spec.chop_hz, self.spec.rows["ripple_unity_gain_uv"] * 1e-6)
         coefficients = {"pair": pair_coefficient(state, self.spec.chop_hz),
                         **total_boost_coefficients(state, self.spec.chop_hz, gap, f4_hz)}
         return {"raw": raw, "residual": residual, "limits": limits, "bound": raw_bound(limits),
                 "coefficients": coefficients, "gap_s": gap}
-
-    def typical_offsets(self, design, state, figures):
-        """The raw and the chopped offset, which follow the typical corner alone, with f4 and the gap."""
-        found = self.typical.get(design.key)
-        if found is None:
-            raw = raw_offset(self.mismatch, state)
-            f4_hz = {p.amp[:-2]: p.f4_hz for p in self.placements(design, state, figures) if p.amp.endswith("_r")}
-            gap = self.gap_s(state.corner)
-            residual = residual_offset(self.kit, self.tables, self.mismatch, design, state, figures.gain_db,
-                                       self.spec.chop_hz, self.spec.source_resistance_kohm * 1e3, gap, f4_hz, raw)
-            found = (raw, residual, f4_hz, gap)
-            self.typical.put(design.key, found)
-        return found
 
     def offset_checks(self, offsets):
         """(row, value, most) of each offset that the objective holds, in volts, with the margin taken off.
@@ -668,21 +646,16 @@ class Sizer:
         The chopped sizing holds the residual's 3 sigma and mean to offset_chopped and the raw 3 sigma
         to the least of its limits. The raw-offset sizing holds the raw 3 sigma alone.
         """
-        found = self.typical_checks(offsets["raw"], offsets["residual"])
-        if self.objective == "raw-offset":
-            return found
-        name, bound = offsets["bound"]
-        ratio = self.spec.margins["offset_ratio"] * self.offset_tightening
-        return found + [(f"raw offset (3 sigma) against the {name}", offsets["raw"].three_sigma_v, bound / ratio)]
-
-    def typical_checks(self, raw, residual):
-        """The offset checks that need the typical corner alone, all but the raw offset against its bound."""
         rows, ratio = self.spec.rows, self.spec.margins["offset_ratio"] * self.offset_tightening
+        raw = offsets["raw"].three_sigma_v
         if self.objective == "raw-offset":
-            return [("raw offset (3 sigma)", raw.three_sigma_v, rows["raw_offset_uv"] * 1e-6 / ratio)]
+            return [("raw offset (3 sigma)", raw, rows["raw_offset_uv"] * 1e-6 / ratio)]
+        residual = offsets["residual"]
+        name, bound = offsets["bound"]
         return [
             ("chopped offset (3 sigma)", residual.three_sigma_v, rows["offset_chopped_uv"] * 1e-6 / ratio),
             ("chopped offset (mean)", abs(residual.mean_v), rows["offset_chopped_uv"] * 1e-6 / ratio),
+            (f"raw offset (3 sigma) against the {name}", raw, bound / ratio),
         ]
 
     def gap_s(self, corner):

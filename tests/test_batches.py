@@ -203,5 +203,5 @@ def test_a_judgement_stops_at_its_bound(sizer, designs):
     below = (whole[0], whole[1] * (1 - 1e-9), whole[2]) if whole[1] > 0 else (whole[0] * (1 - 1e-9), 0.0, 0.0)
     stopped = judge(designs[1], crossings=True, bound=below)
     assert stopped.stopped and distance(stopped) >= below
-    partial = judge(designs[1], crossings=True, bound=above, ci_only=True)
-    assert partial.partial and not partial.stopped
+    assert not judge(designs[1], crossings=True, bound=above, ci_only=True).stopped
+    assert judge(designs[1], crossings=True, bound=NO_MISS, ci_only=True).stopped
