@@ -93,8 +93,8 @@ $(SIGNOFF_REPORT): $(SIZING) | all
 signoff: all
 	signoff run signoff/chopamp_sky130.toml
 
-# runs ac, bias and clock once at every crossing and writes doc/crossings.md, which CI does not
-# rebuild, since signoff run holds the crossings as corners already
+# runs ac, nodes, bias and clock once at every corner of the grid and writes doc/crossings.md, outside
+# CI, where signoff run judges the rows at the corners of the sign-off configuration
 crossings: all
 	$(PYTHON) -m saa_size.crossings --kit $(KIT)
 

@@ -4,11 +4,19 @@ Design review of chopamp
 The tables below hold the findings of the design reviews of the plan, R1 to
 R28 in the numbering of those reviews, and the project's own findings. These
 are S1 to S4 for the cases of the second review, A1 to A7 from the project's
-review of the adopted fixes, B1 from building the amplifier, C1 to C7 from the
+review of the adopted fixes, B1 to B5 from building the amplifier, C1 to C7 from the
 review of the crossing mend, and D1 to D7 from the review of the chopping
 changes. Each row gives the failing case, the fix or the reason there is none,
 the test or run that covers it, and the rows of ``signoff/pending`` under
 which it stays open.
+
+The findings made before the crossing grid name the crossings by their
+earlier names, which are these corners of the grid: ``slow_cold`` is
+``ss_cold_lowvdd_highrc``, ``fast_hot_low_supply`` is
+``ff_hot_lowvdd_lowrc``, ``slow_hot_low_passives`` is
+``ss_hot_lowvdd_lowrc``, ``fast_hot_low_passives`` is
+``ff_hot_highvdd_lowrc`` and ``fast_cold_high_passives`` is
+``ff_cold_highvdd_highrc``.
 
 Findings of the design reviews of the plan
 ------------------------------------------
@@ -458,14 +466,21 @@ Findings of the design reviews of the plan
        and at a mixed corner at -40 °C and 1.62 V it read 61.5 to 64.3 dB,
        with the PMOS boost amp's output on its rail.
      - serious
-     - Not mended yet. The crossings are to be every combination of the
-       extremes of process (sf and fs included), temperature, supply and
-       passives, held in the sizer's search and run by ``make crossings``.
-       The sizing speed of R28 comes first, since the grid multiplies the
-       corners of every judgement by five.
-     - None yet. ``signoff run`` holds the eight corners of
-       ``saa_size/corners.py`` only.
-     - ``unbuilt:crossings:sky130A``
+     - ``saa_size/corners.py`` generates the grid, tt and every combination
+       of process (tt, ss, ff, sf, fs), temperature (-40, 125 °C), supply
+       (1.62, 1.98 V) and passives (low, high), and the gm/ID tables hold
+       every process at -40, 27 and 125 °C. The search holds the CI corners
+       and the five crossings of ``spec/chopamp.toml``, and the sized design
+       is judged at all 38 crossings, with its misses printed. ``make
+       crossings`` runs the grid, and ``signoff run`` holds the crossings of
+       least margin. The gain stays below its row at three cold, low-supply
+       crossings (B2), and the search does not hold every crossing (B5).
+     - ``tests/test_corners.py``, the held-crossing tests of
+       ``tests/test_sizing.py``, the mixed-crossing tests of
+       ``tests/test_prediction.py``, ``doc/crossings.md`` and the corners of
+       ``signoff/chopamp_sky130.toml``.
+     - ``miss:gain-cold-low-supply``, ``miss:crossings-held-in-search`` and
+       ``miss:sizer-margins-at-crossings``
    * - R28
      - The sizer's time does not fit the CI budget once the layout lands.
      - ``make chopamp`` took 692 s and the tests 650 s in the CI run of
@@ -792,6 +807,88 @@ Findings made while building
        ``unbuilt:cell:sky130A:chopamp`` and
        ``unbuilt:cell:ihp-sg13g2:clock_gen``
 
+   * - B2
+     - The VSG of the PMOS boost input sets the load node, and it moves
+       further over the grid than the load node's window allows.
+     - The ``ac`` bench reads 61.5 dB at ``sf_cold_lowvdd_lowrc``, 64.3 dB
+       at ``sf_cold_lowvdd_highrc`` and 68.7 dB at ``ss_cold_lowvdd_lowrc``.
+       At the first the ``nodes`` bench reads ``load_r`` at 0.949 V with the
+       output at 0.811 V, so the PMOS cascode keeps 138 mV of VSD, and
+       ``pgate_r`` at 0.029 V, on its rail. At 0.3 µA/µm, L = 1.4 µm and
+       VDS = 0.9 V the tables give pfet_01v8_lvt a VSG of 0.795 V at sf_cold
+       and 0.237 V at fs_hot, against 0.564 and 0.396 V for nfet_01v8_lvt.
+       The cold crossings need a small VSG for the cascode's VSD, and the hot
+       fs crossings a large one for the sources' VSD.
+     - serious
+     - None holds every crossing yet. One device at a time, in copies of the
+       netlists, each change that raises the gain at the cold crossings
+       lowers it at the hot fs crossings, and the table below gives the
+       figures. The one change that meets every binding row of ``ac`` at all
+       41 corners, the PMOS cascodes as pfet_01v8, does so with the PMOS
+       boost amps' outputs on their rail at the cold crossings (``pgate_r``
+       at 9 µV at ``sf_cold_lowvdd_lowrc``), where the cascodes run without
+       boost. The sizer's margin on the boost loads refuses that state, and a
+       search with pfet_01v8 cascodes found no sizing that holds
+       ``ss_cold_lowvdd_highrc`` (the boost output keeps -53 mV). A boost amp
+       for the PMOS cascodes whose input level does not follow the VSG of one
+       device would be a change of the architecture, which is not made here.
+     - The runs of the table below. ``test_gain_at_a_mixed_crossing_within_3_db``
+       and ``test_pmos_cascode_margin_at_a_mixed_crossing`` in
+       ``tests/test_prediction.py`` hold the predicted gain and the PMOS
+       cascode's margin at ``sf_cold_lowvdd_highrc`` against ngspice.
+     - ``miss:gain-cold-low-supply``
+   * - B3
+     - The supply current was not held at high supply.
+     - The earlier crossings held the supply current at low supply for ss.
+       At ``ss_hot_highvdd_lowrc`` the sizer's bias model gives 1.911 times
+       the typical bias current with the card drift, against 1.783 at
+       1.62 V, and predicts 240.7 µA for the macro against the 238 µA that
+       the margin leaves. The ``chop`` bench reads 222.8 µA there.
+     - moderate
+     - The supply current is held at the CI corners and at every crossing
+       held, and judged at every crossing. At ``ss_hot_highvdd_lowrc`` the
+       sized design misses the sizer's margin but not the row.
+     - ``signoff run`` holds ``ss_hot_highvdd_lowrc`` as a corner.
+     - ``miss:sizer-margins-at-crossings``
+   * - B4
+     - pfet_01v8_lvt at fs_hot does not reach a gm/ID of 15 /V.
+     - In 1 µm fingers at L = 1 µm and VDS = 0.99 V its gm/ID peaks at
+       14.3 /V at fs_hot, and at 15.8 /V at ff_hot, the next lowest point of
+       the device. The other three devices reach at least 22 /V there.
+     - minor
+     - None is needed. The sizer sets the boost inputs and the load
+       switches by current density at the corners, and only at tt by gm/ID.
+     - ``test_built_tables_cover_the_full_grid`` in ``tests/test_tables.py``
+       holds the peak between 14 and 15 /V.
+     - none
+   * - B5
+     - A search that also holds the crossings that its sizing misses gives
+       a sizing that the loop model misjudges.
+     - ``saa-size chopamp spec/chopamp.toml --kit sky130A --no-make
+       --hold-misses`` holds ``ff_cold_lowvdd_highrc`` beside the five
+       crossings of ``spec/chopamp.toml`` and leaves out the eight others
+       that its sizings miss, in 5 min 16 s. On its netlists ``signoff sim``
+       of ``ac`` at all 41 corners reads a gain margin of -16.2 dB at tt,
+       where the phase passes -180° with the gain above 0 dB, and a gain of
+       60.9 dB at ``sf_cold_lowvdd_lowrc``. An earlier form of the rounds,
+       which started from the CI corners alone and was not kept, gave a
+       sizing whose phase margin read 55.1 to 63.1° at 18 corners and 58.5°
+       at ss_hot, where the sizer predicts 65° or more. The loop model misses
+       the peaking of the boost loops (C1), and these sizings move the boost
+       amps furthest from the sizing that the benches have read. A search
+       holding every crossing from the first choices, and one from the
+       committed sizing's choices, found no sizing: the nearest missed the
+       boost placement at ff_cold and 129 other checks, and a predicted gain
+       of 72.8 dB at ``sf_cold_lowvdd_lowrc`` and 29 other checks.
+     - serious
+     - The search holds the five crossings of ``spec/chopamp.toml``, which
+       give the sizing that the earlier issue signed off on the schematic,
+       and ``--hold-misses`` stays an option. Holding more waits for a loop
+       model that sees the boost loops' peaking.
+     - ``test_rounds_hold_one_missed_crossing_more_and_leave_out_those_that_no_sizing_holds``
+       in ``tests/test_sizing.py`` holds the rounds' choice of crossings.
+     - ``miss:crossings-held-in-search`` and ``miss:gain-margin-prediction``
+
 Review of the crossing mend
 ---------------------------
 
@@ -867,7 +964,7 @@ from ``build/sky130A/chopamp/sizing.json``.
      - ``ac.gm_db`` of ``signoff run`` at all eight corners, and
        ``test_gain_margin_within_6_db`` in ``tests/test_prediction.py``, a
        listed miss
-     - ``miss:gain-margin-prediction`` and ``unbuilt:crossings:sky130A``
+     - ``miss:gain-margin-prediction``
    * - C2
      - The saturation margin of 20 mV, now counted from the model's VDSAT,
        leaves the binding devices on the knee of their output curves, where
@@ -900,7 +997,7 @@ from ``build/sky130A/chopamp/sizing.json``.
        the schematic. A test that holds the sizer's gain with the nodes moved
        against the ``ac`` bench with the same shift at
        ``fast_hot_low_supply`` would cover the shifted case.
-     - ``unbuilt:crossings:sky130A``
+     - ``unbuilt:check:source-knee``
    * - C3
      - At the slow, cold crossing the diode-side NMOS cascode now binds with
        25 mV over its VDSAT, and no test holds the nodes that set it.
@@ -926,7 +1023,7 @@ from ``build/sky130A/chopamp/sizing.json``.
      - ``test_slow_cold_nodes_against_the_operating_point`` in
        ``tests/test_prediction.py``, and the ``gain`` row at ``slow_cold`` in
        ``signoff run``
-     - ``unbuilt:crossings:sky130A``
+     - ``unbuilt:check:source-knee``
    * - C4
      - On ihp-sg13g2 the PSP saturation voltage ``vdss`` behaves unlike
        BSIM4's ``vdsat``, so one saturation margin means a different thing

@@ -35,15 +35,18 @@ def _chopamp(args):
         spec = Spec.load(args.spec)
         progress = (lambda line: print(line, file=sys.stderr)) if args.verbose else None
         if args.objective == "area":
-            result, raw = size_and_compare(spec, kit, progress)
+            result, raw = size_and_compare(spec, kit, progress, hold_misses=args.hold_misses)
         else:
-            result, raw = size_chopamp(spec, kit=kit, objective=args.objective, progress=progress), None
+            result, raw = size_chopamp(spec, kit=kit, objective=args.objective, progress=progress,
+                                       hold_misses=args.hold_misses), None
         print("\n".join(result.lines))
         if not result.figures["crossings_met"]:
-            # the sign-off configuration holds every crossing as a corner, so a sizing of the CI corners
-            # alone is printed for its figures and not written
-            misses = "; ".join(result.verdict.misses) or result.verdict.reason
-            raise ChopampError(f"no sizing meets every crossing, and no sizing is written: {misses}")
+            # The sizing is still written, since it holds the CI corners and the most crossings that the
+            # search reached. Its misses are printed here and kept in its figures.
+            missed = ", ".join(result.figures["crossings_missed"])
+            print(f"no sizing meets every crossing, the sizing written misses {missed}:", file=sys.stderr)
+            for miss in result.verdict.misses:
+                print(f"  {miss}", file=sys.stderr)
         if raw is not None:
             result.figures["raw_offset_sizing"] = {
                 "area_um2": round(raw.area_um2, 1), "raw_three_sigma_uv": raw.figures["offset"]["raw_three_sigma_uv"],
@@ -95,7 +98,7 @@ def main(argv=None):
     tables.add_argument("--grid", default="full", help="full (default) or reduced, the small grid of the unit tests")
     tables.add_argument("--out", help="folder of the tables, build/tables/KIT by default")
     tables.add_argument("--devices", nargs="+", help="devices to table, all of the kit's MOSFETs by default")
-    tables.add_argument("--points", nargs="+", help="process and temperature points, all five by default")
+    tables.add_argument("--points", nargs="+", help="process and temperature points, those the kit's crossings use by default")
     tables.add_argument("--jobs", type=int, help=f"ngspice workers, {available_cores()} here by default")
     tables.add_argument("--no-plots", action="store_true", help="write no plots beside the tables")
     tables.set_defaults(run=_tables)
@@ -118,6 +121,8 @@ def main(argv=None):
     chopamp.add_argument("--out", help="the sizing to write, build/KIT/chopamp/sizing.json by default")
     chopamp.add_argument("--no-make", action="store_true", help="write the sizing only, without the views")
     chopamp.add_argument("--verbose", action="store_true", help="print each step of the search")
+    chopamp.add_argument("--hold-misses", action="store_true",
+                         help="hold the crossings that the sizing misses too, one more in each round of the search")
     chopamp.set_defaults(run=_chopamp)
 
     args = parser.parse_args(argv)

@@ -1,10 +1,20 @@
 from dataclasses import dataclass
+from itertools import product
 
 from .kits import Kit
 
 
 class CornerError(ValueError):
     pass
+
+
+# the specification's ranges, whose every combination is a crossing
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES_C = (-40.0, 125.0)
+SUPPLIES = ("low", "high")
+PASSIVES = ("low", "high")
+
+TEMPERATURE_WORDS = {-40.0: "cold", 27.0: "room", 125.0: "hot"}
 
 
 @dataclass(frozen=True)
@@ -15,14 +25,15 @@ class Corner:
     temp_c: float
     passives: str
     ci: bool
-    binds: str = ""
 
     @property
     def point(self):
         """The gm/ID table point that holds this corner's process and temperature."""
-        if self.process == "tt":
-            return "tt"
-        return f"{self.process}_{'hot' if self.temp_c > 27 else 'cold'}"
+        return point_name(self.process, self.temp_c)
+
+    @property
+    def settings(self):
+        return self.process, self.supply, self.temp_c, self.passives
 
     def supply_v(self, kit):
         if not isinstance(kit, Kit):
@@ -32,19 +43,42 @@ class Corner:
         return round({"low": low, "nominal": kit.supply_v, "high": high}[self.supply], 6)
 
 
-# the three corners of the locked limits, then the crossings that are run outside CI
-CORNERS = (
-    Corner("tt", "tt", "nominal", 27.0, "nom", ci=True),
-    Corner("ss_hot", "ss", "low", 125.0, "high", ci=True),
-    Corner("ff_cold", "ff", "high", -40.0, "low", ci=True),
-    Corner("slow_cold", "ss", "low", -40.0, "high", ci=False, binds="output window, mirror node, pair headroom"),
-    Corner("fast_hot_low_supply", "ff", "low", 125.0, "low", ci=False,
-           binds="load node between the sources and the diode-side cascode"),
-    Corner("slow_hot_low_passives", "ss", "low", 125.0, "low", ci=False, binds="supply current"),
-    Corner("fast_hot_low_passives", "ff", "high", 125.0, "low", ci=False, binds="supply current"),
-    Corner("fast_cold_high_passives", "ff", "high", -40.0, "high", ci=False, binds="phase margin, bias spread"),
-)
+def point_name(process, temp_c):
+    """The table point of a process at one of the tabled temperatures, with tt at 27 C named tt alone."""
+    if temp_c not in TEMPERATURE_WORDS:
+        raise CornerError(f"no table point at {temp_c:g} C, the tables hold "
+                          f"{', '.join(f'{t:g} C' for t in TEMPERATURE_WORDS)}")
+    if process == "tt" and temp_c == 27.0:
+        return "tt"
+    return f"{process}_{TEMPERATURE_WORDS[temp_c]}"
+
+
+def crossing_name(process, supply, temp_c, passives):
+    # rc stands for the res and cap corners of the passives, which move together
+    return f"{process}_{TEMPERATURE_WORDS[temp_c]}_{supply}vdd_{passives}rc"
+
+
+# The specification's two extremes keep the names of the locked limits, and the typical corner
+# leads, so that tt is always solved first.
+NAMED = {
+    ("ss", "low", 125.0, "high"): "ss_hot",
+    ("ff", "high", -40.0, "low"): "ff_cold",
+}
+
+
+def grid():
+    """The typical corner, then every crossing of the ranges, process slowest."""
+    corners = [Corner("tt", "tt", "nominal", 27.0, "nom", ci=True)]
+    for process, temp_c, supply, passives in product(PROCESSES, TEMPERATURES_C, SUPPLIES, PASSIVES):
+        settings = (process, supply, temp_c, passives)
+        name = NAMED.get(settings, crossing_name(*settings))
+        corners.append(Corner(name, process, supply, temp_c, passives, ci=settings in NAMED))
+    return tuple(corners)
+
+
+CORNERS = grid()
 CI_CORNERS = tuple(corner for corner in CORNERS if corner.ci)
+CROSSINGS = tuple(corner for corner in CORNERS if not corner.ci)
 
 
 def corner(name):

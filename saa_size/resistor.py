@@ -7,7 +7,7 @@ from .kits import Kit, KitError
 
 PASSIVES = ("nom", "high", "low")
 DRIFTS = ("card", "ngspice")
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 REFERENCE_C = 27.0
 HOT_C = 125.0
 

@@ -7,7 +7,7 @@ import numpy as np
 from . import boost
 from .core import (MIRRORS, ROLES, CoreError, Design, Group, Shape, load_currents, loop, loops, operating_point,
                    operating_points)
-from .corners import CI_CORNERS, CORNERS, corner as corner_named
+from .corners import CI_CORNERS, CORNERS, CROSSINGS, corner as corner_named
 from .kits import Kit
 from .mismatch import Mismatch, PastFit
 from .offset import (OffsetError, pair_coefficient, raw_bound, raw_offset, residual_offset,
@@ -80,6 +80,14 @@ RAW_MOST_FINGERS = 1024
 # next search's first pass judges the designs of the last pass again
 STATES_KEPT = 32768
 
+# rounds of the search that holds the misses, each holding one crossing more
+ROUNDS = 40
+
+# A round that adds crossings starts from a sizing that holds every other row, so a few passes tell
+# whether the search can hold them too, and a search that cannot would take every pass.
+ADDED_PASSES = 3
+CROSSING_NAMES = {corner.name for corner in CROSSINGS}
+
 # the bound of a judgement that stops at its first miss
 NO_MISS = (0.0, 0.0, 0.0)
 
@@ -88,7 +96,11 @@ UNMET = object()
 
 
 class SizingError(ValueError):
-    pass
+    def __init__(self, message, verdict=None, choices=None):
+        super().__init__(message)
+        # the nearest verdict of a search that found no sizing, with its choices
+        self.verdict = verdict
+        self.choices = choices
 
 
 class Missed(Exception):
@@ -142,6 +154,8 @@ class Verdict:
     offsets: dict = field(default_factory=dict)
     # a judgement that ended at its bound
     stopped: bool = False
+    # the largest miss at each corner at which a row or a margin missed
+    missed_at: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -156,6 +170,7 @@ class Result:
     choices: dict = None
     bias: object = None
     counts: dict = None
+    held: tuple = ()
 
     @property
     def devices(self):
@@ -507,8 +522,8 @@ class Sizer:
                                            found.f6_hz, self.spec.feedback_factor, LEAST_CAP_UM)
         return replace(design, caps_um=sides)
 
-    def judge(self, design, crossings=True, bound=None, ci_only=False):
-        """Every predicted row at the CI corners and, unless left out, at the crossings, and the supply current.
+    def judge(self, design, crossings=CROSSINGS, bound=None, ci_only=False):
+        """Every predicted row at the CI corners and at the crossings given, and the supply current.
 
         Every corner is held to the specification's saturation margin and to the gain, unity-gain and
         phase margin rows with their margins, and the typical corner to the offsets of the objective.
@@ -540,18 +555,19 @@ class Sizer:
                 running[1] += amount
             return bound is not None and tuple(running) >= bound
 
-        def miss(reason, amount, found=misses):
+        def miss(reason, amount, corner, found=misses):
             found.append((amount, reason))
+            verdict.missed_at[corner] = max(amount, verdict.missed_at.get(corner, 0.0))
             if reached(amount):
                 raise Missed()
 
         def check_supply():
-            verdict.supply = self.supply(design)
+            verdict.supply = self.supply(design, crossings)
             least = rows["supply_current_ua"] / margins["supply_current_ratio"]
             for (name, drift), value in verdict.supply.items():
                 if value * 1e6 > least:
                     miss(f"supply current at {name} ({drift} drift): {value * 1e6:.0f} uA above {least:.0f}",
-                         10 * (value * 1e6 / least - 1), supply_misses)
+                         10 * (value * 1e6 / least - 1), name, supply_misses)
 
         try:
             if bound == NO_MISS:
@@ -559,7 +575,7 @@ class Sizer:
             # the CI corners first, which tail_for_ugb has mostly solved already, then the crossings
             groups = [self.cases(design, CI_CORNERS)]
             if crossings and not ci_only:
-                groups.append(self.cases(design, [corner for corner in CORNERS if not corner.ci]))
+                groups.append(self.cases(design, crossings))
             for group in groups:
                 states = self.states_of([(design, corner, factor) for corner, _, factor in group])
                 solved = self.loops_for([(design, state) for state in states if not isinstance(state, Exception)])
@@ -574,7 +590,7 @@ class Sizer:
                     for name, node, margin in state.margins:
                         if margin < margins["saturation_v"]:
                             miss(f"headroom at {where}: {node} keeps {margin * 1e3:.0f} mV",
-                                 (margins["saturation_v"] - margin) / 0.05)
+                                 (margins["saturation_v"] - margin) / 0.05, corner.name)
                     if isinstance(figures, Exception):
                         raise figures
                     verdict.loops[key] = figures
@@ -589,28 +605,31 @@ class Sizer:
                     for row, value, least in checks:
                         if not value >= least:
                             miss(f"{row} at {where} ({drift} drift): {value:.3g} below {least:.3g}",
-                                 10 * (least - value) / least if math.isfinite(value) else 10.0)
+                                 10 * (least - value) / least if math.isfinite(value) else 10.0, corner.name)
                     if not corner.ci:
                         continue
                     for placement in self.placements(design, state, figures):
                         verdict.placements.append((corner.name, drift, placement))
                         if not placement.inside:
                             miss(f"boost placement at {corner.name}: {placement.describe()}",
-                                 -5 * math.log10(min(placement.low_ratio, placement.high_ratio)))
+                                 -5 * math.log10(min(placement.low_ratio, placement.high_ratio)), corner.name)
             if ci_only:
                 return Verdict(not (misses or supply_misses), "", shortfall=running[1], largest=running[0])
             if bound != NO_MISS:
                 check_supply()
             verdict.offsets = self.offsets(design, verdict.states, verdict.loops)
-            for row, value, most in self.offset_checks(verdict.offsets) if self.hold_offsets else []:
+            for row, value, most, where in self.offset_checks(verdict.offsets) if self.hold_offsets else []:
                 if value > most:
-                    offset_misses.append((offset_miss(value, most), f"{row}: {value * 1e6:.0f} uV above {most * 1e6:.0f}"))
+                    amount = offset_miss(value, most)
+                    verdict.missed_at[where] = max(amount, verdict.missed_at.get(where, 0.0))
+                    offset_misses.append((amount, f"{row}: {value * 1e6:.0f} uV above {most * 1e6:.0f}"))
                     if reached(offset_misses[-1][0], offset=True):
                         raise Missed()
         except Missed:
             every = sorted(misses + supply_misses, reverse=True) + sorted(offset_misses, reverse=True)
             return Verdict(False, f"stopped at {every[0][1]}", shortfall=running[1], largest=running[0],
-                           offset_shortfall=running[2], misses=[reason for _, reason in every], stopped=True)
+                           offset_shortfall=running[2], misses=[reason for _, reason in every], stopped=True,
+                           missed_at=verdict.missed_at)
         except (TableError, NetworkError, CoreError, OffsetError) as error:
             return Verdict(False, f"outside the tables: {error}", shortfall=math.inf, largest=math.inf)
         misses += supply_misses
@@ -622,7 +641,7 @@ class Sizer:
                            offset_shortfall=sum(amount for amount, _ in offset_misses),
                            misses=[reason for _, reason in every], states=verdict.states,
                            loops=verdict.loops, placements=verdict.placements, supply=verdict.supply,
-                           offsets=verdict.offsets)
+                           offsets=verdict.offsets, missed_at=verdict.missed_at)
         verdict.area_um2 = self.area_of(design)
         return verdict
 
@@ -641,21 +660,23 @@ class Sizer:
                 "coefficients": coefficients, "gap_s": gap}
 
     def offset_checks(self, offsets):
-        """(row, value, most) of each offset that the objective holds, in volts, with the margin taken off.
+        """(row, value, most, corner) of each offset that the objective holds, in volts, with the margin taken off.
 
         The chopped sizing holds the residual's 3 sigma and mean to offset_chopped and the raw 3 sigma
-        to the least of its limits. The raw-offset sizing holds the raw 3 sigma alone.
+        to the least of its limits. The raw-offset sizing holds the raw 3 sigma alone. The corner is
+        tt, or that of the output window where the window binds.
         """
         rows, ratio = self.spec.rows, self.spec.margins["offset_ratio"] * self.offset_tightening
         raw = offsets["raw"].three_sigma_v
         if self.objective == "raw-offset":
-            return [("raw offset (3 sigma)", raw, rows["raw_offset_uv"] * 1e-6 / ratio)]
+            return [("raw offset (3 sigma)", raw, rows["raw_offset_uv"] * 1e-6 / ratio, "tt")]
         residual = offsets["residual"]
         name, bound = offsets["bound"]
+        where = name.removeprefix("output window at ") if name.startswith("output window at ") else "tt"
         return [
-            ("chopped offset (3 sigma)", residual.three_sigma_v, rows["offset_chopped_uv"] * 1e-6 / ratio),
-            ("chopped offset (mean)", abs(residual.mean_v), rows["offset_chopped_uv"] * 1e-6 / ratio),
-            (f"raw offset (3 sigma) against the {name}", raw, bound / ratio),
+            ("chopped offset (3 sigma)", residual.three_sigma_v, rows["offset_chopped_uv"] * 1e-6 / ratio, "tt"),
+            ("chopped offset (mean)", abs(residual.mean_v), rows["offset_chopped_uv"] * 1e-6 / ratio, "tt"),
+            (f"raw offset (3 sigma) against the {name}", raw, bound / ratio, where),
         ]
 
     def gap_s(self, corner):
@@ -666,11 +687,11 @@ class Sizer:
             return self.clock_cell.gap_s(corner)
         return self.clock.gap_s(corner)
 
-    def supply(self, design):
-        """Supply current at the hot, low-passive crossings, with either drift."""
+    def supply(self, design, crossings=CROSSINGS):
+        """Supply current at the CI corners and the crossings given, with either drift."""
         found = {}
-        for name in ("slow_hot_low_passives", "fast_hot_low_passives", "tt"):
-            corner = corner_named(name)
+        for corner in CI_CORNERS + tuple(crossings):
+            name = corner.name
             for drift, factor in self.factors(corner, design).items():
                 total = design.supply_current_a() * factor
                 if self.bias is not None:
@@ -763,7 +784,7 @@ class Sizer:
             return
         bound = NO_MISS if best.feasible else distance(best)
         going = [design for design in designs if not self.judge(design, crossings, bound, ci_only=True).stopped]
-        self.solve_ahead(going, [corner for corner in CORNERS if not corner.ci])
+        self.solve_ahead(going, crossings)
 
     def solve_ahead(self, designs, corners):
         items = [(design, corner, factor) for design in designs for corner, _, factor in self.cases(design, corners)]
@@ -789,7 +810,7 @@ class Sizer:
         choices["switch_load"] = Choice(2.0, self.kit.minimum_length_um(self.roles["switch_load"]), fingers=4)
         return choices
 
-    def candidate(self, choices, tail_a, crossings=True, beaten=None, bound=None):
+    def candidate(self, choices, tail_a, crossings=CROSSINGS, beaten=None, bound=None):
         """The design of one set of choices, with its tail current set by the unity-gain row.
 
         beaten, where given, tells from a design's area that it cannot win, and such a design is
@@ -810,7 +831,7 @@ class Sizer:
             return design, None
         return design, self.judge(design, crossings, bound)
 
-    def search(self, start=None, passes=None, crossings=True):
+    def search(self, start=None, passes=None, crossings=CROSSINGS):
         """Coordinate search: each group in turn takes its least-area choice that keeps every row.
 
         The raw-offset sizing may end with its offset missed and every other row kept, and then
@@ -882,7 +903,7 @@ class Sizer:
             if not changed:
                 break
         if not best.feasible and not self.offset_alone_missed(best):
-            raise SizingError(f"infeasible specification: {best.reason}")
+            raise SizingError(f"infeasible specification: {best.reason}", best, choices)
         return choices, design, best
 
     def offset_alone_missed(self, verdict):
@@ -1078,7 +1099,7 @@ def offset_figures(offsets):
     }
 
 
-def report(sizer, design, verdict, found, area, crossings_met):
+def report(sizer, design, verdict, found, area):
     aim = "least area" if sizer.objective == "area" else "least area at a raw offset of its own"
     counts = sizer.counts
     lines = [f"chopamp on {sizer.kit.value}, sized for {aim} ({counts['judged']} of {counts['tried']} candidates "
@@ -1113,8 +1134,9 @@ def report(sizer, design, verdict, found, area, crossings_met):
     lines.append("least saturation margin (the chopper switches' drops counted)")
     for name, h in found["headroom"].items():
         lines.append(f"  {name:<24} {h['margin_v'] * 1e3:6.0f} mV at {h['node']}")
-    if not crossings_met:
-        lines.append("  no sizing met every crossing, so the CI corners alone were held and the crossings stay listed")
+    lines.append(f"crossings held by the search: {', '.join(found['crossings_held']) or 'none'}")
+    if found["crossings_missed"]:
+        lines.append(f"crossings missed: {', '.join(found['crossings_missed'])}")
     o = found["offset"]
     lines.append("")
     lines.append("input offset at tt, 1 sigma of each term")
@@ -1155,7 +1177,7 @@ def reference_current(sink_finger_a, tail_finger_a, low=0.6 * REFERENCE_A, high=
     return best[1]
 
 
-def realize(sizer, design, verdict, crossings=True):
+def realize(sizer, design, verdict, crossings=CROSSINGS):
     """The bias cell for the sized core, and the core's currents as its mirrors then set them.
 
     All currents follow the cell's reference, so a slow unity-gain frequency is mended by raising it.
@@ -1184,7 +1206,7 @@ def realize(sizer, design, verdict, crossings=True):
     return realized, verdict
 
 
-def search_and_realize(sizer, crossings, start=None):
+def search_and_realize(sizer, crossings, start=None, passes=None):
     """A search and the bias cell of its result, repeated on the new cell's corner factors until it holds."""
     choices = start
     for _ in range(3):
@@ -1201,7 +1223,7 @@ def search_and_realize(sizer, crossings, start=None):
         # searched ones, and the offsets with them, so the search holds the offsets 5% tighter.
         sizer.offset_tightening = SEARCH_TIGHTENING
         try:
-            choices, design, verdict = sizer.search(start=choices, crossings=crossings)
+            choices, design, verdict = sizer.search(start=choices, passes=passes, crossings=crossings)
         finally:
             sizer.offset_tightening = 1.0
         searched = design
@@ -1212,14 +1234,16 @@ def search_and_realize(sizer, crossings, start=None):
             return choices, design, verdict
         # the next search takes the branch current that this bias cell's mirrors gave
         sizer.branch_ratio = 2 * design.branch_a / design.tail_a
-    raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
+    raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}", verdict, choices)
 
 
 def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=None, bias=None, clock=None,
-                 area=None, mismatch=None, start=None):
+                 area=None, mismatch=None, start=None, held=None, hold_misses=False):
     """Size every device of chopamp for least area; returns the devices, the predicted figures and the area.
 
     start, the choices of an earlier sizing, lets the search begin there instead of the first choices.
+    held gives the crossings that the search holds, those of the specification by default, and
+    hold_misses adds rounds that hold the crossings that the sizing misses as well.
     """
     if objective not in OBJECTIVES:
         raise SizingError(f"unknown objective '{objective}', known are {', '.join(OBJECTIVES)}")
@@ -1236,50 +1260,76 @@ def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=N
         seed = sizer.build(first, FIRST_TAIL_A)
         sizer.bias = BiasModel.design(kit, tables, seed.groups["sink"], seed.groups["tail"], REFERENCE_A,
                                       first["sink"].gm_id, first["tail"].gm_id)
-    # The search holds the crossings as well. Where no sizing meets them, it is repeated on the CI
-    # corners alone, and the crossings are reported with their figures and listed.
-    crossings_met = True
-    first_bias = sizer.bias
+    if held is None:
+        held = tuple(corner_named(name) for name in spec.held_crossings)
     if objective == "raw-offset" and start is not None:
-        # Started from a chopped sizing, the raw-offset search keeps that sizing's bias cell and
-        # currents, because it is printed for its area alone, and a new bias cell per search
-        # would only repeat the search.
-        choices, design, verdict = sizer.search(start=start, crossings=True)
-        return finish(sizer, choices, design, verdict, True)
-    try:
-        choices, design, verdict = search_and_realize(sizer, crossings=True, start=start)
-    except SizingError as error:
-        sizer.progress(f"crossings not met by any sizing found: {error}")
-        crossings_met = False
-        sizer.bias, sizer.branch_ratio = first_bias, BRANCH_RATIO
-        choices, design, verdict = search_and_realize(sizer, crossings=False, start=start)
-        verdict = sizer.judge(design, crossings=True)
-
-    return finish(sizer, choices, design, verdict, crossings_met)
+        # Started from a chopped sizing, the raw-offset search keeps that sizing's bias cell,
+        # currents and held crossings, because it is printed for its area alone, and a new bias
+        # cell per search would only repeat the search.
+        choices, design, verdict = sizer.search(start=start, crossings=held)
+        return finish(sizer, choices, design, verdict, held)
+    return finish(sizer, *hold_crossings(sizer, start, held, ROUNDS if hold_misses else 1))
 
 
-def size_and_compare(spec, kit=Kit.SKY130, progress=None):
+def hold_crossings(sizer, start=None, held=(), rounds=1):
+    """The sizing of the search that holds the CI corners and the crossings held, judged at every crossing.
+
+    With more rounds, each later round starts from the last sizing found and holds one crossing more,
+    the one that this sizing misses by least. A crossing that no search holds so is left out from
+    then on. The rounds end once the sizing found misses no crossing but those left out.
+    """
+    left_out = set()
+    choices = start
+    found = None
+    adding = ()
+    for _ in range(rounds):
+        trying = held + adding
+        try:
+            choices, design, verdict = search_and_realize(sizer, trying, start=choices,
+                                                          passes=ADDED_PASSES if found else None)
+        except SizingError as error:
+            if found is None:
+                raise
+            sizer.progress(f"no sizing holds {adding[0].name} as well: {error}")
+            left_out.add(adding[0].name)
+            choices, _, full, _, sizer.bias, sizer.branch_ratio = found
+        else:
+            held = trying
+            full = sizer.judge(design, CROSSINGS)
+            found = (choices, design, full, held, sizer.bias, sizer.branch_ratio)
+        names = {corner.name for corner in held} | left_out
+        missed = sorted((amount, name) for name, amount in full.missed_at.items()
+                        if name in CROSSING_NAMES and name not in names)
+        if not missed:
+            break
+        adding = (corner_named(missed[0][1]),)
+        sizer.progress(f"the sizing misses {len(missed)} crossings, {missed[0][1]} held from here")
+    choices, design, full, held, sizer.bias, sizer.branch_ratio = found
+    return choices, design, full, held
+
+
+def size_and_compare(spec, kit=Kit.SKY130, progress=None, hold_misses=False):
     """The chopped sizing and the raw-offset sizing of the same specification, as saa-size chopamp makes them.
 
     The raw-offset sizing is sized by the same search from the chopped sizing's choices and bias cell,
-    and priced by the same footprint functions, for the area that chopping saves. A chopped sizing
-    that misses a crossing is returned alone, with None in place of the raw one.
+    and priced by the same footprint functions, for the area that chopping saves.
     """
     tables = Tables.load(kit)
-    result = size_chopamp(spec, kit=kit, objective="area", tables=tables, progress=progress)
-    if not result.figures["crossings_met"]:
-        return result, None
+    result = size_chopamp(spec, kit=kit, objective="area", tables=tables, progress=progress, hold_misses=hold_misses)
     raw = size_chopamp(spec, kit=kit, objective="raw-offset", tables=tables, progress=progress, start=result.choices,
-                       bias=result.bias)
+                       bias=result.bias, held=result.held)
     return result, raw
 
 
-def finish(sizer, choices, design, verdict, crossings_met):
+def finish(sizer, choices, design, verdict, held):
     """The result of a sized design: its cells, predicted figures, area and report."""
     cells = sizer.cells(design)
     found = figures(sizer, design, verdict)
-    found["crossings_met"] = crossings_met
+    found["crossings_missed"] = [corner.name for corner in CROSSINGS if corner.name in verdict.missed_at]
+    found["crossings_met"] = not found["crossings_missed"]
+    found["crossings_held"] = [corner.name for corner in held]
     found["offset_met"] = not sizer.offset_alone_missed(verdict)
     total = sizer.area_of(design)
-    lines = report(sizer, design, verdict, found, total, crossings_met) + sizer.bias.notes
-    return Result(sizer.kit, design, cells, total, found, verdict, lines, choices, sizer.bias, dict(sizer.counts))
+    lines = report(sizer, design, verdict, found, total) + sizer.bias.notes
+    return Result(sizer.kit, design, cells, total, found, verdict, lines, choices, sizer.bias, dict(sizer.counts),
+                  held)

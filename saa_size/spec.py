@@ -3,6 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .corners import CROSSINGS
 from .kits import Kit
 
 
@@ -66,6 +67,8 @@ class Spec:
     kits: dict
     rows: dict
     margins: dict
+    # the crossings that the search holds for every candidate, by name
+    held_crossings: tuple = ()
 
     @property
     def chop_hz(self):
@@ -94,7 +97,7 @@ class Spec:
 
     @classmethod
     def from_table(cls, data, source="specification"):
-        unknown = sorted(set(data) - {"amplifier", "kit", "rows", "margins"})
+        unknown = sorted(set(data) - {"amplifier", "kit", "rows", "margins", "search"})
         if unknown:
             raise SpecError(f"{source}: unknown section {unknown[0]}")
         amplifier = _section(data, "amplifier", AMPLIFIER, source)
@@ -120,7 +123,24 @@ class Spec:
                     f"is not below the supply"
                 )
             parsed[name] = KitSpec(**values)
-        return cls(source=source, kits=parsed, rows=rows, margins=margins, **amplifier)
+        held = _held_crossings(data.get("search", {}), source)
+        return cls(source=source, kits=parsed, rows=rows, margins=margins, held_crossings=held, **amplifier)
+
+
+def _held_crossings(table, source):
+    if not isinstance(table, dict) or set(table) - {"held_crossings"}:
+        unknown = sorted(set(table) - {"held_crossings"}) if isinstance(table, dict) else ["search"]
+        raise SpecError(f"{source}: unknown field search.{unknown[0]}")
+    names = table.get("held_crossings", [])
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise SpecError(f"{source}: search.held_crossings must be a list of crossing names")
+    known = {corner.name for corner in CROSSINGS}
+    for name in names:
+        if name not in known:
+            raise SpecError(f"{source}: search.held_crossings names '{name}', which is no crossing of the grid")
+    if len(set(names)) != len(names):
+        raise SpecError(f"{source}: search.held_crossings names a crossing twice")
+    return tuple(names)
 
 
 def _section(data, name, fields, source, label=None):

@@ -10,6 +10,7 @@ import numpy as np
 
 from .devices import Mosfet
 from .files import replace, write_text
+from .corners import PROCESSES, point_name
 from .kits import Kit, KitError
 from .netlist import mosfet_line
 from .raw import RawError, read_raw
@@ -40,13 +41,17 @@ class Point:
         return BOLTZMANN_V_PER_K * (self.temp_c + 273.15)
 
 
-POINTS = (
-    Point("tt", "tt", 27.0),
-    Point("ss_cold", "ss", -40.0),
-    Point("ss_hot", "ss", 125.0),
-    Point("ff_cold", "ff", -40.0),
-    Point("ff_hot", "ff", 125.0),
+# every process at the three temperatures of the specification, named as corners.py names them
+POINTS = tuple(
+    Point(point_name(process, temp_c), process, temp_c) for process in PROCESSES for temp_c in (27.0, -40.0, 125.0)
 )
+
+# ihp-sg13g2 has no crossing grid yet, so its tables keep the points of its three corners and the
+# two slow and fast extremes
+KIT_POINTS = {
+    Kit.SKY130: tuple(point.name for point in POINTS),
+    Kit.SG13G2: ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"),
+}
 
 
 @dataclass(frozen=True)
@@ -96,9 +101,10 @@ def grid_for(kit, name):
         raise TableError(f"no grid '{name}' for {kit.value}, known grids are {known}") from None
 
 
-def points_for(names=None):
+def points_for(kit, names=None):
+    """The points that a kit's tables hold by default, or those named."""
     if names is None:
-        return POINTS
+        names = KIT_POINTS[kit]
     chosen = []
     for name in names:
         matches = [point for point in POINTS if point.name == name]
@@ -911,7 +917,7 @@ def build_tables(kit, out=None, grid="full", devices=None, points=None, jobs=Non
     devices = tuple(devices) if devices else kit.mosfet_names
     for device in devices:
         kit.minimum_length_um(device)
-    chosen_points = points_for(points)
+    chosen_points = points_for(kit, points)
     out = Path(out) if out is not None else DEFAULT_ROOT / kit.value
     runs = Path(runs) if runs is not None else DEFAULT_ROOT / "runs" / kit.value / grid
     library = kit.model_library(pdk_root)

@@ -193,15 +193,15 @@ def test_designs_built_together_follow_those_built_alone(sizer):
 
 def test_a_judgement_stops_at_its_bound(sizer, designs):
     judge = Sizer(sizer.spec, Kit.SKY130, sizer.tables).judge
-    full = judge(designs[1], crossings=True)
+    full = judge(designs[1])
     assert not full.feasible and not full.stopped
-    assert judge(designs[1], crossings=True, bound=NO_MISS).stopped
+    assert judge(designs[1], bound=NO_MISS).stopped
     whole = distance(full)
     above = (whole[0], whole[1] * (1 + 1e-9) + 1e-12, whole[2] + 1e-12)
-    kept = judge(designs[1], crossings=True, bound=above)
+    kept = judge(designs[1], bound=above)
     assert not kept.stopped and distance(kept) == whole and kept.misses == full.misses
     below = (whole[0], whole[1] * (1 - 1e-9), whole[2]) if whole[1] > 0 else (whole[0] * (1 - 1e-9), 0.0, 0.0)
-    stopped = judge(designs[1], crossings=True, bound=below)
+    stopped = judge(designs[1], bound=below)
     assert stopped.stopped and distance(stopped) >= below
-    assert not judge(designs[1], crossings=True, bound=above, ci_only=True).stopped
-    assert judge(designs[1], crossings=True, bound=NO_MISS, ci_only=True).stopped
+    assert not judge(designs[1], bound=above, ci_only=True).stopped
+    assert judge(designs[1], bound=NO_MISS, ci_only=True).stopped

@@ -164,8 +164,8 @@ def test_hot_low_passives_raise_the_current(tables, sizes):
 def test_point_and_corner_errors(tables, sizes):
     with pytest.raises(BiasError, match="the tables hold ss_hot at 125 C, not at 27 C"):
         bias.bias_current_a(KIT, tables, sizes, "ss_hot", 27.0, "nom", "card")
-    with pytest.raises(BiasError, match="no process and temperature point 'sf_hot'"):
-        bias.bias_current_a(KIT, tables, sizes, "sf_hot", 125.0, "nom", "card")
+    with pytest.raises(BiasError, match="no process and temperature point 'sf_warm'"):
+        bias.bias_current_a(KIT, tables, sizes, "sf_warm", 125.0, "nom", "card")
     with pytest.raises(BiasError, match="no passives corner 'typ'"):
         bias.bias_current_a(KIT, tables, sizes, "tt", 27.0, "typ", "card")
     with pytest.raises(BiasError, match="no drift 'silicon'"):

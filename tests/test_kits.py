@@ -49,8 +49,9 @@ def test_process_sections_and_mosfets_of_both_kits():
     assert Kit.SKY130.model_section("ss") == "ss"
     assert Kit.SG13G2.model_section("ff") == "mos_ff"
     assert Kit.SG13G2.model_section("mismatch") == "mos_tt_mismatch"
-    with pytest.raises(KitError, match="no model section 'sf'"):
-        Kit.SKY130.model_section("sf")
+    assert Kit.SKY130.model_section("sf") == "sf" and Kit.SG13G2.model_section("fs") == "mos_fs"
+    with pytest.raises(KitError, match="no model section 'hh'"):
+        Kit.SKY130.model_section("hh")
     assert Kit.SKY130.mosfet_names == ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
     assert Kit.SG13G2.mosfet_names == ("sg13_lv_nmos", "sg13_lv_pmos")
 

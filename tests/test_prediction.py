@@ -6,11 +6,25 @@ from pathlib import Path
 
 import pytest
 
+from saa_size.crossings import configuration
+from saa_size.kits import Kit
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sky130A" / "chopamp" / "sizing.json"
 CONFIG = "signoff/chopamp_sky130.toml"
-HOT = "fast_hot_low_supply"
+HOT = "ff_hot_lowvdd_lowrc"
+COLD = "ss_cold_lowvdd_highrc"
+MIXED = "sf_cold_lowvdd_highrc"
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+@pytest.fixture(scope="module")
+def grid():
+    # the project's configuration with every corner of the grid that it lacks, as make crossings writes it
+    folder = ROOT / "build" / "tests" / "grid"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "chopamp_sky130.toml").write_text(configuration(Kit.SKY130, CONFIG, ROOT))
+    return str((folder / "chopamp_sky130.toml").relative_to(ROOT))
 
 
 def simulate(bench, corner="tt", config=CONFIG):
@@ -19,7 +33,8 @@ def simulate(bench, corner="tt", config=CONFIG):
         ["signoff", "sim", config, bench, "--schematic", "--corner", corner, "--samples", "0"],
         cwd=ROOT, capture_output=True, text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
-    assert done.returncode == 0, done.stdout + done.stderr
+    # signoff sim exits 1 where a binding row misses, and the figures are still printed
+    assert done.returncode in (0, 1), done.stdout + done.stderr
     for line in done.stdout.splitlines():
         match = LINE.match(line.strip())
         if match and match.group(1) == bench and match.group(2) == corner:
@@ -104,8 +119,8 @@ def simulated_drift(figures, corner):
 
 
 @pytest.fixture(scope="module")
-def hot_nodes():
-    return simulate("nodes", corner=HOT)
+def hot_nodes(grid):
+    return simulate("nodes", corner=HOT, config=grid)
 
 
 @pytest.mark.parametrize("node, figure", [("load", "load_v"), ("fold", "fold_v")])
@@ -117,8 +132,8 @@ def test_fast_hot_low_supply_nodes_against_the_operating_point(predicted, hot_no
 
 
 @pytest.fixture(scope="module")
-def cold_nodes():
-    return simulate("nodes", corner="slow_cold")
+def cold_nodes(grid):
+    return simulate("nodes", corner=COLD, config=grid)
 
 
 @pytest.mark.parametrize("node, figure", [("fold", "fold_v"), ("mirror", "mirror_v")])
@@ -126,19 +141,20 @@ def test_slow_cold_nodes_against_the_operating_point(predicted, cold_nodes, node
     # the diode-side NMOS cascode keeps the least margin here, so the nodes that set it are held
     # within 10 mV, half the specification's saturation margin
     _, figures = predicted
-    expected = simulated_drift(figures, "slow_cold")["nodes"][node]
-    print(f"{node} at slow_cold: predicted {expected:.3f} V, simulated {cold_nodes[figure]:.3f} V")
+    expected = simulated_drift(figures, COLD)["nodes"][node]
+    print(f"{node} at {COLD}: predicted {expected:.3f} V, simulated {cold_nodes[figure]:.3f} V")
     assert cold_nodes[figure] == pytest.approx(expected, abs=0.01)
 
 
-def saturation_probe(sizing, folder):
-    """A configuration and a deck that print the VDSAT of three core devices at the ac bench's operating point.
+def saturation_probe(sizing, folder, include=CONFIG):
+    """A configuration and a deck that print the VDSAT of four core devices at the ac bench's operating point.
 
     The deck is the nodes bench with its control block replaced, and each device's model name is taken
     from the sizing, since a probe of the wrong model fails in ngspice.
     """
     core = sizing["cells"]["folded_cascode"]
-    models = {"source_r": core["source"]["device"], "pcasc_l": core["pcasc"]["device"], "sink_r": core["sink"]["device"]}
+    models = {"source_r": core["source"]["device"], "pcasc_l": core["pcasc"]["device"],
+              "pcasc_r": core["pcasc"]["device"], "sink_r": core["sink"]["device"]}
     body = (ROOT / "benches" / "sky130A" / "nodes.spice").read_text().split(".control")[0]
     lines = [".control", "op"]
     for name, model in models.items():
@@ -149,14 +165,14 @@ def saturation_probe(sizing, folder):
     deck.write_text(body.replace("* nodes bench of chopamp", "* saturation probe of chopamp", 1)
                     + "\n".join(lines + [".endc", ".end"]) + "\n")
     config = folder / "chopamp_sky130.toml"
-    config.write_text(f'include = "{CONFIG}"\nname = "saturation_probe"\n\n[[bench]]\nname = "saturation"\n'
+    config.write_text(f'include = "{include}"\nname = "saturation_probe"\n\n[[bench]]\nname = "saturation"\n'
                       f'deck = "{deck.relative_to(ROOT)}"\n')
     return str(config.relative_to(ROOT))
 
 
 @pytest.fixture(scope="module")
-def saturation():
-    config = saturation_probe(json.loads(SIZING.read_text()), ROOT / "build" / "tests" / "saturation")
+def saturation(grid):
+    config = saturation_probe(json.loads(SIZING.read_text()), ROOT / "build" / "tests" / "saturation", grid)
     return simulate("saturation", corner=HOT, config=config)
 
 
@@ -175,3 +191,31 @@ def test_gain_margin_within_6_db(predicted, ac):
     typical, _ = predicted
     print(f"gain margin at tt: predicted {typical['gain_margin_db']:.1f} dB, simulated {ac['gm_db']:.1f} dB")
     assert abs(ac["gm_db"] - typical["gain_margin_db"]) <= 6.0
+
+
+@pytest.fixture(scope="module")
+def mixed(grid):
+    return simulate("ac", corner=MIXED, config=grid), simulate("nodes", corner=MIXED, config=grid)
+
+
+def test_gain_at_a_mixed_crossing_within_3_db(predicted, mixed):
+    # the sizer reads the mixed process corners from their own tables
+    _, figures = predicted
+    ac, _ = mixed
+    drifts = figures["corners"][MIXED]
+    expected = (drifts["ngspice"] if "ngspice" in drifts else drifts["card"])["gain_db"]
+    print(f"gain at {MIXED}: predicted {expected:.2f} dB, simulated {ac['gain_db']:.2f} dB")
+    assert abs(ac["gain_db"] - expected) <= 3.0
+
+
+def test_pmos_cascode_margin_at_a_mixed_crossing(predicted, mixed, grid):
+    # the margin is VSD less VDSAT of pcasc_r, with VSD from the nodes bench and VDSAT from the model
+    _, figures = predicted
+    _, nodes = mixed
+    config = saturation_probe(json.loads(SIZING.read_text()), ROOT / "build" / "tests" / "saturation_mixed", grid)
+    vdsat = simulate("saturation", corner=MIXED, config=config)["pcasc_r_vdsat"]
+    point = simulated_drift(figures, MIXED)
+    expected = point["margin_v"]["pcasc_r"]
+    simulated = nodes["load_v"] - nodes["out_v"] - vdsat
+    print(f"pcasc_r margin at {MIXED}: predicted {expected * 1e3:.0f} mV, simulated {simulated * 1e3:.0f} mV")
+    assert simulated == pytest.approx(expected, abs=0.03)

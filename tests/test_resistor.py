@@ -23,6 +23,8 @@ CARD_FILES = (
     "continuous/parameters_fet_tt.spice",
     "continuous/parameters_fet_ss.spice",
     "continuous/parameters_fet_ff.spice",
+    "continuous/parameters_fet_sf.spice",
+    "continuous/parameters_fet_fs.spice",
 )
 
 
@@ -153,8 +155,8 @@ def test_bad_segments_and_corners_fail():
         segment_ohm(KIT, "res_high_po", 0.35, 10.0, 27.0, "typ")
     with pytest.raises(ResistorError, match="no drift 'kit'"):
         segment_ohm(KIT, "res_high_po", 0.35, 10.0, 27.0, drift="kit")
-    with pytest.raises(ResistorError, match="no process corner 'sf'"):
-        segment_ohm(KIT, "res_high_po", 0.35, 10.0, 27.0, process="sf")
+    with pytest.raises(ResistorError, match="no process corner 'hh'"):
+        segment_ohm(KIT, "res_high_po", 0.35, 10.0, 27.0, process="hh")
     with pytest.raises(ResistorError, match="share must lie from 0 to 1"):
         pair_drift(KIT, 1.5, SHORT_XHIGH, SHORT_HIGH)
     with pytest.raises(ResistorError, match="first part of the pair must be a res_xhigh_po"):

@@ -9,7 +9,7 @@ import pytest
 
 from saa_size import boost
 from saa_size.core import Design, Group, network, operating_point, operating_points, switch_conductance
-from saa_size.corners import CI_CORNERS, CORNERS
+from saa_size.corners import CI_CORNERS, CORNERS, CROSSINGS
 from saa_size.kits import Kit
 from saa_size.sizing import (
     CHOPPER_GATE_F,
@@ -18,6 +18,7 @@ from saa_size.sizing import (
     ClockModel,
     Sizer,
     SizingError,
+    _worst,
     layout_area,
     least_area,
     reference_current,
@@ -29,6 +30,9 @@ from saa_size.tables import Tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "chopamp.toml"
+
+# a mixed crossing that the sizing holds, whose margins are pinned
+MIXED = "sf_hot_lowvdd_lowrc"
 
 
 @pytest.fixture(scope="module")
@@ -83,7 +87,7 @@ def test_headroom_rejection_names_its_node(sizer, first):
     # a strongly inverted long PMOS boost input drops the load node until the sources leave saturation
     starved = dict(choices, pboost=Choice(4.0, 2.0, 12.0))
     design = sizer.build(starved, 48e-6)
-    verdict = sizer.judge(sizer.place_caps(design), crossings=False)
+    verdict = sizer.judge(sizer.place_caps(design), crossings=())
     assert not verdict.feasible
     assert any(miss.startswith("headroom at") and "mirror gate" in miss for miss in verdict.misses), verdict.misses
 
@@ -138,13 +142,6 @@ def test_reference_current_fills_whole_fingers():
     assert (sink_fingers, tail_fingers) == (1, 4)
     with pytest.raises(SizingError, match="makes a bias reference"):
         reference_current(40e-6, 3e-6)
-
-
-def test_every_crossing_maps_to_a_tabled_point():
-    points = {corner.point for corner in CORNERS}
-    assert points == {"tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"}
-    assert [corner.name for corner in CI_CORNERS] == ["tt", "ss_hot", "ff_cold"]
-    assert CI_CORNERS[1].supply_v(Kit.SKY130) == 1.62 and CI_CORNERS[2].supply_v(Kit.SKY130) == 1.98
 
 
 def test_unknown_objective_and_kit_fail():
@@ -236,24 +233,28 @@ def pinned(monkeypatch, sizer, crossing, margin_v):
 @pytest.mark.parametrize("offset_v, kept", [(-0.001, False), (0.001, True)])
 def test_a_crossing_margin_just_past_the_specifications_margin(sized, monkeypatch, offset_v, kept):
     sizer, design, written = sized
-    if not written["figures"]["crossings_met"]:
-        pytest.fail("the sizing did not meet the crossings, so no kept candidate is at hand")
+    crossing = MIXED
+    if crossing in written["figures"]["crossings_missed"]:
+        pytest.fail(f"the sizing misses {crossing}, so no kept candidate is at hand")
+    others = tuple(corner for corner in CROSSINGS if corner.name == crossing)
     least = sizer.spec.margins["saturation_v"]
-    pinned(monkeypatch, sizer, "fast_hot_low_supply", least + offset_v)
-    verdict = sizer.judge(design, crossings=True)
-    crossing = [reason for reason in verdict.misses if "fast_hot_low_supply crossing" in reason]
+    pinned(monkeypatch, sizer, crossing, least + offset_v)
+    verdict = sizer.judge(design, crossings=others)
+    found = [reason for reason in verdict.misses if f"{crossing} crossing" in reason]
     assert verdict.feasible is kept
-    assert bool(crossing) is not kept
+    assert bool(found) is not kept
     if not kept:
-        assert crossing[0].startswith("headroom at the fast_hot_low_supply crossing")
-        assert len(crossing) == len(verdict.misses), verdict.misses
+        assert found[0].startswith(f"headroom at the {crossing} crossing")
+        assert len(found) == len(verdict.misses), verdict.misses
+        assert set(verdict.missed_at) == {crossing}
 
 
 def test_a_crossing_is_not_judged_when_left_out(sized, monkeypatch):
     sizer, design, _ = sized
-    pinned(monkeypatch, sizer, "fast_hot_low_supply", -0.5)
-    assert sizer.judge(design, crossings=False).feasible
-    assert not sizer.judge(design, crossings=True).feasible
+    held = tuple(corner for corner in CROSSINGS if corner.name == MIXED)
+    pinned(monkeypatch, sizer, MIXED, -0.5)
+    assert MIXED not in sizer.judge(design, crossings=()).missed_at
+    assert MIXED in sizer.judge(design, crossings=held).missed_at
 
 
 def test_body_transconductance_near_the_top_of_the_tables_is_read_below(sizer):
@@ -271,20 +272,25 @@ def test_body_transconductance_near_the_top_of_the_tables_is_read_below(sizer):
     assert state.gmb == pytest.approx(expected)
 
 
-def test_cli_writes_no_sizing_that_misses_a_crossing(tmp_path, monkeypatch, capsys):
+def test_cli_writes_a_sizing_that_misses_a_crossing_with_its_misses(tmp_path, monkeypatch, capsys):
     from types import SimpleNamespace
 
     from saa_size import cli, sizing
 
-    miss = "headroom at the slow_cold crossing: mirror gate (diode-side NMOS cascode) keeps 12 mV"
-    fallback = SimpleNamespace(lines=["chopamp on sky130A"], figures={"crossings_met": False},
-                               verdict=SimpleNamespace(misses=[miss], reason=miss))
-    monkeypatch.setattr(sizing, "size_chopamp", lambda *args, **kwargs: fallback)
+    miss = "headroom at the ss_cold_lowvdd_highrc crossing: mirror gate (diode-side NMOS cascode) keeps 12 mV"
+    design = SimpleNamespace(tail_a=45e-6, branch_a=26e-6, boost_ratio={"nboost": 0.05, "pboost": 0.08})
+    nearest = SimpleNamespace(lines=["chopamp on sky130A"], cells={}, area_um2=9000.0, design=design,
+                              figures={"crossings_met": False, "crossings_missed": ["ss_cold_lowvdd_highrc"]},
+                              verdict=SimpleNamespace(misses=[miss], reason=miss))
+    monkeypatch.setattr(sizing, "size_chopamp", lambda *args, **kwargs: nearest)
     out = tmp_path / "sizing.json"
-    status = cli.main(["chopamp", str(SPEC), "--kit", "sky130A", "--out", str(out), "--no-make"])
-    assert status == 1
-    assert not out.exists()
-    assert f"no sizing meets every crossing, and no sizing is written: {miss}" in capsys.readouterr().err
+    status = cli.main(["chopamp", str(SPEC), "--kit", "sky130A", "--objective", "raw-offset", "--out", str(out),
+                       "--no-make"])
+    assert status == 0
+    assert json.loads(out.read_text())["figures"]["crossings_missed"] == ["ss_cold_lowvdd_highrc"]
+    printed = capsys.readouterr().err
+    assert "no sizing meets every crossing, the sizing written misses ss_cold_lowvdd_highrc:" in printed
+    assert f"  {miss}" in printed
 
 
 @pytest.mark.parametrize("met", [True, False])
@@ -309,3 +315,66 @@ def test_the_raw_offset_sizing_meets_its_offset():
     print(f"raw-offset sizing: {written['raw_three_sigma_uv']:.0f} uV at 3 sigma against {held:.0f} uV, "
           f"{written['area_um2']:.0f} um2")
     assert written["offset_met"] and written["raw_three_sigma_uv"] <= held
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_corner_is_picked_with_unequal_figures_in_either_order(swap):
+    gains = [(("sf_cold_lowvdd_lowrc", "card"), 77.9), (("fs_hot_lowvdd_highrc", "card"), 78.1)]
+    supplies = [(("ss_hot_highvdd_lowrc", "card"), 238.2e-6), (("ss_hot_lowvdd_lowrc", "card"), 237.9e-6)]
+    if swap:
+        gains.reverse()
+        supplies.reverse()
+    assert _worst(gains) == (("sf_cold_lowvdd_lowrc", "card"), 77.9)
+    assert _worst(supplies, greater_is_better=False) == (("ss_hot_highvdd_lowrc", "card"), 238.2e-6)
+
+
+@pytest.mark.parametrize("seed, rounds, searched, kept", [
+    ((), 40, [(), ("easy",), ("easy", "middle"), ("easy", "middle", "hard")], ("easy", "middle")),
+    ((), 1, [()], ()),
+    (("middle",), 1, [("middle",)], ("middle",)),
+])
+def test_rounds_hold_one_missed_crossing_more_and_leave_out_those_that_no_sizing_holds(monkeypatch, seed, rounds,
+                                                                                     searched, kept):
+    from types import SimpleNamespace
+
+    from saa_size import sizing
+    from saa_size.corners import corner
+    from saa_size.sizing import Verdict, hold_crossings
+
+    names = {"easy": "tt_cold_lowvdd_lowrc", "middle": "ss_hot_lowvdd_lowrc", "hard": "sf_cold_lowvdd_lowrc"}
+    amounts = {names["easy"]: 0.5, names["middle"]: 2.0, names["hard"]: 3.0}
+    found = []
+
+    def search_and_realize(sizer, crossings, start=None, passes=None):
+        held = tuple(corner.name for corner in crossings)
+        found.append(held)
+        if names["hard"] in held:
+            raise SizingError("infeasible specification")
+        return {"start": start}, held, None
+
+    def judge(design, crossings):
+        missed = {name: amount for name, amount in amounts.items() if name not in design}
+        return Verdict(not missed, "", missed_at=missed)
+
+    monkeypatch.setattr(sizing, "search_and_realize", search_and_realize)
+    sizer = SimpleNamespace(progress=lambda text: None, judge=judge, bias=None, branch_ratio=1.0)
+    held = tuple(corner(names[name]) for name in seed)
+    _, design, verdict, held = hold_crossings(sizer, held=held, rounds=rounds)
+    assert found == [tuple(names[name] for name in step) for step in searched]
+    assert design == tuple(names[name] for name in kept) == tuple(corner.name for corner in held)
+    assert not verdict.feasible and names["hard"] in verdict.missed_at
+
+
+def test_held_crossings_that_no_sizing_holds_are_an_error(monkeypatch):
+    from types import SimpleNamespace
+
+    from saa_size import sizing
+    from saa_size.sizing import hold_crossings
+
+    def search_and_realize(sizer, crossings, start=None, passes=None):
+        raise SizingError("infeasible specification: gain at the sf_cold_lowvdd_lowrc crossing")
+
+    monkeypatch.setattr(sizing, "search_and_realize", search_and_realize)
+    sizer = SimpleNamespace(progress=lambda text: None)
+    with pytest.raises(SizingError, match="sf_cold_lowvdd_lowrc"):
+        hold_crossings(sizer, held=CROSSINGS[:1], rounds=40)

@@ -102,3 +102,25 @@ def test_unknown_kit_section_and_field(tmp_path):
         load(tmp_path, SPEC.read_text().replace("[rows]\n", "[rows]\nnoise_uv = 3.0\n"))
     with pytest.raises(SpecError, match="unknown section extra"):
         load(tmp_path, SPEC.read_text() + "\n[extra]\nvalue = 1\n")
+
+
+def test_held_crossings_are_crossings_of_the_grid(tmp_path):
+    spec = Spec.load(SPEC)
+    assert spec.held_crossings == ("ss_cold_lowvdd_highrc", "ff_hot_lowvdd_lowrc", "ss_hot_lowvdd_lowrc",
+                                   "ff_hot_highvdd_lowrc", "ff_cold_highvdd_highrc")
+    head = SPEC.read_text().split("[search]")[0]
+    assert load(tmp_path, head).held_crossings == ()
+
+
+@pytest.mark.parametrize("body, message", [
+    ('held_crossings = ["slow_cold"]', "names 'slow_cold', which is no crossing of the grid"),
+    ('held_crossings = ["ss_hot"]', "names 'ss_hot', which is no crossing of the grid"),
+    ('held_crossings = ["sf_cold_lowvdd_lowrc", "sf_cold_lowvdd_lowrc"]', "names a crossing twice"),
+    ('held_crossings = "sf_cold_lowvdd_lowrc"', "must be a list of crossing names"),
+    ('held_crossings = [3]', "must be a list of crossing names"),
+    ('rounds = 3', "unknown field search.rounds"),
+])
+def test_garbled_held_crossings_fail(tmp_path, body, message):
+    head = SPEC.read_text().split("[search]")[0]
+    with pytest.raises(SpecError, match=re.escape(message)):
+        load(tmp_path, head + "[search]\n" + body + "\n")

@@ -11,7 +11,8 @@ from saa_size.tables import POINTS, DeviceTable, OperatingPoints, TableError, Ta
 
 BUILT = Path(__file__).resolve().parent.parent / "build" / "tables"
 FIELDS = ("gm_id", "id_w", "gm_gds", "cgg_w", "vt", "vgs", "vdsat")
-NAMES = [point.name for point in POINTS]
+# the points that both kits table
+NAMES = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BATCHES_PER_KIT = 2000
 MIXED_BATCHES_PER_KIT = 800
 
@@ -141,7 +142,7 @@ def batch_of(rng, table, kind, mixed=False, count=None):
             length = length[0]
     else:
         width, length = float(rng.choice(table.finger_widths_um)), length_of(rng, table)
-    points = [str(rng.choice(NAMES)) for _ in range(count)]
+    points = [str(rng.choice([point.name for point in table.points])) for _ in range(count)]
     vds = [near_grid(rng, table.vds) for _ in range(count)]
     vsb = [near_grid(rng, table.vsb) for _ in range(count)]
     if kind == "density":
@@ -282,7 +283,7 @@ def test_one_element_off_the_table_fails_as_its_single_lookup(tables, kit):
         "vsb": [-0.001, float(table.vsb[-1]) + 0.05],
         "id_w": [0.0, -1e-6, 10.0, 1e-30, math.nan],
         "vgs": [-0.01, high + 0.01],
-        "point": ["tt_hot"],
+        "point": ["tt_warm"],
     }
     for name, values in breaks.items():
         for value, place in itertools.product(values, (0, 3, 7)):

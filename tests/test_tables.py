@@ -10,6 +10,7 @@ from saa_size import cli, spice
 from saa_size.kits import Kit, KitError
 from saa_size.tables import (
     AXES,
+    KIT_POINTS,
     POINTS,
     QUANTITIES,
     DeviceTable,
@@ -19,6 +20,7 @@ from saa_size.tables import (
     _crossing,
     build_tables,
     grid_for,
+    points_for,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -174,7 +176,7 @@ def test_committed_tables_hold_every_device_and_point():
         tables = committed(kit)
         assert len(tables.devices) == devices
         for device, table in tables.devices.items():
-            assert [point.name for point in table.points] == [point.name for point in POINTS]
+            assert [point.name for point in table.points] == list(KIT_POINTS[kit])
             assert table.lengths_um[0] == kit.minimum_length_um(device)
             assert table.grid == "reduced"
 
@@ -195,14 +197,18 @@ def test_built_tables_cover_the_full_grid(kit):
     high = round(kit.supply_range_v[1], 3)
     for device, table in tables.devices.items():
         assert table.grid == "full"
-        assert [point.name for point in table.points] == [point.name for point in POINTS]
+        assert [point.name for point in table.points] == list(KIT_POINTS[kit])
         assert list(table.finger_widths_um) == [1.0, 2.0, 4.0]
         assert table.lengths_um[0] == kit.minimum_length_um(device) and table.lengths_um[-1] == 4.0
         assert table.vgs[-1] == pytest.approx(high) and table.vds[-1] == pytest.approx(high)
-        # the plan's bias of its devices reaches gm/ID = 15 at every point and finger width
+        # The plan's bias of its devices reaches gm/ID = 15 at every point and finger width, but for
+        # pfet_01v8_lvt at fs_hot, whose 1 um fingers peak between 14 and 15 /V.
+        if kit is Kit.SKY130 and device == "pfet_01v8_lvt":
+            assert 14.0 < table.gm_id_range("fs_hot", 1.0, 1.0, high / 2, 0.0)[1] < 15.0
         for point in table.points:
             for width in table.finger_widths_um:
-                found = table.lookup(point.name, width, 1.0, 15.0, vds=high / 2, vsb=0.0)
+                target = 14.0 if (device, point.name) == ("pfet_01v8_lvt", "fs_hot") else 15.0
+                found = table.lookup(point.name, width, 1.0, target, vds=high / 2, vsb=0.0)
                 assert 0 < found.vgs < high
 
 
@@ -283,7 +289,7 @@ def test_greatest_gm_id_sets_the_range_wherever_it_lies():
 
 def thermal_case(limit_factor, point_name):
     # one gm/ID value set to a multiple of 1/UT at 125 C, in the curve of the named point
-    points = (POINTS[1], POINTS[2])
+    points = points_for(Kit.SKY130, ["ss_cold", "ss_hot"])
     gm_id = np.broadcast_to(np.linspace(20, 5, 6), (2, 1, 2, 2, 2, 6)).copy()
     ss_hot = points[1]
     where = [point.name for point in points].index(point_name)
@@ -306,7 +312,7 @@ def test_a_stored_table_that_breaks_the_thermal_limit_is_rejected(tmp_path):
     with np.load(source) as stored:
         fields = dict(stored)
     point = [str(name) for name in fields["points"]].index("ff_hot")
-    fields["gm_id"][point, 1, 0, 1, 2, 3] = 1.01 / POINTS[4].thermal_voltage
+    fields["gm_id"][point, 1, 0, 1, 2, 3] = 1.01 / points_for(Kit.SKY130, ["ff_hot"])[0].thermal_voltage
     with open(tmp_path / "nfet_01v8.npz", "wb") as handle:
         np.savez(handle, **fields)
     with pytest.raises(TableError, match="above 1/UT"):
@@ -375,8 +381,8 @@ def test_unknown_kits_devices_grids_and_points_fail(tmp_path, capsys):
         build_tables(Kit.SKY130, out=tmp_path, devices=["res_xhigh_po"])
     with pytest.raises(TableError, match="no grid 'coarse'"):
         grid_for(Kit.SG13G2, "coarse")
-    with pytest.raises(TableError, match="no process and temperature point 'tt_hot'"):
-        build_tables(Kit.SG13G2, out=tmp_path, points=["tt_hot"])
+    with pytest.raises(TableError, match="no process and temperature point 'tt_warm'"):
+        build_tables(Kit.SG13G2, out=tmp_path, points=["tt_warm"])
     assert not any(tmp_path.iterdir())
 
 
@@ -395,4 +401,7 @@ def test_a_failed_ngspice_run_names_device_point_and_log_and_writes_no_table(tmp
 
 def test_a_point_carries_its_thermal_voltage():
     assert Point("tt", "tt", 27.0).thermal_voltage == pytest.approx(0.025865, rel=1e-4)
-    assert [point.name for point in POINTS] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert KIT_POINTS[Kit.SG13G2] == ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+    assert len(POINTS) == len(KIT_POINTS[Kit.SKY130]) == 15
+    with pytest.raises(TableError, match="no process and temperature point 'sf_warm'"):
+        points_for(Kit.SKY130, ["sf_warm"])

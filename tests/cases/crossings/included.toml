@@ -1,8 +1,8 @@
 include = "tests/cases/crossings/limits.toml"
 
 [[corner]]
-name = "fast_hot_low_supply"
-process = "ff"
+name = "fs_hot_lowvdd_lowrc"
+process = "fs"
 vdd = 1.62
 temp = 125
 res = "low"
@@ -12,3 +12,4 @@ cap = "low"
 name = "clock_gap"
 figure = "clock.overlap_ns"
 min = 0.5
+unit = "ns"

@@ -50,9 +50,9 @@ On sky130A the input pair, the tail and the PMOS sources are pfet_01v8, the sink
 
 ### Output choppers
 
-The output choppers carry the bias current of the sinks and of the PMOS sources, so they are made before broken. Broken before made, as they were first built, the sinks and sources lost their path in every gap between the phases. In the `chop` bench without mismatch on the previous sizing, the folded node then dipped from 0.36 V to 0.09 V and the mirror gate swung from 1.24 V to 0.32 V at each phase change, and the chopped offset read 2 370 µV at fast_hot_low_supply and 4 235 µV at fast_hot_low_passives.
+The output choppers carry the bias current of the sinks and of the PMOS sources, so they are made before broken. Broken before made, as they were first built, the sinks and sources lost their path in every gap between the phases. In the `chop` bench without mismatch on the previous sizing, the folded node then dipped from 0.36 V to 0.09 V and the mirror gate swung from 1.24 V to 0.32 V at each phase change, and the chopped offset read 2 370 µV at ff_hot_lowvdd_lowrc and 4 235 µV at ff_hot_highvdd_lowrc.
 
-With ideal phase sources in place of `clock_gen`, the same bench at fast_hot_low_passives read:
+With ideal phase sources in place of `clock_gen`, the same bench at ff_hot_highvdd_lowrc read:
 
 | gap between the phases | broken before made | made before broken |
 |---|---|---|
@@ -61,14 +61,14 @@ With ideal phase sources in place of `clock_gen`, the same bench at fast_hot_low
 | 0.5 ns | 24 µV | not run |
 | 0.3 ns | -11 µV | -26 µV |
 
-With `clock_gen` itself, made before broken read 41 µV there. The gap of `clock_gen` is also the time for which both sets of output switches conduct. Its delay devices were shortened from L = 1.4 µm to 0.5 µm, which puts the gap at 0.62 ns at ff_cold, 0.88 ns at tt and 1.37 ns at slow_cold in the `clock` bench of `signoff run signoff/chopamp_sky130.toml`. With that short gap, the previous sizing read in the `chop` bench without mismatch:
+With `clock_gen` itself, made before broken read 41 µV there. The gap of `clock_gen` is also the time for which both sets of output switches conduct. Its delay devices were shortened from L = 1.4 µm to 0.5 µm, which puts the gap at 0.62 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc in the `clock` bench of `signoff run signoff/chopamp_sky130.toml`. With that short gap, the previous sizing read in the `chop` bench without mismatch:
 
 | corner | made before broken | broken before made |
 |---|---|---|
 | tt | 0.5 µV | -8 µV |
-| fast_hot_low_passives | -24 µV | 60 µV |
-| fast_hot_low_supply | -5 µV | 125 µV |
-| slow_hot_low_passives | -5 µV | 33 µV |
+| ff_hot_highvdd_lowrc | -24 µV | 60 µV |
+| ff_hot_lowvdd_lowrc | -5 µV | 125 µV |
+| ss_hot_lowvdd_lowrc | -5 µV | 33 µV |
 | ss_hot | -4 µV | -11 µV |
 
 The overlap carries more of the boost amps' offset to the output. Per volt of offset at a boost input, the chopped offset rises 1.2 times for the NMOS boost and 1.3 times for the PMOS boost with the short gap, and 1.8 to 1.9 times with the long one. The overlap term of the residual model covers this (see Offset model). Since the complements now overlap by design, the `clock` bench times the gap on `ph1` and `ph2` only.
@@ -83,7 +83,7 @@ Every device is a tabled finger width times a finger count. The search runs over
 
 The L of the load cascodes, the tail, the sinks and the PMOS sources starts at twice the device minimum, or at the next tabled L above it. For the load cascodes this makes a cut to the minimum a real fault. The tail and the sinks are mirrored by the bias cell from diodes at another drain voltage, and at the minimum L that copy was off by half. A tail at L = 0.15 µm gave its mirror in the bias cell 1.5 times the diode's current. The sources take the same floor, which keeps their channel-length modulation, and so the mirror's gain error, low.
 
-Each candidate is judged at the three CI corners and at the five crossings of the plan, with the corner tables of the gm/ID tables. The crossings are listed in `saa_size/corners.py` and in `doc/crossings.md`:
+`saa_size/corners.py` generates the grid from the specification's ranges, tt and every combination of process (tt, ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.62 and 1.98 V) and passives (res and cap both low or both high), 41 corners. Two of them keep the names of the locked limits' corners, ss_hot and ff_cold, and the other 38 are the crossings, named like `sf_cold_lowvdd_lowrc`. Each candidate is judged at the three CI corners and at the five crossings that `[search]` of `spec/chopamp.toml` lists, with the tables of each corner's process and temperature. The sized design is then judged at all 38 crossings. The crossings where it misses a check are printed and kept in the sizing's figures as `crossings_missed`, beside the `crossings_held`:
 
 | step | what is computed |
 |---|---|
@@ -91,17 +91,23 @@ Each candidate is judged at the three CI corners and at the five crossings of th
 | loop | a small-signal network of the whole core (both sides, the mirror, the boost amps and their capacitors, the switches' on conductance and the 2 pF load) solved from 1 Hz to 10 GHz, which gives the gain, the unity-gain frequency, the phase margin and the gain margin |
 | boost placement | f3, f5, f4 and f6 of each boost amp (Robust Analog VLSI Circuit Design, section 2.2.3), with the MIM capacitor chosen to put f4 at the geometric mean of β·f5 and f6 but never smaller than the gate capacitance of the cascode it drives, and β·f5 < f4 < f6 held |
 | bias | the current of the constant-gm cell at the corner, once with the resistor drift of the kit's model cards and once with the drift that ngspice applies, which scales every current of the core, and the worse of the two is held against each row |
-| supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at both hot, low-passive crossings |
+| supply current | core, bias cell and clock generator, the clock with its off current, held to 250 µA with margin at the CI corners and every crossing held |
 | offset | the raw and the chopped offset at tt by the offset model below |
 | area | the footprint of `chopamp` from the layout generator's footprint functions |
 
 The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In an earlier sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. With the pfet_01v8 sources in moderate inversion the mirror's diode loop, from the mirror node through a source, the load switches and the diode-side cascode back to the mirror node, now crosses over near the pole of the load node, and the gain peaks near 200 MHz. The sizer's small-signal network shows neither peaking, so it predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`, and `doc/design_review.rst` gives the mirror capacitor that mends the peaking in a copy of the netlist and the attempt to size it.
 
-A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. Where no sizing meets the crossings, the search is repeated on the CI corners alone, and that sizing is printed and refused. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+
+### Crossings held
+
+The five crossings that the search holds are the slow, cold and the fast, hot crossings at low supply, and the hot crossings at low passives. They are the crossings where the sizings before the grid bound, and with them the search gives the sizing that was signed off on the schematic before, device for device. The sized design then misses the sizer's own margins at ten crossings, and the binding gain row at three in ngspice, which `signoff/pending` lists. At the cold, low-supply crossings the VSG of the pfet_01v8_lvt PMOS boost inputs, which sets the load node, leaves the PMOS cascodes no room, and no sizing in this architecture holds them (`doc/design_review.rst`, B2).
+
+`saa-size chopamp --hold-misses` goes on in rounds. Each round starts from the last sizing found and holds one crossing more, the one that this sizing misses by least, and a crossing that no search holds so is left out. It is not the default, because the sizings that it reaches read far less gain margin or phase margin in ngspice than the loop model predicts (`doc/design_review.rst`, B5). Its run took 5 min 16 s on one core.
 
 ### Speed
 
-The search judges thousands of candidates, each at eight corners with either bias drift, so the sizer solves the operating points and loops of many corners at once:
+The search judges thousands of candidates, each at the three CI corners and the five crossings held, with either bias drift, so the sizer solves the operating points and loops of many corners at once:
 
 | step | how |
 |---|---|
@@ -114,7 +120,7 @@ The search judges thousands of candidates, each at eight corners with either bia
 
 The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move by a few parts in a billion and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives the profile and the benchmark of the sizing before and after its solves were batched.
 
-An unknown kit, an unknown objective, a malformed specification, missing tables or an infeasible specification is an error that names its reason, and no sizing is written then. So is a sizing that meets the CI corners but misses a crossing, since the sign-off run holds every crossing as a corner. Its devices and figures are printed, with every check that it misses.
+An unknown kit, an unknown objective, a malformed specification, missing tables, a table without a point that a corner needs or an infeasible specification is an error that names its reason, and no sizing is written then. A sizing that holds the CI corners and the crossings held but misses a check at another crossing is written, and `saa-size chopamp` prints each crossing and check that it misses.
 
 ### Offset model
 
@@ -140,7 +146,7 @@ For the sized design the sizer prints:
 |---|---|
 | raw σ | 2 352 µV, linear sum 3 928 µV |
 | raw 3σ | 7 057 µV |
-| raw bound | 10 000 µV from the ripple row, which binds, against 70 445 µV of window room at slow_cold and 25 501 µV of servo ramp at tt |
+| raw bound | the output window at sf_cold_lowvdd_lowrc, closed at -22 224 µV since the PMOS cascode leaves saturation there, against 10 000 µV from the ripple row and 25 501 µV of servo ramp at tt. Over the corners that the search holds the ripple row binds |
 | chopped 3σ | 340 µV |
 | bandwidth term | 20.0 µV |
 | charge injection term | 1.6 µV |
@@ -178,13 +184,12 @@ The raw-offset sizing takes 5.33 times the area of the chopped one and still end
 | sky130A | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | 1, 2, 4 µm | minimum, then 0.18 to 4 µm, 11 values (8 for pfet_01v8_lvt) | 0 to 1.98 V in 20 mV steps | 0.09 to 1.98 V in 90 mV steps | 0 to 0.8 V in 0.2 V steps |
 | ihp-sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 1, 2, 4 µm | minimum, then 0.18 to 4 µm, 11 values | 0 to 1.32 V in 15 mV steps | 0.06 to 1.32 V in 60 mV steps | 0 to 0.6 V in 0.15 V steps |
 
-Voltages are magnitudes, so a PMOS is swept with its gate and drain below its source. Every device is tabled at five process and temperature points, which cover the locked corners and the crossings:
+Voltages are magnitudes, so a PMOS is swept with its gate and drain below its source. A point is a process at one temperature. On sky130A every process is tabled at -40, 27 and 125 °C, 15 points that hold every corner of the grid. ihp-sg13g2 has no grid yet and keeps five:
 
-| point | process | temperature |
-|---|---|---|
-| `tt` | tt | 27 °C |
-| `ss_cold`, `ss_hot` | ss | -40 °C, 125 °C |
-| `ff_cold`, `ff_hot` | ff | -40 °C, 125 °C |
+| kit | points |
+|---|---|
+| sky130A | `tt`, `tt_cold`, `tt_hot`, and `ss_room`, `ss_cold`, `ss_hot` and the same for ff, sf and fs, where room is 27 °C, cold -40 °C and hot 125 °C |
+| ihp-sg13g2 | `tt`, `ss_cold`, `ss_hot`, `ff_cold`, `ff_hot` |
 
 One ngspice run covers one device at one point, with every finger width and length as its own instance, so that the models load once. The runs share the cores, one worker and one ngspice thread each. Each run keeps its deck and log in `build/tables/runs/KIT/GRID/DEVICE_POINT/`. A failed run is an error that names the device, the point and the log, and no table is written until every run of the build has passed.
 
@@ -278,30 +283,30 @@ With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s
 | switch_fold | nfet_01v8 | 2 µm | 1 | 0.15 µm |
 | switch_load | pfet_01v8_lvt | 2 µm | 1 | 0.35 µm |
 
-The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clock generator, and at worst 223.1 µA at slow_hot_low_passives with the card drift. The footprint functions give 9 693 µm² for the whole macro, against 7 533 µm² for the previous sizing. The offset predictions are given under Offset model.
+The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clock generator, and at worst 240.7 µA at ss_hot_highvdd_lowrc with the card drift. The footprint functions give 9 693 µm² for the whole macro, against 7 533 µm² for the previous sizing. The offset predictions are given under Offset model. The sized design misses the sizer's own margins at ten of the 38 crossings, which `saa-size chopamp` prints and `signoff/pending` lists.
 
-`signoff run signoff/chopamp_sky130.toml` on the schematic netlists ends in SIGNOFF OPEN, with every binding row met at all eight corners. Its figures are:
+`signoff run signoff/chopamp_sky130.toml` holds the three corners of the specification and six crossings where a row's margin is least, chosen from `doc/crossings.md` and the `chop` runs. On the schematic netlists it ends in SIGNOFF OPEN. The gain row misses at two of the crossings, and every other binding row is met at all nine corners. Its figures are:
 
 | row | kind | limit | figure |
 |---|---|---|---|
-| `gain` | binding | ≥ 75 dB | 82.7 dB at slow_cold to 99.3 dB |
-| `ugb` | binding | ≥ 20 MHz | 23.75 MHz at slow_cold to 35.3 MHz |
-| `phase_margin` | binding | ≥ 60° | 77.1° at slow_hot_low_passives to 80.8° |
-| `offset_chopped` | binding | 3σ within ±500 µV | 30 samples at tt, σ 84.3 µV, mean -18.2 µV, -271 to +235 µV |
-| `offset_chopped_nominal` | binding | within ±500 µV | -6.6 to +14.2 µV over the eight corners |
-| `supply_current` | binding | ≤ 250 µA | 81.7 µA at slow_cold to 203.9 µA at slow_hot_low_passives, 123.4 µA at tt |
-| `startup` | binding | ≥ 50 µA | 81.7 to 203.9 µA |
+| `gain` | binding | ≥ 75 dB | 61.5 dB at sf_cold_lowvdd_lowrc and 68.7 dB at ss_cold_lowvdd_lowrc, missed, to 99.3 dB |
+| `ugb` | binding | ≥ 20 MHz | 22.07 MHz at ff_cold_lowvdd_highrc to 37.4 MHz |
+| `phase_margin` | binding | ≥ 60° | 73.4° at fs_hot_lowvdd_lowrc to 80.7° |
+| `offset_chopped` | binding | 3σ within ±500 µV | 30 samples at tt, -271 to +235 µV |
+| `offset_chopped_nominal` | binding | within ±500 µV | -12.0 to +124.0 µV over the nine corners, the greatest at sf_cold_lowvdd_lowrc |
+| `supply_current` | binding | ≤ 250 µA | 74.3 µA at ff_cold_lowvdd_highrc to 222.8 µA at ss_hot_highvdd_lowrc, 123.4 µA at tt |
+| `startup` | binding | ≥ 50 µA | 74.3 to 222.8 µA |
 | `clock_gap` | project | ≥ 0.5 ns | 0.621 ns at ff_cold to 1.37 ns |
 | `clock_duty` | project | 49 to 51% | 50.04 to 50.08% |
-| `psrr` | stretch | ≥ 60 dB | 74.3 to 99.3 dB, met |
+| `psrr` | stretch | ≥ 60 dB | 60.9 dB at sf_cold_lowvdd_lowrc to 99.3 dB, met |
 | `offset_unchopped` | stretch | σ printed | 2 259 µV |
 | `ripple_unity_gain` | stretch | 3σ within ±10 000 µV | -7 333 to +6 221 µV, met |
-| `gain_margin` | stretch | ≥ 10 dB | 4.7 dB at fast_hot_low_passives to 10.6 dB at slow_cold, 7.6 dB at tt, missed at seven of the eight corners |
-| `bias_spread` | stretch | within ±15% | -32.6% to +69.9%, missed |
+| `gain_margin` | stretch | ≥ 10 dB | 4.9 dB at ff_cold to 11.9 dB, missed at five of the nine corners |
+| `bias_spread` | stretch | within ±15% | -37.9% to +80.8%, missed |
 
-The area row is not judged, because `chopamp` is not laid out yet. Two stretch rows are missed. The sizer predicts 18.9 to 55.8 dB of gain margin over the eight corners, because its network misses the peaking of the boost loops and of the mirror's diode loop, and this gap is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at each crossing.
+The area row is not judged, because `chopamp` is not laid out yet. The gain misses where the load node has no room left (see Crossings), and is listed as `miss:gain-cold-low-supply`. Two stretch rows are missed. The sizer's network misses the peaking of the boost loops and of the mirror's diode loop, so it predicts far more gain margin than the bench reads, which is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at every corner of the grid.
 
-`tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At the fast, hot, low-supply crossing it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point.
+`tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At ff_hot_lowvdd_lowrc it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point. At the mixed crossing sf_cold_lowvdd_highrc it holds the predicted gain within 3 dB of the `ac` bench and the PMOS cascode's saturation margin within 30 mV of its VSD less its VDSAT in ngspice.
 
 The `chop` bench without mismatch in the same run reads, at each corner:
 
@@ -310,11 +315,12 @@ The `chop` bench without mismatch in the same run reads, at each corner:
 | tt | 2.3 | 123.4 | 1.30 | 272 |
 | ss_hot | 0.5 | 129.8 | 0.86 | 232 |
 | ff_cold | 2.7 | 126.2 | 1.76 | 337 |
-| slow_cold | 14.2 | 81.7 | 1.21 | 63 |
-| fast_hot_low_supply | 0.03 | 181.1 | 1.16 | 317 |
-| slow_hot_low_passives | 0.5 | 203.9 | 1.43 | 162 |
-| fast_hot_low_passives | -6.6 | 199.6 | 1.25 | 477 |
-| fast_cold_high_passives | 2.3 | 84.1 | 1.32 | 375 |
+| sf_cold_lowvdd_lowrc | 124.0 | 114.3 | 2.76 | 13 |
+| ff_cold_lowvdd_highrc | 7.5 | 74.3 | 0.97 | 213 |
+| fs_hot_lowvdd_lowrc | -12.0 | 193.4 | 2.07 | 290 |
+| ss_hot_highvdd_lowrc | -3.2 | 222.8 | 1.65 | 325 |
+| ss_cold_lowvdd_lowrc | 53.2 | 124.6 | 1.98 | 24 |
+| ss_cold_lowvdd_highrc | 14.2 | 81.7 | 1.21 | 63 |
 
 The 30 Monte Carlo samples at tt keep `window_mv` between 253 and 290 mV. The `startup` bench reads the same supply current as `chop` at every corner.
 
@@ -337,7 +343,7 @@ With `clk` held, the slave latches of `clock_gen` have no defined DC state, and 
 
 The `chop` and `startup` benches have no such ties, since the ties would fight the divider once it runs. The `clk` edges ahead of the release of `chop_en` reset the divider from whatever state the operating point gives it, and `chop` checks that `ph1` is high and `ph2` low just before the release and that `ph2` rises after it.
 
-`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the five crossings, which `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at slow_cold, and the duty 50.04 to 50.08% over the eight corners. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
+`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the six crossings that `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc, and the duty 50.04 to 50.08% over the eight corners. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
 
 ### Chop bench
 
@@ -349,7 +355,9 @@ After the release the offset settles to within 1 µV in 200 ns, in mismatch samp
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block, `ac` of `chopamp`, `bias` of `bias_gm` and `clock` of `clock_gen`, once at each of the five crossings on the schematic netlists through `signoff sim`. It writes `doc/crossings.md` with the figures, the limits of their rows read from the sign-off configuration and the command, commit and date of the run. It is not part of CI, where `signoff run` holds every row at the crossings already. A bench line or figure that is missing or cannot be read, a failed simulation or a time-out stops it with an error, and no table is written.
+`make crossings` runs the shortest benches of each block, `ac` and `nodes` of `chopamp`, `bias` of `bias_gm` and `clock` of `clock_gen`, once at each of the 41 corners of the grid of `saa_size/corners.py`, on the schematic netlists and through one `signoff sim` call. The configuration that it runs, `build/crossings/chopamp_sky130.toml`, is generated on each run. It includes `signoff/chopamp_sky130.toml` and adds the corners of the grid that the included files lack, and a corner that those files define otherwise than `saa_size/corners.py` stops the run. The run took about 3 minutes on 8 cores.
+
+It writes `doc/crossings.md` with the grid, the limits of the rows that read these benches, the value of least margin of each row with its corner, every figure at every corner, and the command, date and commit of the run. It is not part of CI. A bench line, corner or figure that is missing or cannot be read, a verdict or exit code of `signoff sim` that disagrees with the figures, a failed simulation or a time-out stops it with an error, and no page is written. Since the target builds the views first, `make crossings` alone reruns it on a new sizing.
 
 ## Views
 
@@ -393,4 +401,4 @@ The eight `clock` runs took 109.5 s.
 
 ## Documents
 
-`doc/design_review.rst` holds the review table of the design, with the test or run that covers each finding. `doc/offset.md` sets the offset predictions beside the sign-off run's Monte Carlo, and `doc/crossings.md` gives the `ac`, `bias` and `clock` figures at the crossings.
+`doc/design_review.rst` holds the review table of the design, with the test or run that covers each finding. `doc/offset.md` sets the offset predictions beside the sign-off run's Monte Carlo, and `doc/crossings.md` gives the `ac`, `nodes`, `bias` and `clock` figures at every corner of the grid.
