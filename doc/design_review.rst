@@ -829,9 +829,16 @@ Findings made while building
        at 9 µV at ``sf_cold_lowvdd_lowrc``), where the cascodes run without
        boost. The sizer's margin on the boost loads refuses that state, and a
        search with pfet_01v8 cascodes found no sizing that holds
-       ``ss_cold_lowvdd_highrc`` (the boost output keeps -53 mV). A boost amp
-       for the PMOS cascodes whose input level does not follow the VSG of one
-       device would be a change of the architecture, which is not made here.
+       ``ss_cold_lowvdd_highrc`` (the boost output keeps -53 mV). Held at the
+       other four crossings of ``spec/chopamp.toml``, that search gave a
+       sizing of 9 562 µm² whose ``ac`` bench read 71.9 dB at
+       ``fs_hot_lowvdd_highrc`` and a phase margin of 58.9° at
+       ``fs_hot_lowvdd_lowrc``, in a study run with pfet_01v8 in a copy of
+       the sizer's role table. Taking the pfet_01v8 cascodes asks for a loop
+       model of the PMOS side with its boost amp on the rail, and a review of
+       that change of the design. A boost amp for the PMOS cascodes whose
+       input level does not follow the VSG of one device would be a change
+       of the architecture. Neither is made here.
      - The runs of the table below. ``test_gain_at_a_mixed_crossing_within_3_db``
        and ``test_pmos_cascode_margin_at_a_mixed_crossing`` in
        ``tests/test_prediction.py`` hold the predicted gain and the PMOS
@@ -888,6 +895,156 @@ Findings made while building
      - ``test_rounds_hold_one_missed_crossing_more_and_leave_out_those_that_no_sizing_holds``
        in ``tests/test_sizing.py`` holds the rounds' choice of crossings.
      - ``miss:crossings-held-in-search`` and ``miss:gain-margin-prediction``
+
+
+The measurements of B2 changed one device at a time, on both sides of the
+core, in copies of the netlists of commit 933c549. Each copy ran the ``ac``
+and ``nodes`` benches through ``signoff sim --schematic`` at tt and the 40
+crossings, with one ngspice thread per run, in the run folders named below
+under ``build/study/``, which are not committed. The least phase margin is
+taken over the same 41 corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 18 8 18 12
+
+   * - change
+     - gain at ``sf_cold_lowvdd_lowrc``, dB
+     - gain at ``fs_hot_lowvdd_highrc``, dB
+     - least gain over the 41 corners, dB
+     - corners under 75 dB
+     - least phase margin, degrees
+     - run folder
+   * - none, the committed netlists
+     - 61.5
+     - 76.4
+     - 61.5 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 73.4 at ``fs_hot_lowvdd_lowrc``
+     - ``baseline/run``
+   * - PMOS boost inputs at 28 fingers, from 14
+     - 64.9
+     - 65.9
+     - 64.9 at ``sf_cold_lowvdd_lowrc``
+     - 6
+     - 56.6 at ``fs_hot_lowvdd_lowrc``
+     - ``pboost_fingers_28/run``
+   * - PMOS boost inputs at 7 fingers
+     - 59.2
+     - 87.0
+     - 59.2 at ``sf_cold_lowvdd_lowrc``
+     - 4
+     - 76.9 at ``fs_hot_lowvdd_lowrc``
+     - ``pboost_fingers_7/run``
+   * - PMOS boost inputs at L = 0.7 µm, from 1.4 µm
+     - 69.3
+     - 56.2
+     - 56.2 at ``fs_hot_lowvdd_highrc``
+     - 9
+     - 55.3 at ``fs_hot_highvdd_lowrc``
+     - ``pboost_l_0p7/run``
+   * - PMOS boost inputs at L = 2.0 µm
+     - 59.9
+     - 86.0
+     - 59.9 at ``sf_cold_lowvdd_lowrc``
+     - 4
+     - 76.6 at ``fs_hot_lowvdd_lowrc``
+     - ``pboost_l_2p0/run``
+   * - PMOS boost inputs as pfet_01v8
+     - 56.3
+     - 39.6
+     - 38.4 at ``ff_hot_lowvdd_highrc``
+     - 35
+     - 73.0 at ``fs_hot_highvdd_lowrc``
+     - ``pboost_svt/run``
+   * - PMOS boost loads at 1 finger, from 2
+     - 64.9
+     - 65.9
+     - 64.9 at ``sf_cold_lowvdd_lowrc``
+     - 6
+     - 55.4 at ``fs_hot_lowvdd_lowrc``
+     - ``pboost_load_fingers_1/run``
+   * - PMOS boost loads at 4 fingers
+     - 59.2
+     - 87.0
+     - 59.2 at ``sf_cold_lowvdd_lowrc``
+     - 4
+     - 77.2 at ``ss_hot_lowvdd_lowrc``
+     - ``pboost_load_fingers_4/run``
+   * - PMOS boost loads at L = 1 µm, from 2 µm, at the same current
+     - 62.6
+     - 71.6
+     - 62.6 at ``sf_cold_lowvdd_lowrc``
+     - 5
+     - 69.6 at ``fs_hot_lowvdd_lowrc``
+     - ``pboost_load_l_1/run``
+   * - NMOS boost loads at L = 0.5 µm, from 1.4 µm
+     - 61.5
+     - 76.3
+     - 61.5 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 73.3 at ``fs_hot_lowvdd_lowrc``
+     - ``nboost_load_l_0p5/run``
+   * - bias resistor of res_high_po alone, same resistance
+     - 61.5
+     - 76.4
+     - 61.5 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 73.7 at ``fs_hot_lowvdd_lowrc``
+     - ``bias_share_0/run``
+   * - bias resistor of res_xhigh_po alone, same resistance
+     - 61.7
+     - 76.6
+     - 61.7 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 72.3 at ``fs_hot_lowvdd_lowrc``
+     - ``bias_share_1/run``
+   * - ``chopper_load`` switches at 2 fingers, from 1
+     - 60.2
+     - 81.7
+     - 60.2 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 77.2 at ``fs_hot_lowvdd_lowrc``
+     - ``switches_fingers_2/run``
+   * - PMOS cascodes at 90 fingers, from 45
+     - 63.8
+     - 73.9
+     - 63.8 at ``sf_cold_lowvdd_lowrc``
+     - 4
+     - 73.3 at ``fs_hot_lowvdd_lowrc``
+     - ``pcasc_fingers_90/run``
+   * - PMOS cascodes at L = 1.0 µm, from 0.7 µm
+     - 62.1
+     - 81.5
+     - 62.1 at ``sf_cold_lowvdd_lowrc``
+     - 3
+     - 72.0 at ``fs_hot_lowvdd_lowrc``
+     - ``pcasc_l_1p0/run``
+   * - PMOS cascodes as pfet_01v8
+     - 83.7
+     - 92.2
+     - 82.6 at ``sf_hot_lowvdd_lowrc``
+     - 0
+     - 72.3 at ``fs_hot_lowvdd_lowrc``
+     - ``pcasc_svt/run``
+   * - PMOS cascodes as pfet_01v8_hvt
+     - 84.9
+     - 92.9
+     - 82.2 at ``sf_hot_lowvdd_lowrc``
+     - 0
+     - 72.0 at ``fs_hot_lowvdd_lowrc``
+     - ``pcasc_hvt/run``
+
+Every change of the PMOS boost inputs or of their current moves the VSG that
+they need at both ends of the grid, and the hot end moves further, so the
+miss spreads over both. The bias resistor mix and the boost loads' L move the
+gain by 1.1 dB or less. With pfet_01v8 or pfet_01v8_hvt cascodes the gain
+holds at every corner, because the cascode's higher threshold holds the
+load node once the boost amp's output reaches ground, and at 14 crossings at
+-40 °C the PMOS side then runs as a plain cascode. The runs also read the
+``chop`` bench at tt without mismatch, 123.0 µA and 1.1 µV with pfet_01v8
+cascodes against 123.4 µA and 2.3 µV as committed. No Monte Carlo sample
+ran on any copy.
 
 Review of the crossing mend
 ---------------------------

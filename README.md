@@ -118,7 +118,7 @@ The search judges thousands of candidates, each at the three CI corners and the 
 | judgements | once a design is feasible, a candidate whose area cannot win is not judged, and the others are judged to their first miss, the supply current first. Before that, a candidate is judged only until its misses reach those of the nearest design so far |
 | reuse | operating points, loops, boost placements, designs and areas are kept by design and corner for a pass of the search |
 
-The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move by a few parts in a billion and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives the profile and the benchmark of the sizing before and after its solves were batched.
+The decomposed response differs from the direct solve by about 1e-12 up to 1 MHz, 1e-9 at 100 MHz and up to 2e-4 at 10 GHz, where the terms of its sum cancel, so the predicted figures move by a few parts in a billion and the sizing keeps every device. `make bench-sizing` times the chopped and the raw-offset sizing on one core beside one ngspice transient of the `chop` bench at tt on the committed netlists, and prints both times, their ratio and the candidates per second. With the crossing grid `make bench-sizing` read 61.8 s for both sizings and 11.7 s for the transient on one core. `make profile-sizing` runs the same sizing under cProfile. Neither runs in CI, since a time is a figure of the machine. `doc/sizing_speed.md` gives the profile and the benchmark of the sizing before and after its solves were batched.
 
 An unknown kit, an unknown objective, a malformed specification, missing tables, a table without a point that a corner needs or an infeasible specification is an error that names its reason, and no sizing is written then. A sizing that holds the CI corners and the crossings held but misses a check at another crossing is written, and `saa-size chopamp` prints each crossing and check that it misses.
 

@@ -52,7 +52,7 @@ This page holds the bench figures of chopamp at every corner of its grid on sky1
 
 ## What runs
 
-At each corner the shortest benches of each block run once on the schematic netlists, `ac` and `nodes` of `chopamp`, `bias` of `bias_gm` and `clock` of `clock_gen`. `python -m saa_size.crossings` writes `build/crossings/chopamp_sky130.toml`, which includes `signoff/chopamp_sky130.toml` and adds the 38 corners of the grid that the included files lack. Those files define tt, ss_hot and ff_cold themselves, and the run stops with an error where they define a corner of the grid otherwise than `saa_size/corners.py`. No Monte Carlo runs here, since mismatch samples are taken at the typical corner by `signoff run`, and the extracted netlists do not run either. The benches psrr, dc, chop and startup do not run. The rows offset_chopped, offset_chopped_nominal, supply_current, startup, area, psrr, offset_unchopped and ripple_unity_gain are left out, since they read other benches, the layout or mismatch samples. `signoff run` in CI judges every row at the corners that `signoff/chopamp_sky130.toml` and its included files define.
+At each corner the shortest benches of each block run once on the schematic netlists, `ac` and `nodes` of `chopamp`, `bias` of `bias_gm` and `clock` of `clock_gen`. `python -m saa_size.crossings` writes `build/crossings/chopamp_sky130.toml`, which includes `signoff/chopamp_sky130.toml` and adds the 32 corners of the grid that the included files lack. Those files define tt, ss_cold_lowvdd_lowrc, ss_cold_lowvdd_highrc, ss_hot, ss_hot_highvdd_lowrc, ff_cold_lowvdd_highrc, ff_cold, sf_cold_lowvdd_lowrc and fs_hot_lowvdd_lowrc themselves, and the run stops with an error where they define a corner of the grid otherwise than `saa_size/corners.py`. No Monte Carlo runs here, since mismatch samples are taken at the typical corner by `signoff run`, and the extracted netlists do not run either. The benches psrr, dc, chop and startup do not run. The rows offset_chopped, offset_chopped_nominal, supply_current, startup, area, psrr, offset_unchopped and ripple_unity_gain are left out, since they read other benches, the layout or mismatch samples. `signoff run` in CI judges every row at the corners that `signoff/chopamp_sky130.toml` and its included files define.
 
 ## Limits
 
@@ -70,13 +70,13 @@ The rows below read the figures of these benches and come from `signoff/chopamp_
 
 ## Run
 
-Every figure below comes from this command, run with OMP_NUM_THREADS=1 on 2026-12-26 02:42 UTC at commit 933c549 plus uncommitted changes:
+Every figure below comes from this command, run with OMP_NUM_THREADS=1 on 2026-12-26 04:00 UTC at commit a7a63c2:
 
     signoff sim build/crossings/chopamp_sky130.toml ac nodes bias clock --schematic --samples 0 --corner tt,tt_cold_lowvdd_lowrc,tt_cold_lowvdd_highrc,tt_cold_highvdd_lowrc,tt_cold_highvdd_highrc,tt_hot_lowvdd_lowrc,tt_hot_lowvdd_highrc,tt_hot_highvdd_lowrc,tt_hot_highvdd_highrc,ss_cold_lowvdd_lowrc,ss_cold_lowvdd_highrc,ss_cold_highvdd_lowrc,ss_cold_highvdd_highrc,ss_hot_lowvdd_lowrc,ss_hot,ss_hot_highvdd_lowrc,ss_hot_highvdd_highrc,ff_cold_lowvdd_lowrc,ff_cold_lowvdd_highrc,ff_cold,ff_cold_highvdd_highrc,ff_hot_lowvdd_lowrc,ff_hot_lowvdd_highrc,ff_hot_highvdd_lowrc,ff_hot_highvdd_highrc,sf_cold_lowvdd_lowrc,sf_cold_lowvdd_highrc,sf_cold_highvdd_lowrc,sf_cold_highvdd_highrc,sf_hot_lowvdd_lowrc,sf_hot_lowvdd_highrc,sf_hot_highvdd_lowrc,sf_hot_highvdd_highrc,fs_cold_lowvdd_lowrc,fs_cold_lowvdd_highrc,fs_cold_highvdd_lowrc,fs_cold_highvdd_highrc,fs_hot_lowvdd_lowrc,fs_hot_lowvdd_highrc,fs_hot_highvdd_lowrc,fs_hot_highvdd_highrc --out build/crossings/run
 
 ## Least margins
 
-For each row, the table gives the value of least margin over the 41 corners of the run of 2026-12-26 02:42 UTC and the corner where it falls. The margin is measured to the row's limit, or to the nearer limit of a row with two, and is negative where the row misses. Misses counts the corners at which the row misses.
+For each row, the table gives the value of least margin over the 41 corners of the run of 2026-12-26 04:00 UTC and the corner where it falls. The margin is measured to the row's limit, or to the nearer limit of a row with two, and is negative where the row misses. Misses counts the corners at which the row misses.
 
 | Row | Value | Corner | Margin | Misses |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ The binding row gain misses at 3 of the 41 corners. The stretch row gain_margin 
 
 ## Results
 
-The table gives every figure of the run of 2026-12-26 02:42 UTC. A figure in bold misses a row, and (stretch) marks a miss of stretch rows only.
+The table gives every figure of the run of 2026-12-26 04:00 UTC. A figure in bold misses a row, and (stretch) marks a miss of stretch rows only.
 
 | Corner | ac.gain_db | ac.ugb_mhz | ac.pm_deg | ac.gm_db | ac.vout_v | nodes.fold_v | nodes.sink_v | nodes.load_v | nodes.source_v | nodes.mirror_v | nodes.tail_v | nodes.ngate_v | nodes.pgate_v | nodes.out_v | bias.ibias_ua | bias.ibias_dev_pct | clock.overlap_ns | clock.duty_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -69,3 +69,16 @@ The eigen-decomposition of the 16-node network is the largest single cost left. 
 | candidates tried per second | 14.0 | 166.8 |
 
 The sizing is 11.9 times faster in this run, and between 8.7 and 12.3 times over the scatter of the other runs.
+
+## With the crossing grid
+
+Since the tables hold every process at three temperatures, the sizer judges the sized design at all 38 crossings of the grid once the search ends, and holds the supply current at every crossing held. `make bench-sizing` at commit a7a63c2, on one core, read:
+
+| figure | value |
+|---|---|
+| sizing | 61.8 s |
+| `chop` transient at tt | 11.7 s |
+| sizing over `chop` transient | 5.27 |
+| candidates tried per second | 150.7 |
+
+This is 1.11 times the 55.8 s of the benchmark above. Both sizings still hold the same cells. `saa-size chopamp --hold-misses`, which holds the crossings that each sizing misses in further rounds, took 5 min 16 s on one core while other runs shared the machine.
