@@ -41,8 +41,8 @@ def _chopamp(args):
                                        hold_misses=args.hold_misses), None
         print("\n".join(result.lines))
         if not result.figures["crossings_met"]:
-            # The sizing is still written, since it holds the CI corners and the most crossings that the
-            # search reached. Its misses are printed here and kept in its figures.
+            # The sizing is still written, since it holds the CI corners and the crossings held, and
+            # its misses at the other crossings are printed here and kept in its figures.
             missed = ", ".join(result.figures["crossings_missed"])
             print(f"no sizing meets every crossing, the sizing written misses {missed}:", file=sys.stderr)
             for miss in result.verdict.misses:

@@ -96,11 +96,7 @@ UNMET = object()
 
 
 class SizingError(ValueError):
-    def __init__(self, message, verdict=None, choices=None):
-        super().__init__(message)
-        # the nearest verdict of a search that found no sizing, with its choices
-        self.verdict = verdict
-        self.choices = choices
+    pass
 
 
 class Missed(Exception):
@@ -903,7 +899,7 @@ class Sizer:
             if not changed:
                 break
         if not best.feasible and not self.offset_alone_missed(best):
-            raise SizingError(f"infeasible specification: {best.reason}", best, choices)
+            raise SizingError(f"infeasible specification: {best.reason}")
         return choices, design, best
 
     def offset_alone_missed(self, verdict):
@@ -1234,7 +1230,7 @@ def search_and_realize(sizer, crossings, start=None, passes=None):
             return choices, design, verdict
         # the next search takes the branch current that this bias cell's mirrors gave
         sizer.branch_ratio = 2 * design.branch_a / design.tail_a
-    raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}", verdict, choices)
+    raise SizingError(f"infeasible specification once the bias cell is sized: {verdict.reason}")
 
 
 def size_chopamp(spec, kit=Kit.SKY130, objective="area", tables=None, progress=None, bias=None, clock=None,
