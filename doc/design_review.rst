@@ -479,8 +479,8 @@ Findings of the design reviews of the plan
        ``tests/test_sizing.py``, the mixed-crossing tests of
        ``tests/test_prediction.py``, ``doc/crossings.md`` and the corners of
        ``signoff/chopamp_sky130.toml``.
-     - ``miss:gain-cold-low-supply``, ``miss:crossings-held-in-search`` and
-       ``miss:sizer-margins-at-crossings``
+     - ``miss:gain-cold-low-supply``, ``miss:crossings-held-in-search``,
+       ``miss:sizer-margins-at-crossings`` and ``unbuilt:crossings:sky130A``
    * - R28
      - The sizer's time does not fit the CI budget once the layout lands.
      - ``make chopamp`` took 692 s and the tests 650 s in the CI run of
@@ -1154,7 +1154,7 @@ from ``build/sky130A/chopamp/sizing.json``.
        the schematic. A test that holds the sizer's gain with the nodes moved
        against the ``ac`` bench with the same shift at
        ``fast_hot_low_supply`` would cover the shifted case.
-     - ``unbuilt:check:source-knee``
+     - ``unbuilt:crossings:sky130A``
    * - C3
      - At the slow, cold crossing the diode-side NMOS cascode now binds with
        25 mV over its VDSAT, and no test holds the nodes that set it.
@@ -1180,7 +1180,7 @@ from ``build/sky130A/chopamp/sizing.json``.
      - ``test_slow_cold_nodes_against_the_operating_point`` in
        ``tests/test_prediction.py``, and the ``gain`` row at ``slow_cold`` in
        ``signoff run``
-     - ``unbuilt:check:source-knee``
+     - ``unbuilt:crossings:sky130A``
    * - C4
      - On ihp-sg13g2 the PSP saturation voltage ``vdss`` behaves unlike
        BSIM4's ``vdsat``, so one saturation margin means a different thing

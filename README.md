@@ -101,7 +101,7 @@ A candidate whose saturation margin falls below the specification's margin at an
 
 ### Crossings held
 
-The five crossings that the search holds are the slow, cold and the fast, hot crossings at low supply, and the hot crossings at low passives. They are the crossings where the sizings before the grid bound, and with them the search gives the sizing that was signed off on the schematic before, device for device. The sized design then misses the sizer's own margins at ten crossings, and the binding gain row at three in ngspice, which `signoff/pending` lists. At the cold, low-supply crossings the VSG of the pfet_01v8_lvt PMOS boost inputs, which sets the load node, leaves the PMOS cascodes no room, and no sizing in this architecture holds them (`doc/design_review.rst`, B2).
+The five crossings that the search holds are the slow, cold and the fast, hot crossings at low supply, the slow and the fast hot crossings at low passives, and the fast, cold crossing at high passives. They are the crossings where the sizings before the grid bound, and with them the search gives the sizing that was signed off on the schematic before, device for device. The sized design then misses the sizer's own margins at ten crossings, and the binding gain row at three in ngspice, which `signoff/pending` lists. At the cold, low-supply crossings the VSG of the pfet_01v8_lvt PMOS boost inputs, which sets the load node, leaves the PMOS cascodes no room, and no sizing in this architecture holds them (`doc/design_review.rst`, B2).
 
 `saa-size chopamp --hold-misses` goes on in rounds. Each round starts from the last sizing found and holds one crossing more, the one that this sizing misses by least, and a crossing that no search holds so is left out. It is not the default, because the sizings that it reaches read far less gain margin or phase margin in ngspice than the loop model predicts (`doc/design_review.rst`, B5). Its run took 5 min 16 s on one core.
 
