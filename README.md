@@ -304,6 +304,8 @@ The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clo
 | `gain_margin` | stretch | ≥ 10 dB | 4.9 dB at ff_cold to 11.9 dB, missed at five of the nine corners |
 | `bias_spread` | stretch | within ±15% | -37.9% to +80.8%, missed |
 
+The rows of the `chop` and `startup` benches were also run at all 41 corners, by `signoff sim build/crossings/chopamp_sky130.toml chop startup --schematic --samples 0` at commit 3f35f5d. `offset_chopped_nominal` read -30.2 to +124.0 µV, `supply_current` 74.3 to 222.8 µA and `startup` 74.3 µA at least, each at its worst at one of the six crossings of the sign-off run.
+
 The area row is not judged, because `chopamp` is not laid out yet. The gain misses where the load node has no room left (see Crossings), and is listed as `miss:gain-cold-low-supply`. Two stretch rows are missed. The sizer's network misses the peaking of the boost loops and of the mirror's diode loop, so it predicts far more gain margin than the bench reads, which is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at every corner of the grid.
 
 `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At ff_hot_lowvdd_lowrc it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point. At the mixed crossing sf_cold_lowvdd_highrc it holds the predicted gain within 3 dB of the `ac` bench and the PMOS cascode's saturation margin within 30 mV of its VSD less its VDSAT in ngspice.
