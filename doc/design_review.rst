@@ -888,9 +888,9 @@ Findings made while building
        boost placement at ff_cold and 129 other checks, and a predicted gain
        of 72.8 dB at ``sf_cold_lowvdd_lowrc`` and 29 other checks.
      - serious
-     - The search holds the five crossings of ``spec/chopamp.toml``, which
-       give the sizing that the earlier issue signed off on the schematic,
-       and ``--hold-misses`` stays an option. Holding more waits for a loop
+     - The search holds the five crossings of ``spec/chopamp.toml``, with
+       which it gives the same devices as before the grid, and
+       ``--hold-misses`` stays an option. Holding more waits for a loop
        model that sees the boost loops' peaking.
      - ``test_rounds_hold_one_missed_crossing_more_and_leave_out_those_that_no_sizing_holds``
        in ``tests/test_sizing.py`` holds the rounds' choice of crossings.

@@ -97,13 +97,13 @@ The L of the load cascodes, the tail, the sinks and the PMOS sources starts at t
 
 The floor on each boost amp's MIM capacitor answers a reading of the `ac` bench. In an earlier sizing the PMOS cascode's gate held most of the capacitance at its boost amp's output, the PMOS boost loop peaked, and the bench read a gain margin of 16.0 to 19.3 dB. With the pfet_01v8 sources in moderate inversion the mirror's diode loop, from the mirror node through a source, the load switches and the diode-side cascode back to the mirror node, now crosses over near the pole of the load node, and the gain peaks near 200 MHz. The sizer's small-signal network shows neither peaking, so it predicts far more gain margin than the bench reads. The gap is listed in `signoff/pending` as `miss:gain-margin-prediction`, and `doc/design_review.rst` gives the mirror capacitor that mends the peaking in a copy of the netlist and the attempt to size it.
 
-A candidate whose saturation margin falls below the specification's margin at any corner or crossing is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every corner and crossing, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
+A candidate whose saturation margin falls below the specification's margin at any CI corner or crossing held is rejected. The saturation voltage is the model's own VDSAT from the tables, because 2/(gm/ID) overstated it by up to a factor of two in strong inversion. The gain, unity-gain frequency and phase margin are held with their margins at every CI corner and crossing held, and the boost placement and the gain margin at the CI corners. Until a candidate meets every check, the search takes the choice whose largest miss is least, and then the one whose misses sum to least, since the windows at the crossings close from both sides and a sum lets one margin grow while another shrinks. After the search the bias cell is sized for the chosen sinks and tail, with finger counts of its two diodes chosen so that whole fingers of the sink and of the tail carry the core's own current per finger. The core's currents are then taken from its mirrors, and the design is judged again. Where that moves a margin below its row, the search repeats on the new bias cell. The sizer also prints the gain with the load cascodes cut to their minimum L, at the corner where gain binds, and the window of res_xhigh_po share that keeps the resistor's drift between -3.4% and +5.2%.
 
 ### Crossings held
 
-The five crossings that the search holds are the slow, cold and the fast, hot crossings at low supply, the slow and the fast hot crossings at low passives, and the fast, cold crossing at high passives. They are the crossings where the sizings before the grid bound, and with them the search gives the sizing that was signed off on the schematic before, device for device. The sized design then misses the sizer's own margins at ten crossings, and the binding gain row at three in ngspice, which `signoff/pending` lists. At the cold, low-supply crossings the VSG of the pfet_01v8_lvt PMOS boost inputs, which sets the load node, leaves the PMOS cascodes no room, and no sizing in this architecture holds them (`doc/design_review.rst`, B2).
+The five crossings that the search holds are the slow, cold and the fast, hot crossings at low supply, the slow and the fast hot crossings at low passives, and the fast, cold crossing at high passives. They are the crossings where the sizings before the grid bound, and with them the search gives the same devices as before the grid. The sized design then misses the sizer's own margins at ten crossings, and the binding gain row at three in ngspice, which `signoff/pending` lists. At the cold, low-supply crossings the VSG of the pfet_01v8_lvt PMOS boost inputs, which sets the load node, leaves the PMOS cascodes no room, and no sizing found here holds them with the PMOS boost amps in regulation (`doc/design_review.rst`, B2).
 
-`saa-size chopamp --hold-misses` goes on in rounds. Each round starts from the last sizing found and holds one crossing more, the one that this sizing misses by least, and a crossing that no search holds so is left out. It is not the default, because the sizings that it reaches read far less gain margin or phase margin in ngspice than the loop model predicts (`doc/design_review.rst`, B5). Its run took 5 min 16 s on one core.
+`saa-size chopamp --hold-misses` goes on in rounds. Each round starts from the last sizing found and holds one crossing more, the one that this sizing misses by least, and a crossing that no search holds so is left out. It is not the default, because its sizing reads a gain margin of -16.2 dB at tt in ngspice, where the loop model predicts far more (`doc/design_review.rst`, B5). Its run took 5 min 16 s on one core.
 
 ### Speed
 
@@ -379,27 +379,26 @@ It writes `doc/crossings.md` with the grid, the limits of the rows that read the
 
 ## Continuous integration
 
-`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `signoff run signoff/chopamp_sky130.toml` and then `make test`, which reads that run's `chop` samples, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time. Held to two cores with `taskset -c 0,1`, the tables took 65 s for sky130A (20 runs) and 26 s for ihp-sg13g2 (10 runs) when they were first built. The fits step logs each kit's run count and time, which is given for two workers under Mismatch fit. Running each step on its own keeps its time apart in the log, and `make test` then finds them built.
+`bash .ci/run` makes a fresh venv, builds the gm/ID tables of both kits with `make tables` and fits both kits' mismatch with `make fits`. It then runs `make chopamp`, which sizes the amplifier and builds every view, and fails when a committed netlist or generated bench differs from the one just built. Last it runs `signoff run signoff/chopamp_sky130.toml` and then `make test`, which reads that run's `chop` samples, prints each bench run's wall time and prints `signoff/pending`. It logs the wall time of each step, and the tables step logs each kit's run count and time.
 
-`make tables`, `make fits` and `signoff run` take as many workers as the cores that the process may run on, so a run held to fewer cores takes fewer workers. `.ci/run` on a clean clone of commit 22e0c20 with an empty HOME, held to two cores with `taskset -c 0,1`, passed in about 18 minutes:
+`make tables`, `make fits` and `signoff run` take as many workers as the cores that the process may run on, so a run held to fewer cores takes fewer workers. `.ci/run` on a clean clone of commit 6d5d5cc with an empty HOME, held to two cores with `taskset -c 0,1`, passed in about 23 minutes:
 
 | step | wall time |
 |---|---|
-| install | 14 s |
-| tables | 87 s |
-| fits | 180 s |
-| chopamp | 66 s |
-| signoff | 522 s |
-| tests | 194 s |
+| install | 12 s |
+| tables | 210 s, of which sky130A 182 s (60 runs) and ihp-sg13g2 27 s (10 runs) |
+| fits | 182 s |
+| chopamp | 73 s |
+| signoff | 629 s |
+| tests | 249 s |
 
-The benches of `signoff run signoff/chopamp_sky130.toml` on the schematic took 3 min 34 s in all on 8 cores:
+In the same run the benches of `signoff run` at its nine corners took:
 
 | bench | runs | wall time of all runs | longest run |
 |---|---|---|---|
-| `chop` | 38 | 699.5 s | 22.5 s |
-| `startup` | 8 | 781.1 s | 101.8 s |
-
-The eight `clock` runs took 109.5 s.
+| `chop` | 39 | 499.6 s | 14.4 s |
+| `startup` | 9 | 598.7 s | 70.5 s |
+| `clock` | 9 | 94.7 s | 13.3 s |
 
 ## Documents
 
