@@ -31,10 +31,6 @@ class Corner:
         """The gm/ID table point that holds this corner's process and temperature."""
         return point_name(self.process, self.temp_c)
 
-    @property
-    def settings(self):
-        return self.process, self.supply, self.temp_c, self.passives
-
     def supply_v(self, kit):
         if not isinstance(kit, Kit):
             raise CornerError(f"kit must be a Kit, got {kit!r}")

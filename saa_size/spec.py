@@ -128,8 +128,9 @@ class Spec:
 
 
 def _held_crossings(table, source):
-    if not isinstance(table, dict) or set(table) - {"held_crossings"}:
-        unknown = sorted(set(table) - {"held_crossings"}) if isinstance(table, dict) else ["search"]
+    if not isinstance(table, dict):
+        raise SpecError(f"{source}: search must be a section, [search]")
+    if unknown := sorted(set(table) - {"held_crossings"}):
         raise SpecError(f"{source}: unknown field search.{unknown[0]}")
     names = table.get("held_crossings", [])
     if not isinstance(names, list) or not all(isinstance(name, str) for name in names):

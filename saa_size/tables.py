@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .corners import PROCESSES, point_name
 from .devices import Mosfet
 from .files import replace, write_text
-from .corners import PROCESSES, point_name
 from .kits import Kit, KitError
 from .netlist import mosfet_line
 from .raw import RawError, read_raw

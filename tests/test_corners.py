@@ -15,11 +15,14 @@ LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
 
 
 def test_grid_holds_every_combination_of_the_ranges_once():
-    assert CORNERS[0].name == "tt" and CORNERS[0].settings == ("tt", "nominal", 27.0, "nom")
-    settings = [c.settings for c in CORNERS[1:]]
+    def settings(found):
+        return found.process, found.supply, found.temp_c, found.passives
+
+    assert CORNERS[0].name == "tt" and settings(CORNERS[0]) == ("tt", "nominal", 27.0, "nom")
+    found = [settings(c) for c in CORNERS[1:]]
     expected = [(process, supply, temp_c, passives)
                 for process, temp_c, supply, passives in product(PROCESSES, TEMPERATURES_C, SUPPLIES, PASSIVES)]
-    assert sorted(settings) == sorted(expected) and len(settings) == len(expected) == 40
+    assert sorted(found) == sorted(expected) and len(found) == len(expected) == 40
     assert len({c.name for c in CORNERS}) == 41
     assert set(CROSSINGS) | set(CI_CORNERS) == set(CORNERS) and not set(CROSSINGS) & set(CI_CORNERS)
 
@@ -37,9 +40,10 @@ def test_ci_corners_are_those_of_the_locked_limits():
 
 def test_crossing_names_spell_their_settings():
     found = corner("sf_cold_lowvdd_lowrc")
-    assert found.settings == ("sf", "low", -40.0, "low") and not found.ci
+    assert (found.process, found.supply, found.temp_c, found.passives, found.ci) == ("sf", "low", -40.0, "low", False)
     assert found.supply_v(Kit.SKY130) == 1.62
-    assert corner("fs_hot_highvdd_highrc").settings == ("fs", "high", 125.0, "high")
+    hot = corner("fs_hot_highvdd_highrc")
+    assert (hot.process, hot.supply, hot.temp_c, hot.passives) == ("fs", "high", 125.0, "high")
     with pytest.raises(CornerError, match="no corner 'slow_cold'"):
         corner("slow_cold")
 

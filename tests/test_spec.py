@@ -124,3 +124,9 @@ def test_garbled_held_crossings_fail(tmp_path, body, message):
     head = SPEC.read_text().split("[search]")[0]
     with pytest.raises(SpecError, match=re.escape(message)):
         load(tmp_path, head + "[search]\n" + body + "\n")
+
+
+def test_search_that_is_no_section_fails(tmp_path):
+    head = SPEC.read_text().split("[search]")[0]
+    with pytest.raises(SpecError, match=re.escape("search must be a section, [search]")):
+        load(tmp_path, "search = 3\n" + head)
