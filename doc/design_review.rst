@@ -4,7 +4,7 @@ Design review of chopamp
 The tables below hold the findings of the design reviews of the plan, R1 to
 R28 in the numbering of those reviews, and the project's own findings. These
 are S1 to S4 for the cases of the second review, A1 to A7 from the project's
-review of the adopted fixes, B1 to B5 from building the amplifier, C1 to C7 from the
+review of the adopted fixes, B1 to B6 from building the amplifier, C1 to C7 from the
 review of the crossing mend, and D1 to D7 from the review of the chopping
 changes. Each row gives the failing case, the fix or the reason there is none,
 the test or run that covers it, and the rows of ``signoff/pending`` under
@@ -895,6 +895,14 @@ Findings made while building
      - ``test_rounds_hold_one_missed_crossing_more_and_leave_out_those_that_no_sizing_holds``
        in ``tests/test_sizing.py`` holds the rounds' choice of crossings.
      - ``miss:crossings-held-in-search`` and ``miss:gain-margin-prediction``
+   * - B6
+     - PMOS sources near triode pass the boost amps' offset unchopped.
+     - At ``fs_hot_lowvdd_lowrc`` the chopped offset reads -2 215 to
+       +1 802 µV.
+     - serious
+     - Three attempts found no mend that the sizer makes.
+     - ``offset_chopped_fs_hot`` in ``signoff run``.
+     - ``miss:chopped-offset-hot-crossings``
 
 
 The measurements of B2 changed one device at a time, on both sides of the

@@ -285,14 +285,15 @@ With two workers (`--jobs 2`), the fit took 237 s for sky130A (40 runs) and 24 s
 
 The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clock generator, and at worst 240.7 µA at ss_hot_highvdd_lowrc with the card drift. The footprint functions give 9 693 µm² for the whole macro, against 7 533 µm² for the previous sizing. The offset predictions are given under Offset model. The sized design misses the sizer's own margins at ten of the 38 crossings, which `saa-size chopamp` prints and `signoff/pending` lists.
 
-`signoff run signoff/chopamp_sky130.toml` holds the three corners of the specification and six crossings where a row's margin is least, chosen from `doc/crossings.md` and the `chop` runs. On the schematic netlists it ends in SIGNOFF OPEN. The gain row misses at two of the crossings, and every other binding row is met at all nine corners. Its figures are:
+`signoff run signoff/chopamp_sky130.toml` holds the three corners of the specification and six crossings where a row's margin is least, chosen from `doc/crossings.md` and the `chop` runs. On the schematic netlists it ends in SIGNOFF OPEN. The gain row misses at two of the crossings. `offset_chopped` fails at fs_hot_lowvdd_lowrc with mismatch, and it is judged by Monte Carlo only where a run draws samples, at tt in the locked row and at fs_hot_lowvdd_lowrc in the project's row `offset_chopped_fs_hot`. Every other binding row is met at all nine corners. Its figures are:
 
 | row | kind | limit | figure |
 |---|---|---|---|
 | `gain` | binding | ≥ 75 dB | 61.5 dB at sf_cold_lowvdd_lowrc and 68.7 dB at ss_cold_lowvdd_lowrc, missed, to 99.3 dB |
 | `ugb` | binding | ≥ 20 MHz | 22.07 MHz at ff_cold_lowvdd_highrc to 37.4 MHz |
 | `phase_margin` | binding | ≥ 60° | 73.4° at fs_hot_lowvdd_lowrc to 80.7° |
-| `offset_chopped` | binding | 3σ within ±500 µV | 30 samples at tt, -271 to +235 µV |
+| `offset_chopped` | binding | 3σ within ±500 µV | 30 samples at tt, -271 to +235 µV, and the row fails at fs_hot_lowvdd_lowrc, see `offset_chopped_fs_hot` |
+| `offset_chopped_fs_hot` | project | 3σ within ±500 µV | 30 samples at fs_hot_lowvdd_lowrc, -2 215 to +1 802 µV, missed |
 | `offset_chopped_nominal` | binding | within ±500 µV | -12.0 to +124.0 µV over the nine corners, the greatest at sf_cold_lowvdd_lowrc |
 | `supply_current` | binding | ≤ 250 µA | 74.3 µA at ff_cold_lowvdd_highrc to 222.8 µA at ss_hot_highvdd_lowrc, 123.4 µA at tt |
 | `startup` | binding | ≥ 50 µA | 74.3 to 222.8 µA |
@@ -307,6 +308,18 @@ The sizer predicts 127.2 µA for the macro at tt, with the bias cell and the clo
 The rows of the `chop` and `startup` benches were also run at all 41 corners, by `signoff sim build/crossings/chopamp_sky130.toml chop startup --schematic --samples 0` at commit 3f35f5d. `offset_chopped_nominal` read -30.2 to +124.0 µV, `supply_current` 74.3 to 222.8 µA and `startup` 74.3 µA at least, each at its worst at one of the six crossings of the sign-off run.
 
 The area row is not judged, because `chopamp` is not laid out yet. The gain misses where the load node has no room left (see Crossings), and is listed as `miss:gain-cold-low-supply`. Two stretch rows are missed. The sizer's network misses the peaking of the boost loops and of the mirror's diode loop, so it predicts far more gain margin than the bench reads, which is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at every corner of the grid.
+
+The chopped offset with mismatch misses at fs_hot_lowvdd_lowrc, which is listed as `miss:chopped-offset-hot-crossings`. There the PMOS boost inputs hold the load nodes at 1.41 V on the 1.62 V supply, and after the 0.11 V drop of the `chopper_load` switches the PMOS sources keep 0.10 V of VSD, below their VDSAT of 0.12 V. At the operating point of the `nodes` bench their output conductance is 139 µS there, against 6.6 µS at tt, and it turns the offset of each PMOS boost amp into a current difference that reaches the output unchopped. A fixed 10 mV in series with one PMOS boost input, in a copy of the nominal `chop` deck, moves the chopped offset by 0.214 V/V there. The residual model takes its coefficients at tt, so the sizer does not see this. The other seven corners of the sign-off run, each run alone by `signoff sim signoff/chopamp_sky130.toml chop --schematic --corner CORNER --samples 30` with the seeds 1 to 30 of the sign-off run, hold the limit:
+
+| corner | mean - 3σ | mean + 3σ |
+|---|---|---|
+| ss_hot | -396 µV | +344 µV |
+| ff_cold | -239 µV | +208 µV |
+| sf_cold_lowvdd_lowrc | -296 µV | +493 µV |
+| ff_cold_lowvdd_highrc | -297 µV | +265 µV |
+| ss_hot_highvdd_lowrc | -406 µV | +351 µV |
+| ss_cold_lowvdd_lowrc | -285 µV | +347 µV |
+| ss_cold_lowvdd_highrc | -302 µV | +287 µV |
 
 `tests/test_prediction.py` holds the typical gain within 3 dB, the unity-gain frequency and supply current within a ratio of 1.4, the phase margin within 10°, the core's node voltages within 30 mV and the switch drops within a ratio of 1.4 of the `ac`, `chop` and `nodes` benches. At ff_hot_lowvdd_lowrc it holds the load and folded nodes within 30 mV of the `nodes` bench, and the predicted VDSAT of the sources, the diode-side PMOS cascode and the sinks within 15% of ngspice's at the same operating point. At the mixed crossing sf_cold_lowvdd_highrc it holds the predicted gain within 3 dB of the `ac` bench and the PMOS cascode's saturation margin within 30 mV of its VSD less its VDSAT in ngspice.
 
@@ -324,7 +337,7 @@ The `chop` bench without mismatch in the same run reads, at each corner:
 | ss_cold_lowvdd_lowrc | 53.2 | 124.6 | 1.98 | 24 |
 | ss_cold_lowvdd_highrc | 14.2 | 81.7 | 1.21 | 63 |
 
-The 30 Monte Carlo samples at tt keep `window_mv` between 253 and 290 mV. The `startup` bench reads the same supply current as `chop` at every corner.
+The 30 Monte Carlo samples at tt keep `window_mv` between 253 and 290 mV, and those at fs_hot_lowvdd_lowrc between 277 and 301 mV. The `startup` bench reads the same supply current as `chop` at every corner.
 
 ## Benches
 
@@ -345,13 +358,13 @@ With `clk` held, the slave latches of `clock_gen` have no defined DC state, and 
 
 The `chop` and `startup` benches have no such ties, since the ties would fight the divider once it runs. The `clk` edges ahead of the release of `chop_en` reset the divider from whatever state the operating point gives it, and `chop` checks that `ph1` is high and `ph2` low just before the release and that `ph2` rises after it.
 
-`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the six crossings that `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc, and the duty 50.04 to 50.08% over the eight corners. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
+`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the six crossings that `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc, and the duty 50.04 to 50.08% over the eight corners. A third row of the project, `offset_chopped_fs_hot`, holds the chopped offset of 30 mismatch samples at fs_hot_lowvdd_lowrc to the limit of `offset_chopped`, whose own samples are drawn at tt alone. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
 
 ### Chop bench
 
 The servo of `chop` follows the output with a gain of one, so the loop crosses over at the amplifier's own unity-gain frequency, 23.75 to 35.3 MHz over the corners in the sign-off run. A loop of the wrong sign ends railed with an offset of about 200 mV. `offset_uv` is read at the source-side ends of the two 5 kΩ resistors and so counts the drop of any input current across them, while `pin_offset_uv` is read at the pins. `tests/test_input_current.py` runs `dc` and `chop` on the ideal stub `tests/cases/stub_chopamp.spice`, which draws 1 µA from `inp` to `inn`, and holds the difference of the two readings to 10 mV within 2%.
 
-The two rooms are the least drain-source voltages of the output cascodes, V(out) - V(xdut.xcore.fold_r) for `ncasc_r` and V(xdut.xcore.load_r) - V(out) for `pcasc_r`, from the release of `chop_en` to the end. The post script `benches/sky130A/window.py` subtracts from each the VDSAT that the sizer predicts for that cascode at the corner with the drift that ngspice applies, since the bench runs under that drift, and prints the smaller result as `window_mv`. The rooms are the least over time, so the switching glitches at the load node set them. This is the stricter reading, and it is kept. The script reads the inner nodes only, never a device's own parameters, because the extracted netlists number their devices anew. `tests/test_window.py` holds `window_mv` positive in each of the 30 Monte Carlo samples of the sign-off run.
+The two rooms are the least drain-source voltages of the output cascodes, V(out) - V(xdut.xcore.fold_r) for `ncasc_r` and V(xdut.xcore.load_r) - V(out) for `pcasc_r`, from the release of `chop_en` to the end. The post script `benches/sky130A/window.py` subtracts from each the VDSAT that the sizer predicts for that cascode at the corner with the drift that ngspice applies, since the bench runs under that drift, and prints the smaller result as `window_mv`. The rooms are the least over time, so the switching glitches at the load node set them. This is the stricter reading, and it is kept. The script reads the inner nodes only, never a device's own parameters, because the extracted netlists number their devices anew. `tests/test_window.py` holds `window_mv` positive in each of the 30 Monte Carlo samples of the sign-off run at tt.
 
 After the release the offset settles to within 1 µV in 200 ns, in mismatch samples and at the slow and fast corners alike, so the run ends at 2.5 µs. The largest time step is the parameter `max_step`, 0.1 ns by default, well below the least gap between the phases, 0.62 ns at ff_cold, and `signoff sim ... --at max_step=0.05n` changes it. `tests/test_chop_step.py` copies the sign-off run's deck of sample 1, runs it at 0.1 ns and at 0.05 ns and holds the two offsets within 10% or 30 µV, whichever is larger. It reads -9.0 µV at 0.1 ns and -9.9 µV at 0.05 ns.
 
