@@ -309,7 +309,7 @@ The rows of the `chop` and `startup` benches were also run at all 41 corners, by
 
 The area row is not judged, because `chopamp` is not laid out yet. The gain misses where the load node has no room left (see Crossings), and is listed as `miss:gain-cold-low-supply`. Two stretch rows are missed. The sizer's network misses the peaking of the boost loops and of the mirror's diode loop, so it predicts far more gain margin than the bench reads, which is listed as `miss:gain-margin-prediction`. The bias spread follows the 1/(µR²) of the constant-gm cell, and `doc/crossings.md` gives it at every corner of the grid.
 
-The chopped offset with mismatch misses at fs_hot_lowvdd_lowrc, which is listed as `miss:chopped-offset-hot-crossings`. There the PMOS boost inputs hold the load nodes at 1.41 V on the 1.62 V supply, and after the 0.11 V drop of the `chopper_load` switches the PMOS sources keep 0.10 V of VSD, below their VDSAT of 0.12 V. At the operating point of the `nodes` bench their output conductance is 139 µS there, against 6.6 µS at tt, and it turns the offset of each PMOS boost amp into a current difference that reaches the output unchopped. A fixed 10 mV in series with one PMOS boost input, in a copy of the nominal `chop` deck, moves the chopped offset by 0.214 V/V there. The residual model takes its coefficients at tt, so the sizer does not see this. The other seven corners of the sign-off run, each run alone by `signoff sim signoff/chopamp_sky130.toml chop --schematic --corner CORNER --samples 30` with the seeds 1 to 30 of the sign-off run, hold the limit:
+The miss of `offset_chopped_fs_hot` is listed as `miss:chopped-offset-hot-crossings`. At fs_hot_lowvdd_lowrc the PMOS boost inputs hold the load nodes at 1.41 V on the 1.62 V supply, and after the 0.11 V drop of the `chopper_load` switches the PMOS sources keep 0.10 V of VSD, below their VDSAT of 0.12 V. At the operating point of the `nodes` bench their output conductance is 139 µS there, against 6.6 µS at tt, and it turns the offset of each PMOS boost amp into a current difference that reaches the output unchopped. A fixed 10 mV in series with one PMOS boost input, in a copy of the nominal `chop` deck, moves the chopped offset by 0.214 V/V there. The residual model takes its coefficients at tt, so the sizer does not see this. The other seven corners of the sign-off run, each run alone by `signoff sim signoff/chopamp_sky130.toml chop --schematic --corner CORNER --samples 30` with the seeds 1 to 30 of the sign-off run, hold the limit:
 
 | corner | mean - 3σ | mean + 3σ |
 |---|---|---|
@@ -358,7 +358,7 @@ With `clk` held, the slave latches of `clock_gen` have no defined DC state, and 
 
 The `chop` and `startup` benches have no such ties, since the ties would fight the divider once it runs. The `clk` edges ahead of the release of `chop_en` reset the divider from whatever state the operating point gives it, and `chop` checks that `ph1` is high and `ph2` low just before the release and that `ph2` rises after it.
 
-`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the six crossings that `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc, and the duty 50.04 to 50.08% over the eight corners. A third row of the project, `offset_chopped_fs_hot`, holds the chopped offset of 30 mismatch samples at fs_hot_lowvdd_lowrc to the limit of `offset_chopped`, whose own samples are drawn at tt alone. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
+`signoff run` runs only the benches that a row uses, at the three corners of the specification and at the six crossings that `signoff/chopamp_sky130.toml` adds as corners of its own. The project adds two rows of its own on the `clock` bench, `clock_gap` (least gap of at least 0.5 ns) and `clock_duty` (49 to 51%). The gap is timed between `ph1` and `ph2` only, because the complements drive the output choppers, which are made before broken. In `signoff run signoff/chopamp_sky130.toml` the gap reads 0.621 ns at ff_cold, 0.88 ns at tt and 1.37 ns at ss_cold_lowvdd_highrc, and the duty 50.04 to 50.08% over the eight corners. A third row of the project, `offset_chopped_fs_hot`, runs `chop` with 30 mismatch samples at fs_hot_lowvdd_lowrc against the limit of `offset_chopped`. The `nodes` bench and a run of `chop` without mismatch go through `signoff sim` in the tests.
 
 ### Chop bench
 
